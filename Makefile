@@ -1,0 +1,75 @@
+# Secalis build and test
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= typical
+
+LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver column_decoder \
+          column_mux sense_amp write_driver timing_control
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists rtl generated macro test signoff pytest pending clean
+
+all: netlists rtl generated macro
+
+# LEAF CELLS
+netlists: $(NETLISTS)
+
+build/%.spice: design/%.sch | build/.xschem
+	HOME=$(CURDIR)/build xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/.xschem:
+	mkdir -p $@
+
+# GENERATED LEVELS
+generated: design/array.spice
+
+design/array.spice: scripts/gen_array.py
+	$(PYTHON) $< > $@
+
+# CONTROLLER
+rtl: build/rtl/trim_calibrator.vvp
+
+build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# MAIN JOB
+macro: netlists rtl generated
+	signoff sim signoff/secalis.toml macro --corner $(CORNER)
+
+# CI
+test: netlists rtl generated
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+# LOGIC BENCH
+build/rtl/trim_calibrator_tb.vvp: benches/trim_calibrator_tb.sv rtl/trim_calibrator.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-bench: build/rtl/trim_calibrator_tb.vvp
+	vvp -n $<
+
+benches/macro_stimulus.spice: secalis/pattern.py
+	$(PYTHON) -m secalis.pattern > $@

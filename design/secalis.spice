@@ -1,0 +1,54 @@
+.subckt secalis CLK RST_N WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 CAL_DONE VDD VSS
+
+* INPUT LATCHES
+xlatch_addr0 ADDR0 CLK a0 a0b VDD VSS input_latch
+xlatch_addr1 ADDR1 CLK a1 a1b VDD VSS input_latch
+xlatch_addr2 ADDR2 CLK a2 a2b VDD VSS input_latch
+xlatch_addr3 ADDR3 CLK a3 a3b VDD VSS input_latch
+xlatch_addr4 ADDR4 CLK a4 a4b VDD VSS input_latch
+xlatch_addr5 ADDR5 CLK a5 a5b VDD VSS input_latch
+xlatch_we WE CLK we we_b VDD VSS input_latch
+xlatch_din0 DIN0 CLK din0 din0b VDD VSS input_latch
+xlatch_din1 DIN1 CLK din1 din1b VDD VSS input_latch
+xlatch_din2 DIN2 CLK din2 din2b VDD VSS input_latch
+xlatch_din3 DIN3 CLK din3 din3b VDD VSS input_latch
+
+* ROW DECODE
+xpredecode_low a2 a2b a3 a3b pl_n0 pl_n1 pl_n2 pl_n3 VDD VSS predecoder
+xpredecode_high a4 a4b a5 a5b ph_n0 ph_n1 ph_n2 ph_n3 VDD VSS predecoder
+xrow0 pl_n0 ph_n0 wlen_n wl0 VDD VSS row_driver
+xrow1 pl_n1 ph_n0 wlen_n wl1 VDD VSS row_driver
+xrow2 pl_n2 ph_n0 wlen_n wl2 VDD VSS row_driver
+xrow3 pl_n3 ph_n0 wlen_n wl3 VDD VSS row_driver
+xrow4 pl_n0 ph_n1 wlen_n wl4 VDD VSS row_driver
+xrow5 pl_n1 ph_n1 wlen_n wl5 VDD VSS row_driver
+xrow6 pl_n2 ph_n1 wlen_n wl6 VDD VSS row_driver
+xrow7 pl_n3 ph_n1 wlen_n wl7 VDD VSS row_driver
+xrow8 pl_n0 ph_n2 wlen_n wl8 VDD VSS row_driver
+xrow9 pl_n1 ph_n2 wlen_n wl9 VDD VSS row_driver
+xrow10 pl_n2 ph_n2 wlen_n wl10 VDD VSS row_driver
+xrow11 pl_n3 ph_n2 wlen_n wl11 VDD VSS row_driver
+xrow12 pl_n0 ph_n3 wlen_n wl12 VDD VSS row_driver
+xrow13 pl_n1 ph_n3 wlen_n wl13 VDD VSS row_driver
+xrow14 pl_n2 ph_n3 wlen_n wl14 VDD VSS row_driver
+xrow15 pl_n3 ph_n3 wlen_n wl15 VDD VSS row_driver
+
+* COLUMN DECODE AND TIMING
+xcolumn a0 a0b a1 a1b we cal wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS column_decoder
+xtiming CLK cal we rbl pre_n rpre_n wlen_n rwl sae wen cal_clk VDD VSS timing_control
+
+* ARRAY
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl pre_n rpre_n bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl VDD VSS array
+
+* WRITE DRIVERS
+xwrite0 din0 wen pre_n wd0 wdb0 VDD VSS write_driver
+xwrite1 din1 wen pre_n wd1 wdb1 VDD VSS write_driver
+xwrite2 din2 wen pre_n wd2 wdb2 VDD VSS write_driver
+xwrite3 din3 wen pre_n wd3 wdb3 VDD VSS write_driver
+
+* SENSE CORE
+xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n sae trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 wd0 wdb0 wd1 wdb1 wd2 wdb2 wd3 wdb3 q0 q1 q2 q3 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS sense_core
+
+* CALIBRATION
+xcalibrator cal_clk RST_N q0 q1 q2 q3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal CAL_DONE VDD VSS calibrator
+.ends secalis

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and by arithmetic on kit data, and a
+second reading of the plan added S1 and S2. Each finding below is closed in the plan or in the
+circuit, and the last column names the bench or run that covers it in this release. Rows are named
+as in ``signoff/secalis.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Active-low predecode into a NOR and a single inverter selects a wordline by driving it low,
+       and raises every other wordline whenever WLEN_N is high, against the precharge.
+     - serious
+     - ``row_driver`` is a NOR3 followed by two inverters, so only the selected wordline rises.
+     - macro bench, rows ``function_typical`` and ``function_corners``
+   * - R2
+     - With inputs free to change at the falling edge, the next row's predecode moves before WLEN_N
+       rises, and a wordline opens on a bitline still held low by the last access.
+     - serious
+     - Input latches are open only while CLK is low, and WLEN_N rises a fixed delay after SAE.
+     - macro bench, every input changing 0.5 ns after the rising edge (the hold limit)
+   * - R3
+     - A delay chain from wordline to SAE gives about 0.56 V of split at slow_cold and does not track
+       the cell across sf_cold and fs_hot.
+     - serious
+     - SAE is timed by a replica column pulled down by several replica cells.
+     - macro bench figure ``split_mv``, row ``bitline_split``
+   * - R4
+     - The offset budget counted only the threshold term, while the kit also spreads length, width
+       and current factor.
+     - serious
+     - Input pair at L 0.4 um or more and 1 um2 or more, cross-coupled pair 0.5 um2 or more.
+     - offset bench, figure ``offset_before_mv`` over 40 samples
+   * - R5
+     - A 1.6 mV step covers only +/-24.8 mV, so about one sample in 40 falls outside the trim range.
+     - serious
+     - Trim step 2.0 to 3.0 mV at every corner, DNL under 0.25 step.
+     - trim bench, rows ``trim_step`` and ``trim_dnl``; offset bench
+   * - R6
+     - In the first address order some reads expect the word already on DOUT, so a dead read path
+       passes seven of 32 reads.
+     - serious
+     - Every checked read flips all four bits, must cross 50% inside the high phase of CLK, and the
+       first one follows a read of its complement.
+     - macro bench (``secalis/macro.py``), and its tests in ``tests/test_macro_figures.py``
+   * - R7
+     - The first set of benches added up to about 240 CPU minutes, past the CI budget.
+     - serious
+     - Budget per bench; the offset bench searches its stepped input by successive approximation.
+     - CPU time of each bench, recorded in ``doc/runs.md``
+   * - R8
+     - WD and WDB are only pulled down, so after opposite writes both float low and share charge with
+       the bitline that must stay high.
+     - minor
+     - ``write_driver`` precharges WD and WDB on PRE_N.
+     - macro bench, writes after opposite writes in every pass
+   * - R9
+     - CAL did not reach the column decoder, so the calibration column followed the address pins.
+     - minor
+     - CAL forces RSEL_N0 low in ``column_decoder``.
+     - macro bench, calibration with row 9, column 3 and a write requested on the pins
+   * - R10
+     - The search ends on one side of the offset, so the residual spreads over a whole step.
+     - minor
+     - Residual target is one step plus DNL, 3.75 mV.
+     - offset bench, row ``residual_offset``
+   * - R11
+     - A wordline open for the whole high phase discharges every bitline of the row fully.
+     - minor
+     - The wordline pulse ends a fixed delay after SAE.
+     - macro bench, row ``supply_current``
+   * - S1
+     - If the replica bitline stays precharged during calibration, SAE never fires, every search
+       ends at code 0 or 31, CAL_DONE still rises after its count, and nominal amplifiers still read
+       all 128 bits, so no row notices a dead calibration.
+     - serious
+     - ``timing_control`` precharges the replica bitline from CLK on its own line, RPRE_N, in every
+       mode.
+     - macro bench, rows ``calibration_sae`` (an SAE pulse in every calibration cycle) and
+       ``calibration_centre`` (nominal trims within 3 codes of mid code)
+   * - S2
+     - Address k is row k at column k div 4, so a dead address bit or DOUT wired in reverse order
+       against DIN still stores and returns every checkerboard word.
+     - serious
+     - The bench also writes 0001, 0010, 0100 and 1000 across the four columns of row 5 and down
+       column 2 of rows 0, 4, 8 and 12, and reads them back.
+     - macro bench, figure ``walk_errors``, which is taken off ``bits_correct``

@@ -1,0 +1,205 @@
+"""Figures of the macro bench, from the waveforms that its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import pattern
+
+DATA_FILE = "macro.dat"
+CHECKED_GROUPS = ("checkerboard", "inverse")
+TRIM_BITS = 5
+MID_CODE = 15.5          # a balanced amplifier lands on 15 or 16
+
+
+class BadData(Exception):
+    pass
+
+
+def read_waves(path):
+    """{name: array} from ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = [_plain(name) for name in lines[0].split()]
+    if len(names) < 2 or names[0] != "time":
+        raise BadData(f"{path}: the first line must name time and the vectors, not {lines[0][:80]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise BadData(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(names):
+            raise BadData(f"{path}:{number}: {len(values)} values for {len(names)} names")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BadData(f"{path}: no waveform rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise BadData(f"{path}: a value is not finite, or time runs backwards")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _plain(name):
+    """v(xmacro.xcore.dl0) and xmacro.xcore.dl0 are both dl0; vdd#branch is i(vdd)."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    if name.endswith("#branch"):
+        name = f"i({name[:-7]})"
+    return name if name.startswith("i(") else name.split(".")[-1]
+
+
+def need(waves, name):
+    if name not in waves:
+        raise BadData(f"the waveforms hold no {name}")
+    return waves[name]
+
+
+def crossings(time, value, level, rising=None):
+    """Times at which value crosses level, linearly interpolated; rising True or False picks one direction."""
+    above = value > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        going_up = bool(above[index + 1])
+        if rising is not None and going_up != rising:
+            continue
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        found.append(time[index] + share * (time[index + 1] - time[index]))
+    return found
+
+
+def level_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def average(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    points_t = np.concatenate(([start], time[inside], [stop]))
+    points_v = np.concatenate(([level_at(time, value, start)], value[inside], [level_at(time, value, stop)]))
+    return float(np.sum((points_v[1:] + points_v[:-1]) / 2 * np.diff(points_t)) / (stop - start))
+
+
+def clock_edges(waves, half):
+    return crossings(waves["time"], need(waves, "clk"), half, rising=True)
+
+
+def edge_near(edges, nominal, tolerance):
+    near = [edge for edge in edges if abs(edge - nominal) < tolerance]
+    if not near:
+        raise BadData(f"no clock edge near {nominal * 1e9:.2f} ns")
+    return near[0]
+
+
+def reads(waves, vdd):
+    """One record per read bit: group, whether it is right, the access time and the split at SAE."""
+    time, half = waves["time"], vdd / 2
+    ns, period = 1e-9, pattern.PERIOD_NS * 1e-9
+    edges = clock_edges(waves, half)
+    records, previous = [], None
+    for index, cycle in enumerate(pattern.sequence()):
+        if cycle.write:
+            continue
+        start = edge_near(edges, pattern.rise_ns(index) * ns, period / 4)
+        stop = start + period / 2
+        sae = [edge for edge in crossings(time, need(waves, "sae"), half, rising=True) if start < edge < stop]
+        for bit in range(pattern.BITS):
+            dout = need(waves, f"dout{bit}")
+            expected = cycle.data >> bit & 1
+            moved = [edge for edge in crossings(time, dout, half) if start < edge < stop]
+            toward = [edge for edge in crossings(time, dout, half, rising=bool(expected)) if start < edge < stop]
+            settled = (level_at(time, dout, stop) > half) == bool(expected)
+            if cycle.group in CHECKED_GROUPS or previous is None:
+                right = settled and bool(toward)
+            else:
+                changes = expected != (previous >> bit & 1)
+                right = settled and len(moved) == int(changes)
+            split = None
+            if sae:
+                split = abs(level_at(time, need(waves, f"dl{bit}"), sae[0]) - level_at(time, need(waves, f"dlb{bit}"), sae[0]))
+            records.append({"group": cycle.group, "right": right, "access": toward[0] - start if toward else None, "split": split})
+        previous = cycle.data
+    return records
+
+
+def calibration(waves, vdd):
+    """Clock cycles from reset release to CAL_DONE, and the cycles among them in which SAE never fired."""
+    time, half = waves["time"], vdd / 2
+    released = crossings(time, need(waves, "rst_n"), half, rising=True)
+    done = crossings(time, need(waves, "cal_done"), half, rising=True)
+    if not released:
+        raise BadData("RST_N never rises")
+    if not done:
+        return None, None
+    edges = [edge for edge in clock_edges(waves, half) if released[0] < edge < done[0]]
+    sae = crossings(time, need(waves, "sae"), half, rising=True)
+    period = pattern.PERIOD_NS * 1e-9
+    missed = sum(1 for edge in edges if not any(edge < pulse < edge + period / 2 for pulse in sae))
+    return len(edges), missed
+
+
+def trim_codes(waves, vdd):
+    codes = []
+    for amplifier in range(4):
+        bits = [level_at(waves["time"], need(waves, f"trim{amplifier * TRIM_BITS + bit}"), waves["time"][-1]) > vdd / 2
+                for bit in range(TRIM_BITS)]
+        codes.append(sum(int(bit) << position for position, bit in enumerate(bits)))
+    return codes
+
+
+def figures(waves, vdd):
+    records = reads(waves, vdd)
+    checked = [record for record in records if record["group"] in CHECKED_GROUPS]
+    walk = [record for record in records if record["group"] == "walk"]
+    expected = 2 * pattern.WORDS * pattern.BITS
+    if len(checked) != expected:
+        raise BadData(f"{len(checked)} checked read bits, not {expected}")
+    walk_errors = sum(not record["right"] for record in walk)
+    correct = sum(record["right"] for record in checked)
+    found = {"bits_correct": max(0, correct - walk_errors), "checkerboard_errors": expected - correct, "walk_errors": walk_errors}
+
+    accesses = [record["access"] for record in checked if record["access"] is not None]
+    if accesses:
+        found["access_ns"] = max(accesses) * 1e9
+    splits = [record["split"] for record in checked if record["split"] is not None]
+    if splits:
+        found["split_mv"] = min(splits) * 1e3
+    found["sae_missing"] = sum(record["split"] is None for record in checked)
+
+    cycles, missed = calibration(waves, vdd)
+    if cycles is not None:
+        found["cal_cycles"] = cycles
+        found["cal_sae_missed"] = missed
+    codes = trim_codes(waves, vdd)
+    for amplifier, code in enumerate(codes):
+        found[f"trim_code{amplifier}"] = code
+    found["trim_off_mid"] = max(max(0.0, abs(code - MID_CODE) - 0.5) for code in codes)
+
+    start, stop = (value * 1e-9 for value in pattern.pattern_window_ns())
+    found["supply_ua"] = -average(waves["time"], need(waves, "i(vdd)"), start, stop) * 1e6
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        found = figures(read_waves(folder / DATA_FILE), vdd)
+    except (BadData, KeyError, ValueError) as error:
+        print(f"macro figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from secalis import macro, pattern
+
+VDD = 1.2
+NS = 1e-9
+STEP = 0.02 * NS
+
+
+def square(time, edges, start_level, edge=0.05 * NS):
+    """A 0-to-VDD signal that toggles at each listed time."""
+    points_t, points_v, level = [0.0], [start_level * VDD], start_level
+    for when in sorted(edges):
+        points_t += [when - edge / 2, when + edge / 2]
+        points_v += [level * VDD, (1 - level) * VDD]
+        level = 1 - level
+    points_t.append(time[-1])
+    points_v.append(level * VDD)
+    return np.interp(time, points_t, points_v)
+
+
+def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, codes=(15, 16, 15, 16)):
+    """Waves of a working macro; the options break it in one way each."""
+    time = np.arange(0, pattern.stop_ns() * NS, STEP)
+    rises = [pattern.rise_ns(index) * NS for index in range(len(pattern.sequence()) + 1)]
+    waves = {"time": time}
+    waves["clk"] = square(time, [edge for rise in rises for edge in (rise, rise + 10 * NS)], 0)
+    waves["rst_n"] = square(time, [pattern.RESET_RELEASE_NS * NS], 0)
+    waves["cal_done"] = square(time, [171 * NS], 0)
+
+    sae_edges, outputs = [], {bit: [] for bit in range(4)}
+    level = {bit: 0 for bit in range(4)}
+    for index, cycle in enumerate(pattern.sequence()):
+        rise = rises[index]
+        if not cycle.write or index < pattern.PATTERN_START_CYCLE:
+            sae_edges += [rise + 0.8 * NS, rise + 10 * NS]
+        if cycle.write:
+            continue
+        for bit in range(4):
+            source = swap[bit] if swap else bit
+            want = cycle.data >> source & 1
+            delay = access_ns + (late[1] if late and late[0] == index else 0)
+            if want != level[bit] and bit not in dead_bits:
+                outputs[bit].append(rise + delay * NS)
+                level[bit] = want
+    waves["sae"] = square(time, sae_edges, 0)
+    for bit in range(4):
+        waves[f"dout{bit}"] = square(time, outputs[bit], 0)
+        waves[f"dl{bit}"] = np.full_like(time, VDD)
+        waves[f"dlb{bit}"] = np.full_like(time, VDD - split_v)
+    for amplifier, code in enumerate(codes):
+        for bit in range(5):
+            waves[f"trim{amplifier * 5 + bit}"] = np.full_like(time, VDD * (code >> bit & 1))
+    waves["i(vdd)"] = np.full_like(time, -120e-6)
+    return waves
+
+
+@pytest.fixture(scope="module")
+def good():
+    return macro.figures(synthetic(), VDD)
+
+
+def test_crossings_interpolate_and_pick_direction():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 1.0, 0.0])
+    assert macro.crossings(time, value, 0.25) == pytest.approx([0.25, 1.75])
+    assert macro.crossings(time, value, 0.25, rising=True) == pytest.approx([0.25])
+    assert macro.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_average_of_a_ramp():
+    time = np.linspace(0, 4, 401)
+    assert macro.average(time, time, 1.0, 3.0) == pytest.approx(2.0)
+    assert macro.average(time, 2 * time, 1.0, 3.0) == pytest.approx(4.0)
+
+
+def test_working_macro(good):
+    assert good["bits_correct"] == 128
+    assert good["walk_errors"] == 0
+    assert good["access_ns"] == pytest.approx(1.5, abs=0.03)
+    assert good["split_mv"] == pytest.approx(120, abs=1)
+    assert good["supply_ua"] == pytest.approx(120, rel=1e-3)
+    assert good["cal_cycles"] == 7
+    assert good["cal_sae_missed"] == 0
+    assert good["trim_off_mid"] == 0
+
+
+def test_dead_read_path_fails_every_bit_it_holds():
+    found = macro.figures(synthetic(dead_bits=(2,)), VDD)
+    assert found["checkerboard_errors"] == 32
+    assert found["bits_correct"] < 128 - 32
+
+
+def test_swapped_data_bits_fail_the_walk():
+    found = macro.figures(synthetic(swap=(3, 1, 2, 0)), VDD)
+    assert found["walk_errors"] > 0
+    assert found["bits_correct"] < 128
+
+
+@pytest.mark.parametrize("cycle", [29, 70])
+def test_access_is_the_worst_read_in_either_half(cycle):
+    found = macro.figures(synthetic(late=(cycle, 1.2)), VDD)
+    assert found["access_ns"] == pytest.approx(2.7, abs=0.03)
+
+
+def test_split_is_the_smallest():
+    assert macro.figures(synthetic(split_v=0.06), VDD)["split_mv"] == pytest.approx(60, abs=1)
+
+
+def test_trim_far_from_mid_code():
+    assert macro.figures(synthetic(codes=(0, 16, 15, 31)), VDD)["trim_off_mid"] == 15
+    assert macro.figures(synthetic(codes=(15, 16, 12, 16)), VDD)["trim_off_mid"] == 3
+
+
+def test_read_waves_round_trip(tmp_path):
+    path = tmp_path / "macro.dat"
+    path.write_text("time v(clk) xmacro.xcore.dl0 i(vdd)\n0 0 1.2 -1e-6\n1e-9 1.2 1.1 -2e-6\n")
+    waves = macro.read_waves(path)
+    assert set(waves) == {"time", "clk", "dl0", "i(vdd)"}
+    assert waves["dl0"][1] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("text", ["", "time clk\n", "time clk\n0 0\n1e-9 x\n", "time clk\n0 0\n1e-9\n",
+                                  "clk time\n0 0\n1 1\n", "time clk\n1 0\n0 1\n", "time clk\n0 nan\n1 1\n"])
+def test_garbled_waves_fail(tmp_path, text):
+    path = tmp_path / "macro.dat"
+    path.write_text(text)
+    with pytest.raises(macro.BadData):
+        macro.read_waves(path)
+
+
+def test_missing_file_and_vector_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert macro.main([str(tmp_path)]) == 1
+    waves = synthetic()
+    del waves["sae"]
+    with pytest.raises(macro.BadData):
+        macro.figures(waves, VDD)
+
+
+def test_pattern_flips_every_checked_read():
+    previous = None
+    for cycle in pattern.sequence():
+        if not cycle.write and cycle.group in ("checkerboard", "inverse"):
+            assert previous is not None and cycle.data == previous ^ 0b1111
+        if not cycle.write:
+            previous = cycle.data
+    checked = [cycle for cycle in pattern.sequence() if cycle.group == "checkerboard"]
+    assert {cycle.row for cycle in checked} == set(range(16))
+    assert {cycle.column for cycle in checked} == set(range(4))
