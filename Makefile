@@ -28,10 +28,13 @@ build/.xschem:
 	mkdir -p $@
 
 # GENERATED LEVELS
-generated: design/array.spice
+generated: design/array.spice benches/array_states.spice
 
 design/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@
+
+benches/array_states.spice: scripts/gen_array.py
+	$(PYTHON) $< --states xarray > $@
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp

@@ -19,15 +19,15 @@ class BadData(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, scale="time"):
     """{name: array} from ngspice's wrdata with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise BadData(f"no waveform file {path}")
     lines = path.read_text().split("\n")
     names = [_plain(name) for name in lines[0].split()]
-    if len(names) < 2 or names[0] != "time":
-        raise BadData(f"{path}: the first line must name time and the vectors, not {lines[0][:80]!r}")
+    if len(names) < 2 or names[0] != scale:
+        raise BadData(f"{path}: the first line must name {scale} and the vectors, not {lines[0][:80]!r}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -43,7 +43,7 @@ def read_waves(path):
         raise BadData(f"{path}: no waveform rows")
     table = np.array(rows)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
-        raise BadData(f"{path}: a value is not finite, or time runs backwards")
+        raise BadData(f"{path}: a value is not finite, or the {scale} runs backwards")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
