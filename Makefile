@@ -37,11 +37,26 @@ benches/array_states.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xarray > $@
 
 # CONTROLLER
-rtl: build/rtl/trim_calibrator.vvp
+rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so
 
 build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# BENCH STIMULUS
+# ngspice runs one Icarus simulation a process, which the controller takes, so the benches'
+# own search runs through Verilator. vlnggen names its library after a .v source.
+build/rtl/offset_search.so: benches/offset_search.sv
+	mkdir -p build/rtl/offset_search
+	cp $< build/rtl/offset_search/offset_search.v
+	cd build/rtl/offset_search && ngspice vlnggen offset_search.v > vlnggen.log
+	mv build/rtl/offset_search/offset_search.so $@
+
+build/rtl/trim_search.so: benches/offset_search.sv
+	mkdir -p build/rtl/trim_search
+	cp $< build/rtl/trim_search/offset_search.v
+	cd build/rtl/trim_search && ngspice vlnggen -- -GBITS=11 offset_search.v > vlnggen.log
+	mv build/rtl/trim_search/offset_search.so $@
 
 # MAIN JOB
 macro: netlists rtl generated

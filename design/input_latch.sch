@@ -122,3 +122,18 @@ C {lab_pin.sym} 1580 330 2 0 {name=l70 lab=QB}
 C {lab_pin.sym} 1580 390 2 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1580 360 2 0 {name=l72 lab=VSS}
 T {W 0.4u: 2 NAND2 inputs and 20 um wire} 1710 350 0 0 0.2 0.2 {}
+C {capa.sym} -400 600 0 0 {name=C1 value=1f m=1}
+C {lab_pin.sym} -400 570 0 0 {name=lc1 lab=D}
+C {lab_pin.sym} -400 630 0 0 {name=lv1 lab=VSS}
+C {capa.sym} -300 600 0 0 {name=C2 value=0.5f m=1}
+C {lab_pin.sym} -300 570 0 0 {name=lc2 lab=store}
+C {lab_pin.sym} -300 630 0 0 {name=lv2 lab=VSS}
+C {capa.sym} -200 600 0 0 {name=C3 value=3f m=1}
+C {lab_pin.sym} -200 570 0 0 {name=lc3 lab=Q}
+C {lab_pin.sym} -200 630 0 0 {name=lv3 lab=VSS}
+C {capa.sym} -100 600 0 0 {name=C4 value=3f m=1}
+C {lab_pin.sym} -100 570 0 0 {name=lc4 lab=QB}
+C {lab_pin.sym} -100 630 0 0 {name=lv4 lab=VSS}
+T {C1 1f: 5 um from the pin
+C2 0.5f: short Metal1 inside the latch
+C3, C4 3f: 15 um of Metal2 to the decoders at 0.2 fF/um} -440 660 0 0 0.2 0.2 {}

@@ -72,3 +72,14 @@ C {lab_pin.sym} 540 330 2 0 {name=l38 lab=WL}
 C {lab_pin.sym} 540 390 2 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 540 360 2 0 {name=l40 lab=VSS}
 T {W 1u: pulls WL below 10% quickly} 670 350 0 0 0.2 0.2 {}
+C {capa.sym} -400 600 0 0 {name=C1 value=0.5f m=1}
+C {lab_pin.sym} -400 570 0 0 {name=lc1 lab=select}
+C {lab_pin.sym} -400 630 0 0 {name=lv1 lab=VSS}
+C {capa.sym} -300 600 0 0 {name=C2 value=0.5f m=1}
+C {lab_pin.sym} -300 570 0 0 {name=lc2 lab=select_b}
+C {lab_pin.sym} -300 630 0 0 {name=lv2 lab=VSS}
+C {capa.sym} -200 600 0 0 {name=C3 value=1f m=1}
+C {lab_pin.sym} -200 570 0 0 {name=lc3 lab=WL}
+C {lab_pin.sym} -200 630 0 0 {name=lv3 lab=VSS}
+T {C1, C2 0.5f: short Metal1 inside the driver
+C3 1f: 5 um of Metal2 from the driver to the first cell, the rest of WL is in each bitcell} -440 660 0 0 0.2 0.2 {}

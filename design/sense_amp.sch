@@ -80,6 +80,21 @@ C {lab_pin.sym} 480 -400 0 0 {name=l41 lab=SAE}
 C {lab_pin.sym} 520 -430 2 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l43 lab=LATB}
 C {lab_pin.sym} 520 -400 2 0 {name=l44 lab=VDD}
+T {WIRE LOADS} -300 560 0 0 0.4 0.4 {}
+C {capa.sym} -200 700 0 0 {name=C1 value=4f m=1}
+C {lab_pin.sym} -200 670 0 0 {name=lc1 lab=INT}
+C {lab_pin.sym} -200 730 0 0 {name=lv1 lab=VSS}
+C {capa.sym} -100 700 0 0 {name=C2 value=4f m=1}
+C {lab_pin.sym} -100 670 0 0 {name=lc2 lab=INTB}
+C {lab_pin.sym} -100 730 0 0 {name=lv2 lab=VSS}
+C {capa.sym} 0 700 0 0 {name=C3 value=1.5f m=1}
+C {lab_pin.sym} 0 670 0 0 {name=lc3 lab=LAT}
+C {lab_pin.sym} 0 730 0 0 {name=lv3 lab=VSS}
+C {capa.sym} 100 700 0 0 {name=C4 value=1.5f m=1}
+C {lab_pin.sym} 100 670 0 0 {name=lc4 lab=LATB}
+C {lab_pin.sym} 100 730 0 0 {name=lv4 lab=VSS}
+T {C1, C2 4f: 20 um of Metal1 along the trim bank at 0.2 fF/um
+C3, C4 1.5f: 8 um of Metal1 across the latch and to its inverters} -240 760 0 0 0.2 0.2 {}
 T {TRIM INVERTERS} 600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=M200 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -460 0 0 {name=l45 lab=TRIM0}
@@ -498,47 +513,70 @@ C {lab_pin.sym} 3080 670 0 0 {name=l369 lab=INTB}
 C {lab_pin.sym} 3120 640 2 0 {name=l370 lab=TRIMD4}
 C {lab_pin.sym} 3120 700 2 0 {name=l371 lab=TRIMD4}
 C {lab_pin.sym} 3120 670 2 0 {name=l372 lab=VSS}
+T {LATCH INPUT INVERTERS} -2000 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 -300 0 0 {name=M54 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1820 -300 0 0 {name=l421 lab=LAT}
+C {lab_pin.sym} -1780 -330 2 0 {name=l422 lab=VDD}
+C {lab_pin.sym} -1780 -270 2 0 {name=l423 lab=SET}
+C {lab_pin.sym} -1780 -300 2 0 {name=l424 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 -150 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1820 -150 0 0 {name=l425 lab=LAT}
+C {lab_pin.sym} -1780 -180 2 0 {name=l426 lab=SET}
+C {lab_pin.sym} -1780 -120 2 0 {name=l427 lab=VSS}
+C {lab_pin.sym} -1780 -150 2 0 {name=l428 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 100 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1820 100 0 0 {name=l429 lab=LATB}
+C {lab_pin.sym} -1780 70 2 0 {name=l430 lab=VDD}
+C {lab_pin.sym} -1780 130 2 0 {name=l431 lab=RESET}
+C {lab_pin.sym} -1780 100 2 0 {name=l432 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 250 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1820 250 0 0 {name=l433 lab=LATB}
+C {lab_pin.sym} -1780 220 2 0 {name=l434 lab=RESET}
+C {lab_pin.sym} -1780 280 2 0 {name=l435 lab=VSS}
+C {lab_pin.sym} -1780 250 2 0 {name=l436 lab=VSS}
+T {The inverters keep the latch off LAT and LATB, because the gate load
+of a latch that sits on them depends on its state and repeats the last decision.} -2000 380 0 0 0.2 0.2 {}
 T {SR LATCH} -1500 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -300 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1320 -300 0 0 {name=l373 lab=LAT}
-C {lab_pin.sym} -1280 -330 2 0 {name=l374 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -300 0 0 {name=M40 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1320 -300 0 0 {name=l373 lab=RESET}
+C {lab_pin.sym} -1280 -330 2 0 {name=l374 lab=QSTACK}
 C {lab_pin.sym} -1280 -270 2 0 {name=l375 lab=Q}
 C {lab_pin.sym} -1280 -300 2 0 {name=l376 lab=VDD}
-T {NAND, LAT side} -1190 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -300 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR, Q side, W 1.2u: two in series} -1190 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -300 0 0 {name=M41 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1120 -300 0 0 {name=l377 lab=QB}
 C {lab_pin.sym} -1080 -330 2 0 {name=l378 lab=VDD}
-C {lab_pin.sym} -1080 -270 2 0 {name=l379 lab=Q}
+C {lab_pin.sym} -1080 -270 2 0 {name=l379 lab=QSTACK}
 C {lab_pin.sym} -1080 -300 2 0 {name=l380 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -150 0 0 {name=M42 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1220 -150 0 0 {name=l381 lab=LAT}
+C {lab_pin.sym} -1220 -150 0 0 {name=l381 lab=RESET}
 C {lab_pin.sym} -1180 -180 2 0 {name=l382 lab=Q}
-C {lab_pin.sym} -1180 -120 2 0 {name=l383 lab=SETN}
+C {lab_pin.sym} -1180 -120 2 0 {name=l383 lab=VSS}
 C {lab_pin.sym} -1180 -150 2 0 {name=l384 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -50 0 0 {name=M43 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1220 -50 0 0 {name=l385 lab=QB}
-C {lab_pin.sym} -1180 -80 2 0 {name=l386 lab=SETN}
+C {lab_pin.sym} -1180 -80 2 0 {name=l386 lab=Q}
 C {lab_pin.sym} -1180 -20 2 0 {name=l387 lab=VSS}
 C {lab_pin.sym} -1180 -50 2 0 {name=l388 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1300 100 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1320 100 0 0 {name=l389 lab=LATB}
-C {lab_pin.sym} -1280 70 2 0 {name=l390 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 100 0 0 {name=M44 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1320 100 0 0 {name=l389 lab=SET}
+C {lab_pin.sym} -1280 70 2 0 {name=l390 lab=QBSTACK}
 C {lab_pin.sym} -1280 130 2 0 {name=l391 lab=QB}
 C {lab_pin.sym} -1280 100 2 0 {name=l392 lab=VDD}
-T {NAND, LATB side} -1190 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 100 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR, QB side, as the Q side} -1190 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 100 0 0 {name=M45 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1120 100 0 0 {name=l393 lab=Q}
 C {lab_pin.sym} -1080 70 2 0 {name=l394 lab=VDD}
-C {lab_pin.sym} -1080 130 2 0 {name=l395 lab=QB}
+C {lab_pin.sym} -1080 130 2 0 {name=l395 lab=QBSTACK}
 C {lab_pin.sym} -1080 100 2 0 {name=l396 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 250 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1220 250 0 0 {name=l397 lab=LATB}
+C {lab_pin.sym} -1220 250 0 0 {name=l397 lab=SET}
 C {lab_pin.sym} -1180 220 2 0 {name=l398 lab=QB}
-C {lab_pin.sym} -1180 280 2 0 {name=l399 lab=RESETN}
+C {lab_pin.sym} -1180 280 2 0 {name=l399 lab=VSS}
 C {lab_pin.sym} -1180 250 2 0 {name=l400 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 350 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1220 350 0 0 {name=l401 lab=Q}
-C {lab_pin.sym} -1180 320 2 0 {name=l402 lab=RESETN}
+C {lab_pin.sym} -1180 320 2 0 {name=l402 lab=QB}
 C {lab_pin.sym} -1180 380 2 0 {name=l403 lab=VSS}
 C {lab_pin.sym} -1180 350 2 0 {name=l404 lab=VSS}
 T {DOUT DRIVER} -1500 500 0 0 0.4 0.4 {}

@@ -138,24 +138,12 @@ C {lab_pin.sym} 1060 -30 2 0 {name=l76 lab=VDD}
 C {lab_pin.sym} 1060 30 2 0 {name=l77 lab=precharge}
 C {lab_pin.sym} 1060 0 2 0 {name=l78 lab=VDD}
 T {W 1u: precharge restart edge} 1190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 0 {name=l79 lab=cal_held_b}
-C {lab_pin.sym} 1060 90 2 0 {name=l80 lab=VDD}
-C {lab_pin.sym} 1060 150 2 0 {name=l81 lab=precharge}
-C {lab_pin.sym} 1060 120 2 0 {name=l82 lab=VDD}
-T {W 1u: precharge restart edge} 1190 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=M21 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 240 0 0 {name=M21 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 240 0 0 {name=l83 lab=clk_i}
 C {lab_pin.sym} 1060 210 2 0 {name=l84 lab=precharge}
-C {lab_pin.sym} 1060 270 2 0 {name=l85 lab=precharge_n1}
+C {lab_pin.sym} 1060 270 2 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1060 240 2 0 {name=l86 lab=VSS}
-T {W 1.5u: 2-stack into a 10 fF final gate} 1190 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=M22 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 360 0 0 {name=l87 lab=cal_held_b}
-C {lab_pin.sym} 1060 330 2 0 {name=l88 lab=precharge_n1}
-C {lab_pin.sym} 1060 390 2 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 1060 360 2 0 {name=l90 lab=VSS}
-T {W 1.5u: 2-stack into a 10 fF final gate} 1190 350 0 0 0.2 0.2 {}
+T {W 0.75u: inverter into a 10 fF final gate} 1190 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=M23 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 480 0 0 {name=l91 lab=precharge}
 C {lab_pin.sym} 1060 450 2 0 {name=l92 lab=VDD}

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and by arithmetic on kit data, and a
-second reading of the plan added S1 and S2. Each finding below is closed in the plan or in the
-circuit, and the last column names the bench or run that covers it in this release. Rows are named
-as in ``signoff/secalis.toml``.
+second reading of the plan added S1 and S2. B1 and B2 were found later by the offset bench, and B1
+changes the plan's calibration timing. That change has not had a review of its own. Each finding
+below is closed in the plan or in the circuit, or stays open on the pending list, and the last
+column names the bench or run that covers it. Rows are named as in ``signoff/secalis.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -93,3 +94,19 @@ as in ``signoff/secalis.toml``.
      - The bench also writes 0001, 0010, 0100 and 1000 across the four columns of row 5 and down
        column 2 of rows 0, 4, 8 and 12, and reads them back.
      - macro bench, figure ``walk_errors``, which is taken off ``bits_correct``
+   * - B1
+     - With CAL holding PRE_N low all cycle, the amplifier decides with the precharge and
+       equalizers on during calibration and with them off in a read. The two offsets differ by up
+       to about 4.5 mV, and one sample at typical was left with 6.1 mV of residual.
+     - serious
+     - ``timing_control`` releases PRE_N in the high phase of CLK in calibration too. The
+       wordlines stay off, so the bitlines float at the precharge level as in a read.
+     - offset bench, row ``residual_offset``; macro bench, rows ``calibration_sae`` and
+       ``calibration_centre``
+   * - B2
+     - The NAND SR latch loaded LAT and LATB by its stored state, which gave the amplifier more
+       than 8 mV of hysteresis.
+     - serious
+     - LAT and LATB drive two inverters, which set a NOR SR latch.
+     - offset bench, before and after searches in one transient
+

@@ -1,0 +1,34 @@
+// Successive-approximation search of a sense amplifier's input offset, for ngspice's d_cosim.
+`timescale 1ps/1ps
+module offset_search #(
+  parameter int BITS = 10
+) (
+  input  logic [2:0]      inputs,   // {decision, search, clk}
+  output logic [BITS-1:0] outputs   // input code, mid-scale is zero
+);
+
+  logic clk, search, decision;
+  logic [BITS-1:0] code = 1'b1 << (BITS - 1);
+  logic [BITS-1:0] test_bit = 1'b1 << (BITS - 1);
+
+  assign clk = inputs[0];
+  assign search = inputs[1];
+  assign decision = inputs[2];
+  assign outputs = code;
+
+  // A decision of 1 means the input was above the offset, so the bit under test is cleared.
+  // The code then ends one step below the offset, and holds until search drops.
+  always_ff @(negedge clk or negedge search) begin
+    if (!search) begin
+      code     <= 1'b1 << (BITS - 1);
+      test_bit <= 1'b1 << (BITS - 1);
+    end else if (test_bit != '0) begin
+      if (decision)
+        code <= (code & ~test_bit) | (test_bit >> 1);
+      else
+        code <= code | (test_bit >> 1);
+      test_bit <= test_bit >> 1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met while building Secalis, with its cause and the fix that went in.
+
+## Macro bench
+
+- **The first macro run did not finish in 40 minutes.** ngspice lowers trtol to 1 whenever XSPICE
+  devices are present (the controller's bridges and d_cosim), and with reltol 1e-4 the whole macro
+  took over 35 CPU minutes before signoff's time-out stopped it. A 60 ns slice showed about five
+  Newton iterations per time point and 17 ms per matrix load. See doc/runs.md for the options that
+  the bench now uses and the runs that show they do not move its figures.
+- **A copied run folder ran without the controller.** d_cosim reads the compiled controller through
+  a link that signoff places in each run folder. A hand copy without the link ran with every trim
+  line undefined at VDD/2, which drew crowbar current in the kit buffers and doubled the Newton
+  iterations. Hand reruns now link the controller in first.
+
+## Sense amplifier and calibration
+
+- **The amplifier repeated its last decision.** The NAND SR latch sat directly on LAT and LATB, and
+  its gate load there depended on its stored state. The offset bench saw more than 8 mV of
+  hysteresis, which corrupted every search. LAT and LATB now drive two inverters, which set a NOR
+  SR latch.
+- **Calibration and reads saw different offsets.** CAL held PRE_N low for the whole cycle, so the
+  amplifier decided with the precharge and equalizers on during calibration and with them off in a
+  read. The offset differed by up to about 4.5 mV between the two conditions, and one mismatch
+  sample at typical ended with a residual of 6.1 mV. `timing_control` now releases the precharge
+  in the high phase of CLK in calibration too, while the wordlines stay off, and the same sample
+  ends at 1.6 mV.
+- **The trim step spreads too far over the corners (open).** The trim bench gives 2.35 mV at
+  typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot. A spread of 2.7 times can't fit the 2.0
+  to 3.0 mV window by the unit size, which is already the smallest device, so the amplifier's bias
+  must change. The rows stay on the pending list.
+
+## Array benches
+
+- **Standby cells powered up metastable.** A symmetric cell started from an operating point sits
+  at its metastable point and draws crowbar current, which would swamp the leakage that the standby
+  bench measures. `scripts/gen_array.py --states` now writes a checkerboard of initial conditions,
+  which the standby bench includes.
+
+## Offset and trim benches
+
+- **Icarus runs once a process.** ngspice's Icarus interface cannot start a second simulation in
+  the same process, and the controller already uses it. The benches' search module runs through
+  Verilator instead.
+- **Two d_cosim instances in call place 1 crashed ngspice.** The search takes place 2.
+- **vlnggen built a library named only `.so`.** It takes the name from a `.v` source, so the
+  Makefile compiles a copy under that name.
+- **A print went missing and stray files appeared.** Inside `.control`, `>` in a `let` is output
+  redirection. The decks compare with `gt`, `lt` and `ge`.
+- **reltol 1e-3 moved a calibration code.** In the offset bench it ended nominal calibration on
+  code 14 with 4.6 mV of residual, against code 15 and 1.4 mV at 1e-4, so the benches keep 1e-4.
+
+## Measurement code
+
+- **The SNM post-processor found no lobe on ideal curves.** The first version needed three
+  crossings of the two transfer curves, but ideal curves meet at the ends of the sweep, where no
+  sign change is seen. An end of the sweep at which the curves meet now counts as a crossing, and a
+  test with steep inverters of known thresholds covers it.
