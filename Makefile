@@ -28,7 +28,7 @@ build/.xschem:
 	mkdir -p $@
 
 # GENERATED LEVELS
-generated: design/array.spice benches/array_states.spice
+generated: design/array.spice benches/array_states.spice benches/macro_stimulus.spice
 
 design/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@

@@ -38,6 +38,9 @@ xload_done next_done cal_done vdd 0 sg13g2_buf_1
 .tran 50p {tstop}
 
 .control
+* XSPICE lowers trtol to 1, which doubles the time points. Set back to 7, it moved no decision
+* of the offset bench.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,10 @@ Secalis sense amplifier offset before and after calibration, one column slice
 .param tstop={25.7*tclk}
 
 * SUPPLY
-vdd vdd 0 {vdd}
+* The supply ramps up before the first clock. Started from an operating point at full supply,
+* the output latch can sit metastable, and two fast_hot samples then stopped on a time step too
+* small as it resolved across the decision bridge's threshold.
+vdd vdd 0 pwl(0 0 2n {vdd})
 
 * CLOCK AND PHASES
 * SAE fires once a cycle after a replica-like delay and ends with CLK. PRE_N follows CLK, as

@@ -7,7 +7,7 @@ ain [CAL_CLK RST_N Q3 Q2 Q1 Q0] [clk_d rst_n_d q3_d q2_d q1_d q0_d] calibrator_i
 
 * CONTROLLER
 * d_cosim lists a vector's bits from the most significant one down.
-.model calibrator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_calibrator.vvp"]
+.model calibrator_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_calibrator.vvp"] delay=100p
 artl [q3_d q2_d q1_d q0_d rst_n_d clk_d] [cal_done_d cal_d trim19_d trim18_d trim17_d trim16_d trim15_d trim14_d trim13_d trim12_d trim11_d trim10_d trim9_d trim8_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] calibrator_rtl
 
 * OUTPUT BRIDGES

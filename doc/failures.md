@@ -9,6 +9,10 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
   took over 35 CPU minutes before signoff's time-out stopped it. A 60 ns slice showed about five
   Newton iterations per time point and 17 ms per matrix load. See doc/runs.md for the options that
   the bench now uses and the runs that show they do not move its figures.
+- **A longer largest time step broke the corner runs.** With the largest step raised from 50 ps to
+  0.5 ns, slow_cold and fast_hot stopped during the supply ramp on a time step too small, at about
+  5 ns, while the same decks with 50 ps ran on. The bench keeps the step of 50 ps that its
+  `.tran` line gives.
 - **A copied run folder ran without the controller.** d_cosim reads the compiled controller through
   a link that signoff places in each run folder. A hand copy without the link ran with every trim
   line undefined at VDD/2, which drew crowbar current in the kit buffers and doubled the Newton
@@ -30,6 +34,15 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
   typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot. A spread of 2.7 times can't fit the 2.0
   to 3.0 mV window by the unit size, which is already the smallest device, so the amplifier's bias
   must change. The rows stay on the pending list.
+
+- **Two fast_hot offset samples stopped on a time step too small.** The controller's d_cosim
+  instance kept its default output delay of 1 ns, so its first outputs reached the kit buffers
+  from an undefined level 1.3 ns into the run, while the amplifiers were still settling. It now
+  has a delay of 100 ps, like the benches' own search, and both samples run. Two other samples
+  then stopped at 0.43 ns, because an operating point at full supply can leave the amplifier's
+  output latch metastable, and its slow resolution across the decision bridge's threshold gave
+  events too close together. The offset bench now ramps its supply up before the first clock, as
+  the macro bench does, and all 40 fast_hot samples run.
 
 ## Array benches
 
