@@ -1,17 +1,18 @@
 .subckt secalis CLK RST_N WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 CAL_DONE VDD VSS
 
 * INPUT LATCHES
+* ngspice folds case, so a latched net must not share its pin's name (we and WE are one net).
 xlatch_addr0 ADDR0 CLK a0 a0b VDD VSS input_latch
 xlatch_addr1 ADDR1 CLK a1 a1b VDD VSS input_latch
 xlatch_addr2 ADDR2 CLK a2 a2b VDD VSS input_latch
 xlatch_addr3 ADDR3 CLK a3 a3b VDD VSS input_latch
 xlatch_addr4 ADDR4 CLK a4 a4b VDD VSS input_latch
 xlatch_addr5 ADDR5 CLK a5 a5b VDD VSS input_latch
-xlatch_we WE CLK we we_b VDD VSS input_latch
-xlatch_din0 DIN0 CLK din0 din0b VDD VSS input_latch
-xlatch_din1 DIN1 CLK din1 din1b VDD VSS input_latch
-xlatch_din2 DIN2 CLK din2 din2b VDD VSS input_latch
-xlatch_din3 DIN3 CLK din3 din3b VDD VSS input_latch
+xlatch_we WE CLK write write_b VDD VSS input_latch
+xlatch_din0 DIN0 CLK data0 data0_b VDD VSS input_latch
+xlatch_din1 DIN1 CLK data1 data1_b VDD VSS input_latch
+xlatch_din2 DIN2 CLK data2 data2_b VDD VSS input_latch
+xlatch_din3 DIN3 CLK data3 data3_b VDD VSS input_latch
 
 * ROW DECODE
 xpredecode_low a2 a2b a3 a3b pl_n0 pl_n1 pl_n2 pl_n3 VDD VSS predecoder
@@ -34,17 +35,17 @@ xrow14 pl_n2 ph_n3 wlen_n wl14 VDD VSS row_driver
 xrow15 pl_n3 ph_n3 wlen_n wl15 VDD VSS row_driver
 
 * COLUMN DECODE AND TIMING
-xcolumn a0 a0b a1 a1b we cal wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS column_decoder
-xtiming CLK cal we rbl pre_n rpre_n wlen_n rwl sae wen cal_clk VDD VSS timing_control
+xcolumn a0 a0b a1 a1b write cal wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS column_decoder
+xtiming CLK cal write rbl pre_n rpre_n wlen_n rwl sae wen cal_clk VDD VSS timing_control
 
 * ARRAY
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl pre_n rpre_n bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl VDD VSS array
 
 * WRITE DRIVERS
-xwrite0 din0 wen pre_n wd0 wdb0 VDD VSS write_driver
-xwrite1 din1 wen pre_n wd1 wdb1 VDD VSS write_driver
-xwrite2 din2 wen pre_n wd2 wdb2 VDD VSS write_driver
-xwrite3 din3 wen pre_n wd3 wdb3 VDD VSS write_driver
+xwrite0 data0 wen pre_n wd0 wdb0 VDD VSS write_driver
+xwrite1 data1 wen pre_n wd1 wdb1 VDD VSS write_driver
+xwrite2 data2 wen pre_n wd2 wdb2 VDD VSS write_driver
+xwrite3 data3 wen pre_n wd3 wdb3 VDD VSS write_driver
 
 * SENSE CORE
 xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n sae trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 wd0 wdb0 wd1 wdb1 wd2 wdb2 wd3 wdb3 q0 q1 q2 q3 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS sense_core
