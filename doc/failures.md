@@ -4,6 +4,13 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
 
 ## Macro bench
 
+- **Every checked read came back inverted.** In the macro netlist the latched write enable and data
+  were named `we` and `din0` to `din3`, beside the pins `WE` and `DIN0` to `DIN3`. ngspice folds
+  case, so each latch's output was shorted to its own pin, and the write driver saw each pin change
+  0.5 ns after the rising edge. Every write stored the next word, which in the checkerboard order is
+  the inverse, and the last write of a pass turned into a read. The latched nets are now `write`
+  and `data0` to `data3`, and the 330 ns debug run shows the data held through the write.
+
 - **The first macro run did not finish in 40 minutes.** ngspice lowers trtol to 1 whenever XSPICE
   devices are present (the controller's bridges and d_cosim), and with reltol 1e-4 the whole macro
   took over 35 CPU minutes before signoff's time-out stopped it. A 60 ns slice showed about five
@@ -43,6 +50,11 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
   output latch metastable, and its slow resolution across the decision bridge's threshold gave
   events too close together. The offset bench now ramps its supply up before the first clock, as
   the macro bench does, and all 40 fast_hot samples run.
+
+- **One sf_cold offset sample stopped on a time step too small at node SAE.** The bench drove SAE
+  through 300 ohms into nothing but the amplifier's gates, and the ramp of the supply met that
+  nearly bare node. SAE now carries a 4 fF wire load, as CLK does, in the offset and trim benches,
+  and the sample runs.
 
 ## Array benches
 

@@ -9,7 +9,7 @@ shared it.
 
 | Run | Command | Corners, samples | CPU time |
 |---|---|---|---|
-| macro | `signoff sim signoff/secalis.toml macro --corner typical` | typical, nominal | MACRO_CPU |
+| macro | `signoff sim signoff/secalis.toml macro --corner typical` | typical, nominal | 3477 s (58 minutes) alone, about 60 minutes a corner in CI |
 | offset | `signoff sim signoff/secalis.toml offset` | 5 corners x 40 samples | 28 to 30 s a sample |
 | trim | `signoff sim signoff/secalis.toml trim` | 5 corners, nominal | about 60 s a corner |
 | snm | `signoff sim signoff/secalis.toml snm` | 5 corners x 40 samples at 1.08 V | 0.9 s a sample |
@@ -19,10 +19,17 @@ shared it.
 The offset, trim, snm and standby benches ran together in one call with five cores. The call took
 6235 CPU seconds and 21 minutes of wall time.
 
+The whole CI (`.ci/run` in a clean clone of commit 215a682, with an empty HOME) took 23,639 CPU
+seconds and 64 minutes of wall time on eight cores. Each of its five macro runs took about 60 CPU
+minutes, and they set its length. It ended red on one offset sample at sf_cold, which stopped on a
+time step too small. The SAE wire load that mends it was added after that run, and the offset and
+trim benches were then run again in full (200 and 5 runs, `signoff sim signoff/secalis.toml offset
+trim`), every run giving its figures. The whole CI has not been run again since.
+
 ## Budgets
 
 The plan gives the macro bench 12 CPU minutes a corner and the offset bench 15 s a sample. Both are
-missed. MACRO_BUDGET_NOTE The offset bench takes about 30 s a sample, even after the cells of the
+missed. The macro bench took 58 CPU minutes at typical, nearly five times its budget. A 60 ns slice spent 17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) and took about five Newton iterations a time point, and the bench runs 1920 ns at a largest step of 50 ps. The offset bench takes about 30 s a sample, even after the cells of the
 three unselected columns were left out of its bitline load.
 
 ## Solver settings
@@ -32,4 +39,5 @@ back to 7 with `set xtrtol=7`. In the offset bench this halved the run time and 
 decisions and figures. A looser reltol (1e-3) was tried and rejected, because it moved a nominal
 calibration from code 15 to code 14.
 
-TMAX_NOTE
+A largest step of 0.5 ns in place of 50 ps was tried on the macro bench. slow_cold and fast_hot then
+stopped during the supply ramp on a time step too small, so the bench keeps 50 ps.
