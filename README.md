@@ -44,7 +44,8 @@ All figures come from the schematic netlists, since no block is drawn yet. The m
 standby and logic figures come from the CI run of commit 215a682 (`signoff run
 signoff/secalis.toml` in a clean clone). The offset and trim figures come from
 `signoff sim signoff/secalis.toml offset trim` on the released benches, after the SAE wire load was
-added to them. Mismatch runs use the fixed seeds 1 to 40.
+added to them. Mismatch runs use the fixed seeds 1 to 40, and their figure is the worst of the 40
+samples, or the mean minus 3 sigma for the SNM.
 
 | Figure | Limit | Typical | Worst over the five corners | Samples | Status |
 |---|---|---|---|---|---|
@@ -65,17 +66,19 @@ added to them. Mismatch runs use the fixed seeds 1 to 40.
 | Model against transistors, split at SAE | at most 10% | | | | not built, pending |
 
 The residual offset and read access rows are to be judged on the extracted sense core, which is not
-drawn yet, so their figures here are from the schematic. The split at SAE is above the plan's target of
-100 to 200 mV at every corner, so the replica column fires SAE later than planned. What is not built yet (the drawn sense core, the Python model, the reset test, the
-OpenROAD flow, the planted faults, the rule script and the datasheet) is listed in
-`signoff/pending`, which CI prints.
+drawn yet, so their figures here are from the schematic. The split at SAE is above the plan's
+target of 100 to 200 mV at every corner, so the replica column fires SAE later than planned. What
+is not built yet (the drawn sense core, the Python model, the reset test, the OpenROAD flow, the
+planted faults, the rule script and the datasheet) is listed in `signoff/pending`, which CI
+prints.
 
 ## Building and testing
 
     make            # netlists, controller, generated array, then the macro bench at typical
     make test       # what CI runs: every signoff configuration, the Python tests, the pending list
 
-Both need ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK
+Both need ngspice 45, xschem, Icarus Verilog, Verilator with g++ (for the benches' search module),
+Python 3 with NumPy and pytest, the IHP SG13G2 PDK
 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff
 run signoff/secalis.toml` judges every row of the specification over the corners and mismatch
 samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
