@@ -13,7 +13,7 @@ rclk clk_source clk 200
 cclk clk 0 4f
 vsae sae_source 0 pulse(0 {vdd} {tclk+tsae} {tedge} {tedge} {tclk/2-tsae-tedge} {tclk})
 rsae sae_source sae 300
-* Without the wire load of SAE one sf_cold sample stopped on a time step too small in the ramp.
+* SAE wire, as in the offset bench
 csae sae 0 4f
 rpre clk_source pre_n 300
 

@@ -96,8 +96,9 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - macro bench, figure ``walk_errors``, which is taken off ``bits_correct``
    * - B1
      - With CAL holding PRE_N low all cycle, the amplifier decides with the precharge and
-       equalizers on during calibration and with them off in a read. The two offsets differ by up
-       to about 4.5 mV, and one sample at typical was left with 6.1 mV of residual.
+       equalizers on during calibration and with them off in a read. In the offset bench on the
+       schematic at typical the two offsets differed by up to about 4.5 mV, and sample 2 was left
+       with 6.1 mV of residual.
      - serious
      - ``timing_control`` releases PRE_N in the high phase of CLK in calibration too. The
        wordlines stay off, so the bitlines float at the precharge level as in a read.
@@ -105,7 +106,7 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
        ``calibration_centre``
    * - B2
      - The NAND SR latch loaded LAT and LATB by its stored state, which gave the amplifier more
-       than 8 mV of hysteresis.
+       than 8 mV of hysteresis in the offset bench on the schematic at typical.
      - serious
      - LAT and LATB drive two inverters, which set a NOR SR latch.
      - offset bench, before and after searches in one transient

@@ -1,6 +1,9 @@
 # Design failures
 
-Each entry is a failure met while building Secalis, with its cause and the fix that went in.
+Each entry is a failure met while building Secalis, with its cause and the fix that went in. Every
+figure below comes from a simulation of the schematic netlists (nothing is drawn yet), by
+`signoff sim` on the bench that the entry names, or by a hand rerun of that bench's deck. The
+corner is typical and the amplifier nominal unless the entry names a corner or a sample.
 
 ## Macro bench
 
@@ -9,13 +12,15 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
   case, so each latch's output was shorted to its own pin, and the write driver saw each pin change
   0.5 ns after the rising edge. Every write stored the next word, which in the checkerboard order is
   the inverse, and the last write of a pass turned into a read. The latched nets are now `write`
-  and `data0` to `data3`, and the 330 ns debug run shows the data held through the write.
+  and `data0` to `data3`, and a 330 ns rerun of the macro deck at typical shows the data held through the write. The
+  whole macro bench in CI then read all 128 bits at every corner.
 
 - **The first macro run did not finish in 40 minutes.** ngspice lowers trtol to 1 whenever XSPICE
   devices are present (the controller's bridges and d_cosim), and with reltol 1e-4 the whole macro
-  took over 35 CPU minutes before signoff's time-out stopped it. A 60 ns slice showed about five
-  Newton iterations per time point and 17 ms per matrix load. See doc/runs.md for the options that
-  the bench now uses and the runs that show they do not move its figures.
+  took over 35 CPU minutes before signoff's time-out stopped it. A 60 ns slice of the deck showed
+  about five Newton iterations per time point and 17 ms per matrix load. The bench now sets trtol
+  back to 7, which the offset bench showed moves no decision there. It was not compared on the
+  macro bench itself, and the bench still takes about 58 CPU minutes (doc/runs.md).
 - **A longer largest time step broke the corner runs.** With the largest step raised from 50 ps to
   0.5 ns, slow_cold and fast_hot stopped during the supply ramp on a time step too small, at about
   5 ns, while the same decks with 50 ps ran on. The bench keeps the step of 50 ps that its
@@ -29,15 +34,16 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
 
 - **The amplifier repeated its last decision.** The NAND SR latch sat directly on LAT and LATB, and
   its gate load there depended on its stored state. The offset bench saw more than 8 mV of
-  hysteresis, which corrupted every search. LAT and LATB now drive two inverters, which set a NOR
+  hysteresis at typical, which corrupted every search. LAT and LATB now drive two inverters, which set a NOR
   SR latch.
 - **Calibration and reads saw different offsets.** CAL held PRE_N low for the whole cycle, so the
   amplifier decided with the precharge and equalizers on during calibration and with them off in a
-  read. The offset differed by up to about 4.5 mV between the two conditions, and one mismatch
-  sample at typical ended with a residual of 6.1 mV. `timing_control` now releases the precharge
+  read. In the offset bench at typical the offset differed by up to about 4.5 mV between the two
+  conditions, and mismatch sample 2 ended with a residual of 6.1 mV. `timing_control` now releases the precharge
   in the high phase of CLK in calibration too, while the wordlines stay off, and the same sample
   ends at 1.6 mV.
-- **The trim step spreads too far over the corners (open).** The trim bench gives 2.35 mV at
+- **The trim step spreads too far over the corners (open).** The trim bench (nominal amplifier)
+  gives 2.35 mV at
   typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot. A spread of 2.7 times can't fit the 2.0
   to 3.0 mV window by the unit size, which is already the smallest device, so the amplifier's bias
   must change. The rows stay on the pending list.
@@ -47,14 +53,15 @@ Each entry is a failure met while building Secalis, with its cause and the fix t
   from an undefined level 1.3 ns into the run, while the amplifiers were still settling. It now
   has a delay of 100 ps, like the benches' own search, and both samples run. Two other samples
   then stopped at 0.43 ns, because an operating point at full supply can leave the amplifier's
-  output latch metastable, and its slow resolution across the decision bridge's threshold gave
-  events too close together. The offset bench now ramps its supply up before the first clock, as
+  output latch metastable, and its slow resolution across the decision bridge's threshold most
+  likely gave events too close together (the mechanism was not traced further). The offset bench now ramps its supply up before the first clock, as
   the macro bench does, and all 40 fast_hot samples run.
 
-- **One sf_cold offset sample stopped on a time step too small at node SAE.** The bench drove SAE
-  through 300 ohms into nothing but the amplifier's gates, and the ramp of the supply met that
-  nearly bare node. SAE now carries a 4 fF wire load, as CLK does, in the offset and trim benches,
-  and the sample runs.
+- **One sf_cold offset sample stopped on a time step too small at node SAE.** This was sample 18 in the
+  CI run of commit 215a682. The bench drove SAE through 300 ohms into nothing but the amplifier's
+  gates. SAE now carries a 4 fF wire load, as CLK does, in the offset and trim benches. The sample
+  then runs, and so do all 200 offset samples and the five trim corners. Why the bare node failed
+  was not traced further.
 
 ## Array benches
 
