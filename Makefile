@@ -11,7 +11,7 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated macro test signoff pytest pending clean
+.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases clean
 
 all: netlists rtl generated macro
 
@@ -61,6 +61,12 @@ build/rtl/trim_search.so: benches/offset_search.sv
 # MAIN JOB
 macro: netlists rtl generated
 	signoff sim signoff/secalis.toml macro --corner $(CORNER)
+
+# REVIEW CASES
+# Deliberate test bugs of review cases S1 and S2, each on its own copy, through the macro bench at
+# one corner; about an hour of CPU each, so outside CI
+review-cases:
+	CORNER=$(CORNER) scripts/review_cases.sh
 
 # CI
 test: netlists rtl generated

@@ -86,14 +86,16 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - ``timing_control`` precharges the replica bitline from CLK on its own line, RPRE_N, in every
        mode.
      - macro bench, rows ``calibration_sae`` (an SAE pulse in every calibration cycle) and
-       ``calibration_centre`` (nominal trims within 3 codes of mid code)
+       ``calibration_centre`` (nominal trims within 3 codes of mid code); the three S1 runs of
+       ``make review-cases`` below
    * - S2
      - Address k is row k at column k div 4, so a dead address bit or DOUT wired in reverse order
        against DIN still stores and returns every checkerboard word.
      - serious
      - The bench also writes 0001, 0010, 0100 and 1000 across the four columns of row 5 and down
        column 2 of rows 0, 4, 8 and 12, and reads them back.
-     - macro bench, figure ``walk_errors``, which is taken off ``bits_correct``
+     - macro bench, figure ``walk_errors``, which is taken off ``bits_correct``; the three S2 runs
+       of ``make review-cases`` below
    * - B1
      - With CAL holding PRE_N low all cycle, the amplifier decides with the precharge and
        equalizers on during calibration and with them off in a read. In the offset bench on the
@@ -111,3 +113,52 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - LAT and LATB drive two inverters, which set a NOR SR latch.
      - offset bench, before and after searches in one transient
 
+Runs of the review cases
+------------------------
+
+Each case of S1 and S2 was planted as a deliberate test bug (``tests/cases/review/``) in its own
+copy of the project, and the macro bench ran on each copy at typical, on the schematic, with
+``make review-cases``. These runs are outside CI, since each is a whole macro run of about an hour
+of CPU. The figures below are what each run printed; the unpatched macro bench at typical in the CI
+run of commit d59017a gave 128 bits, 0 walk errors, 7 calibration cycles, 0 cycles without SAE and
+code 15 on all four amplifiers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Planted bug
+     - What the macro bench printed
+     - Rows missed
+   * - ``s1_replica_precharge_on_pre_n``: the replica precharge takes PRE_N with the real bitlines
+     - 128 bits, 0 walk errors, 7 calibration cycles, 0 without SAE, codes 15, 15, 15, 15
+     - none
+   * - ``s1_replica_precharge_held_in_calibration``: the replica precharge held on through
+       calibration, as the plan first wired it
+     - 128 bits, 0 walk errors, 7 calibration cycles, 0 without SAE, codes 15, 15, 15, 15
+     - none
+   * - ``s1_replica_wordline_off_in_calibration``: the replica wordline held off through
+       calibration, so that the replica bitline cannot fall
+     - 128 bits, 0 walk errors, 7 calibration cycles, 7 without SAE, codes 31, 31, 31, 31
+     - ``calibration_sae``, ``calibration_centre``
+   * - ``s2_dout_reversed``: DOUT[3:0] in reverse order against DIN[3:0]
+     - 104 bits, 0 checkerboard errors, 24 walk errors
+     - ``function_typical``, ``function_corners``
+   * - ``s2_column_address_dead``: the column decoder sees ADDR[1:0] = 00 always
+     - 118 bits, 0 checkerboard errors, 10 walk errors
+     - ``function_typical``, ``function_corners``
+   * - ``s2_row_address_high_dead``: the row decoder ignores ADDR[5:4]
+     - 118 bits, 0 checkerboard errors, 10 walk errors
+     - ``function_typical``, ``function_corners``
+
+The S2 runs bear the case out: the checkerboard and its inverse read back without an error under
+each of the three bugs, and only the walk patterns fail them. The first two S1 runs did not bear the
+case out in this circuit. PRE_N is released in the high phase of every calibration cycle since B1,
+so a replica precharge on PRE_N is released there too. With the precharge held on, SAE still fired
+in every calibration cycle, so the three replica cells on RWL pulled the replica bitline past the
+detect inverter of ``timing_control`` against the replica column's precharge pair (0.4 um PMOS
+each). That fight is ratioed, and it was run at typical only; RPRE_N follows CLK, so the replica
+precharge is off through the high phase in which RWL rises, and the circuit does not rely on that
+fight. The third S1 run shows the dead calibration that the case describes: SAE never fired while
+CAL was high, every search ended at code 31, CAL_DONE still rose after 7 cycles, and all 128 bits
+still read back, so only ``calibration_sae`` and ``calibration_centre`` failed it.

@@ -84,6 +84,11 @@ run signoff/secalis.toml` judges every row of the specification over the corners
 samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which `make test` prints at the end.
 
+`make review-cases` applies each deliberate test bug of review cases S1 and S2 (in
+`tests/cases/review/`) to its own copy of the project and runs the macro bench on it at typical.
+Each run is a whole macro run of about an hour of CPU, so these runs are not part of CI; their last
+results are in `doc/design_review.rst`.
+
 ## Layout of the repository
 
 | Path | Content |
@@ -96,4 +101,6 @@ everything that failed stands in `signoff/pending`, which `make test` prints at 
 | benches/ | ngspice decks and the controller's testbench |
 | secalis/ | the stimulus generator and the measurement code of the benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code; deliberate test bugs of the review cases in tests/cases/review |
+| scripts/ | the array generator and the runner of the review cases |
 | doc/ | design review, design failures, run times |

@@ -24,9 +24,21 @@ seconds and 64 minutes of wall time on eight cores. Each of its five macro runs 
 minutes, and they set its length. It ended red on one offset sample at sf_cold, which stopped on a
 time step too small. The SAE wire load that mends it was added after that run, and the offset and
 trim benches were then run again in full (200 and 5 runs, `signoff sim signoff/secalis.toml offset
-trim`), every run giving its figures. The whole CI was then run once more, on a clean clone of the
-commit that first carried this paragraph; its verdict and times are in that landing's closing note,
-so that this file need not change after the run it describes.
+trim`), every run giving its figures. The whole CI was then run once more, on a clean clone of commit
+d59017a with an empty HOME. Its sign-off ended SIGNOFF OPEN, every failed row standing in
+`signoff/pending`, and `make test` returned 0. It took 25,380 CPU seconds (user and system) and 81
+minutes of wall time, while the five review-case runs below shared the eight cores with it. Later
+whole CI runs are reported in each landing's closing note, so that this file need not change after
+the run it describes.
+
+## Review cases
+
+`make review-cases` runs the macro bench at typical on six copies of the project, each with one
+deliberate test bug of review cases S1 and S2 from `tests/cases/review/`. Five of them ran
+together, on five ngspice threads at a lower priority than the CI run above; the sixth,
+`s1_replica_wordline_off_in_calibration`, ran alone afterwards with
+`scripts/review_cases.sh tests/cases/review/s1_replica_wordline_off_in_calibration.patch`. Each
+took about an hour of CPU, as read from `ps` while they ran. What each run printed is in `doc/design_review.rst`.
 
 ## Budgets
 
