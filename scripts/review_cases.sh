@@ -11,19 +11,20 @@ cd "$(dirname "$0")/.."
 corner=${CORNER:-typical}
 jobs=${JOBS:-5}
 run_case() {
-  local patch=$1 name dir
+  local patch name dir
+  patch=$(realpath "$1")
   name=$(basename "$patch" .patch)
   dir=build/review/$name
   rm -rf "$dir" "$dir.log"
   mkdir -p "$dir"
   tar --exclude=./build --exclude=./.git -cf - . | tar -C "$dir" -xf -
-  if ! (cd "$dir" && patch -p1 --quiet < "../../../$patch" && make -s netlists rtl generated) > "$dir.log" 2>&1; then
+  if ! (cd "$dir" && patch -p1 --quiet < "$patch" && make -s netlists rtl generated) > "$dir.log" 2>&1; then
     echo "$name: the copy did not build, see $dir.log"
     return 1
   fi
-  # signoff sim exits 1 when a row is missed, which is what a planted bug should cause; a run
-  # that printed no figures is caught below
-  (cd "$dir" && signoff sim signoff/secalis.toml macro --corner "$corner") >> "$dir.log" 2>&1 || true
+  # the main job's bench run; signoff sim exits 1 when a row is missed, which is what a planted
+  # bug should cause, and a run that printed no figures is caught below
+  (cd "$dir" && make -s macro CORNER="$corner") >> "$dir.log" 2>&1 || true
 }
 export -f run_case
 export corner

@@ -89,3 +89,12 @@ corner is typical and the amplifier nominal unless the entry names a corner or a
   crossings of the two transfer curves, but ideal curves meet at the ends of the sweep, where no
   sign change is seen. An end of the sweep at which the curves meet now counts as a crossing, and a
   test with steep inverters of known thresholds covers it.
+- **The review-case runner took a missed row for a failed run.** `signoff sim` exits 1 when a row
+  is missed, which is what a planted bug is meant to cause, so the first runner reported every S2
+  case as a failed run although each had printed its figures. The runner now reads the figures and
+  the missed rows from each run's log, and only a run that printed no figures fails it.
+- **A copy of the review-case runner took / for the project.** The runner finds the project from
+  its own path. A copy started from /tmp took / as the project and began copying the whole file
+  system into /build; it was stopped and /build removed. The runner now stops unless it finds
+  signoff/secalis.toml and tests/cases/review where it stands, and it reads each patch by its full
+  path.

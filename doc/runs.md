@@ -34,11 +34,11 @@ the run it describes.
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
-deliberate test bug of review cases S1 and S2 from `tests/cases/review/`. Five of them ran
-together, on five ngspice threads at a lower priority than the CI run above; the sixth,
-`s1_replica_wordline_off_in_calibration`, ran alone afterwards with
-`scripts/review_cases.sh tests/cases/review/s1_replica_wordline_off_in_calibration.patch`. Each
-took about an hour of CPU, as read from `ps` while they ran. What each run printed is in `doc/design_review.rst`.
+deliberate test bug of review cases S1 and S2 from `tests/cases/review/`. Five of them ran together,
+on five ngspice threads at a lower priority than the CI run above; the sixth,
+`s1_replica_wordline_off_in_calibration`, ran alone afterwards with `scripts/review_cases.sh
+tests/cases/review/s1_replica_wordline_off_in_calibration.patch`. Each took about an hour of CPU, as
+read from `ps` while they ran. What each run printed is in `doc/design_review.rst`.
 
 ## Budgets
 
