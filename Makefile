@@ -11,7 +11,7 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases clean
+.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases rules clean
 
 all: netlists rtl generated macro
 
@@ -83,6 +83,15 @@ pytest:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# OWN RULE CHECKS
+# LU.b and the wide-metal spacing on the drawn cells. The two drawn cells are named even when
+# their GDS is missing, so that the script fails on them instead of checking nothing.
+DRAWN := column_mux sense_amp
+RULE_LAYOUTS = $(sort $(wildcard build/layout/*.gds) $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))))
+
+rules:
+	$(PYTHON) -m secalis.rules $(RULE_LAYOUTS)
 
 clean:
 	rm -rf build
