@@ -225,6 +225,12 @@ def test_garbled_file_fails(tmp_path):
     assert rules.main([str(path)]) == 2
 
 
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    assert rules.main([str(path)]) == 2
+
+
 def test_truncated_file_fails(tmp_path):
     path = as_gds("m1_space_0p21", tmp_path)
     path.write_bytes(path.read_bytes()[:200])
