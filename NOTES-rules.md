@@ -8,8 +8,8 @@ the violation count, and exits 1 on a violation and 2 on a layout it cannot read
 
 | command | result |
 | --- | --- |
-| `python3 -m pytest -q tests/test_rules.py` | 80 passed in 12.4 s |
-| `make pytest` | 107 passed in 17.9 s |
+| `python3 -m pytest -q tests/test_rules.py` | 81 passed in 13.3 s |
+| `make pytest` | 108 passed in 14.9 s |
 | `make rules` (no `build/layout` yet) | exit 2, "no layout file build/layout/column_mux.gds" and the same for sense_amp |
 
 Every factor-of-2 slip in `SLIPS` of `tests/test_rules.py` is caught by the cases. The number of
