@@ -11,6 +11,7 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=A1B}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=WE}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=CAL}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=WEN}
+C {ipin.sym} -200 680 0 0 {name=p18 lab=SAE}
 C {opin.sym} -200 280 0 0 {name=p8 lab=RSEL_N0}
 C {opin.sym} -200 320 0 0 {name=p9 lab=RSEL_N1}
 C {opin.sym} -200 360 0 0 {name=p10 lab=RSEL_N2}
@@ -22,18 +23,18 @@ C {opin.sym} -200 560 0 0 {name=p15 lab=WSEL3}
 C {iopin.sym} -200 600 0 0 {name=p16 lab=VDD}
 C {iopin.sym} -200 640 0 0 {name=p17 lab=VSS}
 T {READ ENABLE} -40 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=CAL}
 C {lab_pin.sym} 20 -30 2 0 {name=l2 lab=read_p1}
 C {lab_pin.sym} 20 30 2 0 {name=l3 lab=read}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
-T {W 0.8u: 2-stack rise} 150 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 1.2u: 3-stack rise} 150 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 120 0 0 {name=l5 lab=WE}
-C {lab_pin.sym} 20 90 2 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 20 90 2 0 {name=l6 lab=read_p2}
 C {lab_pin.sym} 20 150 2 0 {name=l7 lab=read_p1}
 C {lab_pin.sym} 20 120 2 0 {name=l8 lab=VDD}
-T {W 0.8u: 2-stack rise} 150 110 0 0 0.2 0.2 {}
+T {W 1.2u: 3-stack rise} 150 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 240 0 0 {name=l9 lab=CAL}
 C {lab_pin.sym} 20 210 2 0 {name=l10 lab=read}
@@ -542,3 +543,16 @@ C {capa.sym} 4600 960 0 0 {name=C8 m=1 value=12f}
 C {lab_pin.sym} 4600 930 2 0 {name=l335 lab=WSEL3}
 C {lab_pin.sym} 4600 990 2 0 {name=l336 lab=VSS}
 T {wire 60 um across the four groups at 0.2 fF/um} 4690 950 0 0 0.2 0.2 {}
+T {SAE ENDS THE READ SELECT} -40 660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=M81 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 760 0 0 {name=l401 lab=SAE}
+C {lab_pin.sym} 20 730 2 0 {name=l402 lab=VDD}
+C {lab_pin.sym} 20 790 2 0 {name=l403 lab=read_p2}
+C {lab_pin.sym} 20 760 2 0 {name=l404 lab=VDD}
+T {W 1.2u: 3-stack rise} 150 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 880 0 0 {name=l405 lab=SAE}
+C {lab_pin.sym} 20 850 2 0 {name=l406 lab=read}
+C {lab_pin.sym} 20 910 2 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 20 880 2 0 {name=l408 lab=VSS}
+T {W 0.3u: closes the read pass gates at SAE, so the latch kick stays off the bitlines} 150 870 0 0 0.2 0.2 {}

@@ -35,7 +35,7 @@ xrow14 pl_n2 ph_n3 wlen_n wl14 VDD VSS row_driver
 xrow15 pl_n3 ph_n3 wlen_n wl15 VDD VSS row_driver
 
 * COLUMN DECODE AND TIMING
-xcolumn a0 a0b a1 a1b write cal wen rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS column_decoder
+xcolumn a0 a0b a1 a1b write cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 VDD VSS column_decoder
 xtiming CLK cal write rbl pre_n rpre_n wlen_n rwl sae wen cal_clk VDD VSS timing_control
 
 * ARRAY

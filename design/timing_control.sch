@@ -233,11 +233,11 @@ C {lab_pin.sym} 2100 30 2 0 {name=l145 lab=replica_access}
 C {lab_pin.sym} 2100 0 2 0 {name=l146 lab=VDD}
 T {W 0.4u: light load, matches WLEN_N delay} 2230 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 120 0 0 {name=M36 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 120 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 2060 120 0 0 {name=l147 lab=write_only}
 C {lab_pin.sym} 2100 90 2 0 {name=l148 lab=VDD}
 C {lab_pin.sym} 2100 150 2 0 {name=l149 lab=replica_access_p1}
 C {lab_pin.sym} 2100 120 2 0 {name=l150 lab=VDD}
-T {W 0.4u: light load, matches WLEN_N delay} 2230 110 0 0 0.2 0.2 {}
+T {W 0.4u: write_only keeps RWL low in writes} 2230 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 240 0 0 {name=M37 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 240 0 0 {name=l151 lab=access_b}
 C {lab_pin.sym} 2100 210 2 0 {name=l152 lab=replica_access}
@@ -245,11 +245,11 @@ C {lab_pin.sym} 2100 270 2 0 {name=l153 lab=VSS}
 C {lab_pin.sym} 2100 240 2 0 {name=l154 lab=VSS}
 T {W 0.15u: copy of access NOR} 2230 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 360 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 360 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 2060 360 0 0 {name=l155 lab=write_only}
 C {lab_pin.sym} 2100 330 2 0 {name=l156 lab=replica_access}
 C {lab_pin.sym} 2100 390 2 0 {name=l157 lab=VSS}
 C {lab_pin.sym} 2100 360 2 0 {name=l158 lab=VSS}
-T {W 0.15u: copy of access NOR} 2230 350 0 0 0.2 0.2 {}
+T {W 0.15u: write_only keeps RWL low in writes} 2230 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 480 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 480 0 0 {name=l159 lab=replica_access}
 C {lab_pin.sym} 2100 450 2 0 {name=l160 lab=VDD}
@@ -327,18 +327,6 @@ C {lab_pin.sym} 2520 450 2 0 {name=l207 lab=RWL}
 C {lab_pin.sym} 2520 510 2 0 {name=l208 lab=VSS}
 T {route 20 um to the replica column at 0.2 fF/um} 2610 470 0 0 0.2 0.2 {}
 T {SENSE ENABLE} 3000 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 0 0 0 {name=M51 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 0 0 0 {name=l209 lab=RBL}
-C {lab_pin.sym} 3060 -30 2 0 {name=l210 lab=VDD}
-C {lab_pin.sym} 3060 30 2 0 {name=l211 lab=detect}
-C {lab_pin.sym} 3060 0 2 0 {name=l212 lab=VDD}
-T {W 0.6u: sets the trip point with n} 3190 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 120 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 0 {name=l213 lab=RBL}
-C {lab_pin.sym} 3060 90 2 0 {name=l214 lab=detect}
-C {lab_pin.sym} 3060 150 2 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 3060 120 2 0 {name=l216 lab=VSS}
-T {W 0.3u: trip point near VDD/2} 3190 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 240 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 240 0 0 {name=l217 lab=WE}
 C {lab_pin.sym} 3060 210 2 0 {name=l218 lab=VDD}
@@ -363,54 +351,18 @@ C {lab_pin.sym} 3060 570 2 0 {name=l230 lab=sense_allow_n1}
 C {lab_pin.sym} 3060 630 2 0 {name=l231 lab=VSS}
 C {lab_pin.sym} 3060 600 2 0 {name=l232 lab=VSS}
 T {W 0.3u: mode, set before CLK} 3190 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 720 0 0 {name=M57 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 720 0 0 {name=l233 lab=detect}
-C {lab_pin.sym} 3060 690 2 0 {name=l234 lab=VDD}
-C {lab_pin.sym} 3060 750 2 0 {name=l235 lab=sense_b}
-C {lab_pin.sym} 3060 720 2 0 {name=l236 lab=VDD}
-T {W 0.8u: SAE fall at CLK fall} 3190 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 840 0 0 {name=M58 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 840 0 0 {name=l237 lab=clk_i}
-C {lab_pin.sym} 3060 810 2 0 {name=l238 lab=VDD}
-C {lab_pin.sym} 3060 870 2 0 {name=l239 lab=sense_b}
-C {lab_pin.sym} 3060 840 2 0 {name=l240 lab=VDD}
-T {W 0.8u: SAE fall at CLK fall} 3190 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3040 960 0 0 {name=M59 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 960 0 0 {name=l241 lab=sense_allow}
-C {lab_pin.sym} 3060 930 2 0 {name=l242 lab=VDD}
-C {lab_pin.sym} 3060 990 2 0 {name=l243 lab=sense_b}
-C {lab_pin.sym} 3060 960 2 0 {name=l244 lab=VDD}
-T {W 0.8u: SAE fall at CLK fall} 3190 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 1080 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1080 0 0 {name=l245 lab=detect}
-C {lab_pin.sym} 3060 1050 2 0 {name=l246 lab=sense_b}
-C {lab_pin.sym} 3060 1110 2 0 {name=l247 lab=sense_b_n1}
-C {lab_pin.sym} 3060 1080 2 0 {name=l248 lab=VSS}
-T {W 1u: 3-stack, detect at output} 3190 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 1200 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1200 0 0 {name=l249 lab=clk_i}
-C {lab_pin.sym} 3060 1170 2 0 {name=l250 lab=sense_b_n1}
-C {lab_pin.sym} 3060 1230 2 0 {name=l251 lab=sense_b_n2}
-C {lab_pin.sym} 3060 1200 2 0 {name=l252 lab=VSS}
-T {W 1u: 3-stack, detect at output} 3190 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 1320 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 1320 0 0 {name=l253 lab=sense_allow}
-C {lab_pin.sym} 3060 1290 2 0 {name=l254 lab=sense_b_n2}
-C {lab_pin.sym} 3060 1350 2 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 3060 1320 2 0 {name=l256 lab=VSS}
-T {W 1u: 3-stack, detect at output} 3190 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3480 0 0 0 {name=M63 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3460 0 0 0 {name=l257 lab=sense_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 0 0 0 {name=M63 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3460 0 0 0 {name=l257 lab=RBL}
 C {lab_pin.sym} 3500 -30 2 0 {name=l258 lab=VDD}
 C {lab_pin.sym} 3500 30 2 0 {name=l259 lab=SAE}
 C {lab_pin.sym} 3500 0 2 0 {name=l260 lab=VDD}
-T {W 3u: 4 amplifier tails and wire in 60 ps} 3630 -10 0 0 0.2 0.2 {}
+T {W 6u: trips high on RBL and drives 4 tails and wire in one stage} 3630 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 120 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3460 120 0 0 {name=l261 lab=sense_b}
+C {lab_pin.sym} 3460 120 0 0 {name=l261 lab=RBL}
 C {lab_pin.sym} 3500 90 2 0 {name=l262 lab=SAE}
 C {lab_pin.sym} 3500 150 2 0 {name=l263 lab=VSS}
 C {lab_pin.sym} 3500 120 2 0 {name=l264 lab=VSS}
-T {W 1u: resets amplifiers at CLK fall} 3630 110 0 0 0.2 0.2 {}
+T {W 1u: holds SAE low until RBL falls, resets it at precharge} 3630 110 0 0 0.2 0.2 {}
 C {capa.sym} 3480 240 0 0 {name=C5 m=1 value=8f}
 C {lab_pin.sym} 3480 210 2 0 {name=l265 lab=SAE}
 C {lab_pin.sym} 3480 270 2 0 {name=l266 lab=VSS}
@@ -441,24 +393,12 @@ C {lab_pin.sym} 4020 390 2 0 {name=l281 lab=VSS}
 C {lab_pin.sym} 4020 360 2 0 {name=l282 lab=VSS}
 T {L 0.5u: read delay} 4150 350 0 0 0.2 0.2 {}
 T {WRITE PULSE END} 4480 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4520 0 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4500 0 0 0 {name=l283 lab=detect}
-C {lab_pin.sym} 4540 -30 2 0 {name=l284 lab=VDD}
-C {lab_pin.sym} 4540 30 2 0 {name=l285 lab=detect_b}
-C {lab_pin.sym} 4540 0 2 0 {name=l286 lab=VDD}
-T {W 0.3u: 2x n for mobility} 4670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4520 120 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 120 0 0 {name=l287 lab=detect}
-C {lab_pin.sym} 4540 90 2 0 {name=l288 lab=detect_b}
-C {lab_pin.sym} 4540 150 2 0 {name=l289 lab=VSS}
-C {lab_pin.sym} 4540 120 2 0 {name=l290 lab=VSS}
-T {W 0.15u: light} 4670 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 240 0 0 {name=M71 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4500 240 0 0 {name=l291 lab=detect_b}
+C {lab_pin.sym} 4500 240 0 0 {name=l291 lab=clk_b}
 C {lab_pin.sym} 4540 210 2 0 {name=l292 lab=write_delay0_p1}
 C {lab_pin.sym} 4540 270 2 0 {name=l293 lab=write_delay0}
 C {lab_pin.sym} 4540 240 2 0 {name=l294 lab=VDD}
-T {W 0.3u: 2-stack} 4670 230 0 0 0.2 0.2 {}
+T {W 0.3u: write timing from CLK, held to its fall} 4670 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4520 360 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4500 360 0 0 {name=l295 lab=sense_allow}
 C {lab_pin.sym} 4540 330 2 0 {name=l296 lab=VDD}
@@ -466,11 +406,11 @@ C {lab_pin.sym} 4540 390 2 0 {name=l297 lab=write_delay0_p1}
 C {lab_pin.sym} 4540 360 2 0 {name=l298 lab=VDD}
 T {W 0.3u: 2-stack} 4670 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 480 0 0 {name=M73 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4500 480 0 0 {name=l299 lab=detect_b}
+C {lab_pin.sym} 4500 480 0 0 {name=l299 lab=clk_b}
 C {lab_pin.sym} 4540 450 2 0 {name=l300 lab=write_delay0}
 C {lab_pin.sym} 4540 510 2 0 {name=l301 lab=VSS}
 C {lab_pin.sym} 4540 480 2 0 {name=l302 lab=VSS}
-T {W 0.15u: write detect} 4670 470 0 0 0.2 0.2 {}
+T {W 0.15u: write timing from CLK, held to its fall} 4670 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4520 600 0 0 {name=M74 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 600 0 0 {name=l303 lab=sense_allow}
 C {lab_pin.sym} 4540 570 2 0 {name=l304 lab=write_delay0}
@@ -540,12 +480,12 @@ T {L 1u: write delay} 5110 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4960 480 0 0 {name=M85 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 480 0 0 {name=l347 lab=write_delay5}
 C {lab_pin.sym} 4980 450 2 0 {name=l348 lab=VDD}
-C {lab_pin.sym} 4980 510 2 0 {name=l349 lab=write_done}
+C {lab_pin.sym} 4980 510 2 0 {name=l349 lab=write_delay6}
 C {lab_pin.sym} 4980 480 2 0 {name=l350 lab=VDD}
 T {L 1u: write delay} 5110 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4960 600 0 0 {name=M86 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4940 600 0 0 {name=l351 lab=write_delay5}
-C {lab_pin.sym} 4980 570 2 0 {name=l352 lab=write_done}
+C {lab_pin.sym} 4980 570 2 0 {name=l352 lab=write_delay6}
 C {lab_pin.sym} 4980 630 2 0 {name=l353 lab=VSS}
 C {lab_pin.sym} 4980 600 2 0 {name=l354 lab=VSS}
 T {L 1u: write delay} 5110 590 0 0 0.2 0.2 {}
@@ -655,3 +595,39 @@ C {capa.sym} 6000 720 0 0 {name=C7 m=1 value=4f}
 C {lab_pin.sym} 6000 690 2 0 {name=l421 lab=CAL_CLK}
 C {lab_pin.sym} 6000 750 2 0 {name=l422 lab=VSS}
 T {wire 20 um to the calibrator at 0.2 fF/um} 6090 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 1440 0 0 {name=M103 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 1440 0 0 {name=l1374 lab=write_delay6}
+C {lab_pin.sym} 4980 1410 2 0 {name=l1375 lab=VDD}
+C {lab_pin.sym} 4980 1470 2 0 {name=l1376 lab=write_delay7}
+C {lab_pin.sym} 4980 1440 2 0 {name=l1377 lab=VDD}
+T {L 1u: write delay, replaces the replica detect} 5110 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1560 0 0 {name=M104 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4940 1560 0 0 {name=l1378 lab=write_delay6}
+C {lab_pin.sym} 4980 1530 2 0 {name=l1379 lab=write_delay7}
+C {lab_pin.sym} 4980 1590 2 0 {name=l1380 lab=VSS}
+C {lab_pin.sym} 4980 1560 2 0 {name=l1381 lab=VSS}
+T {L 1u: write delay, replaces the replica detect} 5110 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 1680 0 0 {name=M105 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4940 1680 0 0 {name=l1382 lab=write_delay7}
+C {lab_pin.sym} 4980 1650 2 0 {name=l1383 lab=VDD}
+C {lab_pin.sym} 4980 1710 2 0 {name=l1384 lab=write_done}
+C {lab_pin.sym} 4980 1680 2 0 {name=l1385 lab=VDD}
+T {L 1u: write delay, replaces the replica detect} 5110 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1800 0 0 {name=M106 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4940 1800 0 0 {name=l1386 lab=write_delay7}
+C {lab_pin.sym} 4980 1770 2 0 {name=l1387 lab=write_done}
+C {lab_pin.sym} 4980 1830 2 0 {name=l1388 lab=VSS}
+C {lab_pin.sym} 4980 1800 2 0 {name=l1389 lab=VSS}
+T {L 1u: write delay, replaces the replica detect} 5110 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 0 0 0 {name=M107 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 0 0 0 {name=l1390 lab=sense_allow}
+C {lab_pin.sym} 3060 -30 2 0 {name=l1391 lab=VDD}
+C {lab_pin.sym} 3060 30 2 0 {name=l1392 lab=write_only}
+C {lab_pin.sym} 3060 0 2 0 {name=l1393 lab=VDD}
+T {W 0.3u: mode, set before CLK} 3190 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 120 0 0 {name=M108 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 120 0 0 {name=l1394 lab=sense_allow}
+C {lab_pin.sym} 3060 90 2 0 {name=l1395 lab=write_only}
+C {lab_pin.sym} 3060 150 2 0 {name=l1396 lab=VSS}
+C {lab_pin.sym} 3060 120 2 0 {name=l1397 lab=VSS}
+T {W 0.15u: mode, set before CLK} 3190 110 0 0 0.2 0.2 {}

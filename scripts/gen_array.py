@@ -6,9 +6,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Replica cells on RWL; the rest of the replica column has its wordline on VSS. Three cells
-# discharge RBL to the sensing threshold while a real column splits by 100 to 200 mV.
-N_REPLICA = 3
+# Replica cells on RWL; the rest of the replica column has its wordline on VSS. Eight cells
+# pull RBL through the SAE inverter's threshold while a real column splits by 60 to 150 mV on
+# DL/DLB (issue 6, part 2); the count is tuned in the macro bench runs of doc/runs.md.
+N_REPLICA = 8
 
 
 def states(instance):

@@ -13,6 +13,7 @@ DATA_FILE = "macro.dat"
 CHECKED_GROUPS = ("checkerboard", "inverse")
 TRIM_BITS = 5
 MID_CODE = 15.5          # a balanced amplifier lands on 15 or 16
+DIP_WINDOW_NS = 1.0      # the wordline falls within this of SAE
 
 
 class BadData(Exception):
@@ -121,12 +122,26 @@ def reads(waves, vdd):
             else:
                 changes = expected != (previous >> bit & 1)
                 right = settled and len(moved) == int(changes)
-            split = None
+            split = bitline_split = dip = None
             if sae:
                 split = abs(level_at(time, need(waves, f"dl{bit}"), sae[0]) - level_at(time, need(waves, f"dlb{bit}"), sae[0]))
-            records.append({"group": cycle.group, "right": right, "access": toward[0] - start if toward else None, "split": split})
+                pair = pattern.COLUMNS_PER_BIT * bit + cycle.column
+                bitline, bitline_b = need(waves, f"bl{pair}"), need(waves, f"blb{pair}")
+                bitline_split = abs(level_at(time, bitline, sae[0]) - level_at(time, bitline_b, sae[0]))
+                dip = high_line_dip(time, bitline, bitline_b, sae[0])
+            records.append({"group": cycle.group, "right": right, "access": toward[0] - start if toward else None,
+                            "split": split, "bitline_split": bitline_split, "dip": dip})
         previous = cycle.data
     return records
+
+
+def high_line_dip(time, bitline, bitline_b, sae):
+    """Fall of the selected bitline that must stay high, from its level at SAE over the next DIP_WINDOW_NS."""
+    start_bl, start_blb = level_at(time, bitline, sae), level_at(time, bitline_b, sae)
+    high, start = (bitline, start_bl) if start_bl > start_blb else (bitline_b, start_blb)
+    inside = (time >= sae) & (time <= sae + DIP_WINDOW_NS * 1e-9)
+    lowest = min(start, float(np.min(high[inside]))) if np.any(inside) else start
+    return start - lowest
 
 
 def calibration(waves, vdd):
@@ -171,6 +186,12 @@ def figures(waves, vdd):
     splits = [record["split"] for record in checked if record["split"] is not None]
     if splits:
         found["split_mv"] = min(splits) * 1e3
+        found["split_max_mv"] = max(splits) * 1e3
+    bitline_splits = [record["bitline_split"] for record in checked if record["bitline_split"] is not None]
+    if bitline_splits:
+        found["bl_split_mv"] = min(bitline_splits) * 1e3
+        found["bl_split_max_mv"] = max(bitline_splits) * 1e3
+        found["bl_dip_mv"] = max(record["dip"] for record in checked if record["dip"] is not None) * 1e3
     found["sae_missing"] = sum(record["split"] is None for record in checked)
 
     cycles, missed = calibration(waves, vdd)

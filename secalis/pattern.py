@@ -11,6 +11,7 @@ RESET_RELEASE_NS = 35.0
 PATTERN_START_CYCLE = 12
 WORDS = 16
 BITS = 4
+COLUMNS_PER_BIT = 4
 
 # Every read of the checkerboard and of its inverse flips all four bits
 ORDER = [0, 1, 2, 3, 5, 4, 7, 6, 8, 9, 10, 11, 13, 12, 15, 14]

@@ -20,7 +20,16 @@ def square(time, edges, start_level, edge=0.05 * NS):
     return np.interp(time, points_t, points_v)
 
 
-def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, codes=(15, 16, 15, 16)):
+def pulses(time, windows, depth):
+    """VDD with a drop of depth inside each (start, stop) window."""
+    level = np.full_like(time, VDD)
+    for start, stop in windows:
+        level[(time >= start) & (time < stop)] -= depth
+    return level
+
+
+def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, codes=(15, 16, 15, 16),
+              bitline_split_v=0.16, wide=None, dip=None):
     """Waves of a working macro; the options break it in one way each."""
     time = np.arange(0, pattern.stop_ns() * NS, STEP)
     rises = [pattern.rise_ns(index) * NS for index in range(len(pattern.sequence()) + 1)]
@@ -49,6 +58,23 @@ def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, c
         waves[f"dout{bit}"] = square(time, outputs[bit], 0)
         waves[f"dl{bit}"] = np.full_like(time, VDD)
         waves[f"dlb{bit}"] = np.full_like(time, VDD - split_v)
+        if wide:
+            waves[f"dlb{bit}"] -= pulses(time, [(rises[wide[0]], rises[wide[0]] + 10 * NS)], -wide[1]) - VDD
+
+    # Only the selected pair splits, so a wrong column shows as no split
+    windows = {pair: [] for pair in range(16)}
+    dips = {pair: [] for pair in range(16)}
+    for index, cycle in enumerate(pattern.sequence()):
+        if cycle.write:
+            continue
+        for bit in range(4):
+            pair = 4 * bit + cycle.column
+            windows[pair].append((rises[index], rises[index] + 10 * NS))
+            if dip and dip[0] == index:
+                dips[pair].append((rises[index] + 1.0 * NS, rises[index] + 1.3 * NS))
+    for pair in range(16):
+        waves[f"bl{pair}"] = pulses(time, dips[pair], dip[1] if dip else 0)
+        waves[f"blb{pair}"] = pulses(time, windows[pair], bitline_split_v)
     for amplifier, code in enumerate(codes):
         for bit in range(5):
             waves[f"trim{amplifier * 5 + bit}"] = np.full_like(time, VDD * (code >> bit & 1))
@@ -106,6 +132,25 @@ def test_access_is_the_worst_read_in_either_half(cycle):
 
 def test_split_is_the_smallest():
     assert macro.figures(synthetic(split_v=0.06), VDD)["split_mv"] == pytest.approx(60, abs=1)
+
+
+def test_bitline_split_is_on_the_selected_pair():
+    found = macro.figures(synthetic(bitline_split_v=0.09), VDD)
+    assert found["bl_split_mv"] == pytest.approx(90, abs=1)
+    assert found["bl_split_max_mv"] == pytest.approx(90, abs=1)
+    assert found["bl_dip_mv"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("cycle", [29, 70])
+def test_split_max_is_the_largest_in_either_half(cycle):
+    found = macro.figures(synthetic(wide=(cycle, 0.1)), VDD)
+    assert found["split_max_mv"] == pytest.approx(220, abs=1)
+    assert found["split_mv"] == pytest.approx(120, abs=1)
+
+
+@pytest.mark.parametrize("cycle", [29, 70])
+def test_dip_of_the_high_bitline_after_sae(cycle):
+    assert macro.figures(synthetic(dip=(cycle, 0.3)), VDD)["bl_dip_mv"] == pytest.approx(300, abs=2)
 
 
 def test_trim_far_from_mid_code():
