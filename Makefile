@@ -28,13 +28,16 @@ build/.xschem:
 	mkdir -p $@
 
 # GENERATED LEVELS
-generated: design/array.spice benches/array_states.spice benches/macro_stimulus.spice
+generated: design/array.spice benches/array_states.spice benches/macro_states.spice benches/macro_stimulus.spice
 
 design/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@
 
 benches/array_states.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xarray > $@
+
+benches/macro_states.spice: scripts/gen_array.py
+	$(PYTHON) $< --states xmacro.xarray > $@
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so
