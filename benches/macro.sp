@@ -32,6 +32,8 @@ xload2 next2 dout2 vdd 0 sg13g2_buf_1
 xload3 next3 dout3 vdd 0 sg13g2_buf_1
 xload_done next_done cal_done vdd 0 sg13g2_buf_1
 
+* SAVED NODES
+* Row 5 is read in every pass, so its storage nodes show what the bitline dip at SAE does to a cell
 .save v(clk) v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(xmacro.sae)
 + v(xmacro.xcore.dl0) v(xmacro.xcore.dlb0) v(xmacro.xcore.dl1) v(xmacro.xcore.dlb1)
 + v(xmacro.xcore.dl2) v(xmacro.xcore.dlb2) v(xmacro.xcore.dl3) v(xmacro.xcore.dlb3)
@@ -43,7 +45,18 @@ xload_done next_done cal_done vdd 0 sg13g2_buf_1
 + v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7)
 + v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11)
 + v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15)
-* KLU cuts the factor time to a tenth. The largest step of 1 ns only lengthens the steps between
++ v(xmacro.xarray.xcell_5_0.q) v(xmacro.xarray.xcell_5_0.qb) v(xmacro.xarray.xcell_5_1.q)
++ v(xmacro.xarray.xcell_5_1.qb) v(xmacro.xarray.xcell_5_2.q) v(xmacro.xarray.xcell_5_2.qb)
++ v(xmacro.xarray.xcell_5_3.q) v(xmacro.xarray.xcell_5_3.qb) v(xmacro.xarray.xcell_5_4.q)
++ v(xmacro.xarray.xcell_5_4.qb) v(xmacro.xarray.xcell_5_5.q) v(xmacro.xarray.xcell_5_5.qb)
++ v(xmacro.xarray.xcell_5_6.q) v(xmacro.xarray.xcell_5_6.qb) v(xmacro.xarray.xcell_5_7.q)
++ v(xmacro.xarray.xcell_5_7.qb) v(xmacro.xarray.xcell_5_8.q) v(xmacro.xarray.xcell_5_8.qb)
++ v(xmacro.xarray.xcell_5_9.q) v(xmacro.xarray.xcell_5_9.qb) v(xmacro.xarray.xcell_5_10.q)
++ v(xmacro.xarray.xcell_5_10.qb) v(xmacro.xarray.xcell_5_11.q) v(xmacro.xarray.xcell_5_11.qb)
++ v(xmacro.xarray.xcell_5_12.q) v(xmacro.xarray.xcell_5_12.qb) v(xmacro.xarray.xcell_5_13.q)
++ v(xmacro.xarray.xcell_5_13.qb) v(xmacro.xarray.xcell_5_14.q) v(xmacro.xarray.xcell_5_14.qb)
++ v(xmacro.xarray.xcell_5_15.q) v(xmacro.xarray.xcell_5_15.qb)
+* KLU cuts the factor time to about an eighth. The largest step of 1 ns only lengthens the steps between
 * events, and in a 300 ns run at sf_cold it left every saved point of the events unchanged.
 .option klu
 .tran 1n {tstop}
@@ -65,5 +78,16 @@ wrdata macro.dat v(clk) v(rst_n) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3)
 + xmacro.bl4 xmacro.blb4 xmacro.bl5 xmacro.blb5 xmacro.bl6 xmacro.blb6 xmacro.bl7 xmacro.blb7
 + xmacro.bl8 xmacro.blb8 xmacro.bl9 xmacro.blb9 xmacro.bl10 xmacro.blb10 xmacro.bl11 xmacro.blb11
 + xmacro.bl12 xmacro.blb12 xmacro.bl13 xmacro.blb13 xmacro.bl14 xmacro.blb14 xmacro.bl15 xmacro.blb15
++ xmacro.xarray.xcell_5_0.q xmacro.xarray.xcell_5_0.qb xmacro.xarray.xcell_5_1.q
++ xmacro.xarray.xcell_5_1.qb xmacro.xarray.xcell_5_2.q xmacro.xarray.xcell_5_2.qb
++ xmacro.xarray.xcell_5_3.q xmacro.xarray.xcell_5_3.qb xmacro.xarray.xcell_5_4.q
++ xmacro.xarray.xcell_5_4.qb xmacro.xarray.xcell_5_5.q xmacro.xarray.xcell_5_5.qb
++ xmacro.xarray.xcell_5_6.q xmacro.xarray.xcell_5_6.qb xmacro.xarray.xcell_5_7.q
++ xmacro.xarray.xcell_5_7.qb xmacro.xarray.xcell_5_8.q xmacro.xarray.xcell_5_8.qb
++ xmacro.xarray.xcell_5_9.q xmacro.xarray.xcell_5_9.qb xmacro.xarray.xcell_5_10.q
++ xmacro.xarray.xcell_5_10.qb xmacro.xarray.xcell_5_11.q xmacro.xarray.xcell_5_11.qb
++ xmacro.xarray.xcell_5_12.q xmacro.xarray.xcell_5_12.qb xmacro.xarray.xcell_5_13.q
++ xmacro.xarray.xcell_5_13.qb xmacro.xarray.xcell_5_14.q xmacro.xarray.xcell_5_14.qb
++ xmacro.xarray.xcell_5_15.q xmacro.xarray.xcell_5_15.qb
 .endc
 .end

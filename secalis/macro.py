@@ -49,13 +49,21 @@ def read_waves(path, scale="time"):
 
 
 def _plain(name):
-    """v(xmacro.xcore.dl0) and xmacro.xcore.dl0 are both dl0; vdd#branch is i(vdd)."""
+    """v(xmacro.xcore.dl0) and xmacro.xcore.dl0 are both dl0; vdd#branch is i(vdd).
+
+    A storage node keeps its cell, so xmacro.xarray.xcell_5_2.q is cell_5_2.q.
+    """
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
     if name.endswith("#branch"):
         name = f"i({name[:-7]})"
-    return name if name.startswith("i(") else name.split(".")[-1]
+    if name.startswith("i("):
+        return name
+    parts = name.split(".")
+    if len(parts) >= 2 and parts[-2].startswith("xcell_"):
+        return f"{parts[-2][1:]}.{parts[-1]}"
+    return parts[-1]
 
 
 def need(waves, name):
@@ -122,21 +130,24 @@ def reads(waves, vdd):
             else:
                 changes = expected != (previous >> bit & 1)
                 right = settled and len(moved) == int(changes)
-            split = bitline_split = dip = None
+            split = bitline_split = dip = droop = None
             if sae:
                 split = abs(level_at(time, need(waves, f"dl{bit}"), sae[0]) - level_at(time, need(waves, f"dlb{bit}"), sae[0]))
                 pair = pattern.COLUMNS_PER_BIT * bit + cycle.column
                 bitline, bitline_b = need(waves, f"bl{pair}"), need(waves, f"blb{pair}")
                 bitline_split = abs(level_at(time, bitline, sae[0]) - level_at(time, bitline_b, sae[0]))
                 dip = high_line_dip(time, bitline, bitline_b, sae[0])
+                cell = f"cell_{cycle.row}_{pair}"
+                if f"{cell}.q" in waves:
+                    droop = high_line_dip(time, need(waves, f"{cell}.q"), need(waves, f"{cell}.qb"), sae[0])
             records.append({"group": cycle.group, "right": right, "access": toward[0] - start if toward else None,
-                            "split": split, "bitline_split": bitline_split, "dip": dip})
+                            "split": split, "bitline_split": bitline_split, "dip": dip, "droop": droop})
         previous = cycle.data
     return records
 
 
 def high_line_dip(time, bitline, bitline_b, sae):
-    """Fall of the selected bitline that must stay high, from its level at SAE over the next DIP_WINDOW_NS."""
+    """Fall of the higher line of a pair, from its level at SAE over the next DIP_WINDOW_NS."""
     start_bl, start_blb = level_at(time, bitline, sae), level_at(time, bitline_b, sae)
     high, start = (bitline, start_bl) if start_bl > start_blb else (bitline_b, start_blb)
     inside = (time >= sae) & (time <= sae + DIP_WINDOW_NS * 1e-9)
@@ -192,6 +203,9 @@ def figures(waves, vdd):
         found["bl_split_mv"] = min(bitline_splits) * 1e3
         found["bl_split_max_mv"] = max(bitline_splits) * 1e3
         found["bl_dip_mv"] = max(record["dip"] for record in checked if record["dip"] is not None) * 1e3
+    droops = [record["droop"] for record in records if record["droop"] is not None]
+    if droops:
+        found["cell_droop_mv"] = max(droops) * 1e3
     found["sae_missing"] = sum(record["split"] is None for record in checked)
 
     cycles, missed = calibration(waves, vdd)

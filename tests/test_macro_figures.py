@@ -194,3 +194,24 @@ def test_pattern_flips_every_checked_read():
     checked = [cycle for cycle in pattern.sequence() if cycle.group == "checkerboard"]
     assert {cycle.row for cycle in checked} == set(range(16))
     assert {cycle.column for cycle in checked} == set(range(4))
+
+
+def test_storage_node_names_keep_their_cell():
+    assert macro._plain("v(xmacro.xarray.xcell_5_2.q)") == "cell_5_2.q"
+    assert macro._plain("xmacro.xarray.xcell_5_12.qb") == "cell_5_12.qb"
+    assert macro._plain("xmacro.xcore.dl0") == "dl0"
+
+
+def test_droop_of_the_selected_cells_high_node():
+    waves = synthetic()
+    time = waves["time"]
+    reads = [index for index, cycle in enumerate(pattern.sequence()) if not cycle.write and cycle.row == 5]
+    for column in range(16):
+        waves[f"cell_5_{column}.q"] = np.full_like(time, VDD)
+        waves[f"cell_5_{column}.qb"] = np.zeros_like(time)
+    index = reads[-1]
+    cycle = pattern.sequence()[index]
+    start = pattern.rise_ns(index) * NS
+    waves[f"cell_5_{4 + cycle.column}.q"] = pulses(time, [(start + 1.0 * NS, start + 1.2 * NS)], 0.04)
+    assert macro.figures(waves, VDD)["cell_droop_mv"] == pytest.approx(40, abs=1)
+    assert "cell_droop_mv" not in macro.figures(synthetic(), VDD)

@@ -30,6 +30,26 @@ corner is typical and the amplifier nominal unless the entry names a corner or a
   line undefined at VDD/2, which drew crowbar current in the kit buffers and doubled the Newton
   iterations. Hand reruns now link the controller in first.
 
+- **The macro bench stopped at sf_cold during power-up.** With the supply ramped from zero, every
+  one of the 256 cells sat at its metastable point until about 6.8 ns and then all resolved
+  together, and the run stopped at 6.88 ns on a time step too small (a dump of every node up to
+  6.87 ns showed the storage nodes of rows 8, 9 and 13 falling fastest). The supply is now on
+  from the operating point, with the array set to a checkerboard by
+  `benches/macro_states.spice`, and RST_N still holds the controller in reset for the first
+  cycle.
+- **reltol 1e-3 was not robust in the macro bench.** With the supply on from the start, the
+  operating point at reltol 1e-3 had not finished dynamic gmin stepping after 12 minutes.
+  Source stepping (gminsteps=0) got past it in about 150 s, but the whole deck then stopped at
+  sf_cold 303.6 ns into the run on a time step too small, and the same deck with fewer saved
+  nodes stopped at 2.0 ns; with KLU as well its operating point failed. A looser chgtol (1e-13)
+  stopped at 183.5 ns, and a looser abstol and vntol (1e-10, 1e-5) at 203.7 ns. The bench keeps
+  reltol 1e-4 and the kit default tolerances.
+- **A looser trtol moved the split at SAE.** In 300 ns runs at sf_cold, trtol 15, 40, 100 and 250
+  in place of 7 gave 49.0, 50.9, 51.3 and 52.0 mV of split at the first read against 45.4 mV,
+  and trtol 250 ended calibration on code 14 in place of 15. The split grows by about 1.5 mV a
+  picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
+  2%. The bench keeps trtol 7.
+
 ## Sense amplifier and calibration
 
 - **The amplifier repeated its last decision.** The NAND SR latch sat directly on LAT and LATB, and
