@@ -48,7 +48,7 @@ xwrite2 data2 wen pre_n wd2 wdb2 VDD VSS write_driver
 xwrite3 data3 wen pre_n wd3 wdb3 VDD VSS write_driver
 
 * SENSE CORE
-xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n sae trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 wd0 wdb0 wd1 wdb1 wd2 wdb2 wd3 wdb3 q0 q1 q2 q3 DOUT0 DOUT1 DOUT2 DOUT3 VDD VSS sense_core
+xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n sae trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 wd0 wdb0 wd1 wdb1 wd2 wdb2 wd3 wdb3 q0 q1 q2 q3 DOUT0 DOUT1 DOUT2 DOUT3 cal VDD VSS sense_core
 
 * CALIBRATION
 xcalibrator cal_clk RST_N q0 q1 q2 q3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal CAL_DONE VDD VSS calibrator
