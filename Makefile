@@ -46,16 +46,17 @@ build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.
 # BENCH STIMULUS
 # ngspice runs one Icarus simulation a process, which the controller takes, so the benches'
 # own search runs through Verilator. vlnggen names its library after a .v source.
+# The offset bench searches from bit 8 before calibration and from bit 6 after it.
 build/rtl/offset_search.so: benches/offset_search.sv
 	mkdir -p build/rtl/offset_search
 	cp $< build/rtl/offset_search/offset_search.v
-	cd build/rtl/offset_search && ngspice vlnggen offset_search.v > vlnggen.log
+	cd build/rtl/offset_search && ngspice vlnggen -- -GFIRST_TOP=8 -GLATER_TOP=6 offset_search.v > vlnggen.log
 	mv build/rtl/offset_search/offset_search.so $@
 
 build/rtl/trim_search.so: benches/offset_search.sv
 	mkdir -p build/rtl/trim_search
 	cp $< build/rtl/trim_search/offset_search.v
-	cd build/rtl/trim_search && ngspice vlnggen -- -GBITS=11 offset_search.v > vlnggen.log
+	cd build/rtl/trim_search && ngspice vlnggen -- -GBITS=12 offset_search.v > vlnggen.log
 	mv build/rtl/trim_search/offset_search.so $@
 
 # MAIN JOB

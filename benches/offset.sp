@@ -3,7 +3,7 @@ Secalis sense amplifier offset before and after calibration, one column slice
 
 .param tclk=5n tsae=0.6n tedge=100p
 .param search_lsb=0.15m
-.param tstop={25.7*tclk}
+.param tstop={21.7*tclk}
 
 * SUPPLY
 * The supply ramps up before the first clock. Started from an operating point at full supply,
@@ -34,12 +34,11 @@ rselect3 vdd rsel_n3 500
 rwsel wsel 0 500
 rwd vdd wd 2k
 rwdb vdd wdb 2k
-rwl wl 0 200
 
 * CONTROLLER
 * RST_N is released two cycles before the first search ends, so that the controller's two
 * settling cycles, in which it reads no decision, overlap that search.
-vrst rst_source 0 pwl(0 0 {8.7*tclk} 0 {8.7*tclk+tedge} {vdd})
+vrst rst_source 0 pwl(0 0 {7.7*tclk} 0 {7.7*tclk+tedge} {vdd})
 rrst rst_source rst_n 500
 xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9
 + trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal cal_done vdd 0 calibrator
@@ -47,38 +46,26 @@ xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 t
 * SLICE
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
 + dl dlb wd wdb vdd 0 column_mux
-xamp dl dlb sae trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
-cwire dout 0 10f
-xload next dout vdd 0 sg13g2_buf_1
+xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* Columns 1 to 3 sit behind read pass gates that stay off, so only their precharge is kept,
-* which holds the far side of each gate. Their cells would double the run time.
-xcell_0_0 bl0 blb0 wl vdd 0 bitcell
-xcell_1_0 bl0 blb0 wl vdd 0 bitcell
-xcell_2_0 bl0 blb0 wl vdd 0 bitcell
-xcell_3_0 bl0 blb0 wl vdd 0 bitcell
-xcell_4_0 bl0 blb0 wl vdd 0 bitcell
-xcell_5_0 bl0 blb0 wl vdd 0 bitcell
-xcell_6_0 bl0 blb0 wl vdd 0 bitcell
-xcell_7_0 bl0 blb0 wl vdd 0 bitcell
-xcell_8_0 bl0 blb0 wl vdd 0 bitcell
-xcell_9_0 bl0 blb0 wl vdd 0 bitcell
-xcell_10_0 bl0 blb0 wl vdd 0 bitcell
-xcell_11_0 bl0 blb0 wl vdd 0 bitcell
-xcell_12_0 bl0 blb0 wl vdd 0 bitcell
-xcell_13_0 bl0 blb0 wl vdd 0 bitcell
-xcell_14_0 bl0 blb0 wl vdd 0 bitcell
-xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+* The 16 cells of column 0 hold their wordline low, so they are replaced by their junction load,
+* 6.8 fF a bitline at typical (an AC run of the cells). That cuts the run time by about a third,
+* and on nine typical samples it moved no code. Columns 1 to 3 sit behind read pass gates that stay off, so only
+* their precharge is kept, which holds the far side of each gate.
+cbl bl0 0 6.8f
+cblb blb0 0 6.8f
 xprecharge0 bl0 blb0 pre_n vdd precharge
 xprecharge1 bl1 blb1 pre_n vdd precharge
 xprecharge2 bl2 blb2 pre_n vdd precharge
 xprecharge3 bl3 blb3 pre_n vdd precharge
 
 * SEARCH
-* Ten decisions before and ten after calibration. The search input drops between them, which
-* sets the code back to mid-scale, so the bitlines see no difference while the trim is set.
-vsearch search 0 pwl(0 1 {10.7*tclk} 1 {10.7*tclk+tedge} 0 {15.7*tclk} 0 {15.7*tclk+tedge} 1)
+* Nine decisions before calibration and seven after. The search input drops between them, which
+* sets the code back to mid-scale, so the bitlines see no difference while the trim is set. The
+* searches start at bit 8 and bit 6 of the 10-bit code (offset_search's FIRST_TOP and LATER_TOP),
+* which cover 38.4 mV and 9.6 mV each side, and end on the code that a full search gives there.
+vsearch search 0 pwl(0 1 {9.7*tclk} 1 {9.7*tclk+tedge} 0 {14.7*tclk} 0 {14.7*tclk+tedge} 1)
 .model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
@@ -103,7 +90,7 @@ rbl bl_source bl0 1k
 rblb blb_source blb0 1k
 
 .save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-.tran 1n {tstop}
+.tran 2n {tstop}
 .csparam tclk={tclk} lsb={search_lsb} vdd={vdd}
 
 .control
@@ -112,8 +99,8 @@ set xtrtol=7
 run
 
 * READINGS
-let t_before = 10.65*tclk
-let t_after = 25.65*tclk
+let t_before = 9.65*tclk
+let t_after = 21.65*tclk
 meas tran before find v(diff) at=$&t_before
 meas tran after find v(diff) at=$&t_after
 meas tran done find v(cal_done) at=$&t_after
@@ -126,11 +113,14 @@ let half = vdd/2
 let trim_code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
 
 * A search pinned at either end of its range has no reading, so no figure is printed then.
-let limit = 511*lsb
-if abs(before + lsb/2) lt limit and abs(after + lsb/2) lt limit and done gt half
+let limit = 255*lsb
+let limit_after = 63*lsb
+if abs(before + lsb/2) lt limit and abs(after + lsb/2) lt limit_after and done gt half
   let offset_before_mv = 1000*(before + lsb/2)
-  let residual_abs_mv = 1000*abs(after + lsb/2)
+  let residual_mv = 1000*(after + lsb/2)
+  let residual_abs_mv = abs(residual_mv)
   print offset_before_mv
+  print residual_mv
   print residual_abs_mv
   print trim_code
 else

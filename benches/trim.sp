@@ -2,7 +2,7 @@ Secalis sense amplifier trim step and DNL at forced codes, one column slice
 
 .param tclk=5n tsae=0.6n tedge=100p
 .param search_lsb=0.0625m
-.param tstop={88.7*tclk}
+.param tstop={96.7*tclk}
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -29,37 +29,39 @@ rwdb vdd wdb 2k
 rwl wl 0 200
 
 * FORCED TRIM CODES
+* CAL stays low, as in a read, so the rounding load is off.
+rcal cal 0 500
 * Codes 0, 1, 2, 4, 8, 15, 16 and 31, one search each, changed between searches
-vtrim0 trim0_source 0 pwl(0 0 {11.7*tclk} 0 {11.7*tclk+tedge} {vdd} {22.7*tclk} {vdd}
-+ {22.7*tclk+tedge} 0 {33.7*tclk} 0 {33.7*tclk+tedge} 0 {44.7*tclk} 0 {44.7*tclk+tedge} 0
-+ {55.7*tclk} 0 {55.7*tclk+tedge} {vdd} {66.7*tclk} {vdd} {66.7*tclk+tedge} 0 {77.7*tclk} 0
-+ {77.7*tclk+tedge} {vdd})
+vtrim0 trim0_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} {vdd} {24.7*tclk} {vdd}
++ {24.7*tclk+tedge} 0 {36.7*tclk} 0 {36.7*tclk+tedge} 0 {48.7*tclk} 0 {48.7*tclk+tedge} 0
++ {60.7*tclk} 0 {60.7*tclk+tedge} {vdd} {72.7*tclk} {vdd} {72.7*tclk+tedge} 0 {84.7*tclk} 0
++ {84.7*tclk+tedge} {vdd})
 rtrim0 trim0_source trim0 1k
-vtrim1 trim1_source 0 pwl(0 0 {11.7*tclk} 0 {11.7*tclk+tedge} 0 {22.7*tclk} 0
-+ {22.7*tclk+tedge} {vdd} {33.7*tclk} {vdd} {33.7*tclk+tedge} 0 {44.7*tclk} 0 {44.7*tclk+tedge} 0
-+ {55.7*tclk} 0 {55.7*tclk+tedge} {vdd} {66.7*tclk} {vdd} {66.7*tclk+tedge} 0 {77.7*tclk} 0
-+ {77.7*tclk+tedge} {vdd})
+vtrim1 trim1_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} 0 {24.7*tclk} 0
++ {24.7*tclk+tedge} {vdd} {36.7*tclk} {vdd} {36.7*tclk+tedge} 0 {48.7*tclk} 0 {48.7*tclk+tedge} 0
++ {60.7*tclk} 0 {60.7*tclk+tedge} {vdd} {72.7*tclk} {vdd} {72.7*tclk+tedge} 0 {84.7*tclk} 0
++ {84.7*tclk+tedge} {vdd})
 rtrim1 trim1_source trim1 1k
-vtrim2 trim2_source 0 pwl(0 0 {11.7*tclk} 0 {11.7*tclk+tedge} 0 {22.7*tclk} 0 {22.7*tclk+tedge} 0
-+ {33.7*tclk} 0 {33.7*tclk+tedge} {vdd} {44.7*tclk} {vdd} {44.7*tclk+tedge} 0 {55.7*tclk} 0
-+ {55.7*tclk+tedge} {vdd} {66.7*tclk} {vdd} {66.7*tclk+tedge} 0 {77.7*tclk} 0
-+ {77.7*tclk+tedge} {vdd})
+vtrim2 trim2_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} 0 {24.7*tclk} 0 {24.7*tclk+tedge} 0
++ {36.7*tclk} 0 {36.7*tclk+tedge} {vdd} {48.7*tclk} {vdd} {48.7*tclk+tedge} 0 {60.7*tclk} 0
++ {60.7*tclk+tedge} {vdd} {72.7*tclk} {vdd} {72.7*tclk+tedge} 0 {84.7*tclk} 0
++ {84.7*tclk+tedge} {vdd})
 rtrim2 trim2_source trim2 1k
-vtrim3 trim3_source 0 pwl(0 0 {11.7*tclk} 0 {11.7*tclk+tedge} 0 {22.7*tclk} 0 {22.7*tclk+tedge} 0
-+ {33.7*tclk} 0 {33.7*tclk+tedge} 0 {44.7*tclk} 0 {44.7*tclk+tedge} {vdd} {55.7*tclk} {vdd}
-+ {55.7*tclk+tedge} {vdd} {66.7*tclk} {vdd} {66.7*tclk+tedge} 0 {77.7*tclk} 0
-+ {77.7*tclk+tedge} {vdd})
+vtrim3 trim3_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} 0 {24.7*tclk} 0 {24.7*tclk+tedge} 0
++ {36.7*tclk} 0 {36.7*tclk+tedge} 0 {48.7*tclk} 0 {48.7*tclk+tedge} {vdd} {60.7*tclk} {vdd}
++ {60.7*tclk+tedge} {vdd} {72.7*tclk} {vdd} {72.7*tclk+tedge} 0 {84.7*tclk} 0
++ {84.7*tclk+tedge} {vdd})
 rtrim3 trim3_source trim3 1k
-vtrim4 trim4_source 0 pwl(0 0 {11.7*tclk} 0 {11.7*tclk+tedge} 0 {22.7*tclk} 0 {22.7*tclk+tedge} 0
-+ {33.7*tclk} 0 {33.7*tclk+tedge} 0 {44.7*tclk} 0 {44.7*tclk+tedge} 0 {55.7*tclk} 0
-+ {55.7*tclk+tedge} 0 {66.7*tclk} 0 {66.7*tclk+tedge} {vdd} {77.7*tclk} {vdd}
-+ {77.7*tclk+tedge} {vdd})
+vtrim4 trim4_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} 0 {24.7*tclk} 0 {24.7*tclk+tedge} 0
++ {36.7*tclk} 0 {36.7*tclk+tedge} 0 {48.7*tclk} 0 {48.7*tclk+tedge} 0 {60.7*tclk} 0
++ {60.7*tclk+tedge} 0 {72.7*tclk} 0 {72.7*tclk+tedge} {vdd} {84.7*tclk} {vdd}
++ {84.7*tclk+tedge} {vdd})
 rtrim4 trim4_source trim4 1k
 
 * SLICE
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
 + dl dlb wd wdb vdd 0 column_mux
-xamp dl dlb sae trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
+xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 cwire dout 0 10f
 xload next dout vdd 0 sg13g2_buf_1
 
@@ -138,26 +140,26 @@ xcell_15_3 bl3 blb3 wl vdd 0 bitcell
 xprecharge3 bl3 blb3 pre_n vdd precharge
 
 * SEARCH
-vsearch search 0 pwl(0 1 {11.7*tclk} 1 {11.7*tclk+tedge} 0 {11.9*tclk} 0 {11.9*tclk+tedge} 1
-+ {22.7*tclk} 1 {22.7*tclk+tedge} 0 {22.9*tclk} 0 {22.9*tclk+tedge} 1 {33.7*tclk} 1
-+ {33.7*tclk+tedge} 0 {33.9*tclk} 0 {33.9*tclk+tedge} 1 {44.7*tclk} 1 {44.7*tclk+tedge} 0
-+ {44.9*tclk} 0 {44.9*tclk+tedge} 1 {55.7*tclk} 1 {55.7*tclk+tedge} 0 {55.9*tclk} 0
-+ {55.9*tclk+tedge} 1 {66.7*tclk} 1 {66.7*tclk+tedge} 0 {66.9*tclk} 0 {66.9*tclk+tedge} 1
-+ {77.7*tclk} 1 {77.7*tclk+tedge} 0 {77.9*tclk} 0 {77.9*tclk+tedge} 1)
+vsearch search 0 pwl(0 1 {12.7*tclk} 1 {12.7*tclk+tedge} 0 {12.9*tclk} 0 {12.9*tclk+tedge} 1
++ {24.7*tclk} 1 {24.7*tclk+tedge} 0 {24.9*tclk} 0 {24.9*tclk+tedge} 1 {36.7*tclk} 1
++ {36.7*tclk+tedge} 0 {36.9*tclk} 0 {36.9*tclk+tedge} 1 {48.7*tclk} 1 {48.7*tclk+tedge} 0
++ {48.9*tclk} 0 {48.9*tclk+tedge} 1 {60.7*tclk} 1 {60.7*tclk+tedge} 0 {60.9*tclk} 0
++ {60.9*tclk+tedge} 1 {72.7*tclk} 1 {72.7*tclk+tedge} 0 {72.9*tclk} 0 {72.9*tclk+tedge} 1
++ {84.7*tclk} 1 {84.7*tclk+tedge} 0 {84.9*tclk} 0 {84.9*tclk+tedge} 1)
 .model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
 adecision_in [clk q0] [clk_d decision_d] decision_in
 .model search_rtl d_cosim simulation="$ROOT/build/rtl/trim_search.so" delay=100p
-asearch [decision_d search_d clk_d] [code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_rtl
+asearch [decision_d search_d clk_d] [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_rtl
 .model code_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={tedge} t_fall={tedge} input_load=1f)
-acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10]
-+ [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10] code_out
+acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11]
++ [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11] code_out
 
 * INPUT DAC
 * Common mode at the supply, where the bitlines sit when the trim is set
 bdiff diff 0 v = {search_lsb}*(v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*v(bit4) + 32*v(bit5)
-+ + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) + 1024*v(bit10) - 1024)
++ + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) + 1024*v(bit10) + 2048*v(bit11) - 2048)
 bbl bl_source 0 v = {vdd} + v(diff)/2
 bblb blb_source 0 v = {vdd} - v(diff)/2
 rbl bl_source bl0 1k
@@ -173,9 +175,9 @@ set xtrtol=7
 run
 
 * READINGS
-* Code order 0, 1, 2, 4, 8, 15, 16, 31, one search every 11 cycles
-let t_read = 11.65*tclk
-let t_search = 11*tclk
+* Code order 0, 1, 2, 4, 8, 15, 16, 31, one search every 12 cycles
+let t_read = 12.65*tclk
+let t_search = 12*tclk
 let t = t_read
 meas tran offset0 find v(diff) at=$&t
 let t = t + t_search
@@ -194,7 +196,7 @@ let t = t + t_search
 meas tran offset31 find v(diff) at=$&t
 
 * A search pinned at either end of its range has no reading.
-let limit = 1023*lsb
+let limit = 2047*lsb
 let pinned = 0
 foreach reading offset0 offset1 offset2 offset4 offset8 offset15 offset16 offset31
   if abs($reading + lsb/2) ge limit
