@@ -90,7 +90,7 @@ rbl bl_source bl0 1k
 rblb blb_source blb0 1k
 
 .save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-.tran 2n {tstop}
+.tran 1n {tstop}
 .csparam tclk={tclk} lsb={search_lsb} vdd={vdd}
 
 .control
