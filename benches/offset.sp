@@ -34,6 +34,7 @@ rselect3 vdd rsel_n3 500
 rwsel wsel 0 500
 rwd vdd wd 2k
 rwdb vdd wdb 2k
+rwl wl 0 200
 
 * CONTROLLER
 * RST_N is released two cycles before the first search ends, so that the controller's two
@@ -49,12 +50,24 @@ xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel ws
 xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* The 16 cells of column 0 hold their wordline low, so they are replaced by their junction load,
-* 6.8 fF a bitline at typical (an AC run of the cells). That cuts the run time by about a third,
-* and on nine typical samples it moved no code. Columns 1 to 3 sit behind read pass gates that stay off, so only
-* their precharge is kept, which holds the far side of each gate.
-cbl bl0 0 6.8f
-cblb blb0 0 6.8f
+* Columns 1 to 3 sit behind read pass gates that stay off, so only their precharge is kept,
+* which holds the far side of each gate. Their cells would double the run time.
+xcell_0_0 bl0 blb0 wl vdd 0 bitcell
+xcell_1_0 bl0 blb0 wl vdd 0 bitcell
+xcell_2_0 bl0 blb0 wl vdd 0 bitcell
+xcell_3_0 bl0 blb0 wl vdd 0 bitcell
+xcell_4_0 bl0 blb0 wl vdd 0 bitcell
+xcell_5_0 bl0 blb0 wl vdd 0 bitcell
+xcell_6_0 bl0 blb0 wl vdd 0 bitcell
+xcell_7_0 bl0 blb0 wl vdd 0 bitcell
+xcell_8_0 bl0 blb0 wl vdd 0 bitcell
+xcell_9_0 bl0 blb0 wl vdd 0 bitcell
+xcell_10_0 bl0 blb0 wl vdd 0 bitcell
+xcell_11_0 bl0 blb0 wl vdd 0 bitcell
+xcell_12_0 bl0 blb0 wl vdd 0 bitcell
+xcell_13_0 bl0 blb0 wl vdd 0 bitcell
+xcell_14_0 bl0 blb0 wl vdd 0 bitcell
+xcell_15_0 bl0 blb0 wl vdd 0 bitcell
 xprecharge0 bl0 blb0 pre_n vdd precharge
 xprecharge1 bl1 blb1 pre_n vdd precharge
 xprecharge2 bl2 blb2 pre_n vdd precharge

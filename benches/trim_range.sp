@@ -29,6 +29,7 @@ rselect3 vdd rsel_n3 500
 rwsel wsel 0 500
 rwd vdd wd 2k
 rwdb vdd wdb 2k
+rwl wl 0 200
 
 * CONTROLLER
 * Calibration runs from the release of RST_N at once.
@@ -45,9 +46,23 @@ vinject dl_amp dl {inject}
 xamp dl_amp dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* The cells of column 0 as their junction load, as in the offset bench
-cbl bl0 0 6.8f
-cblb blb0 0 6.8f
+* As in the offset bench
+xcell_0_0 bl0 blb0 wl vdd 0 bitcell
+xcell_1_0 bl0 blb0 wl vdd 0 bitcell
+xcell_2_0 bl0 blb0 wl vdd 0 bitcell
+xcell_3_0 bl0 blb0 wl vdd 0 bitcell
+xcell_4_0 bl0 blb0 wl vdd 0 bitcell
+xcell_5_0 bl0 blb0 wl vdd 0 bitcell
+xcell_6_0 bl0 blb0 wl vdd 0 bitcell
+xcell_7_0 bl0 blb0 wl vdd 0 bitcell
+xcell_8_0 bl0 blb0 wl vdd 0 bitcell
+xcell_9_0 bl0 blb0 wl vdd 0 bitcell
+xcell_10_0 bl0 blb0 wl vdd 0 bitcell
+xcell_11_0 bl0 blb0 wl vdd 0 bitcell
+xcell_12_0 bl0 blb0 wl vdd 0 bitcell
+xcell_13_0 bl0 blb0 wl vdd 0 bitcell
+xcell_14_0 bl0 blb0 wl vdd 0 bitcell
+xcell_15_0 bl0 blb0 wl vdd 0 bitcell
 xprecharge0 bl0 blb0 pre_n vdd precharge
 xprecharge1 bl1 blb1 pre_n vdd precharge
 xprecharge2 bl2 blb2 pre_n vdd precharge

@@ -43,10 +43,16 @@ corner is typical and the amplifier nominal unless the entry names a corner or a
   in the high phase of CLK in calibration too, while the wordlines stay off, and the same sample
   ends at 1.6 mV.
 - **The trim step spreads too far over the corners (open).** The trim bench (nominal amplifier)
-  gives 2.35 mV at
-  typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot. A spread of 2.7 times can't fit the 2.0
-  to 3.0 mV window by the unit size, which is already the smallest device, so the amplifier's bias
-  must change. The rows stay on the pending list.
+  gave 2.35 mV at typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot, and the trim covered only
+  about +/-21 mV at the slow corners. The step follows the input pair's overdrive, and a spread of
+  2.7 times can't fit the 2.0 to 3.0 mV window. A longer tail narrowed it a little (typical over
+  slow_cold 1.65 against 1.82) but stopped the fast_hot run on a time step too small. The trim
+  unit is now W 0.6u, sized for the slow corners (2.07 mV at slow_cold, +/-32 mV of range), and a
+  rounding load switched in by CAL keeps the residual at half a step plus DNL where the step is
+  5.33 mV (fast_hot). trim_step stays on the pending list.
+- **The rounding load skewed the trim span.** Its off state loaded INTB alone, and the span at
+  slow_cold was -31.8 to +27.1 mV. A unit held off on INT balances it, and the span is -32.1 to
+  +32.1 mV.
 
 - **Two fast_hot offset samples stopped on a time step too small.** The controller's d_cosim
   instance kept its default output delay of 1 ns, so its first outputs reached the kit buffers
@@ -76,6 +82,11 @@ corner is typical and the amplifier nominal unless the entry names a corner or a
   the same process, and the controller already uses it. The benches' search module runs through
   Verilator instead.
 - **Two d_cosim instances in call place 1 crashed ngspice.** The search takes place 2.
+- **Removing instances ahead of the amplifier drew new samples.** Mismatch is drawn in instance
+  order. Without the controller's unused buffers, which come before the slice, every offset sample
+  had other draws on the amplifier, so the buffers stay in the offset bench.
+- **A 2 ns print step stopped an offset sample.** slow_cold sample 5 stopped on a time step too
+  small, so the offset bench keeps 1 ns.
 - **vlnggen built a library named only `.so`.** It takes the name from a `.v` source, so the
   Makefile compiles a copy under that name.
 - **A print went missing and stray files appeared.** Inside `.control`, `>` in a `let` is output
