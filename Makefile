@@ -11,9 +11,9 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases rules clean
+.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases rules clean
 
-all: netlists rtl generated macro
+all: netlists rtl generated layout macro
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -26,6 +26,25 @@ build/%.spice: design/%.sch | build/.xschem
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/.xschem:
 	mkdir -p $@
+
+# DRAWN CELLS
+# Magic writes the GDS and its .mag files into build/layout; the GDS is never committed.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := column_mux sense_amp
+DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+layout: $(DRAWN_GDS)
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q "^Error\|can't\|no spine\|has no wire" build/layout/$*.log && { cat build/layout/$*.log; rm -f $@; exit 1; } || true
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+layout-png: doc/layout_column_mux.png doc/layout_sense_amp.png
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
 
 # GENERATED LEVELS
 generated: design/array.spice benches/array_states.spice benches/macro_stimulus.spice
@@ -69,7 +88,7 @@ review-cases:
 	CORNER=$(CORNER) scripts/review_cases.sh
 
 # CI
-test: netlists rtl generated
+test: netlists rtl generated layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -87,7 +106,6 @@ pending:
 # OWN RULE CHECKS
 # LU.b and the wide-metal spacing on the drawn cells. The two drawn cells are named even when
 # their GDS is missing, so that the script fails on them instead of checking nothing.
-DRAWN := column_mux sense_amp
 RULE_LAYOUTS = $(sort $(wildcard build/layout/*.gds) $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN))))
 
 rules:

@@ -145,17 +145,3 @@ C {lab_pin.sym} 1060 -290 2 0 {name=l74 lab=DLB}
 C {lab_pin.sym} 1060 -350 2 0 {name=l75 lab=DL}
 C {lab_pin.sym} 1060 -320 2 0 {name=l76 lab=VDD}
 T {W 0.4u: equalizes the amplifier inputs} 1100 -340 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=C1 value=3f m=1}
-C {lab_pin.sym} -400 570 0 0 {name=lc1 lab=DL}
-C {lab_pin.sym} -400 630 0 0 {name=lv1 lab=VSS}
-C {capa.sym} -300 600 0 0 {name=C2 value=3f m=1}
-C {lab_pin.sym} -300 570 0 0 {name=lc2 lab=DLB}
-C {lab_pin.sym} -300 630 0 0 {name=lv2 lab=VSS}
-C {capa.sym} -200 600 0 0 {name=C3 value=4f m=1}
-C {lab_pin.sym} -200 570 0 0 {name=lc3 lab=WD}
-C {lab_pin.sym} -200 630 0 0 {name=lv3 lab=VSS}
-C {capa.sym} -100 600 0 0 {name=C4 value=4f m=1}
-C {lab_pin.sym} -100 570 0 0 {name=lc4 lab=WDB}
-C {lab_pin.sym} -100 630 0 0 {name=lv4 lab=VSS}
-T {C1, C2 3f: 15 um of Metal2 to the amplifier at 0.2 fF/um
-C3, C4 4f: 20 um of Metal2 from the write driver at 0.2 fF/um} -440 660 0 0 0.2 0.2 {}
