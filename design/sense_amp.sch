@@ -80,21 +80,6 @@ C {lab_pin.sym} 480 -400 0 0 {name=l41 lab=SAE}
 C {lab_pin.sym} 520 -430 2 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 520 -370 2 0 {name=l43 lab=LATB}
 C {lab_pin.sym} 520 -400 2 0 {name=l44 lab=VDD}
-T {WIRE LOADS} -300 560 0 0 0.4 0.4 {}
-C {capa.sym} -200 700 0 0 {name=C1 value=4f m=1}
-C {lab_pin.sym} -200 670 0 0 {name=lc1 lab=INT}
-C {lab_pin.sym} -200 730 0 0 {name=lv1 lab=VSS}
-C {capa.sym} -100 700 0 0 {name=C2 value=4f m=1}
-C {lab_pin.sym} -100 670 0 0 {name=lc2 lab=INTB}
-C {lab_pin.sym} -100 730 0 0 {name=lv2 lab=VSS}
-C {capa.sym} 0 700 0 0 {name=C3 value=1.5f m=1}
-C {lab_pin.sym} 0 670 0 0 {name=lc3 lab=LAT}
-C {lab_pin.sym} 0 730 0 0 {name=lv3 lab=VSS}
-C {capa.sym} 100 700 0 0 {name=C4 value=1.5f m=1}
-C {lab_pin.sym} 100 670 0 0 {name=lc4 lab=LATB}
-C {lab_pin.sym} 100 730 0 0 {name=lv4 lab=VSS}
-T {C1, C2 4f: 20 um of Metal1 along the trim bank at 0.2 fF/um
-C3, C4 1.5f: 8 um of Metal1 across the latch and to its inverters} -240 760 0 0 0.2 0.2 {}
 T {TRIM INVERTERS} 600 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=M200 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -460 0 0 {name=l45 lab=TRIM0}

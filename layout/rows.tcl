@@ -1,7 +1,7 @@
 namespace eval rows {
     variable track_pitch 0.46
     variable spine_pitch 0.46
-    variable item_space 0.34
+    variable item_space 0.3
     variable clear 0.4
 }
 
@@ -93,6 +93,7 @@ proc rows::place_row {index kind items} {
         }
     }
     set span [expr {$x - $item_space}]
+    if {$span > $state(width)} {error "row $index is [q $span] um wide, over the slice"}
     set shift [q [expr {($state(width) - $span) / 2.0}]]
     set out {}
     foreach p $placed {
@@ -394,7 +395,7 @@ proc rows::build {} {
             set xc [expr {($x1 + $x2) / 2.0}]
             set yc [expr {$dy + $top / 2.0}]
             set hh [expr {$top / 2.0 - 0.15}]
-            if {$hh < 0.15} {set hh 0.15}
+            if {$hh < 0.3} {set hh 0.3}
             if {$kind eq "p"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
             rect $diff [expr {$xc - 0.15}] [expr {$yc - $hh - 0.07}] [expr {$xc + 0.15}] [expr {$yc + $hh + 0.07}]
             rect $cont [expr {$xc - 0.08}] [expr {$yc - $hh}] [expr {$xc + 0.08}] [expr {$yc + $hh}]
@@ -415,7 +416,7 @@ proc rows::build {} {
             lassign [dict get $band_tracks $key] intervals assigned
             set ty [dict get $track_y $key [dict get $assigned $net]]
             if {$side eq "up"} {
-                rect metal1 [expr {$x - 0.08}] [expr {$y - 0.1}] [expr {$x + 0.08}] [expr {$vy + 0.145}]
+                rect metal1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$vy + 0.145}]
                 rect metal1 [expr {$x - 0.105}] [expr {$vy - 0.15}] [expr {$x + 0.105}] [expr {$vy + 0.15}]
                 rect via1 [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
                 rect metal2 [expr {$x - 0.1}] [expr {$vy - 0.145}] [expr {$x + 0.1}] [expr {$ty + 0.145}]

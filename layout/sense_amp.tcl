@@ -1,0 +1,113 @@
+source [file join [file dirname [info script]] rows.tcl]
+
+# SIZES
+# Widths are per finger, as the generator takes them.
+set column_pitch 2.6                ;# bitcell width
+set tail {0.8 0.13}
+set input {1.5 0.4}                 ;# two fingers a side
+set cross {1.0 0.25}                ;# two fingers a side, N and P
+set reset_w 0.5
+set unit {0.15 0.13}                ;# trim unit
+set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
+set trim_n {0.15 0.3 0.6 1.2 1.2}
+set logic_l 0.13
+
+proc n {name w l nf gates contacts} {
+    return [list mos $name sg13_lv_nmos $w $l $nf $gates $contacts]
+}
+proc p {name w l nf gates contacts} {
+    return [list mos $name sg13_lv_pmos $w $l $nf $gates $contacts]
+}
+
+rows::begin sense_amp [expr {4 * $column_pitch}]
+
+# TAIL AND INPUT PAIR
+# The pair is ABBA on one diffusion, between shorted dummies.
+lassign $tail w l
+rows::row n [list {tap VSS} [n xtail $w $l 1 SAE {TAIL VSS}] {tap VSS}]
+lassign $input w l
+rows::row n [list {tap VSS} [n xdin0 $w $l 1 VSS {VSS VSS}] \
+    [n xin $w $l 4 {DL DLB DLB DL} {INT TAIL INTB TAIL INT}] \
+    [n xdin1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
+
+# CROSS-COUPLED PAIRS
+lassign $cross w l
+rows::row n [list {tap VSS} [n xdcn0 $w $l 1 VSS {VSS VSS}] \
+    [n xcn0 $w $l 1 LATB {INT LAT}] [n xcn1 $w $l 1 LAT {LATB INTB}] \
+    [n xcn2 $w $l 1 LAT {INTB LATB}] [n xcn3 $w $l 1 LATB {LAT INT}] \
+    [n xdcn1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
+rows::row p [list {tap VDD} [p xdcp0 $w $l 1 VDD {VDD VDD}] \
+    [p xcp $w $l 4 {LATB LAT LAT LATB} {LAT VDD LATB VDD LAT}] \
+    [p xdcp1 $w $l 1 VDD {VDD VDD}] {tap VDD}]
+
+# RESET
+rows::row p [list {tap VDD} [p xrst0 $reset_w $logic_l 2 SAE {INT VDD LAT}] \
+    [p xrst1 $reset_w $logic_l 2 SAE {LATB VDD INTB}] {tap VDD}]
+
+# LATCH INPUT INVERTERS, SR LATCH AND DOUT DRIVER
+# The NOR stacks are split into single fingers, because the generator's separate gate
+# contacts stand closer than the Metal1 space at 0.13 um.
+rows::row p [list {tap VDD} [p xsetp 0.6 $logic_l 1 LAT {SET VDD}] \
+    [p xresetp 0.6 $logic_l 1 LATB {VDD RESET}] \
+    [p xdrivep 1.0 $logic_l 1 Q {DRIVE VDD}] \
+    [p xdoutp 1.0 $logic_l 2 DRIVE {DOUT VDD DOUT}] {tap VDD}]
+rows::row n [list {tap VSS} [n xsetn 0.3 $logic_l 1 LAT {SET VSS}] \
+    [n xresetn 0.3 $logic_l 1 LATB {VSS RESET}] \
+    [n xdriven 0.5 $logic_l 1 Q {DRIVE VSS}] \
+    [n xdoutn 1.0 $logic_l 1 DRIVE {DOUT VSS}] {tap VSS}]
+rows::row p [list {tap VDD} [p xnorq0 1.2 $logic_l 1 RESET {Q QSTACK}] \
+    [p xnorq1 1.2 $logic_l 1 QB {QSTACK VDD}] \
+    [p xnorqb1 1.2 $logic_l 1 Q {VDD QBSTACK}] \
+    [p xnorqb0 1.2 $logic_l 1 SET {QBSTACK QB}] {tap VDD}]
+rows::row n [list {tap VSS} [n xnorqn0 0.6 $logic_l 1 RESET {Q VSS}] \
+    [n xnorqn1 0.6 $logic_l 1 QB {VSS Q}] \
+    [n xnorqbn1 0.6 $logic_l 1 Q {QB VSS}] \
+    [n xnorqbn0 0.6 $logic_l 1 SET {VSS QB}] {tap VSS}]
+
+# TRIM INVERTERS
+# TRIMBk drives the INT units and TRIMDk, one inverter later, the INTB units.
+foreach bits {{0 1} {2 3} 4} {
+    set prow {{tap VDD}}
+    set nrow {{tap VSS}}
+    foreach k $bits {
+        set nf [expr {$k == 4 ? 2 : 1}]
+        set pw [lindex $trim_p $k]
+        set nw [lindex $trim_n $k]
+        set outer [expr {$nf == 2 ? "VDD TRIMB$k VDD" : "TRIMB$k VDD"}]
+        set inner [expr {$nf == 2 ? "VDD TRIMD$k VDD" : "VDD TRIMD$k"}]
+        lappend prow [p xtbp$k $pw $logic_l $nf TRIM$k $outer] [p xtdp$k $pw $logic_l $nf TRIMB$k $inner]
+        set outer [string map {VDD VSS} $outer]
+        set inner [string map {VDD VSS} $inner]
+        lappend nrow [n xtbn$k $nw $logic_l $nf TRIM$k $outer] [n xtdn$k $nw $logic_l $nf TRIMB$k $inner]
+    }
+    lappend prow {tap VDD}
+    lappend nrow {tap VSS}
+    rows::row p $prow
+    rows::row n $nrow
+}
+
+# TRIM BANK
+# Bit k has 2^k units a side, in two-unit devices (bit 0 in one). Each row holds two devices
+# a side as ABBA between shorted dummies, so INT and INTB load the same rows equally.
+lassign $unit w l
+set devices {0 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4}
+for {set r 0} {$r < 8} {incr r} {
+    set row [list {tap VSS} [n xdu${r}a $w $l 1 VSS {VSS VSS}]]
+    set a [lindex $devices [expr {2 * $r}]]
+    set b [lindex $devices [expr {2 * $r + 1}]]
+    foreach {k side index} [list $a A 0 $a B 0 $b B 1 $b A 1] {
+        set nf [expr {$k == 0 ? 1 : 2}]
+        if {$side eq "A"} {set gate INT; set net TRIMB$k} else {set gate INTB; set net TRIMD$k}
+        lappend row [n xu${r}$side$index $w $l $nf $gate [lrepeat [expr {$nf + 1}] $net]]
+    }
+    lappend row [n xdu${r}b $w $l 1 VSS {VSS VSS}] {tap VSS}
+    rows::row n $row
+}
+
+rows::pair DL DLB
+rows::pair INT INTB
+rows::pair LAT LATB
+rows::pair SET RESET
+rows::ports {DL DLB SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
+rows::build
+rows::finish
