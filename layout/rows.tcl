@@ -1,6 +1,6 @@
 namespace eval rows {
     variable track_pitch 0.46
-    variable spine_pitch 0.46
+    variable spine_pitch 0.7
     variable item_space 0.3
     variable clear 0.4
 }
@@ -161,43 +161,62 @@ proc rows::terminals {placed top index} {
 }
 
 # TRACKS AND SPINES
-proc rows::pack {band_nets intervals pairs} {
-    # band_nets: nets in this band; intervals: dict net -> {lo hi}
-    set order [lsort -command [list apply {{d a b} {
+# Pairs are packed first. The halves of a pair share a track where they can, or else take
+# tracks t and t+2, so that the net packed between them sits beside both. Which half goes
+# lower alternates from band to band (flip).
+proc rows::pack {band_nets intervals pairs flip} {
+    set by_start [lsort -command [list apply {{d a b} {
         expr {[lindex [dict get $d $a] 0] < [lindex [dict get $d $b] 0] ? -1 : 1}
     }} $intervals] $band_nets]
+    set paired {}
+    foreach {a b} $pairs {
+        if {$a in $band_nets && $b in $band_nets} {lappend paired $a $b}
+    }
+    set order {}
+    foreach net $by_start {if {$net in $paired} {lappend order $net}}
+    foreach net $by_start {if {$net ni $paired} {lappend order $net}}
+
     set tracks {}
     set assigned {}
     foreach net $order {
         if {[dict exists $assigned $net]} continue
-        set partner ""
+        set group [list $net 0]
         foreach {a b} $pairs {
+            set partner ""
             if {$a eq $net && $b in $band_nets} {set partner $b}
             if {$b eq $net && $a in $band_nets} {set partner $a}
-        }
-        set group [list $net]
-        if {$partner ne "" && ![dict exists $assigned $partner]} {
+            if {$partner eq "" || [dict exists $assigned $partner]} continue
             lassign [dict get $intervals $net] alo ahi
             lassign [dict get $intervals $partner] blo bhi
-            if {$alo >= $bhi + 0.55 || $blo >= $ahi + 0.55} {lappend group $partner}
+            set apart [expr {$alo >= $bhi + 0.55 || $blo >= $ahi + 0.55}]
+            if {$apart} {
+                lappend group $partner 0
+            } elseif {$flip} {
+                set group [list $net 2 $partner 0]
+            } else {
+                lappend group $partner 2
+            }
         }
         for {set t 0} {1} {incr t} {
-            if {$t >= [llength $tracks]} {lappend tracks {}}
             set ok 1
-            foreach g $group {
+            foreach {g offset} $group {
+                set k [expr {$t + $offset}]
+                if {$k >= [llength $tracks]} continue
                 lassign [dict get $intervals $g] lo hi
-                foreach used [lindex $tracks $t] {
+                foreach used [lindex $tracks $k] {
                     lassign $used ulo uhi
                     if {$lo < $uhi + 0.55 && $ulo < $hi + 0.55} {set ok 0}
                 }
             }
             if {$ok} break
         }
-        foreach g $group {
-            set cur [lindex $tracks $t]
+        foreach {g offset} $group {
+            set k [expr {$t + $offset}]
+            while {$k >= [llength $tracks]} {lappend tracks {}}
+            set cur [lindex $tracks $k]
             lappend cur [dict get $intervals $g]
-            lset tracks $t $cur
-            dict set assigned $g $t
+            lset tracks $k $cur
+            dict set assigned $g $k
         }
     }
     return [list [llength $tracks] $assigned]
@@ -329,6 +348,17 @@ proc rows::build {} {
             }
             dict set intervals $net [list $lo $hi]
         }
+        # a pair's tracks take the union of their mirrored spans, so both carry equal wire
+        foreach {a b} $state(pairs) {
+            if {![dict exists $intervals $a] || ![dict exists $intervals $b]} continue
+            lassign [dict get $intervals $a] alo ahi
+            lassign [dict get $intervals $b] blo bhi
+            set lo [expr {min($alo, $width - $bhi)}]
+            set hi [expr {max($ahi, $width - $blo)}]
+            dict set intervals $a [list $lo $hi]
+            dict set intervals $b [list [expr {$width - $hi}] [expr {$width - $lo}]]
+        }
+
         # short tracks grow to the Metal3 minimum area
         dict for {net span} $intervals {
             lassign $span lo hi
@@ -338,7 +368,7 @@ proc rows::build {} {
             }
         }
         set nets [dict keys $intervals]
-        set packing [pack $nets $intervals $state(pairs)]
+        set packing [pack $nets $intervals $state(pairs) [expr {[lsearch $band_order $key] / 2 % 2}]]
         dict set band_count $key [lindex $packing 0]
         dict set band_tracks $key [list $intervals [lindex $packing 1]]
     }

@@ -21,49 +21,6 @@ proc p {name w l nf gates contacts} {
 
 rows::begin sense_amp [expr {4 * $column_pitch}]
 
-# TAIL AND INPUT PAIR
-# The pair is ABBA on one diffusion, between shorted dummies.
-lassign $tail w l
-rows::row n [list {tap VSS} [n xtail $w $l 1 SAE {TAIL VSS}] {tap VSS}]
-lassign $input w l
-rows::row n [list {tap VSS} [n xdin0 $w $l 1 VSS {VSS VSS}] \
-    [n xin $w $l 4 {DL DLB DLB DL} {INT TAIL INTB TAIL INT}] \
-    [n xdin1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
-
-# CROSS-COUPLED PAIRS
-lassign $cross w l
-rows::row n [list {tap VSS} [n xdcn0 $w $l 1 VSS {VSS VSS}] \
-    [n xcn0 $w $l 1 LATB {INT LAT}] [n xcn1 $w $l 1 LAT {LATB INTB}] \
-    [n xcn2 $w $l 1 LAT {INTB LATB}] [n xcn3 $w $l 1 LATB {LAT INT}] \
-    [n xdcn1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
-rows::row p [list {tap VDD} [p xdcp0 $w $l 1 VDD {VDD VDD}] \
-    [p xcp $w $l 4 {LATB LAT LAT LATB} {LAT VDD LATB VDD LAT}] \
-    [p xdcp1 $w $l 1 VDD {VDD VDD}] {tap VDD}]
-
-# RESET
-rows::row p [list {tap VDD} [p xrst0 $reset_w $logic_l 2 SAE {INT VDD LAT}] \
-    [p xrst1 $reset_w $logic_l 2 SAE {LATB VDD INTB}] {tap VDD}]
-
-# LATCH INPUT INVERTERS, SR LATCH AND DOUT DRIVER
-# The NOR stacks are split into single fingers, because the generator's separate gate
-# contacts stand closer than the Metal1 space at 0.13 um.
-rows::row p [list {tap VDD} [p xsetp 0.6 $logic_l 1 LAT {SET VDD}] \
-    [p xresetp 0.6 $logic_l 1 LATB {VDD RESET}] \
-    [p xdrivep 1.0 $logic_l 1 Q {DRIVE VDD}] \
-    [p xdoutp 1.0 $logic_l 2 DRIVE {DOUT VDD DOUT}] {tap VDD}]
-rows::row n [list {tap VSS} [n xsetn 0.3 $logic_l 1 LAT {SET VSS}] \
-    [n xresetn 0.3 $logic_l 1 LATB {VSS RESET}] \
-    [n xdriven 0.5 $logic_l 1 Q {DRIVE VSS}] \
-    [n xdoutn 1.0 $logic_l 1 DRIVE {DOUT VSS}] {tap VSS}]
-rows::row p [list {tap VDD} [p xnorq0 1.2 $logic_l 1 RESET {Q QSTACK}] \
-    [p xnorq1 1.2 $logic_l 1 QB {QSTACK VDD}] \
-    [p xnorqb1 1.2 $logic_l 1 Q {VDD QBSTACK}] \
-    [p xnorqb0 1.2 $logic_l 1 SET {QBSTACK QB}] {tap VDD}]
-rows::row n [list {tap VSS} [n xnorqn0 0.6 $logic_l 1 RESET {Q VSS}] \
-    [n xnorqn1 0.6 $logic_l 1 QB {VSS Q}] \
-    [n xnorqbn1 0.6 $logic_l 1 Q {QB VSS}] \
-    [n xnorqbn0 0.6 $logic_l 1 SET {VSS QB}] {tap VSS}]
-
 # TRIM INVERTERS
 # TRIMBk drives the INT units and TRIMDk, one inverter later, the INTB units.
 foreach bits {{0 1} {2 3} 4} {
@@ -87,27 +44,82 @@ foreach bits {{0 1} {2 3} 4} {
 }
 
 # TRIM BANK
-# Bit k has 2^k units a side, in two-unit devices (bit 0 in one). Each row holds two devices
-# a side as ABBA between shorted dummies, so INT and INTB load the same rows equally.
+# Bit k has 2^k units a side, in two-unit devices (bit 0 in one). A row holds A(j) B(k) A(k)
+# B(j) between shorted dummies, A on INT and B on INTB, so the two sides load the same rows
+# and mirror each other.
 lassign $unit w l
 set devices {0 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4}
 for {set r 0} {$r < 8} {incr r} {
+    set j [lindex $devices [expr {2 * $r}]]
+    set k [lindex $devices [expr {2 * $r + 1}]]
     set row [list {tap VSS} [n xdu${r}a $w $l 1 VSS {VSS VSS}]]
-    set a [lindex $devices [expr {2 * $r}]]
-    set b [lindex $devices [expr {2 * $r + 1}]]
-    foreach {k side index} [list $a A 0 $a B 0 $b B 1 $b A 1] {
-        set nf [expr {$k == 0 ? 1 : 2}]
-        if {$side eq "A"} {set gate INT; set net TRIMB$k} else {set gate INTB; set net TRIMD$k}
-        lappend row [n xu${r}$side$index $w $l $nf $gate [lrepeat [expr {$nf + 1}] $net]]
+    foreach {bit gate net name} [list $j INT TRIMB$j a$r $k INTB TRIMD$k b$r $k INT TRIMB$k c$r $j INTB TRIMD$j d$r] {
+        set nf [expr {$bit == 0 ? 1 : 2}]
+        lappend row [n xu$name $w $l $nf $gate [lrepeat [expr {$nf + 1}] $net]]
     }
     lappend row [n xdu${r}b $w $l 1 VSS {VSS VSS}] {tap VSS}
     rows::row n $row
 }
 
+# INPUT PAIR AND TAIL
+# The pair is a cross quad over two rows, DL then DLB in the lower row and the reverse in the
+# upper, between shorted dummies. The tail is split into quarters at the row ends.
+lassign $tail w l
+set tail_w [expr {$w / 4.0}]
+set tail_l $l
+lassign $input w l
+foreach {row gates contacts} {0 {DL DLB} {INT TAIL INTB} 1 {DLB DL} {INTB TAIL INT}} {
+    rows::row n [list {tap VSS} [n xtail${row}a $tail_w $tail_l 1 SAE {VSS TAIL}] \
+        [n xdin${row}a $w $l 1 VSS {VSS VSS}] [n xin$row $w $l 2 $gates $contacts] \
+        [n xdin${row}b $w $l 1 VSS {VSS VSS}] \
+        [n xtail${row}b $tail_w $tail_l 1 SAE {TAIL VSS}] {tap VSS}]
+}
+
+# CROSS-COUPLED PAIRS AND RESET
+# Interdigitated ABAB, so each row maps onto itself when mirrored with the halves swapped
+lassign $cross w l
+rows::row n [list {tap VSS} [n xdcn0 $w $l 1 VSS {VSS VSS}] \
+    [n xcn0 $w $l 1 LATB {INT LAT}] [n xcn1 $w $l 1 LAT {LATB INTB}] \
+    [n xcn2 $w $l 1 LATB {INT LAT}] [n xcn3 $w $l 1 LAT {LATB INTB}] \
+    [n xdcn1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
+rows::row p [list {tap VDD} [p xrst0 $reset_w $logic_l 2 SAE {INT VDD LAT}] \
+    [p xrst1 $reset_w $logic_l 2 SAE {LATB VDD INTB}] {tap VDD}]
+rows::row p [list {tap VDD} [p xdcp0 $w $l 1 VDD {VDD VDD}] \
+    [p xcp0 $w $l 2 {LATB LAT} {LAT VDD LATB}] [p xcp1 $w $l 2 {LATB LAT} {LAT VDD LATB}] \
+    [p xdcp1 $w $l 1 VDD {VDD VDD}] {tap VDD}]
+
+# LATCH INPUT INVERTERS, SR LATCH AND DOUT DRIVER
+# The NOR stacks are split into single fingers, because the generator's separate gate
+# contacts stand closer than the Metal1 space at 0.13 um.
+rows::row p [list {tap VDD} [p xsetp 0.6 $logic_l 1 LAT {SET VDD}] \
+    [p xresetp 0.6 $logic_l 1 LATB {VDD RESET}] \
+    [p xdrivep 1.0 $logic_l 1 Q {DRIVE VDD}] \
+    [p xdoutp 1.0 $logic_l 2 DRIVE {DOUT VDD DOUT}] {tap VDD}]
+rows::row n [list {tap VSS} [n xsetn 0.3 $logic_l 1 LAT {SET VSS}] \
+    [n xresetn 0.3 $logic_l 1 LATB {VSS RESET}] \
+    [n xdriven 0.5 $logic_l 1 Q {DRIVE VSS}] \
+    [n xdoutn 1.0 $logic_l 1 DRIVE {DOUT VSS}] {tap VSS}]
+rows::row p [list {tap VDD} [p xnorq0 1.2 $logic_l 1 RESET {Q QSTACK}] \
+    [p xnorq1 1.2 $logic_l 1 QB {QSTACK VDD}] \
+    [p xnorqb1 1.2 $logic_l 1 Q {VDD QBSTACK}] \
+    [p xnorqb0 1.2 $logic_l 1 SET {QBSTACK QB}] {tap VDD}]
+rows::row n [list {tap VSS} [n xnorqn0 0.6 $logic_l 1 RESET {Q VSS}] \
+    [n xnorqn1 0.6 $logic_l 1 QB {VSS Q}] \
+    [n xnorqbn1 0.6 $logic_l 1 Q {QB VSS}] \
+    [n xnorqbn0 0.6 $logic_l 1 SET {VSS QB}] {tap VSS}]
+
 rows::pair DL DLB
 rows::pair INT INTB
 rows::pair LAT LATB
 rows::pair SET RESET
+foreach k {0 1 2 3 4} {rows::pair TRIMB$k TRIMD$k}
+
+# Supplies run at the cell edges and SAE on the centre line, so that neither pair half
+# sees more of them than the other.
+set width [expr {4 * $column_pitch}]
+rows::spine_at VSS 0.3
+rows::spine_at VDD [expr {$width - 0.3}]
+rows::spine_at SAE [expr {$width / 2.0}]
 rows::ports {DL DLB SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
 rows::build
 rows::finish
