@@ -53,6 +53,8 @@ proc rows::spine_at {net x} {
 
 # A row is "n" or "p" with items {mos NAME MODEL W L NF GATES CONTACTS}, {tap NET} or {gap D}.
 # GATES holds one net for tied fingers or one net per finger; CONTACTS holds NF+1 nets.
+# A single-finger dummy with GATES "TIE" has its gate tied to its drain on Metal1, and needs
+# no track.
 proc rows::row {kind items} {
     variable state
     lappend state(rows) [list $kind $items]
@@ -76,8 +78,9 @@ proc rows::place_row {index kind items} {
                 lassign $item - name model w l nf gates contacts
                 set tied [expr {[llength $gates] == 1 ? 1 : 0}]
                 box $x [park $index] $x [park $index]
+                set via_gate [expr {$gates eq "TIE" ? 0 : 100}]
                 magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 0 botc 1 \
-                    conn_gates $tied viasrc 0 viadrn 0 viagate 100 guard 0
+                    conn_gates $tied viasrc 0 viadrn 0 viagate $via_gate guard 0
                 select cell $name
                 set bb [box values]
                 lappend placed [list mos $name $bb $nf $gates $contacts]
@@ -138,7 +141,11 @@ proc rows::terminals {placed top index} {
             lassign [label_in_row $name/S $index] x1
             set pitch [expr {$x1 - $x0}]
             lassign [label_in_row $name/G $index] gx gy
-            lappend out [list [lindex $gates 0] [q $gx] [q $gy] down]
+            if {$gates eq "TIE"} {
+                lappend out [list TIE [q $x0] [q $gy] tie [q $gx] [q $y0]]
+            } else {
+                lappend out [list [lindex $gates 0] [q $gx] [q $gy] down]
+            }
         } else {
             lassign [label_in_row $name/D0 $index] x0 y0
             lassign [label_in_row $name/S1 $index] x1
@@ -231,7 +238,7 @@ proc rows::build {} {
     set width $state(width)
     set nrows [llength $state(rows)]
 
-    # place rows at y 0 and collect terminals by band
+    # place rows apart and collect terminals by band
     # band key: "c,lo" holds contacts of row c, "c,hi" gates of row c+1
     set row_info {}
     set bands [dict create]
@@ -247,6 +254,7 @@ proc rows::build {} {
         lappend row_info [list $kind $placed $top $terms]
         foreach t $terms {
             lassign $t net x y side
+            if {$side eq "tie"} continue
             set key [expr {$side eq "up" ? "$r,lo" : "[expr {$r - 1}],hi"}]
             dict lappend bands $key [list $net $x $y]
         }
@@ -442,6 +450,12 @@ proc rows::build {} {
         foreach t $terms {
             lassign $t net x y side
             set y [expr {$y + $dy}]
+            if {$side eq "tie"} {
+                lassign $t - - - - gx contact_y
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] $gx [expr {$y + 0.1}]
+                rect metal1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$contact_y + $dy}]
+                continue
+            }
             set key [expr {$side eq "up" ? "$r,lo" : "[expr {$r - 1}],hi"}]
             lassign [dict get $band_tracks $key] intervals assigned
             set ty [dict get $track_y $key [dict get $assigned $net]]

@@ -52,12 +52,12 @@ set devices {0 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4}
 for {set r 0} {$r < 8} {incr r} {
     set j [lindex $devices [expr {2 * $r}]]
     set k [lindex $devices [expr {2 * $r + 1}]]
-    set row [list {tap VSS} [n xdu${r}a $w $l 1 VSS {VSS VSS}]]
+    set row [list {tap VSS} [n xdu${r}a $w $l 1 TIE {VSS VSS}]]
     foreach {bit gate net name} [list $j INT TRIMB$j a$r $k INTB TRIMD$k b$r $k INT TRIMB$k c$r $j INTB TRIMD$j d$r] {
         set nf [expr {$bit == 0 ? 1 : 2}]
         lappend row [n xu$name $w $l $nf $gate [lrepeat [expr {$nf + 1}] $net]]
     }
-    lappend row [n xdu${r}b $w $l 1 VSS {VSS VSS}] {tap VSS}
+    lappend row [n xdu${r}b $w $l 1 TIE {VSS VSS}] {tap VSS}
     rows::row n $row
 }
 
@@ -70,23 +70,23 @@ set tail_l $l
 lassign $input w l
 foreach {row gates contacts} {0 {DL DLB} {INT TAIL INTB} 1 {DLB DL} {INTB TAIL INT}} {
     rows::row n [list {tap VSS} [n xtail${row}a $tail_w $tail_l 1 SAE {VSS TAIL}] \
-        [n xdin${row}a $w $l 1 VSS {VSS VSS}] [n xin$row $w $l 2 $gates $contacts] \
-        [n xdin${row}b $w $l 1 VSS {VSS VSS}] \
+        [n xdin${row}a $w $l 1 TIE {VSS VSS}] [n xin$row $w $l 2 $gates $contacts] \
+        [n xdin${row}b $w $l 1 TIE {VSS VSS}] \
         [n xtail${row}b $tail_w $tail_l 1 SAE {TAIL VSS}] {tap VSS}]
 }
 
 # CROSS-COUPLED PAIRS AND RESET
 # Interdigitated ABAB, so each row maps onto itself when mirrored with the halves swapped
 lassign $cross w l
-rows::row n [list {tap VSS} [n xdcn0 $w $l 1 VSS {VSS VSS}] \
+rows::row n [list {tap VSS} [n xdcn0 $w $l 1 TIE {VSS VSS}] \
     [n xcn0 $w $l 1 LATB {INT LAT}] [n xcn1 $w $l 1 LAT {LATB INTB}] \
     [n xcn2 $w $l 1 LATB {INT LAT}] [n xcn3 $w $l 1 LAT {LATB INTB}] \
-    [n xdcn1 $w $l 1 VSS {VSS VSS}] {tap VSS}]
+    [n xdcn1 $w $l 1 TIE {VSS VSS}] {tap VSS}]
 rows::row p [list {tap VDD} [p xrst0 $reset_w $logic_l 2 SAE {INT VDD LAT}] \
     [p xrst1 $reset_w $logic_l 2 SAE {LATB VDD INTB}] {tap VDD}]
-rows::row p [list {tap VDD} [p xdcp0 $w $l 1 VDD {VDD VDD}] \
+rows::row p [list {tap VDD} [p xdcp0 $w $l 1 TIE {VDD VDD}] \
     [p xcp0 $w $l 2 {LATB LAT} {LAT VDD LATB}] [p xcp1 $w $l 2 {LATB LAT} {LAT VDD LATB}] \
-    [p xdcp1 $w $l 1 VDD {VDD VDD}] {tap VDD}]
+    [p xdcp1 $w $l 1 TIE {VDD VDD}] {tap VDD}]
 
 # LATCH INPUT INVERTERS, SR LATCH AND DOUT DRIVER
 # The NOR stacks are split into single fingers, because the generator's separate gate
