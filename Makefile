@@ -28,7 +28,7 @@ build/.xschem:
 	mkdir -p $@
 
 # DRAWN CELLS
-# Magic writes the GDS and its .mag files into build/layout; the GDS is never committed.
+# Magic writes the GDS into build/layout. The GDS is never committed.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := column_mux sense_amp
 DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))

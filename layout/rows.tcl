@@ -538,7 +538,7 @@ proc rows::slot_free {used x range} {
 }
 
 # OUTPUT
-# The GDS and the .mag files go to $LAYOUT_OUT, build/layout by default.
+# The GDS goes to $LAYOUT_OUT, build/layout by default.
 proc rows::finish {} {
     variable state
     set out build/layout
@@ -547,6 +547,5 @@ proc rows::finish {} {
     select top cell
     drc on
     cd $out
-    writeall force
     gds write $state(cell).gds
 }

@@ -1,0 +1,124 @@
+# Drawn sense core: notes
+
+column_mux and sense_amp are drawn by Magic Tcl scripts at the pitch of four bitcell columns,
+10.4 um (the bitcell is 2.6 um wide). Both scripts share a row generator. Devices stand in rows
+from the kit's Magic generators, gate contacts below and source and drain contacts above. Gates
+drop on Metal2 and contacts rise on Metal1 and Metal2 to Metal3 tracks in the channel between
+rows, and a net in more than one channel gets a Metal4 spine. Pairs of nets (DL/DLB, INT/INTB,
+LAT/LATB, the trim lines of one bit) get spines mirrored about the slice centre and tracks of
+mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell.
+
+`make layout` runs both scripts headless with the kit's magicrc and writes
+`build/layout/column_mux.gds` and `build/layout/sense_amp.gds`. `make layout-png` draws
+`doc/layout_column_mux.png` and `doc/layout_sense_amp.png` with `scripts/layout_png.py` in
+KLayout's batch mode, through $PYTHON_EXE. `make test` now
+builds the layout first and loops over the two new configurations with the others.
+
+## Files
+
+| File | Contents |
+| --- | --- |
+| `layout/rows.tcl` | row placement, track packing, spines, wells, taps and port labels |
+| `layout/column_mux.tcl` | column mux slice, sizes at the top |
+| `layout/sense_amp.tcl` | sense amplifier, sizes at the top |
+| `signoff/column_mux.toml`, `signoff/sense_amp.toml` | kind analog, kit ihp-sg13g2, one row each |
+| `benches/column_mux.sp` | DL/DLB equalization after PRE_N falls, from a full-swing split |
+| `benches/sense_amp.sp` | SAE to DOUT at a 60 mV split, trim at mid code |
+| `tests/cases/faults/trim_bit4_opposite_node.patch` | planted fault, caught by lvs |
+| `scripts/layout_png.py` | layout plots |
+
+The wire capacitors that stood in for routing are gone from `design/column_mux.sch` and
+`design/sense_amp.sch`, and both cells have their `layout` key in `signoff/secalis.toml`, so every
+bench of that configuration now simulates their extracted netlists.
+
+## Layout
+
+- **column_mux**: one row of precharge and equalizer, two rows of read pass gates and two rows of
+  write pass gates, two columns a row. The bitline devices stand left of the centre and the
+  bitline-bar devices mirror them.
+- **sense_amp**, bottom to top: trim inverters (three PMOS and three NMOS rows), the trim bank in
+  eight rows, the input pair, the NMOS cross pair, the reset devices, the PMOS cross pair, then the
+  latch input inverters, the SR latch and the DOUT driver.
+- The input pair is a cross quad over two rows (DL, DLB in the lower row and DLB, DL in the upper),
+  on one diffusion a row between shorted dummies. The tail is split into four quarters at the row
+  ends.
+- The cross pairs are interdigitated ABAB, two fingers a side, with dummies at the row ends.
+- Bit k of the trim has 2^k units a side in two-unit devices. A bank row holds A(j) B(k) A(k) B(j)
+  between shorted dummies, A on INT and B on INTB, so each row mirrors onto itself with the halves
+  swapped and both sides load the same rows.
+- Dummy gates are tied to their drains on Metal1, so no supply track runs beside INT and INTB. The
+  supply spines run at the cell edges and SAE on the centre line.
+
+The schematic drawn is `design/sense_amp.sch` as committed on branch amp. That branch had no commit
+of its own at hand-off (it points at main's 3cad698), so its schematic equals main's and has no CAL
+port yet. Only the wire loads were removed here. The agreed port order with CAL is not drawn yet.
+
+## Results
+
+Every figure names its run. The analog configurations simulate the extracted netlists (Magic,
+capacitance only). CPU times are user plus system seconds from `/usr/bin/time`, each run pinned
+to one core.
+
+| Run | Result | CPU time |
+| --- | --- | --- |
+| `signoff run signoff/column_mux.toml` | SIGNOFF PASS: DRC no violation, LVS 19 devices and 23 ports match, pex 39.3 fF of wiring, dl_equalize met | 14.2 s (14.4 s wall) |
+| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 109 devices and 12 ports match, pex 218.8 fF of wiring, sae_to_dout met, fault caught by lvs | 29.3 s (29.5 s wall) |
+| `make rules` | no violation; LU.b worst 2.22 um (column_mux) and 4.65 um (sense_amp); no metal wider than the wide-metal thresholds | seconds |
+
+| Cell | Size | Wiring capacitance (pex) |
+| --- | --- | --- |
+| column_mux | 10.4 x 22.6 um, 235.5 um2 | 39.3 fF |
+| sense_amp | 10.4 x 116.9 um, 1215.3 um2 | 218.8 fF |
+
+Total capacitance of the paired nets in the extracted netlists, to ground and to every other net:
+
+| Net | fF | Net | fF |
+| --- | --- | --- | --- |
+| INT | 28.06 | INTB | 27.53 |
+| LAT | 11.36 | LATB | 12.46 |
+| DL (amplifier) | 2.74 | DLB (amplifier) | 3.04 |
+| DL (mux) | 6.13 | DLB (mux) | 5.91 |
+| WD | 4.26 | WDB | 4.27 |
+| BL0 | 2.96 | BLB0 | 2.96 |
+
+| Row | Limit | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| dl_equalize (column_mux, extracted) | at most 500 ps | 21.4 ps | 34.9 ps | 9.2 ps |
+| sae_to_dout (sense_amp, extracted) | at most 2000 ps | 947 ps | 1558 ps | 687 ps |
+| sae_to_dout, same bench on the schematic (`signoff sim ... --schematic`) | | 531 ps | 826 ps | 405 ps |
+
+The planted fault puts the gate of one bit 4 unit of the INT side on INTB. lvs reports 34 NMOS
+classes in the layout against 33 in the schematic, and INT, INTB and the trim nets unmatched.
+
+### Macro configuration on the extracted core
+
+| Run | Result | CPU time |
+| --- | --- | --- |
+| `signoff sim signoff/secalis.toml trim` (5 corners) | trim_step 0.81 mV typical, 0.42 mV slow_cold, 1.27 mV fast_hot, 0.48 mV sf_cold, 0.79 mV fs_hot (row: 2.0 to 3.0 mV); trim_dnl 0.15, 1.15, 0.04, 0.08, 0.18 steps (row: at most 0.25) | 519 s (5 min 8 s wall, two cores) |
+| `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | see below | see below |
+| `signoff sim signoff/secalis.toml macro --corner slow_cold` | stopped at 7.84 ns on a time step too small | 45 s |
+
+On the schematic the trim step was 2.35 mV at typical. INT and INTB now carry 28 fF of wiring each
+against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
+much, and the 31 codes no longer span the offset.
+
+## Open
+
+- The trim must be rescaled for the drawn wiring (branch amp is resizing the input pair and trim).
+  The script keeps every size in variables at its top. A new unit size or L is a one-line edit,
+  but more units a side add rows to the bank.
+- The CAL port and its half-unit trim load are not drawn, because branch amp has not committed
+  them. After that commit, copy its schematic in, add the load device to the bank rows and CAL to
+  the port list.
+- The macro bench stops at slow_cold on a time step too small at 7.8 to 8.3 ns, right after the
+  supply ramp, while the bitcells and the amplifiers' SR latches leave their metastable power-up
+  levels together. The same deck runs on with the schematic column_mux in place of the extracted
+  one, and it still stops with the extracted column_mux stripped of its capacitors, with maxord=2,
+  with gmin=1e-11, with rshunt=1e12 and without xtrtol=7. The other macro corners were not run on
+  the extracted core. read_access and the macro rows are therefore not judged on the extracted
+  core yet.
+- LAT carries 1.1 fF less than LATB, because LATB's track runs beside the DOUT driver and Q.
+- The sense amplifier is 117 um tall. A denser trim bank (four-unit devices) would shorten INT and
+  INTB, but needs a bank row wider than the slice or a bank of two halves.
+- `signoff help analog` does not exist (the topics list has no analog page). Kind analog is
+  described under `signoff help drawn` and `spec`.
