@@ -11,6 +11,8 @@ set unit {0.15 0.13}                ;# trim unit
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
 set trim_n {0.15 0.3 0.6 1.2 1.2}
 set logic_l 0.13
+set logic {inverter_p 0.6 inverter_n 0.3 nor_p 1.2 nor_n 0.6 drive_p 1.0 drive_n 0.5
+    dout_p 1.0 dout_n 1.0}           ;# dout_p has two fingers
 
 proc n {name w l nf gates contacts} {
     return [list mos $name sg13_lv_nmos $w $l $nf $gates $contacts]
@@ -89,24 +91,25 @@ rows::row p [list {tap VDD} [p xdcp0 $w $l 1 TIE {VDD VDD}] \
     [p xdcp1 $w $l 1 TIE {VDD VDD}] {tap VDD}]
 
 # LATCH INPUT INVERTERS, SR LATCH AND DOUT DRIVER
+dict with logic {}
 # The NOR stacks are split into single fingers, because the generator's separate gate
 # contacts stand closer than the Metal1 space at 0.13 um.
-rows::row p [list {tap VDD} [p xsetp 0.6 $logic_l 1 LAT {SET VDD}] \
-    [p xresetp 0.6 $logic_l 1 LATB {VDD RESET}] \
-    [p xdrivep 1.0 $logic_l 1 Q {DRIVE VDD}] \
-    [p xdoutp 1.0 $logic_l 2 DRIVE {DOUT VDD DOUT}] {tap VDD}]
-rows::row n [list {tap VSS} [n xsetn 0.3 $logic_l 1 LAT {SET VSS}] \
-    [n xresetn 0.3 $logic_l 1 LATB {VSS RESET}] \
-    [n xdriven 0.5 $logic_l 1 Q {DRIVE VSS}] \
-    [n xdoutn 1.0 $logic_l 1 DRIVE {DOUT VSS}] {tap VSS}]
-rows::row p [list {tap VDD} [p xnorq0 1.2 $logic_l 1 RESET {Q QSTACK}] \
-    [p xnorq1 1.2 $logic_l 1 QB {QSTACK VDD}] \
-    [p xnorqb1 1.2 $logic_l 1 Q {VDD QBSTACK}] \
-    [p xnorqb0 1.2 $logic_l 1 SET {QBSTACK QB}] {tap VDD}]
-rows::row n [list {tap VSS} [n xnorqn0 0.6 $logic_l 1 RESET {Q VSS}] \
-    [n xnorqn1 0.6 $logic_l 1 QB {VSS Q}] \
-    [n xnorqbn1 0.6 $logic_l 1 Q {QB VSS}] \
-    [n xnorqbn0 0.6 $logic_l 1 SET {VSS QB}] {tap VSS}]
+rows::row p [list {tap VDD} [p xsetp $inverter_p $logic_l 1 LAT {SET VDD}] \
+    [p xresetp $inverter_p $logic_l 1 LATB {VDD RESET}] \
+    [p xdrivep $drive_p $logic_l 1 Q {DRIVE VDD}] \
+    [p xdoutp $dout_p $logic_l 2 DRIVE {DOUT VDD DOUT}] {tap VDD}]
+rows::row n [list {tap VSS} [n xsetn $inverter_n $logic_l 1 LAT {SET VSS}] \
+    [n xresetn $inverter_n $logic_l 1 LATB {VSS RESET}] \
+    [n xdriven $drive_n $logic_l 1 Q {DRIVE VSS}] \
+    [n xdoutn $dout_n $logic_l 1 DRIVE {DOUT VSS}] {tap VSS}]
+rows::row p [list {tap VDD} [p xnorq0 $nor_p $logic_l 1 RESET {Q QSTACK}] \
+    [p xnorq1 $nor_p $logic_l 1 QB {QSTACK VDD}] \
+    [p xnorqb1 $nor_p $logic_l 1 Q {VDD QBSTACK}] \
+    [p xnorqb0 $nor_p $logic_l 1 SET {QBSTACK QB}] {tap VDD}]
+rows::row n [list {tap VSS} [n xnorqn0 $nor_n $logic_l 1 RESET {Q VSS}] \
+    [n xnorqn1 $nor_n $logic_l 1 QB {VSS Q}] \
+    [n xnorqbn1 $nor_n $logic_l 1 Q {QB VSS}] \
+    [n xnorqbn0 $nor_n $logic_l 1 SET {VSS QB}] {tap VSS}]
 
 rows::pair DL DLB
 rows::pair INT INTB
