@@ -95,12 +95,13 @@ classes in the layout against 33 in the schematic, and INT, INTB and the trim ne
 | Run | Result | CPU time |
 | --- | --- | --- |
 | `signoff sim signoff/secalis.toml trim` (5 corners) | trim_step 0.81 mV typical, 0.42 mV slow_cold, 1.27 mV fast_hot, 0.48 mV sf_cold, 0.79 mV fs_hot (row: 2.0 to 3.0 mV); trim_dnl 0.15, 1.15, 0.04, 0.08, 0.18 steps (row: at most 0.25) | 519 s (5 min 8 s wall, two cores) |
-| `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | see below | see below |
+| `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | offset before trim 10.1 mV sigma, mean +3.0 mV (8.12 mV sigma on the schematic); residual_abs_mv 0.075 to 20.5 mV, 3 of 40 samples over the 5 mV row; trim codes 0 to 31 | 806 s (13 min 33 s wall, one core) |
 | `signoff sim signoff/secalis.toml macro --corner slow_cold` | stopped at 7.84 ns on a time step too small | 45 s |
 
 On the schematic the trim step was 2.35 mV at typical. INT and INTB now carry 28 fF of wiring each
 against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
-much, and the 31 codes no longer span the offset.
+much, and the 31 codes (about 25 mV at typical) no longer span the offset. The pending list now
+holds trim_step, trim_dnl and residual_offset with these figures.
 
 ## Open
 
@@ -112,11 +113,14 @@ much, and the 31 codes no longer span the offset.
   the port list.
 - The macro bench stops at slow_cold on a time step too small at 7.8 to 8.3 ns, right after the
   supply ramp, while the bitcells and the amplifiers' SR latches leave their metastable power-up
-  levels together. The same deck runs on with the schematic column_mux in place of the extracted
-  one, and it still stops with the extracted column_mux stripped of its capacitors, with maxord=2,
-  with gmin=1e-11, with rshunt=1e12 and without xtrtol=7. The other macro corners were not run on
-  the extracted core. read_access and the macro rows are therefore not judged on the extracted
-  core yet.
+  levels together. Copies of that run's deck cut to 12 ns (ngspice alone, one core, 45 s each)
+  show the same stop at sf_cold (6.6 ns), and none at typical, fast_hot and fs_hot. At slow_cold
+  the cut deck runs on with the schematic column_mux in place of the extracted one, and it still
+  stops with the extracted column_mux stripped of its capacitors, with maxord=2, with gmin=1e-11,
+  with rshunt=1e12 and without xtrtol=7. So the cold corners' power-up is numerically fragile, and
+  any change to the mux devices tips it. The bench needs a power-up that leaves the cells and
+  latches in a defined state, which is outside this branch. read_access and the macro rows are not
+  judged on the extracted core at the cold corners yet.
 - LAT carries 1.1 fF less than LATB, because LATB's track runs beside the DOUT driver and Q.
 - The sense amplifier is 117 um tall. A denser trim bank (four-unit devices) would shorten INT and
   INTB, but needs a bank row wider than the slice or a bank of two halves.
