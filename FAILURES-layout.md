@@ -61,3 +61,13 @@ signoff/sense_amp.toml` on the layout of that moment.
 - **SAE to DOUT took 0.72 to 1.62 ns on the extracted amplifier, against the 400 ps first set for
   the row.** The 400 ps had no basis: the schematic itself takes 531 ps at typical. The row now
   allows 2 ns, half of the 4 ns read access, which the extracted amplifier meets at every corner.
+
+## Macro bench
+
+- **The macro bench stopped at slow_cold on a time step too small at 7.84 ns** (`signoff sim
+  signoff/secalis.toml macro --corner slow_cold`, extracted column_mux and sense_amp). Copies of
+  its deck cut to 12 ns stopped the same way at sf_cold and ran on at typical, fast_hot and fs_hot.
+  Right after the supply ramp the 256 bitcells sat at their metastable point and resolved
+  together. The deck ran on with the schematic column_mux, so the extracted mux only tipped a
+  fragile start. Each cell now starts 50 mV off its metastable point (`.ic` from `scripts/gen_array.py
+  --states xmacro.xarray 0.05`, with `uic`), and the cut decks then run on at slow_cold and sf_cold.
