@@ -96,7 +96,8 @@ classes in the layout against 33 in the schematic, and INT, INTB and the trim ne
 | --- | --- | --- |
 | `signoff sim signoff/secalis.toml trim` (5 corners) | trim_step 0.81 mV typical, 0.42 mV slow_cold, 1.27 mV fast_hot, 0.48 mV sf_cold, 0.79 mV fs_hot (row: 2.0 to 3.0 mV); trim_dnl 0.15, 1.15, 0.04, 0.08, 0.18 steps (row: at most 0.25) | 519 s (5 min 8 s wall, two cores) |
 | `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | offset before trim 10.1 mV sigma, mean +3.0 mV (8.12 mV sigma on the schematic); residual_abs_mv 0.075 to 20.5 mV, 3 of 40 samples over the 5 mV row; trim codes 0 to 31 | 806 s (13 min 33 s wall, one core) |
-| `signoff sim signoff/secalis.toml macro --corner slow_cold` | stopped at 7.84 ns on a time step too small | 45 s |
+| `signoff sim signoff/secalis.toml macro --corner typical` (before the power-up change) | 128 of 128 bits, access_ns 1.40 ns (row: at most 4.0), supply 63.9 uA, calibration 7 cycles with no SAE missed, trim codes 15; split_mv 24.2 mV on DL/DLB (row bitline_split: at least 60 mV), split_max_mv 92.0 mV, bl_split_mv 103.5 mV on the bitlines | 2537 s (42 min 53 s wall) |
+| `signoff sim signoff/secalis.toml macro --corner slow_cold` (before the power-up change) | stopped at 7.84 ns on a time step too small | 45 s |
 
 On the schematic the trim step was 2.35 mV at typical. INT and INTB now carry 28 fF of wiring each
 against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
@@ -104,6 +105,13 @@ much, and the 31 codes (about 25 mV at typical) no longer span the offset. The p
 holds trim_step, trim_dnl and residual_offset with these figures.
 
 ## Open
+
+- bitline_split is missed on the extracted core at typical: 24.2 mV on DL/DLB at SAE while the
+  selected bitlines carry 103.5 mV. The drawn DL and DLB carry about 9 fF of wiring (6.1 fF in the
+  mux and 2.7 fF in the amplifier) against the 3 fF estimated, so DL trails the bitline by more of
+  the slope. The schematic figure of the same bench after main's read-path commit was not at
+  hand, so the share of the layout in the drop is not measured. Wider read pass gates, a shorter
+  DL spine or a later SAE are the candidates.
 
 - The trim must be rescaled for the drawn wiring (branch amp is resizing the input pair and trim).
   The script keeps every size in variables at its top. A new unit size or L is a one-line edit,
