@@ -11,12 +11,12 @@ vsae sae 0 pwl(0 0 1n 0 {1n+tedge} {vdd} 3n {vdd} {3n+tedge} 0 5n 0 {5n+tedge} {
 vdl dl 0 pwl(0 {vdd-split} 4n {vdd-split} {4n+tedge} {vdd})
 vdlb dlb 0 pwl(0 {vdd} 4n {vdd} {4n+tedge} {vdd-split})
 
-* TRIM AT MID CODE
+* TRIM AT MID CODE, CAL LOW
 vtrim4 trim4 0 {vdd}
 vtrim trim 0 0
 
 * AMPLIFIER
-xamp dl dlb sae trim trim trim trim trim4 q dout vdd 0 sense_amp
+xamp dl dlb sae 0 trim trim trim trim trim4 q dout vdd 0 sense_amp
 * DOUT load, a buffer input and its wire
 cdout dout 0 10f
 

@@ -4,12 +4,13 @@ source [file join [file dirname [info script]] rows.tcl]
 # Widths are per finger, as the generator takes them.
 set column_pitch 2.6                ;# bitcell width
 set tail {0.8 0.13}
-set input {1.5 0.4}                 ;# two fingers a side
+set input {2.4 0.5}                 ;# two fingers a side
 set cross {1.0 0.25}                ;# two fingers a side, N and P
 set reset_w 0.5
-set unit {0.15 0.13}                ;# trim unit
+set unit {0.6 0.13}                 ;# trim unit, also the rounding load
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
 set trim_n {0.15 0.3 0.6 1.2 1.2}
+set cal {0.3 0.15}                  ;# CAL inverter, P and N
 set logic_l 0.13
 set logic {inverter_p 0.6 inverter_n 0.3 nor_p 1.2 nor_n 0.6 drive_p 1.0 drive_n 0.5
     dout_p 1.0 dout_n 1.0}           ;# dout_p has two fingers
@@ -39,6 +40,11 @@ foreach bits {{0 1} {2 3} 4} {
         set inner [string map {VDD VSS} $inner]
         lappend nrow [n xtbn$k $nw $logic_l $nf TRIM$k $outer] [n xtdn$k $nw $logic_l $nf TRIMB$k $inner]
     }
+    if {$bits eq "4"} {
+        lassign $cal pw nw
+        lappend prow [p xcalp $pw $logic_l 1 CAL {CALB VDD}]
+        lappend nrow [n xcaln $nw $logic_l 1 CAL {CALB VSS}]
+    }
     lappend prow {tap VDD}
     lappend nrow {tap VSS}
     rows::row p $prow
@@ -62,6 +68,11 @@ for {set r 0} {$r < 8} {incr r} {
     lappend row [n xdu${r}b $w $l 1 TIE {VSS VSS}] {tap VSS}
     rows::row n $row
 }
+
+# ROUNDING LOAD
+# One unit on INTB switched by CALB, mirrored by one held off on INT
+rows::row n [list {tap VSS} [n xdra $w $l 1 TIE {VSS VSS}] [n xround0 $w $l 1 INT {VDD VDD}] \
+    [n xround1 $w $l 1 INTB {CALB CALB}] [n xdrb $w $l 1 TIE {VSS VSS}] {tap VSS}]
 
 # INPUT PAIR AND TAIL
 # The pair is a cross quad over two rows, DL then DLB in the lower row and the reverse in the
@@ -123,6 +134,7 @@ set width [expr {4 * $column_pitch}]
 rows::spine_at VSS 0.3
 rows::spine_at VDD [expr {$width - 0.3}]
 rows::spine_at SAE [expr {$width / 2.0}]
-rows::ports {DL DLB SAE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
+rows::spine_at CALB [expr {$width / 2.0}]
+rows::ports {DL DLB SAE CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
 rows::build
 rows::finish
