@@ -47,17 +47,13 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
 
 # GENERATED LEVELS
-generated: design/array.spice benches/array_states.spice benches/macro_power_up.spice \
-           benches/macro_stimulus.spice
+generated: design/array.spice benches/array_states.spice benches/macro_stimulus.spice
 
 design/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@
 
 benches/array_states.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xarray > $@
-
-benches/macro_power_up.spice: scripts/gen_array.py
-	$(PYTHON) $< --states xmacro.xarray 0.05 > $@
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so

@@ -39,12 +39,7 @@ xload_done next_done cal_done vdd 0 sg13g2_buf_1
 + v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7)
 + v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11)
 + v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15)
-* POWER-UP
-* Every cell starts 50 mV off its metastable point, so the 256 cells do not resolve together
-* after the ramp. At slow_cold and sf_cold that joint resolution stopped ngspice on a time step
-* too small, with the extracted column mux in place.
-.include macro_power_up.spice
-.tran 200p {tstop} uic
+.tran 200p {tstop}
 
 .control
 * XSPICE lowers trtol to 1, which doubles the time points. Set back to 7, it moved no decision
