@@ -69,5 +69,7 @@ signoff/sense_amp.toml` on the layout of that moment.
   its deck cut to 12 ns stopped the same way at sf_cold and ran on at typical, fast_hot and fs_hot.
   Right after the supply ramp the 256 bitcells sat at their metastable point and resolved
   together. The deck ran on with the schematic column_mux, so the extracted mux only tipped a
-  fragile start. Each cell now starts 50 mV off its metastable point (`.ic` from `scripts/gen_array.py
-  --states xmacro.xarray 0.05`, with `uic`), and the cut decks then run on at slow_cold and sf_cold.
+  fragile start. With every cell 50 mV off its metastable point (`.ic` with `uic`) the cut decks
+  ran on at slow_cold and sf_cold. That change was withdrawn again, because main's bab3d5d starts
+  the macro bench from an operating point with the array set, which removes the same joint
+  resolution.
