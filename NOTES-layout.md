@@ -49,9 +49,13 @@ bench of that configuration now simulates their extracted netlists.
 - Dummy gates are tied to their drains on Metal1, so no supply track runs beside INT and INTB. The
   supply spines run at the cell edges and SAE on the centre line.
 
-The schematic drawn is `design/sense_amp.sch` as committed on branch amp. That branch had no commit
-of its own at hand-off (it points at main's 3cad698), so its schematic equals main's and has no CAL
-port yet. Only the wire loads were removed here. The agreed port order with CAL is not drawn yet.
+The schematic drawn is `design/sense_amp.sch` as committed on branch amp in a3fd2d3 (CAL input,
+rounding load on INTB and its held-off twin on INT, input pair 4.8u/0.5u, trim unit 0.6u), copied
+in without its wire loads. The rounding load sits in a row of its own between the trim bank and the
+input pair, and the CAL inverter in the bit 4 inverter rows. Branch amp's sense_core.spice and
+benches pass CAL, and this branch does not carry them, so on this branch alone the benches of
+`signoff/secalis.toml` that instantiate sense_amp do not match its port list. `git merge-tree`
+shows this branch merging without conflict with amp and with main (bab3d5d).
 
 ## Results
 
@@ -61,45 +65,52 @@ to one core.
 
 | Run | Result | CPU time |
 | --- | --- | --- |
-| `signoff run signoff/column_mux.toml` | SIGNOFF PASS: DRC no violation, LVS 19 devices and 23 ports match, pex 39.3 fF of wiring, dl_equalize met | 14.2 s (14.4 s wall) |
-| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 109 devices and 12 ports match, pex 218.8 fF of wiring, sae_to_dout met, fault caught by lvs | 29.3 s (29.5 s wall) |
-| `make rules` | no violation; LU.b worst 2.22 um (column_mux) and 4.65 um (sense_amp); no metal wider than the wide-metal thresholds | seconds |
+| `signoff run signoff/column_mux.toml` | SIGNOFF PASS: DRC no violation, LVS 19 devices and 23 ports match, pex 39.3 fF of wiring, dl_equalize met | 15.6 s (15.8 s wall) |
+| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 113 devices and 13 ports match, pex 240.1 fF of wiring, sae_to_dout met, fault caught by lvs | 27.8 s (28.1 s wall) |
+| `make rules` | no violation; LU.b worst 2.22 um (column_mux) and 4.35 um (sense_amp); no metal wider than the wide-metal thresholds | seconds |
 
 | Cell | Size | Wiring capacitance (pex) |
 | --- | --- | --- |
 | column_mux | 10.4 x 22.6 um, 235.5 um2 | 39.3 fF |
-| sense_amp | 10.4 x 116.9 um, 1215.3 um2 | 218.8 fF |
+| sense_amp | 10.4 x 127.3 um, 1324.1 um2 | 240.1 fF |
 
 Total capacitance of the paired nets in the extracted netlists, to ground and to every other net:
 
 | Net | fF | Net | fF |
 | --- | --- | --- | --- |
-| INT | 28.06 | INTB | 27.53 |
-| LAT | 11.36 | LATB | 12.46 |
-| DL (amplifier) | 2.74 | DLB (amplifier) | 3.04 |
+| INT | 30.57 | INTB | 32.15 |
+| LAT | 11.74 | LATB | 12.08 |
+| DL (amplifier) | 3.12 | DLB (amplifier) | 3.07 |
 | DL (mux) | 6.13 | DLB (mux) | 5.91 |
 | WD | 4.26 | WDB | 4.27 |
 | BL0 | 2.96 | BLB0 | 2.96 |
 
+INTB carries 1.6 fF more than INT. Of that, 1.1 fF is coupling to TAIL in the input pair rows, and
+the rest is spread over VSS and the trim lines. The CALB spine runs on the centre line, so both
+sides see it equally (4.45 and 4.32 fF).
+
 | Row | Limit | typical | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- |
 | dl_equalize (column_mux, extracted) | at most 500 ps | 21.4 ps | 34.9 ps | 9.2 ps |
-| sae_to_dout (sense_amp, extracted) | at most 2000 ps | 947 ps | 1558 ps | 687 ps |
-| sae_to_dout, same bench on the schematic (`signoff sim ... --schematic`) | | 531 ps | 826 ps | 405 ps |
+| sae_to_dout (sense_amp, extracted) | at most 2000 ps | 1106 ps | 1845 ps | 799 ps |
 
-The planted fault puts the gate of one bit 4 unit of the INT side on INTB. lvs reports 34 NMOS
-classes in the layout against 33 in the schematic, and INT, INTB and the trim nets unmatched.
+The planted fault puts the gate of one bit 4 unit of the INT side on INTB. lvs reports 37 NMOS
+classes in the layout against 36 in the schematic, and INT, INTB and the trim nets unmatched.
 
 ### Macro configuration on the extracted core
+
+These runs simulated the earlier drawing of main's amplifier (input pair 3u/0.4u, trim unit 0.15u,
+no CAL), with main's macro bench as of 3cad698. They show what the drawn wiring does to that design;
+the resized amplifier of branch amp has not been run in these benches on its extracted layout.
 
 | Run | Result | CPU time |
 | --- | --- | --- |
 | `signoff sim signoff/secalis.toml trim` (5 corners) | trim_step 0.81 mV typical, 0.42 mV slow_cold, 1.27 mV fast_hot, 0.48 mV sf_cold, 0.79 mV fs_hot (row: 2.0 to 3.0 mV); trim_dnl 0.15, 1.15, 0.04, 0.08, 0.18 steps (row: at most 0.25) | 519 s (5 min 8 s wall, two cores) |
 | `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | offset before trim 10.1 mV sigma, mean +3.0 mV (8.12 mV sigma on the schematic); residual_abs_mv 0.075 to 20.5 mV, 3 of 40 samples over the 5 mV row; trim codes 0 to 31 | 806 s (13 min 33 s wall, one core) |
-| `signoff sim signoff/secalis.toml macro --corner typical` (before the power-up change) | 128 of 128 bits, access_ns 1.40 ns (row: at most 4.0), supply 63.9 uA, calibration 7 cycles with no SAE missed, trim codes 15; split_mv 24.2 mV on DL/DLB (row bitline_split: at least 60 mV), split_max_mv 92.0 mV, bl_split_mv 103.5 mV on the bitlines | 2537 s (42 min 53 s wall) |
-| `signoff sim signoff/secalis.toml macro --corner slow_cold` (before the power-up change) | stopped at 7.84 ns on a time step too small | 45 s |
+| `signoff sim signoff/secalis.toml macro --corner typical` | 128 of 128 bits, access_ns 1.40 ns (row: at most 4.0), supply 63.9 uA, calibration 7 cycles with no SAE missed, trim codes 15; split_mv 24.2 mV on DL/DLB (row bitline_split: at least 60 mV), split_max_mv 92.0 mV, bl_split_mv 103.5 mV on the bitlines | 2537 s (42 min 53 s wall) |
+| `signoff sim signoff/secalis.toml macro --corner slow_cold` | stopped at 7.84 ns on a time step too small | 45 s |
 
-On the schematic the trim step was 2.35 mV at typical. INT and INTB now carry 28 fF of wiring each
+On the schematic the trim step was 2.35 mV at typical. In that drawing INT and INTB carried 28 fF of wiring each
 against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
 much, and the 31 codes (about 25 mV at typical) no longer span the offset. The pending list now
 holds trim_step, trim_dnl and residual_offset with these figures.
@@ -108,17 +119,18 @@ holds trim_step, trim_dnl and residual_offset with these figures.
 
 - bitline_split is missed on the extracted core at typical: 24.2 mV on DL/DLB at SAE while the
   selected bitlines carry 103.5 mV. The drawn DL and DLB carry about 9 fF of wiring (6.1 fF in the
-  mux and 2.7 fF in the amplifier) against the 3 fF estimated, so DL trails the bitline by more of
+  mux and 2.7 fF in the amplifier, in that drawing) against the 3 fF estimated, so DL trails the bitline by more of
   the slope. The schematic figure of the same bench after main's read-path commit was not at
   hand, so the share of the layout in the drop is not measured. Wider read pass gates, a shorter
   DL spine or a later SAE are the candidates.
-
-- The trim must be rescaled for the drawn wiring (branch amp is resizing the input pair and trim).
-  The script keeps every size in variables at its top. A new unit size or L is a one-line edit,
+- The trim, offset and macro figures above are of the earlier drawing. After amp and this branch
+  are merged, trim, trim_range, offset and macro must run again on the extracted core, and the
+  pending rows for trim_step, trim_dnl, residual_offset and bitline_split renewed or dropped.
+  Branch amp's 0.6u unit has four times the gate area of the unit that gave 0.81 mV a step, so the
+  step should come back near its 2 to 3 mV row, but INT and INTB now carry 31 to 32 fF of wiring
+  that the amp branch's schematic does not hold.
+- The script keeps every size in variables at its top. A new unit size or L is a one-line edit,
   but more units a side add rows to the bank.
-- The CAL port and its half-unit trim load are not drawn, because branch amp has not committed
-  them. After that commit, copy its schematic in, add the load device to the bank rows and CAL to
-  the port list.
 - The macro bench stops at slow_cold on a time step too small at 7.8 to 8.3 ns, right after the
   supply ramp, while the bitcells and the amplifiers' SR latches leave their metastable power-up
   levels together. Copies of that run's deck cut to 12 ns (ngspice alone, one core, 45 s each)
@@ -126,11 +138,12 @@ holds trim_step, trim_dnl and residual_offset with these figures.
   the cut deck runs on with the schematic column_mux in place of the extracted one, and it still
   stops with the extracted column_mux stripped of its capacitors, with maxord=2, with gmin=1e-11,
   with rshunt=1e12 and without xtrtol=7. So the cold corners' power-up is numerically fragile, and
-  any change to the mux devices tips it. The bench needs a power-up that leaves the cells and
-  latches in a defined state, which is outside this branch. read_access and the macro rows are not
-  judged on the extracted core at the cold corners yet.
-- LAT carries 1.1 fF less than LATB, because LATB's track runs beside the DOUT driver and Q.
-- The sense amplifier is 117 um tall. A denser trim bank (four-unit devices) would shorten INT and
+  any change to the mux devices tips it. With every cell 50 mV off its metastable point (`.ic` with
+  `uic`) the cut decks ran on at both cold corners. main's bab3d5d now starts the macro bench from
+  an operating point with the array set, which should remove the same fragility, so the change was
+  withdrawn here. The macro rows are not judged on the extracted core at the cold corners yet.
+- LAT carries 0.34 fF less than LATB, because LATB's track runs beside the DOUT driver and Q.
+- The sense amplifier is 127 um tall. A denser trim bank (four-unit devices) would shorten INT and
   INTB, but needs a bank row wider than the slice or a bank of two halves.
 - `signoff help analog` does not exist (the topics list has no analog page). Kind analog is
   described under `signoff help drawn` and `spec`.
