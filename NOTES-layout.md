@@ -109,6 +109,7 @@ the resized amplifier of branch amp has not been run in these benches on its ext
 | `signoff sim signoff/secalis.toml offset --corner typical` (40 samples) | offset before trim 10.1 mV sigma, mean +3.0 mV (8.12 mV sigma on the schematic); residual_abs_mv 0.075 to 20.5 mV, 3 of 40 samples over the 5 mV row; trim codes 0 to 31 | 806 s (13 min 33 s wall, one core) |
 | `signoff sim signoff/secalis.toml macro --corner typical` | 128 of 128 bits, access_ns 1.40 ns (row: at most 4.0), supply 63.9 uA, calibration 7 cycles with no SAE missed, trim codes 15; split_mv 24.2 mV on DL/DLB (row bitline_split: at least 60 mV), split_max_mv 92.0 mV, bl_split_mv 103.5 mV on the bitlines | 2537 s (42 min 53 s wall) |
 | `signoff sim signoff/secalis.toml macro --corner slow_cold` | stopped at 7.84 ns on a time step too small | 45 s |
+| the same at slow_cold, with each cell started 50 mV off its metastable point (`.ic` with `uic`, since withdrawn), from a scratch copy of the worktree | 128 of 128 bits, access_ns 2.33 ns (row: at most 4.0), supply 56.3 uA, calibration 7 cycles with no SAE missed, trim codes 14; split_mv 60.5 mV (row: at least 60), split_max_mv 94.7 mV, bl_split_mv 124.3 mV | 2676 s (44 min 50 s wall) |
 
 On the schematic the trim step was 2.35 mV at typical. In that drawing INT and INTB carried 28 fF of wiring each
 against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
