@@ -43,8 +43,10 @@ read from `ps` while they ran. What each run printed is in `doc/design_review.rs
 ## Budgets
 
 The plan gives the macro bench 12 CPU minutes a corner and the offset bench 15 s a sample. Both are
-missed. The macro bench took 58 CPU minutes at typical, nearly five times its budget. A 60 ns slice spent 17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) and took about five Newton iterations a time point, and the bench runs 1920 ns at a largest step of 50 ps. The offset bench takes about 30 s a sample, even after the cells of the
-three unselected columns were left out of its bitline load.
+missed. The macro bench took 58 CPU minutes at typical, nearly five times its budget. A 60 ns slice spent 17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) and took about five Newton iterations a time point, and the bench runs 1920 ns at a largest step of 50 ps. The offset bench took about 30 s a sample, even after the cells of the
+three unselected columns were left out of its bitline load. Shorter searches and no DOUT load
+brought it to 17 to 19 s a sample at typical, against 20.6 s for its earlier form on the same
+amplifier and machine, with the same codes on the nine samples compared.
 
 ## Solver settings
 
