@@ -18,3 +18,7 @@
 - **A 2 ns print step stopped an offset sample.** slow_cold sample 5 stopped on a time step too
   small at 31.7 ns (run final). The offset bench keeps its 1 ns print step, with which a hand rerun
   of that sample ran through.
+- **The cells as a capacitor left a sample on a time step too small.** With the 16 cells of column
+  0 replaced by 6.8 fF a bitline, typical sample 17 of the offset bench stopped at 46.3 ns (run
+  final_offset), and a hand rerun of that sample with the cells ran through. The cells are back,
+  and all 200 samples ran (run final2).

@@ -87,6 +87,9 @@ corner is typical and the amplifier nominal unless the entry names a corner or a
   had other draws on the amplifier, so the buffers stay in the offset bench.
 - **A 2 ns print step stopped an offset sample.** slow_cold sample 5 stopped on a time step too
   small, so the offset bench keeps 1 ns.
+- **The column's cells as a capacitor stopped an offset sample.** With the 16 cells of column 0
+  replaced by their junction load, typical sample 17 stopped on a time step too small, and with
+  the cells it ran through, so the offset bench keeps them.
 - **vlnggen built a library named only `.so`.** It takes the name from a `.v` source, so the
   Makefile compiles a copy under that name.
 - **A print went missing and stray files appeared.** Inside `.control`, `>` in a `let` is output
