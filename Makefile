@@ -11,7 +11,7 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases rules clean
+.PHONY: all netlists rtl generated macro test signoff pytest pending review-cases crossings rules clean
 
 all: netlists rtl generated macro
 
@@ -70,6 +70,30 @@ macro: netlists rtl generated
 # one corner; about an hour of CPU each, so outside CI
 review-cases:
 	CORNER=$(CORNER) scripts/review_cases.sh
+
+# CORNER CROSSINGS
+# Each block's shortest bench, nominal, at the crossings of benches/crossings.toml, each run in its
+# own folder; make -j2 crossings runs two at a time. Outside CI, because the macro bench takes 20 to
+# 30 CPU minutes a crossing. BENCHES="snm standby" selects benches.
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := $(shell $(PYTHON) -m secalis.crossings corners $(CROSSING_CONFIG))
+BENCHES ?= $(shell $(PYTHON) -m secalis.crossings benches $(CROSSING_CONFIG))
+CROSSING_RUNS := $(foreach bench,$(BENCHES),$(addprefix crossing/$(bench)/,$(CROSSINGS)))
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) -m secalis.crossings table $(CROSSING_CONFIG) build/crossings $(BENCHES)
+
+# The exit status is kept beside the log, so that one failed run leaves the others running and
+# the table then fails.
+$(CROSSING_RUNS): crossing/%: netlists rtl generated
+	@mkdir -p build/crossings/$(*D)
+	@rm -f build/crossings/$*.rc
+	@echo "crossing $(*D) at $(*F)"
+	@/usr/bin/time -f "cpu_seconds = %U %S" -o build/crossings/$*.time \
+	  signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --out build/crossings/$* \
+	  > build/crossings/$*.log 2>&1; echo $$? > build/crossings/$*.rc
 
 # CI
 test: netlists rtl generated
