@@ -42,12 +42,13 @@ def table(config, folder, benches):
     for bench in benches:
         for corner in names(config, "corner"):
             code, figures, rows = read_run(folder, bench, corner)
+            judged_all = rows and all(status.startswith(("met", "missed")) for status in rows.values())
             if code is None:
                 run = "not run"
-            elif code != 0:
-                run = f"failed, exit {code}"
-            else:
+            elif code == 0 or judged_all:
                 run = "ran"
+            else:
+                run = f"failed, exit {code}"
             shown = ", ".join(f"{name} = {value}" for name, value in figures.items()) or "none"
             judged = ", ".join(f"{row} {status}" for row, status in rows.items()) or "none"
             lines.append(f"| {bench} | {corner} | {shown} | {judged} | {run} |")

@@ -38,14 +38,16 @@ def test_met_rows_are_clean(tmp_path):
     assert "| standby | fast_low | supply = -1e-07, array_ua = 0.1 |" in text
 
 
-def test_missed_row_failed_run_and_missing_run(tmp_path):
+def test_missed_row_and_failed_run(tmp_path):
     config = tmp_path / "crossings.toml"
     config.write_text(CONFIG)
     write_run(tmp_path, "slow_hot", 0, ["standby slow_hot: array_ua=0.9",
                                         "row standby_current, missed on the schematic: 0.9 uA"])
-    assert not crossings.table(config, tmp_path, ["standby"])[1]
-    write_run(tmp_path, "fast_low", 1, ["standby fast_low: array_ua=0.1",
-                                        "row standby_current, met on the schematic: 0.1 uA"])
+    text, clean = crossings.table(config, tmp_path, ["standby"])
+    assert not clean
+    assert "standby_current missed on the schematic | ran |" in text
+    write_run(tmp_path, "fast_low", 1, ["standby fast_low: array_ua=0.0001",
+                                        "row standby_current, not measured: array_ua is 0.0001"])
     text, clean = crossings.table(config, tmp_path, ["standby"])
     assert not clean
     assert "failed, exit 1" in text
