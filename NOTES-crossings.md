@@ -1,0 +1,137 @@
+# Corner crossings
+
+The crossings are supply, temperature and process points inside the specified ranges that are
+not locked corners. They are listed in `benches/crossings.toml`, a configuration of kind models
+with the cells, netlists and solver options of `signoff/secalis.toml`. CI never reads it, because
+it lies outside `signoff/`.
+
+| Crossing | Process | Supply | Temperature | res, cap | hbt | Reason |
+|---|---|---|---|---|---|---|
+| slow_hot | ss | 1.08 V | 85 C | wcs | wcs | the macro's data-line dip was deepest near here |
+| slow_cold_high | ss | 1.32 V | -20 C | wcs | wcs | parts the supply's share of the slow_cold figures from the process's |
+| fast_low | ff | 1.08 V | 85 C | bcs | bcs | the most leakage against the least drive |
+| slow_fast_passives | ss | 1.08 V | -20 C | bcs | wcs | wires no longer track slow devices |
+| fast_slow_passives | ff | 1.32 V | 85 C | wcs | bcs | wires no longer track fast devices |
+| sf_hot | sf | 1.08 V | 85 C | typ | typ | sf_cold's skew at the other temperature |
+| fs_cold | fs | 1.08 V | -20 C | typ | typ | fs_hot's skew at the other temperature |
+
+We use no HBT, so hbt stays with the transistors in the two passive crossings.
+
+## Running
+
+`make -j2 crossings` runs each bench of the configuration once, nominal, at every crossing. Each
+run has its own folder, `build/crossings/BENCH/CROSSING`, with its log, exit status and CPU time
+beside it. `make crossings BENCHES="snm standby"` selects benches. The target then writes
+`build/crossings/table.md` and fails when a run failed or a row was missed.
+
+The benches are snm (bitcell), standby (array), trim (sense amplifier) and macro (every periphery
+block). The logic bench is left out, because an RTL simulation has no process, supply or
+temperature. The trim_range bench is not on this branch yet. When it lands, its `[[bench]]` and row
+go into `benches/crossings.toml`, and `make crossings` then runs it with the others.
+
+The rows of the configuration mirror the project's figure names and carry the specification's
+limits. They judge one nominal run at the crossing's own supply. The locked read_snm row is mean
+minus 3 sigma over 40 samples at 1.08 V, so the nominal SNM here is a weaker check. read_access is
+judged at every crossing against its slow-corner limit. supply_current is left out, because its
+limit holds at typical only.
+
+## Results
+
+One call, `make -j2 crossings BENCHES="snm standby trim"`, on the schematic netlists at commit
+9d968b3, nominal, two ngspice threads, while other runs shared the machine. It took 977 CPU
+seconds and 9 minutes of wall time.
+
+| Crossing | Read SNM, nominal (mV) | Array standby (uA) | Trim step (mV) | Trim DNL (steps) | Trim span, codes 0 and 31 (mV) |
+|---|---|---|---|---|---|
+| slow_hot | 225.3 | 0.0048 | 1.66, missed | 0.132 | -25.7, +25.6 |
+| slow_cold_high | 288.9 | 0.0013 | 2.28 | 0.069 | -35.4, +35.3 |
+| fast_low | 160.7 | 0.340 | 2.43 | 0.261, missed | -37.7, +37.6 |
+| slow_fast_passives | 256.4 | 0.0004 | 1.28, missed | 0.219 | -19.9, +19.9 |
+| fast_slow_passives | 167.8 | 0.397 | 3.44, missed | 0.217 | -53.4, +53.3 |
+| sf_hot | 218.0 | 0.036 | 1.88, missed | 0.268, missed | -29.2, +29.1 |
+| fs_cold | 209.9 | 0.0028 | 1.83, missed | 0.128 | -28.4, +28.3 |
+| Limit | at least 50 | at most 0.5 | 2.0 to 3.0 | at most 0.25 | |
+
+CPU time a run: snm 1 to 2 s, standby 19 to 22 s, trim 107 to 126 s.
+
+Every bench ran and printed its figures at every crossing. The bitcell and the array meet their
+limits everywhere. The amplifier misses trim_step at five crossings and trim_dnl at two.
+
+- The trim step spread over the crossings (1.28 to 3.44 mV) is that of the locked corners. The
+  passives move nothing. slow_fast_passives gives slow_cold's 1.28 mV and fast_slow_passives gives
+  fast_hot's 3.44 mV, because the trim capacitors are MOS gates.
+- Supply moves the step more than temperature does. At ss and -20 C the step grows from 1.28 mV
+  at 1.08 V to 2.28 mV at 1.32 V, while at ss and 1.08 V it only grows to 1.66 mV from -20 C to
+  85 C. This is the drift after calibration of finding V6 in the Secalis design review, now at the
+  slow corner. A code set at 1.08 V corrects up to 19.9 mV, and the same code corrects up to
+  35.4 mV at 1.32 V. An amplifier that needed the whole range at 1.08 V is then about 15 mV off at
+  1.32 V, unless its own offset scales the same way.
+- The trim range at the slow crossings is short of the +/-31 mV that the plan asks for. It is
+  +/-19.9 mV at slow_fast_passives (as at slow_cold) and +/-25.7 mV at slow_hot.
+- The two DNL misses are within what the bench can resolve. Every reading is resolved to the
+  search step of 0.0625 mV. Step 3-4 is a sum of four readings and step 7-8 of five with weights
+  summing to six, so they can be off by up to 0.25 mV and 0.375 mV. That is 0.10 step at fast_low,
+  where step 3-4 reads 0.261 step off the mean, and 0.20 step at sf_hot, where step 7-8 reads
+  0.268 step off.
+- fast_low is the locked fast_hot corner at the read_snm row's 1.08 V, so its SNM is already judged
+  there over 40 samples (120.8 mV, mean minus 3 sigma). The standby current is highest at
+  fast_slow_passives (0.397 uA), equal to fast_hot's.
+
+### Proposed fixes
+
+No circuit was changed. For the lead and the amplifier branch:
+
+- trim_step: the rounding search and the trim scaled to cover +/-31 mV at the slow corners, as
+  planned for the new amplifier, set the slow end. The crossings add no new extreme, so they need
+  no other change. slow_fast_passives and slow_hot should be among the corners where the new
+  trim_range row is checked.
+- trim_dnl: force codes 3 and 7 as well in the trim bench, so that steps 3-4 and 7-8 are read from
+  two readings each, or halve the search step. Either makes the reading error small against the
+  0.25 step limit. The trim bench is changing on the amplifier branch, so this is left to it.
+- The datasheet's drift figure can take the slow-corner numbers above, with the advice to pulse
+  RST_N after a supply change.
+
+## Open
+
+- The trim bench ran on the current amplifier as a first check. It must be rerun with
+  `make -j2 crossings BENCHES="trim trim_range"` after the new amplifier and its trim_range bench
+  land.
+- The macro bench was not run at the crossings, because it is changing on another branch. It takes
+  20 to 30 CPU minutes a run, so `make -j2 crossings BENCHES=macro` takes about 1.5 hours of wall
+  time on two cores for the seven crossings.
+- The standby bench at slow_fast_passives printed 0.0004 uA, which signoff first took for a lost
+  prefix and did not judge. The figure is right (ss at -20 C leaks well under a nanoampere), so the
+  bench lists `as_printed = ["array_ua"]` in `benches/crossings.toml`.
+
+## Text for the runs page
+
+The section below is for the runs page, under its own heading after "Review cases".
+
+    ## Corner crossings
+
+    `make -j2 crossings` runs each block's shortest bench once, nominal, at seven crossings of the
+    supply, temperature and process ranges that are not locked corners (slow_hot, slow_cold_high,
+    fast_low, slow_fast_passives, fast_slow_passives, sf_hot and fs_cold, listed with their
+    reasons in `benches/crossings.toml`). CI does not run them. Each run has its own folder under
+    `build/crossings/`, and the target writes `build/crossings/table.md`.
+
+    The snm, standby and trim benches ran at commit 9d968b3 in one call, `make -j2 crossings
+    BENCHES="snm standby trim"`, on the schematic netlists. It took 977 CPU seconds and 9 minutes
+    of wall time on two cores. A run took 1 to 2 s for snm, 19 to 22 s for standby and 107 to
+    126 s for trim.
+
+    | Crossing | Read SNM, nominal | Array standby | Trim step | Trim DNL |
+    |---|---|---|---|---|
+    | slow_hot | 225.3 mV | 0.0048 uA | 1.66 mV | 0.132 |
+    | slow_cold_high | 288.9 mV | 0.0013 uA | 2.28 mV | 0.069 |
+    | fast_low | 160.7 mV | 0.340 uA | 2.43 mV | 0.261 |
+    | slow_fast_passives | 256.4 mV | 0.0004 uA | 1.28 mV | 0.219 |
+    | fast_slow_passives | 167.8 mV | 0.397 uA | 3.44 mV | 0.217 |
+    | sf_hot | 218.0 mV | 0.036 uA | 1.88 mV | 0.268 |
+    | fs_cold | 209.9 mV | 0.0028 uA | 1.83 mV | 0.128 |
+
+    The bitcell and the array meet their limits at every crossing. The trim step misses 2.0 to
+    3.0 mV at five crossings, within the spread of the locked corners (1.28 to 3.44 mV). The trim
+    DNL reads just over 0.25 step at fast_low and sf_hot, within the trim bench's reading
+    resolution. The trim figures are from the amplifier before its rework and are to be run again
+    after it. The macro bench has not been run at the crossings yet.
