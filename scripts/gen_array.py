@@ -6,10 +6,11 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Replica cells on RWL; the rest of the replica column has its wordline on VSS. Eight cells
-# pull RBL through the SAE inverter's threshold while a real column splits by 60 to 150 mV on
-# DL/DLB (issue 6, part 2); the count is tuned in the macro bench runs of doc/runs.md.
-N_REPLICA = 8
+# Replica cells on RWL; the rest of the replica column has its wordline on VSS. Three cells pull
+# RBL through the SAE inverter's threshold while the selected data lines split by 76 to 119 mV
+# on the extracted core. DL/DLB trail the bitlines through the read pass gate, so the bitlines
+# themselves split by about twice that.
+N_REPLICA = 3
 
 
 def states(instance):
