@@ -113,6 +113,120 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - LAT and LATB drive two inverters, which set a NOR SR latch.
      - offset bench, before and after searches in one transient
 
+Review after the first cut
+--------------------------
+
+The first cut was run outside CI at corners and inputs that CI does not use (V1 to V6), and read
+against the specification and the revised plan (D1 to D5). Later work added E1 to E4. Figures
+name the run that gave them; "extracted" means the drawn column_mux and sense_amp in place of
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1, D4
+     - CI took 23,757 CPU s, and the macro bench about 60 CPU minutes a corner, past a 2-core
+       machine's 120 minutes.
+     - serious
+     - Macro bench: supply on from the operating point with the array set (E1), KLU and a 1 ns
+       largest step. At typical on the schematic this took 2024 CPU s against 2506 s, with the
+       same 128 bits, codes and cycles, and access, split and current within 0.7%. Offset bench:
+       shorter searches and no DOUT load, 17 to 19 s a sample against 20.6 s. reltol 1e-3, a
+       looser trtol, chgtol and abstol were tried and dropped (``doc/failures.md``). Open: the
+       macro bench still takes about 33 CPU minutes a corner and the offset bench about 18 s a
+       sample, past their budgets of 15 minutes and 15 s.
+     - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
+   * - V2, D1
+     - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
+       path through the detect inverter, the NAND3 and the SAE driver set most of it.
+     - serious
+     - RWL is gated by the read and CAL conditions (``timing_control``), so SAE is one sized
+       inverter from the replica bitline. Writes have their own delay chain, and the wordline
+       pulse still ends before the precharge returns. Three replica cells give 76 to 119 mV on
+       DL/DLB at the five corners on the extracted core (262 ns runs of the macro deck).
+     - rows ``bitline_split`` and ``bitline_split_max``, every corner
+   * - D3
+     - The split was measured on DL/DLB, which trail the bitlines through the read pass gate.
+     - serious
+     - The macro bench prints both: ``split_mv`` and ``split_max_mv`` on DL/DLB for the rows, and
+       ``bl_split_mv`` on the selected bitline pair for the model. On the extracted core the
+       bitlines split about twice as far as the data lines at SAE.
+     - rows ``bitline_split``, ``bitline_split_max``; figure ``macro.bl_split_mv``
+   * - V3, D2
+     - The trim covered about +/-21 mV at slow_cold and sf_cold; the step window of 2.0 to 3.0 mV
+       and the residual row could not both hold over a 2.7-times step spread.
+     - serious
+     - A half-unit load on INTB, switched in only while CAL is high, makes the search round, so
+       the residual is half a step plus DNL. The trim unit is W 0.6u. On the schematic the
+       trim spans +/-32 mV at slow_cold and +/-30 mV injected ends within 2.72 mV at every
+       corner. trim_step stays missed after three recorded attempts (2.07 to 5.33 mV on the
+       schematic). On the extracted amplifier see E2.
+     - rows ``trim_range``, ``trim_step``, ``trim_dnl``, ``residual_offset``
+   * - V4
+     - Offset sigma 8.12 mV at typical and 8.94 mV at fast_hot against 8 mV.
+     - serious
+     - Input pair W 4.8u L 0.5u (twice the area). On the schematic sigma is 5.79 to 7.65 mV over
+       40 samples a corner, above the 6.5 mV aimed at, at fast_hot.
+     - row ``offset_before_sigma``
+   * - V5
+     - At SAE the tail's fall couples through the input pair onto DL/DLB and through the open pass
+       gate onto the selected bitline while the wordline is high.
+     - serious until shown harmless
+     - The column decoder drops the read select when SAE rises (``read`` is NOR3 of CAL, WE and
+       SAE), so the pass gate opens within a few gate delays. The dip still reaches the bitline
+       before that: 334 mV at typical and 286 mV at sf_cold on the schematic. The macro bench
+       now saves the storage nodes of row 5, which is read in every pass, and prints
+       ``cell_droop_mv``, the largest fall of a selected cell's high node within 1 ns of SAE. The
+       access device of that node has only the dip as its gate drive, so the node barely moves.
+     - macro bench figures ``bl_dip_mv`` and ``cell_droop_mv`` at every corner
+   * - V6
+     - Calibration drifts with the supply: calibrated at 1.08 V and read at 1.32 V, 3 of 10
+       samples kept more than 5 mV.
+     - minor for the rows, serious for the product
+     - Not mended. The crossings show the same cause at the slow corner (the trim step at ss,
+       -20 C is 1.28 mV at 1.08 V and 2.28 mV at 1.32 V). The datasheet and the model will give
+       the drift and when to recalibrate.
+     - open; ``make crossings``; datasheet and model not built yet
+   * - D5
+     - The plan described calibration with the precharge on all cycle.
+     - minor
+     - The plan follows B1; the circuit releases PRE_N in the high phase of calibration cycles.
+     - rows ``calibration_sae``, ``calibration_centre``
+   * - E1
+     - Ramped from zero, all 256 cells left their metastable point together and the macro bench
+       stopped at 6.88 ns at sf_cold.
+     - serious for CI
+     - The bench starts from an operating point at full supply with the array set to a
+       checkerboard; RST_N still holds the controller in reset for the first cycle.
+     - macro bench at every corner
+   * - E2
+     - On the extracted amplifier INT and INTB carry about 30 fF of wiring against the 4 fF that
+       the schematic estimated, and INTB about 1.6 fF more than INT. The trim step fell to 0.95 to
+       2.67 mV and the nominal amplifier sat about 19 mV off at mid code (trim bench at
+       typical), so the trim no longer reached zero at slow_cold.
+     - serious
+     - The layout was balanced (see ``doc/failures.md``, Drawn sense core).
+     - trim, trim_range and offset benches on the extracted amplifier
+   * - E3
+     - The drawn data lines and the larger input pair make DL/DLB trail the bitlines, so with
+       eight replica cells the data-line split on the schematic was 42 to 62 mV.
+     - serious
+     - Three replica cells.
+     - row ``bitline_split``
+   * - E4
+     - The planted cell with both pull-downs at the access width still meets read_snm at every
+       corner (77 mV at fast_hot), so the row cannot catch that fault.
+     - minor
+     - None: the cell is not weakened to make the fault show. The fault stays in CI as a listed
+       miss.
+     - ``[[fault]] cell_beta_ratio``; pending row ``secalis:faults:cell_beta_ratio``
+
 Runs of the review cases
 ------------------------
 

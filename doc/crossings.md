@@ -26,8 +26,7 @@ beside it. `make crossings BENCHES="snm standby"` selects benches. The target th
 
 The benches are snm (bitcell), standby (array), trim (sense amplifier) and macro (every periphery
 block). The logic bench is left out, because an RTL simulation has no process, supply or
-temperature. The trim_range bench is not on this branch yet. When it lands, its `[[bench]]` and row
-go into `benches/crossings.toml`, and `make crossings` then runs it with the others.
+temperature. The trim_range bench is not in the crossings configuration yet.
 
 The rows of the configuration mirror the project's figure names and carry the specification's
 limits. They judge one nominal run at the crossing's own supply. The locked read_snm row is mean
@@ -79,7 +78,7 @@ limits everywhere. The amplifier misses trim_step at five crossings and trim_dnl
 
 ### Proposed fixes
 
-No circuit was changed. For the lead and the amplifier branch:
+No circuit was changed for these runs. The proposals were:
 
 - trim_step: the rounding search and the trim scaled to cover +/-31 mV at the slow corners, as
   planned for the new amplifier, set the slow end. The crossings add no new extreme, so they need
@@ -87,51 +86,17 @@ No circuit was changed. For the lead and the amplifier branch:
   trim_range row is checked.
 - trim_dnl: force codes 3 and 7 as well in the trim bench, so that steps 3-4 and 7-8 are read from
   two readings each, or halve the search step. Either makes the reading error small against the
-  0.25 step limit. The trim bench is changing on the amplifier branch, so this is left to it.
+  0.25 step limit. It has not been done.
 - The datasheet's drift figure can take the slow-corner numbers above, with the advice to pulse
   RST_N after a supply change.
 
 ## Open
 
-- The trim bench ran on the current amplifier as a first check. It must be rerun with
-  `make -j2 crossings BENCHES="trim trim_range"` after the new amplifier and its trim_range bench
-  land.
-- The macro bench was not run at the crossings, because it is changing on another branch. It takes
+- The trim figures above are of the amplifier before its rework (input pair 3u/0.4u, trim unit
+  0.15u, schematic). They have not been rerun on the reworked, drawn amplifier.
+- The macro bench has not been run at the crossings. It takes
   20 to 30 CPU minutes a run, so `make -j2 crossings BENCHES=macro` takes about 1.5 hours of wall
   time on two cores for the seven crossings.
 - The standby bench at slow_fast_passives printed 0.0004 uA, which signoff first took for a lost
   prefix and did not judge. The figure is right (ss at -20 C leaks well under a nanoampere), so the
   bench lists `as_printed = ["array_ua"]` in `benches/crossings.toml`.
-
-## Text for the runs page
-
-The section below is for the runs page, under its own heading after "Review cases".
-
-    ## Corner crossings
-
-    `make -j2 crossings` runs each block's shortest bench once, nominal, at seven crossings of the
-    supply, temperature and process ranges that are not locked corners (slow_hot, slow_cold_high,
-    fast_low, slow_fast_passives, fast_slow_passives, sf_hot and fs_cold, listed with their
-    reasons in `benches/crossings.toml`). CI does not run them. Each run has its own folder under
-    `build/crossings/`, and the target writes `build/crossings/table.md`.
-
-    The snm, standby and trim benches ran at commit 9d968b3 in one call, `make -j2 crossings
-    BENCHES="snm standby trim"`, on the schematic netlists. It took 977 CPU seconds and 9 minutes
-    of wall time on two cores. A run took 1 to 2 s for snm, 19 to 22 s for standby and 107 to
-    126 s for trim.
-
-    | Crossing | Read SNM, nominal | Array standby | Trim step | Trim DNL |
-    |---|---|---|---|---|
-    | slow_hot | 225.3 mV | 0.0048 uA | 1.66 mV | 0.132 |
-    | slow_cold_high | 288.9 mV | 0.0013 uA | 2.28 mV | 0.069 |
-    | fast_low | 160.7 mV | 0.340 uA | 2.43 mV | 0.261 |
-    | slow_fast_passives | 256.4 mV | 0.0004 uA | 1.28 mV | 0.219 |
-    | fast_slow_passives | 167.8 mV | 0.397 uA | 3.44 mV | 0.217 |
-    | sf_hot | 218.0 mV | 0.036 uA | 1.88 mV | 0.268 |
-    | fs_cold | 209.9 mV | 0.0028 uA | 1.83 mV | 0.128 |
-
-    The bitcell and the array meet their limits at every crossing. The trim step misses 2.0 to
-    3.0 mV at five crossings, within the spread of the locked corners (1.28 to 3.44 mV). The trim
-    DNL reads just over 0.25 step at fast_low and sf_hot, within the trim bench's reading
-    resolution. The trim figures are from the amplifier before its rework and are to be run again
-    after it. The macro bench has not been run at the crossings yet.

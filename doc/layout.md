@@ -49,13 +49,10 @@ bench of that configuration now simulates their extracted netlists.
 - Dummy gates are tied to their drains on Metal1, so no supply track runs beside INT and INTB. The
   supply spines run at the cell edges and SAE on the centre line.
 
-The schematic drawn is `design/sense_amp.sch` as committed on branch amp in a3fd2d3 (CAL input,
-rounding load on INTB and its held-off twin on INT, input pair 4.8u/0.5u, trim unit 0.6u), copied
-in without its wire loads. The rounding load sits in a row of its own between the trim bank and the
-input pair, and the CAL inverter in the bit 4 inverter rows. Branch amp's sense_core.spice and
-benches pass CAL, and this branch does not carry them, so on this branch alone the benches of
-`signoff/secalis.toml` that instantiate sense_amp do not match its port list. `git merge-tree`
-shows this branch merging without conflict with amp and with main (bab3d5d).
+The schematic drawn is the reworked amplifier (CAL input, rounding load on INTB and its held-off
+twin on INT, input pair 4.8u/0.5u, trim unit 0.6u) without its wire loads. The rounding load sits
+in a row of its own between the trim bank and the input pair, and the CAL inverter in the bit 4
+inverter rows.
 
 ## Results
 
@@ -99,9 +96,9 @@ classes in the layout against 36 in the schematic, and INT, INTB and the trim ne
 
 ### Macro configuration on the extracted core
 
-These runs simulated the earlier drawing of main's amplifier (input pair 3u/0.4u, trim unit 0.15u,
-no CAL), with main's macro bench as of 3cad698. They show what the drawn wiring does to that design;
-the resized amplifier of branch amp has not been run in these benches on its extracted layout.
+These runs simulated the earlier drawing of the amplifier before its rework (input pair 3u/0.4u, trim unit 0.15u,
+no CAL), with the macro bench as of 3cad698. They show what the drawn wiring does to that design;
+the reworked amplifier's extracted figures are in the design review (E2) and the README.
 
 | Run | Result | CPU time |
 | --- | --- | --- |
@@ -115,36 +112,3 @@ On the schematic the trim step was 2.35 mV at typical. In that drawing INT and I
 against the 4 fF that the schematic estimated, so each trim unit moves the balance about a third as
 much, and the 31 codes (about 25 mV at typical) no longer span the offset. The pending list now
 holds trim_step, trim_dnl and residual_offset with these figures.
-
-## Open
-
-- bitline_split is missed on the extracted core at typical: 24.2 mV on DL/DLB at SAE while the
-  selected bitlines carry 103.5 mV. The drawn DL and DLB carry about 9 fF of wiring (6.1 fF in the
-  mux and 2.7 fF in the amplifier, in that drawing) against the 3 fF estimated, so DL trails the bitline by more of
-  the slope. The schematic figure of the same bench after main's read-path commit was not at
-  hand, so the share of the layout in the drop is not measured. Wider read pass gates, a shorter
-  DL spine or a later SAE are the candidates.
-- The trim, offset and macro figures above are of the earlier drawing. After amp and this branch
-  are merged, trim, trim_range, offset and macro must run again on the extracted core, and the
-  pending rows for trim_step, trim_dnl, residual_offset and bitline_split renewed or dropped.
-  Branch amp's 0.6u unit has four times the gate area of the unit that gave 0.81 mV a step, so the
-  step should come back near its 2 to 3 mV row, but INT and INTB now carry 31 to 32 fF of wiring
-  that the amp branch's schematic does not hold.
-- The script keeps every size in variables at its top. A new unit size or L is a one-line edit,
-  but more units a side add rows to the bank.
-- The macro bench stops at slow_cold on a time step too small at 7.8 to 8.3 ns, right after the
-  supply ramp, while the bitcells and the amplifiers' SR latches leave their metastable power-up
-  levels together. Copies of that run's deck cut to 12 ns (ngspice alone, one core, 45 s each)
-  show the same stop at sf_cold (6.6 ns), and none at typical, fast_hot and fs_hot. At slow_cold
-  the cut deck runs on with the schematic column_mux in place of the extracted one, and it still
-  stops with the extracted column_mux stripped of its capacitors, with maxord=2, with gmin=1e-11,
-  with rshunt=1e12 and without xtrtol=7. So the cold corners' power-up is numerically fragile, and
-  any change to the mux devices tips it. With every cell 50 mV off its metastable point (`.ic` with
-  `uic`) the cut decks ran on at both cold corners. main's bab3d5d now starts the macro bench from
-  an operating point with the array set, which should remove the same fragility, so the change was
-  withdrawn here. The macro rows are not judged on the extracted core at the cold corners yet.
-- LAT carries 0.34 fF less than LATB, because LATB's track runs beside the DOUT driver and Q.
-- The sense amplifier is 127 um tall. A denser trim bank (four-unit devices) would shorten INT and
-  INTB, but needs a bank row wider than the slice or a bank of two halves.
-- `signoff help analog` does not exist (the topics list has no analog page). Kind analog is
-  described under `signoff help drawn` and `spec`.

@@ -28,7 +28,7 @@ switched at one node alone moves the decision by half a step. M162 sits on INTB,
 moves the threshold against the truncation of the search. The residual after calibration is now
 spread on both sides of zero, for example -3.23 to +2.77 mV at fast_hot (run final2), where the
 truncating search left -2.1 to -0.15 mV at typical with a 2.35 mV step (run off_base, nine samples
-of main).
+of the amplifier before the rework).
 
 Without M163 the off state of M162 loaded INTB alone, and the trim span at slow_cold was -31.8 to
 +27.1 mV. With it the span is -32.1 to +32.1 mV.
@@ -44,7 +44,7 @@ the drain at 1.2 V and the source at 0.35 V (the tail pulled down during integra
 | W 4.8u L 0.5u ng 2 | 23.0 fF |
 
 The coupling of the tail's fall onto DL and DLB (design review finding V5) grows with it, roughly
-twice the charge per SAE edge. The macro bench has not been run on this branch, so the dip on the
+twice the charge per SAE edge. The macro bench figures of the dip are in the design review (V5), and the dip on the
 data lines is not measured again.
 
 ## Results
@@ -86,7 +86,7 @@ fail, so it was not kept. A spread of 2.6 times over the corners cannot fit a wi
 The trim is therefore sized for the slow corners (step of at least 2.0 mV, range of +/-31 mV), and
 the rounding load keeps the residual at half a step plus DNL where the step is large. At fast_hot
 that is 2.77 mV against the 5 mV limit. The same overdrive spread makes the trim's effect drift
-with the supply after calibration (finding V6), which this branch does not change.
+with the supply after calibration (finding V6), which this rework does not change.
 
 ## Offset bench cost
 
@@ -101,8 +101,8 @@ Two changes were kept:
 Three more were tried and withdrawn:
 
 - Removing the controller's 16 unused buffers drew every sample again, because mismatch is drawn
-  in instance order and the controller comes before the slice in the deck. On the amplifier of
-  main, fast_hot sample 1 went from 5.5 to -22.6 mV, and the sigma of the first samples from
+  in instance order and the controller comes before the slice in the deck. On the amplifier before the
+  rework, fast_hot sample 1 went from 5.5 to -22.6 mV, and the sigma of the first samples from
   9.7 mV (12 samples) to 14.2 mV (18 samples), runs cmp_A and cmp_B. Each draw is as legitimate
   as the other, but the bench could no longer be compared sample by sample, and the spread between
   two draws shows how loose a sigma of 40 samples is.
@@ -116,7 +116,7 @@ Comparison at typical, on the committed amplifier, same nine samples:
 
 | Bench | CPU time, 9 samples | Per sample | Run |
 |---|---|---|---|
-| before (the bench of main with the CAL port) | 185.5 s | 20.6 s | time_old |
+| before (the earlier bench with the CAL port) | 185.5 s | 20.6 s | time_old |
 | after | 172.6 s | 19.2 s | time_final |
 | after, with a 10-decision first search | 152.6 s | 17.0 s | time_new |
 
@@ -140,12 +140,3 @@ The whole set of 200 samples and the ten trim_range runs took 3781 CPU s in run 
 18 s a run over the five corners. The bench stays above its budget of 15 CPU s a sample (design
 review finding D4). The controller's unused buffers can only go with a new draw of the samples,
 and the cells need a load that keeps every sample running.
-
-## Open
-
-- trim_step stays pending (2.07 to 5.33 mV against 2.0 to 3.0 mV, three attempts above).
-- The macro bench was not run on this branch. The larger pair and the CAL load on the controller's
-  CAL buffer (four more inverter gates) are not yet seen in read access, the data-line dip and the
-  calibration rows.
-- The offset bench takes 17 to 19 CPU s a sample at typical against its budget of 15 s.
-- The README results table still shows the figures of main for the sense path.
