@@ -205,8 +205,8 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   Right after the supply ramp the 256 bitcells sat at their metastable point and resolved
   together. The deck ran on with the schematic column_mux, so the extracted mux only tipped a
   fragile start. With every cell 50 mV off its metastable point (`.ic` with `uic`) the cut decks
-  ran on at slow_cold and sf_cold. That change was withdrawn again, because the bench now starts
-  the macro bench from an operating point with the array set, which removes the same joint
+  ran on at slow_cold and sf_cold. That change was withdrawn again, because the macro bench now starts
+  from an operating point with the array set, which removes the same joint
   resolution.
 
 ## Own rule script

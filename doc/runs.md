@@ -1,59 +1,70 @@
 # Runs
 
-Figures in the README come from the runs below. Each was made with `signoff sim` on the schematic
-netlists (no layout is drawn yet), with the named corner and mismatch samples, on one ngspice thread
-a run. CPU times are user time from `/usr/bin/time -v`, on the design machine, while other runs
-shared it.
+Figures in the README come from the runs below. Each was made with `signoff sim` with the named
+corner and mismatch samples, on one ngspice thread a run. Since the sense core is drawn, every
+bench of `signoff/secalis.toml` simulates the extracted column_mux and sense_amp; runs marked
+"schematic" were made before that. CPU times are user time from `/usr/bin/time`, on the design
+machine, while other runs shared it, so they vary by about 10%.
 
 ## Benches
 
-| Run | Command | Corners, samples | CPU time |
+| Run | Command | Netlist, corners, samples | CPU time |
 |---|---|---|---|
-| macro | `signoff sim signoff/secalis.toml macro --corner typical` | typical, nominal | 3477 s (58 minutes) alone, about 60 minutes a corner in CI |
-| offset | `signoff sim signoff/secalis.toml offset` | 5 corners x 40 samples | 28 to 30 s a sample |
-| trim | `signoff sim signoff/secalis.toml trim` | 5 corners, nominal | about 60 s a corner |
+| macro (before) | `signoff sim signoff/secalis.toml macro --corner typical` at commit 3cad698 | schematic, typical | 2506 s |
+| macro (after) | the same at commit bab3d5d (supply on from the operating point, KLU, 1 ns largest step) | schematic, typical | 2024 s |
+| macro (after) | the same, `--corner sf_cold` | schematic, sf_cold | 1966 s |
+| offset | `signoff sim signoff/secalis.toml offset` | schematic, 5 corners x 40 samples | 17 to 19 s a sample |
+| trim, trim_range | `signoff sim signoff/secalis.toml trim trim_range -j 2` | extracted, 5 corners, nominal | 855 s for the 5 trim and 10 trim_range runs |
 | snm | `signoff sim signoff/secalis.toml snm` | 5 corners x 40 samples at 1.08 V | 0.9 s a sample |
 | standby | `signoff sim signoff/secalis.toml standby` | fast_hot, nominal | 23 s |
 | logic | `make -s logic-bench` | none | 1 s |
+| column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
+| sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
+| rules | `make rules` | both drawn cells | a few seconds |
 
-The offset, trim, snm and standby benches ran together in one call with five cores. The call took
-6235 CPU seconds and 21 minutes of wall time.
+## Macro bench before and after the solver settings
 
-The whole CI (`.ci/run` in a clean clone of commit 215a682, with an empty HOME) took 23,639 CPU
-seconds and 64 minutes of wall time on eight cores. Each of its five macro runs took about 60 CPU
-minutes, and they set its length. It ended red on one offset sample at sf_cold, which stopped on a
-time step too small. The SAE wire load that mends it was added after that run, and the offset and
-trim benches were then run again in full (200 and 5 runs, `signoff sim signoff/secalis.toml offset
-trim`), every run giving its figures. The whole CI was then run once more, on a clean clone of commit
-d59017a with an empty HOME. Its sign-off ended SIGNOFF OPEN, every failed row standing in
-`signoff/pending`, and `make test` returned 0. It took 25,380 CPU seconds (user and system) and 81
-minutes of wall time, while the five review-case runs below shared the eight cores with it. Later
-whole CI runs are reported in each landing's closing note, so that this file need not change after
-the run it describes.
+The bench's circuit was the same in both runs (schematic, eight replica cells, the amplifier
+before its rework). The "after" run starts with the supply on from the operating point and the
+array set to a checkerboard, in place of a ramp from zero, factors with KLU and takes a largest
+step of 1 ns in place of 200 ps. The figures stayed within 0.7%:
+
+| Figure | before | after | change |
+|---|---|---|---|
+| bits_correct, walk_errors | 128, 0 | 128, 0 | none |
+| cal_cycles, cal_sae_missed, trim codes | 7, 0, 15 15 15 15 | 7, 0, 15 15 15 15 | none |
+| access_ns | 1.0179 | 1.0178 | -0.01% |
+| split_mv | 49.792 | 49.999 | +0.42% |
+| split_max_mv | 51.589 | 51.717 | +0.25% |
+| bl_split_mv | 113.94 | 114.21 | +0.24% |
+| supply_ua | 52.876 | 52.542 | -0.63% |
+| CPU time | 2506 s | 2024 s | -19% |
+
+In 300 ns runs at sf_cold the 1 ns step left every saved point of the events unchanged, and only
+the steps between events grew. What was tried and dropped (reltol 1e-3, a looser trtol, chgtol,
+abstol and vntol) is in `doc/failures.md`.
 
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
 deliberate test bug of review cases S1 and S2 from `tests/cases/review/`. Five of them ran together,
-on five ngspice threads at a lower priority than the CI run above; the sixth,
+on five ngspice threads at a lower priority than a whole CI run; the sixth,
 `s1_replica_wordline_off_in_calibration`, ran alone afterwards with `scripts/review_cases.sh
 tests/cases/review/s1_replica_wordline_off_in_calibration.patch`. Each took about an hour of CPU, as
 read from `ps` while they ran. What each run printed is in `doc/design_review.rst`.
 
+## Corner crossings
+
+`make -j2 crossings` runs the shortest bench of each block at the crossings of
+`benches/crossings.toml`. The snm, standby and trim runs and their figures are in
+`doc/crossings.md`; the macro bench has not been run there.
+
 ## Budgets
 
-The plan gives the macro bench 12 CPU minutes a corner and the offset bench 15 s a sample. Both are
-missed. The macro bench took 58 CPU minutes at typical, nearly five times its budget. A 60 ns slice spent 17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) and took about five Newton iterations a time point, and the bench runs 1920 ns at a largest step of 50 ps. The offset bench took about 30 s a sample, even after the cells of the
-three unselected columns were left out of its bitline load. Shorter searches and no DOUT load
-brought it to 17 to 19 s a sample at typical, against 20.6 s for its earlier form on the same
-amplifier and machine, with the same codes on the nine samples compared.
-
-## Solver settings
-
-ngspice lowers trtol to 1 whenever XSPICE devices are present. The macro and offset benches set it
-back to 7 with `set xtrtol=7`. In the offset bench this halved the run time and gave the same
-decisions and figures. A looser reltol (1e-3) was tried and rejected, because it moved a nominal
-calibration from code 15 to code 14.
-
-A largest step of 0.5 ns in place of 50 ps was tried on the macro bench. slow_cold and fast_hot then
-stopped during the supply ramp on a time step too small, so the bench keeps 50 ps.
+The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
+simulation may take more than 20 CPU minutes. Both budgets are missed, and the macro bench, at
+about 33 CPU minutes a corner, is a simulation over the 20-minute limit. A 60 ns slice spent
+17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) with about five Newton
+iterations a time point, and with KLU the load is nearly all of the time, so the remaining gain
+would come from fewer time points, which moved the split (`doc/failures.md`). Both stand in
+`signoff/pending`.
