@@ -107,7 +107,7 @@ crossings: $(CROSSING_RUNS)
 
 # The exit status is kept beside the log, so that one failed run leaves the others running and
 # the table then fails.
-$(CROSSING_RUNS): crossing/%: netlists rtl generated
+$(CROSSING_RUNS): crossing/%: netlists rtl generated layout
 	@mkdir -p build/crossings/$(*D)
 	@rm -f build/crossings/$*.rc
 	@echo "crossing $(*D) at $(*F)"
