@@ -27,6 +27,9 @@ proc rows::begin {cell width} {
     set state(pairs) {}
     set state(ports) {}
     set state(spine_at) {}
+    set state(guarded) {}
+    variable turns [dict create]
+    set state(twins) {}
     units microns
     snap internal
     drc off
@@ -35,9 +38,19 @@ proc rows::begin {cell width} {
     erase *
 }
 
-proc rows::pair {a b} {
+# A guarded pair keeps the tracks below and above its halves empty, so that no third net
+# lies beside one half only.
+proc rows::pair {a b {guard ""}} {
     variable state
     lappend state(pairs) $a $b
+    if {$guard eq "guard"} {lappend state(guarded) $a $b}
+}
+
+# A twin net gets a second spine mirrored about the centre, for a net that both halves of a
+# pair should see alike.
+proc rows::twin {net} {
+    variable state
+    lappend state(twins) $net
 }
 
 proc rows::ports {names} {
@@ -170,8 +183,9 @@ proc rows::terminals {placed top index} {
 # TRACKS AND SPINES
 # Pairs are packed first. The halves of a pair share a track where they can, or else take
 # tracks t and t+2, so that the net packed between them sits beside both. Which half goes
-# lower alternates from band to band (flip).
-proc rows::pack {band_nets intervals pairs flip} {
+# lower alternates from band to band (flip). A guarded pair alternates on its own count
+# instead, so that both halves cross the nets packed between them equally often.
+proc rows::pack {band_nets intervals pairs flip guarded} {
     set by_start [lsort -command [list apply {{d a b} {
         expr {[lindex [dict get $d $a] 0] < [lindex [dict get $d $b] 0] ? -1 : 1}
     }} $intervals] $band_nets]
@@ -188,6 +202,7 @@ proc rows::pack {band_nets intervals pairs flip} {
     foreach net $order {
         if {[dict exists $assigned $net]} continue
         set group [list $net 0]
+        set guards {}
         foreach {a b} $pairs {
             set partner ""
             if {$a eq $net && $b in $band_nets} {set partner $b}
@@ -198,33 +213,48 @@ proc rows::pack {band_nets intervals pairs flip} {
             set apart [expr {$alo >= $bhi + 0.55 || $blo >= $ahi + 0.55}]
             if {$apart} {
                 lappend group $partner 0
+            } elseif {$net in $guarded} {
+                variable turns
+                set first [expr {$a eq $net ? $net : $partner}]
+                if {![dict exists $turns $first]} {dict set turns $first 0}
+                set upper [expr {($a eq $net) == [dict get $turns $first] % 2}]
+                dict incr turns $first
+                set group [list $net [expr {1 + 2 * $upper}] $partner [expr {3 - 2 * $upper}]]
+                set guards [list 0 4]
             } elseif {$flip} {
                 set group [list $net 2 $partner 0]
             } else {
                 lappend group $partner 2
             }
         }
+        set spans {}
+        foreach {g offset} $group {lappend spans $offset [list [dict get $intervals $g]]}
+        foreach offset $guards {
+            set both {}
+            foreach {g -} $group {lappend both [dict get $intervals $g]}
+            lappend spans $offset $both
+        }
         for {set t 0} {1} {incr t} {
             set ok 1
-            foreach {g offset} $group {
+            foreach {offset list} $spans {
                 set k [expr {$t + $offset}]
                 if {$k >= [llength $tracks]} continue
-                lassign [dict get $intervals $g] lo hi
-                foreach used [lindex $tracks $k] {
-                    lassign $used ulo uhi
-                    if {$lo < $uhi + 0.55 && $ulo < $hi + 0.55} {set ok 0}
+                foreach span $list {
+                    lassign $span lo hi
+                    foreach used [lindex $tracks $k] {
+                        lassign $used ulo uhi
+                        if {$lo < $uhi + 0.55 && $ulo < $hi + 0.55} {set ok 0}
+                    }
                 }
             }
             if {$ok} break
         }
-        foreach {g offset} $group {
+        foreach {offset list} $spans {
             set k [expr {$t + $offset}]
             while {$k >= [llength $tracks]} {lappend tracks {}}
-            set cur [lindex $tracks $k]
-            lappend cur [dict get $intervals $g]
-            lset tracks $k $cur
-            dict set assigned $g $k
+            lset tracks $k [concat [lindex $tracks $k] $list]
         }
+        foreach {g offset} $group {dict set assigned $g [expr {$t + $offset}]}
     }
     return [list [llength $tracks] $assigned]
 }
@@ -279,6 +309,7 @@ proc rows::build {} {
 
     # spines for nets on more than one band, pairs mirrored about the centre
     set spines [dict create]
+    set twin_spines [dict create]
     set used {}
     set slots {}
     set half [expr {int(($width / 2.0 - 0.3) / $spine_pitch)}]
@@ -300,6 +331,7 @@ proc rows::build {} {
             if {$a eq $net} {set partner $b}
             if {$b eq $net} {set partner $a}
         }
+        if {$net in $state(twins)} {set partner $net}
         if {[dict exists $state(spine_at) $net]} {
             set x [dict get $state(spine_at) $net]
             dict set spines $net $x
@@ -326,7 +358,11 @@ proc rows::build {} {
         set x [lindex $best 0]
         dict set spines $net $x
         lappend used [list $x $range]
-        if {$partner ne "" && [dict exists $net_bands $partner]} {
+        if {$partner eq $net} {
+            set xm [expr {$width - $x}]
+            dict set twin_spines $net $xm
+            lappend used [list $xm $range]
+        } elseif {$partner ne "" && [dict exists $net_bands $partner]} {
             set xm [expr {$width - $x}]
             dict set spines $partner $xm
             lappend used [list $xm [band_range $band_order [dict get $net_bands $partner]]]
@@ -349,8 +385,9 @@ proc rows::build {} {
             if {[dict exists $intervals $net]} {lassign [dict get $intervals $net] lo hi}
             if {$x < $lo} {set lo $x}
             if {$x > $hi} {set hi $x}
-            if {[dict exists $spines $net]} {
-                set sx [dict get $spines $net]
+            foreach side [list $spines $twin_spines] {
+                if {![dict exists $side $net]} continue
+                set sx [dict get $side $net]
                 if {$sx < $lo} {set lo $sx}
                 if {$sx > $hi} {set hi $sx}
             }
@@ -376,7 +413,7 @@ proc rows::build {} {
             }
         }
         set nets [dict keys $intervals]
-        set packing [pack $nets $intervals $state(pairs) [expr {[lsearch $band_order $key] / 2 % 2}]]
+        set packing [pack $nets $intervals $state(pairs) [expr {[lsearch $band_order $key] / 2 % 2}] $state(guarded)]
         dict set band_count $key [lindex $packing 0]
         dict set band_tracks $key [list $intervals [lindex $packing 1]]
     }
@@ -477,16 +514,22 @@ proc rows::build {} {
         lassign $interval lo hi
         rect metal3 [expr {$lo - 0.16}] [expr {$ty - 0.1}] [expr {$hi + 0.16}] [expr {$ty + 0.1}]
         if {[dict exists $spines $net]} {
-            set sx [dict get $spines $net]
-            rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+            set sxs [list [dict get $spines $net]]
+            if {[dict exists $twin_spines $net]} {lappend sxs [dict get $twin_spines $net]}
+            foreach sx $sxs {
+                rect via3 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+            }
             dict lappend spine_ys $net $ty
         }
     }
     dict for {net ys} $spine_ys {
-        set sx [dict get $spines $net]
+        set sxs [list [dict get $spines $net]]
+        if {[dict exists $twin_spines $net]} {lappend sxs [dict get $twin_spines $net]}
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
-        rect metal4 [expr {$sx - 0.1}] [expr {$y1 - 0.145}] [expr {$sx + 0.1}] [expr {$y2 + 0.145}]
+        foreach sx $sxs {
+            rect metal4 [expr {$sx - 0.1}] [expr {$y1 - 0.145}] [expr {$sx + 0.1}] [expr {$y2 + 0.145}]
+        }
     }
 
     # port labels on the spine, or on a track

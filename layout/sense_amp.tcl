@@ -123,8 +123,8 @@ rows::row n [list {tap VSS} [n xnorqn0 $nor_n $logic_l 1 RESET {Q VSS}] \
     [n xnorqbn0 $nor_n $logic_l 1 SET {VSS QB}] {tap VSS}]
 
 rows::pair DL DLB
-rows::pair INT INTB
-rows::pair LAT LATB
+rows::pair INT INTB guard
+rows::pair LAT LATB guard
 rows::pair SET RESET
 foreach k {0 1 2 3 4} {rows::pair TRIMB$k TRIMD$k}
 
@@ -135,6 +135,7 @@ rows::spine_at VSS 0.3
 rows::spine_at VDD [expr {$width - 0.3}]
 rows::spine_at SAE [expr {$width / 2.0}]
 rows::spine_at CALB [expr {$width / 2.0}]
+rows::twin TAIL
 rows::ports {DL DLB SAE CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
 rows::build
 rows::finish
