@@ -7,7 +7,7 @@ set tail {0.8 0.13}
 set input {2.4 0.5}                 ;# two fingers a side
 set cross {1.0 0.25}                ;# two fingers a side, N and P
 set reset_w 0.5
-set unit {0.6 0.13}                 ;# trim unit, also the rounding load
+set unit {0.6 0.2}                  ;# trim unit, also the rounding load
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
 set trim_n {0.15 0.3 0.6 1.2 1.2}
 set cal {0.3 0.15}                  ;# CAL inverter, P and N
