@@ -7,7 +7,7 @@ set tail {0.8 0.13}
 set input {2.4 0.5}                 ;# two fingers a side
 set cross {1.0 0.25}                ;# two fingers a side, N and P
 set reset_w 0.5
-set unit {0.6 0.13}                 ;# trim unit, also the rounding load
+set unit {0.6 0.2}                  ;# trim unit, also the rounding load
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
 set trim_n {0.15 0.3 0.6 1.2 1.2}
 set cal {0.3 0.15}                  ;# CAL inverter, P and N
@@ -123,8 +123,8 @@ rows::row n [list {tap VSS} [n xnorqn0 $nor_n $logic_l 1 RESET {Q VSS}] \
     [n xnorqbn0 $nor_n $logic_l 1 SET {VSS QB}] {tap VSS}]
 
 rows::pair DL DLB
-rows::pair INT INTB
-rows::pair LAT LATB
+rows::pair INT INTB guard
+rows::pair LAT LATB guard
 rows::pair SET RESET
 foreach k {0 1 2 3 4} {rows::pair TRIMB$k TRIMD$k}
 
@@ -135,6 +135,7 @@ rows::spine_at VSS 0.3
 rows::spine_at VDD [expr {$width - 0.3}]
 rows::spine_at SAE [expr {$width / 2.0}]
 rows::spine_at CALB [expr {$width / 2.0}]
+rows::twin TAIL
 rows::ports {DL DLB SAE CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD VSS}
 rows::build
 rows::finish
