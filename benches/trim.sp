@@ -1,6 +1,9 @@
 Secalis sense amplifier trim step and DNL at forced codes, one column slice
 
-.param tclk=5n tsae=0.6n tedge=100p
+* A cycle of 7 ns leaves SAE 2.9 ns before the falling edge at which the search takes Q. At 5 ns
+* the drawn amplifier at slow_cold had not flipped Q for an 8 mV input by then, so the search
+* took the previous decision.
+.param tclk=7n tsae=0.6n tedge=100p
 .param search_lsb=0.0625m
 .param tstop={96.7*tclk}
 
