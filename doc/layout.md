@@ -214,7 +214,7 @@ time.
 | `make rules` | no violation | seconds |
 | trim, typical and slow_cold, L 0.13u | table above | 242.8 s (134 s wall, two cores) |
 | trim, fast_hot, sf_cold and fs_hot, L 0.13u | table above | 399.5 s (259 s wall, two cores) |
-| trim, slow_cold, main's layout | table above | 116.3 s |
+| trim, slow_cold, first drawing | table above | 116.3 s |
 | trim, five corners, L 0.2u | table above | 712.6 s (374 s wall, two cores) |
 | trim_range, slow_cold, L 0.2u | met | 40.7 s |
 | trim_range, the other four corners, L 0.2u | met | 184.1 s (185 s wall, one core) |
