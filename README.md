@@ -40,49 +40,36 @@ valid.
 
 ## Results
 
-All figures come from the schematic netlists, since no block is drawn yet. The macro, snm,
-standby and logic figures come from the CI run of commit 215a682 (`signoff run
-signoff/secalis.toml` in a clean clone). The offset and trim figures come from
-`signoff sim signoff/secalis.toml offset trim` on the released benches, after the SAE wire load was
-added to them. Mismatch runs use the fixed seeds 1 to 40, and their figure is the worst of the 40
-samples, or the mean minus 3 sigma for the SNM.
+The sense core is drawn (column_mux and sense_amp, `layout/`), and every bench simulates their
+extracted netlists in place of the schematics. The figures below come from the whole CI run named
+in the table's last column, on a clean clone with an empty HOME; mismatch runs use the fixed seeds
+1 to 40, and their figure is the worst of the 40 samples, the standard deviation, or the mean minus
+3 sigma for the SNM, as the row asks.
 
-| Figure | Limit | Typical | Worst over the five corners | Samples | Status |
-|---|---|---|---|---|---|
-| Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | nominal | met |
-| Calibration cycles | at most 40 | 7 | 7 | nominal | met |
-| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.13 ns | 1.82 ns (slow_cold) | nominal | met |
-| Average supply current, read and write pattern | at most 300 uA at typical | 52.6 uA | | nominal | met |
-| Bitline split at SAE (project row) | at least 60 mV | 341 mV | 293 mV (sf_cold) | nominal | met |
-| Calibration cycles without SAE (project row) | 0 | 0 | 0 | nominal | met |
-| Final trim codes of the nominal amplifiers | within 3 codes of mid code | 15 | 15 | nominal | met |
-| Residual offset after calibration | at most 5 mV | 2.78 mV | 3.53 mV (fast_hot) | 40 a corner | met on the schematic |
-| Offset before trim, standard deviation | 8 mV by design | 8.12 mV | 8.94 mV (fast_hot) | 40 a corner | above, pending |
-| Trim step (project row) | 2.0 to 3.0 mV | 2.35 mV | 1.28 mV (slow_cold), 3.44 mV (fast_hot) | nominal | missed, pending |
-| Trim DNL (project row) | under 0.25 step | 0.12 | 0.22 (slow_cold) | nominal | met |
-| Read SNM, mean minus 3 sigma, at 1.08 V | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | 40 a corner | met |
-| Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | nominal | met |
-| Controller testbench failures | 0 | 0 of 271 checks | | RTL | met |
-| Model against transistors, split at SAE | at most 10% | | | | not built, pending |
+RESULTS_TABLE
 
-The residual offset and read access rows are to be judged on the extracted sense core, which is not
-drawn yet, so their figures here are from the schematic. The split at SAE is above the plan's
-target of 100 to 200 mV at every corner, so the replica column fires SAE later than planned. What
-is not built yet (the drawn sense core, the Python model, the reset test, the OpenROAD flow, the
-planted faults, the rule script and the datasheet) is listed in `signoff/pending`, which CI
-prints.
+What is not built yet (the Python model and its bench, the reset test, the OpenROAD flow, two of
+the planted faults and the datasheet) and every figure still missed are listed in
+`signoff/pending`, which CI prints. The design review (`doc/design_review.rst`) gives each
+finding with its fix and the run that covers it, `doc/failures.md` the failures met on the way,
+and `doc/runs.md` the CPU time of every bench.
 
 ## Building and testing
 
     make            # netlists, controller, generated array, then the macro bench at typical
     make test       # what CI runs: every signoff configuration, the Python tests, the pending list
 
-Both need ngspice 45, xschem, Icarus Verilog, Verilator with g++ (for the benches' search module),
-Python 3 with NumPy and pytest, the IHP SG13G2 PDK
+Both need ngspice 45, xschem, Magic, Icarus Verilog, Verilator with g++ (for the benches' search
+module), Python 3 with NumPy and pytest, the IHP SG13G2 PDK
 under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff
 run signoff/secalis.toml` judges every row of the specification over the corners and mismatch
 samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which `make test` prints at the end.
+
+`make layout` draws the two sense-core cells with Magic into `build/layout/`, and `make rules`
+measures LU.b and the wide-metal spacing on them with our own script (`secalis/rules.py`). `make -j2
+crossings` runs each block's shortest bench at the supply, temperature and process crossings of
+`benches/crossings.toml`, outside CI.
 
 `make review-cases` applies each deliberate test bug of review cases S1 and S2 (in
 `tests/cases/review/`) to its own copy of the project and runs the macro bench on it at typical.
@@ -93,14 +80,15 @@ results are in `doc/design_review.rst`.
 
 | Path | Content |
 |---|---|
-| design/*.sch | leaf cells as xschem schematics, with estimated wire loads |
+| design/*.sch | leaf cells as xschem schematics; the undrawn ones carry estimated wire loads |
+| layout/ | Magic Tcl scripts of the drawn cells (column_mux, sense_amp) and their row generator |
 | design/sense_core.spice, design/secalis.spice | hand-written levels above the leaves |
 | design/array.spice | the array with its replica column, generated by scripts/gen_array.py |
 | design/calibrator.spice | the controller in ngspice, through d_cosim and kit buffers |
 | rtl/ | the calibration controller in SystemVerilog |
 | benches/ | ngspice decks and the controller's testbench |
 | secalis/ | the stimulus generator and the measurement code of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | tests/ | tests of the measurement code; deliberate test bugs of the review cases in tests/cases/review |
 | scripts/ | the array generator and the runner of the review cases |
-| doc/ | design review, design failures, run times |
+| doc/ | design review, design failures, run times, layout, amplifier, rule-script and crossing notes, layout plots |

@@ -13,8 +13,9 @@ machine, while other runs shared it, so they vary by about 10%.
 | macro (before) | `signoff sim signoff/secalis.toml macro --corner typical` at commit 3cad698 | schematic, typical | 2506 s |
 | macro (after) | the same at commit bab3d5d (supply on from the operating point, KLU, 1 ns largest step) | schematic, typical | 2024 s |
 | macro (after) | the same, `--corner sf_cold` | schematic, sf_cold | 1966 s |
-| offset | `signoff sim signoff/secalis.toml offset` | schematic, 5 corners x 40 samples | 17 to 19 s a sample |
-| trim, trim_range | `signoff sim signoff/secalis.toml trim trim_range -j 2` | extracted, 5 corners, nominal | 855 s for the 5 trim and 10 trim_range runs |
+| offset | `signoff sim signoff/secalis.toml offset` | schematic, 5 corners x 40 samples, 5 ns cycle | 17 to 19 s a sample |
+| bal_trim | `signoff sim signoff/secalis.toml trim trim_range -j 3` at commit 7c87208 (balanced amplifier, 7 ns cycle) | extracted, 5 corners, nominal | 1037 s for the 5 trim and 10 trim_range runs |
+| bal_off | `signoff sim signoff/secalis.toml offset --corner fast_hot -j 3` at commit 7c87208 | extracted, fast_hot x 40 samples | 912 s, 22.8 s a sample |
 | snm | `signoff sim signoff/secalis.toml snm` | 5 corners x 40 samples at 1.08 V | 0.9 s a sample |
 | standby | `signoff sim signoff/secalis.toml standby` | fast_hot, nominal | 23 s |
 | logic | `make -s logic-bench` | none | 1 s |
