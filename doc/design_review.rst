@@ -139,8 +139,9 @@ their schematics.
        same 128 bits, codes and cycles, and access, split and current within 0.7%. Offset bench:
        shorter searches and no DOUT load, 17 to 19 s a sample against 20.6 s. reltol 1e-3, a
        looser trtol, chgtol and abstol were tried and dropped (``doc/failures.md``). Open: the
-       macro bench still takes about 33 CPU minutes a corner and the offset bench about 18 s a
-       sample, past their budgets of 15 minutes and 15 s.
+       macro bench on the extracted core takes about 43 CPU minutes a corner and the offset bench
+       about 23 s a sample at its 7 ns cycle, past their budgets of 15 minutes and 15 s, and the
+       whole CI of commit c90d3d9 took 17,642 CPU s (294 minutes), past its 240.
      - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
@@ -148,8 +149,9 @@ their schematics.
      - serious
      - RWL is gated by the read and CAL conditions (``timing_control``), so SAE is one sized
        inverter from the replica bitline. Writes have their own delay chain, and the wordline
-       pulse still ends before the precharge returns. Three replica cells give 76 to 119 mV on
-       DL/DLB at the five corners on the extracted core (262 ns runs of the macro deck).
+       pulse still ends before the precharge returns. Three replica cells give 72 to 128 mV on
+       DL/DLB over all checked reads at the five corners (CI run of commit c90d3d9, extracted
+       sense core).
      - rows ``bitline_split`` and ``bitline_split_max``, every corner
    * - D3
      - The split was measured on DL/DLB, which trail the bitlines through the read pass gate.
@@ -180,10 +182,13 @@ their schematics.
      - serious until shown harmless
      - The column decoder drops the read select when SAE rises (``read`` is NOR3 of CAL, WE and
        SAE), so the pass gate opens within a few gate delays. The dip still reaches the bitline
-       before that: 334 mV at typical and 286 mV at sf_cold on the schematic. The macro bench
-       now saves the storage nodes of row 5, which is read in every pass, and prints
-       ``cell_droop_mv``, the largest fall of a selected cell's high node within 1 ns of SAE. The
-       access device of that node has only the dip as its gate drive, so the node barely moves.
+       before that. The macro bench now saves the storage nodes of row 5, which is read in every
+       pass, and prints ``cell_droop_mv``, the largest fall of a selected cell's high node within
+       1 ns of SAE. In the CI run of commit c90d3d9 (extracted sense core) the dip is deepest at
+       fast_hot, 379 mV on the bitline that stays high, and that cell's high node falls by 82 mV;
+       at the other corners 235 to 309 mV and 12 to 54 mV. Every read of the run
+       returned its data, so the dip is shown harmless at these corners. The access device of
+       the high node sees only the dip as its gate drive, which is why the node moves so little.
      - macro bench figures ``bl_dip_mv`` and ``cell_droop_mv`` at every corner
    * - V6
      - Calibration drifts with the supply: calibrated at 1.08 V and read at 1.32 V, 3 of 10
@@ -211,13 +216,16 @@ their schematics.
        2.67 mV and the nominal amplifier sat about 19 mV off at mid code (trim bench at
        typical), so the trim no longer reached zero at slow_cold.
      - serious
-     - The layout was balanced (see ``doc/failures.md``, Drawn sense core).
+     - INT/INTB and LAT/LATB are routed as guarded pairs and TAIL has a mirrored twin spine, so
+       INT and INTB carry 34.96 and 34.70 fF. The trim unit is L 0.2u. In the CI run of commit
+       c90d3d9 the nominal amplifiers calibrate to code 15 (14 at slow_cold) and +/-30 mV injected
+       ends within 1.41 mV at every corner.
      - trim, trim_range and offset benches on the extracted amplifier
    * - E3
      - The drawn data lines and the larger input pair make DL/DLB trail the bitlines, so with
        eight replica cells the data-line split on the schematic was 42 to 62 mV.
      - serious
-     - Three replica cells.
+     - Three replica cells; 72.3 mV at fs_hot is the least split of the CI run.
      - row ``bitline_split``
    * - E4
      - The planted cell with both pull-downs at the access width still meets read_snm at every

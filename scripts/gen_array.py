@@ -7,8 +7,8 @@ ROWS = 16
 COLUMNS = 16
 
 # Replica cells on RWL; the rest of the replica column has its wordline on VSS. Three cells pull
-# RBL through the SAE inverter's threshold while the selected data lines split by 76 to 119 mV
-# on the extracted core. DL/DLB trail the bitlines through the read pass gate, so the bitlines
+# RBL through the SAE inverter's threshold while the selected data lines split by 72 to 128 mV
+# over the corners on the extracted core. DL/DLB trail the bitlines through the read pass gate, so the bitlines
 # themselves split by about twice that.
 N_REPLICA = 3
 

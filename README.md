@@ -41,12 +41,40 @@ valid.
 ## Results
 
 The sense core is drawn (column_mux and sense_amp, `layout/`), and every bench simulates their
-extracted netlists in place of the schematics. The figures below come from the whole CI run named
-in the table's last column, on a clean clone with an empty HOME; mismatch runs use the fixed seeds
-1 to 40, and their figure is the worst of the 40 samples, the standard deviation, or the mean minus
-3 sigma for the SNM, as the row asks.
+extracted netlists in place of their schematics. Mismatch runs use the fixed seeds 1 to 40, and
+their figure is the worst of the 40 samples, the standard deviation, or the mean minus 3 sigma for
+the SNM, as the row asks.
 
-RESULTS_TABLE
+| Figure | Limit | Typical | Worst over the five corners | Netlist | Samples | Status |
+|---|---|---|---|---|---|---|
+| Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted sense core | nominal | met |
+| Calibration cycles | at most 40 | 7 | 7 | extracted sense core | nominal | met |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.66 ns | 2.70 ns (slow_cold) | extracted sense core | nominal | met |
+| Average supply current, read and write pattern | at most 300 uA at typical | 72.7 uA | | extracted sense core | nominal | met |
+| Data-line split at SAE, least (project row) | at least 60 mV | 76.9 mV | 72.3 mV (fs_hot) | extracted sense core | nominal | met |
+| Data-line split at SAE, most (project row) | at most 200 mV | 120.7 mV | 128.3 mV (slow_cold) | extracted sense core | nominal | met |
+| Selected bitline split at SAE, least (printed for the model) | | 173.6 mV | 140.2 mV (sf_cold) | extracted sense core | nominal | printed |
+| Bitline dip after SAE, and the selected cell's high node | | 309 mV, 51 mV | 379 mV, 82 mV (fast_hot) | extracted sense core | nominal | printed |
+| Calibration cycles without SAE (project row) | 0 | 0 | 0 | extracted sense core | nominal | met |
+| Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold) | extracted sense core | nominal | met |
+| Residual offset after calibration | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted sense core | 40 a corner | met |
+| Offset before trim, standard deviation (project row) | at most 8 mV | 7.78 mV | 8.49 mV (fast_hot) | extracted sense core | 40 a corner | missed at fast_hot, pending |
+| Trim range, +/-30 mV injected (project row) | at most 5 mV left | 1.41 mV | 1.41 mV (typical) | extracted sense amplifier | nominal | met |
+| Trim step (project row) | 2.0 to 3.0 mV | 3.91 mV | 2.13 mV (slow_cold), 5.79 mV (fast_hot) | extracted sense amplifier | nominal | missed, pending |
+| Trim DNL (project row) | at most 0.25 step | 0.022 | 0.089 (slow_cold) | extracted sense amplifier | nominal | met |
+| Read SNM, mean minus 3 sigma, at 1.08 V | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic bitcell | 40 a corner | met |
+| Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | schematic array | nominal | met |
+| Controller testbench failures | 0 | 0 | | RTL | | met |
+| column_mux and sense_amp: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the trim bit 4 fault is caught by lvs |
+| Model against transistors, split at SAE | at most 10% | | | | | not built, pending |
+
+All rows come from the whole CI run of commit c90d3d9 (`.ci/run` in a clean clone with an empty
+HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
+`signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
+standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
+means the drawn column_mux and sense_amp extracted by Magic with every other block from its
+schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
+fault is a listed miss.
 
 What is not built yet (the Python model and its bench, the reset test, the OpenROAD flow, two of
 the planted faults and the datasheet) and every figure still missed are listed in

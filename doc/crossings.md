@@ -100,3 +100,26 @@ No circuit was changed for these runs. The proposals were:
 - The standby bench at slow_fast_passives printed 0.0004 uA, which signoff first took for a lost
   prefix and did not judge. The figure is right (ss at -20 C leaks well under a nanoampere), so the
   bench lists `as_printed = ["array_ua"]` in `benches/crossings.toml`.
+
+## Macro bench at three crossings
+
+`make crossing/macro/slow_hot crossing/macro/fast_low crossing/macro/slow_fast_passives`, three
+runs at a time, at commit fae987a (extracted
+column_mux and the first drawing of the reworked amplifier, before its INT and INTB were balanced),
+nominal. The locked slow_cold corner ran beside them (`signoff sim signoff/secalis.toml macro
+--corner slow_cold`, run n3_slow_cold, at commit 992cea1).
+
+| Point | Bits | Access (ns) | DL split at SAE, least to most (mV) | Bitline dip (mV) | Cell droop (mV) | Supply (uA) | CPU time |
+|---|---|---|---|---|---|---|---|
+| slow_cold (locked) | 128 | 2.587 | 82.8 to 125.9 | 245.8 | 12.4 | 61.4 | 2632 s |
+| slow_hot | 128 | 2.627 | 77.5 to 118.7 | 258.0 | 21.7 | 61.9 | 2625 s |
+| fast_low | 128 | 1.608 | 64.1 to 100.2 | 305.4 | 60.1 | 65.3 | 2473 s |
+| slow_fast_passives | 128 | 2.587 | 82.8 to 125.9 | 245.8 | 12.4 | 61.4 | 2622 s |
+
+Every run read all 128 bits and calibrated in 7 cycles with SAE in each. The nominal amplifiers
+ended on codes 23 to 29, because that drawing still loaded INTB more than INT; the balanced drawing
+reads code 15 within a step of zero in the trim bench. slow_fast_passives gives exactly the figures
+of slow_cold: the macro has no resistor or capacitor device of the kit, and the drawn wiring is
+extracted once, so the res and cap settings change nothing. fast_low has the smallest split, 64.1
+mV against the 60 mV row, because the fast cells discharge the bitlines furthest before the replica
+fires while DL/DLB trail them most. The other four crossings have not been run with the macro bench.

@@ -22,6 +22,18 @@ machine, while other runs shared it, so they vary by about 10%.
 | column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
+| n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
+
+## Whole CI
+
+`.ci/run` in a clean clone of commit c90d3d9 with an empty HOME, on eight cores while four other
+macro runs shared the machine for its first ten minutes: 17,556 CPU s of user time and 86 s of
+system time (294 CPU minutes), 46 minutes of wall time. The five macro runs, on the extracted
+core, took about 43 CPU minutes each and set its length; the 200 offset samples took about 23 s
+each. It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro, with every
+failure on the pending list, `make rules` clean and 119 Python tests passed, and `.ci/run` exited 0.
+That is past the 240 CPU minutes that CI may take, and each macro run is past the 20 CPU minutes
+that one simulation may take.
 
 ## Macro bench before and after the solver settings
 
