@@ -123,3 +123,24 @@ of slow_cold: the macro has no resistor or capacitor device of the kit, and the 
 extracted once, so the res and cap settings change nothing. fast_low has the smallest split, 64.1
 mV against the 60 mV row, because the fast cells discharge the bitlines furthest before the replica
 fires while DL/DLB trail them most. The other four crossings have not been run with the macro bench.
+
+## Reworked amplifier at every crossing
+
+`make -j8 -k crossings` at commit 9207d01 with trim_range added to the configuration, nominal,
+extracted column_mux and the balanced sense_amp (trim unit L 0.2u, 7 ns bench cycle). The snm and
+standby figures are those of the table above.
+
+| Crossing | Trim step (mV) | Trim DNL (steps) | Trim span, codes 0 and 31 (mV) | trim_range, +30 and -30 mV (mV left) |
+|---|---|---|---|---|
+| slow_hot | 2.90 | 0.056 | -43.1, +46.8 | 1.16, 0.09 |
+| slow_cold_high | 3.65, missed | 0.027 | -54.5, +58.7 | 1.47, 0.03 |
+| fast_low | 4.20, missed | 0.043 | -62.8, +67.3 | 2.16, 0.78 |
+| slow_fast_passives | 2.13 | 0.089 | -31.5, +34.4 | 0.22, 0.78 |
+| fast_slow_passives | 5.79, missed | 0.072 | -86.9, +92.7 | 1.09, 0.16 |
+| sf_hot | 3.22, missed | 0.011 | -48.2, +51.7 | 1.16, 0.03 |
+| fs_cold | 3.08, missed | 0.033 | -45.8, +49.8 | 1.28, 0.59 |
+
+The trim covers +/-31 mV at every crossing, and +/-30 mV injected ends within 2.16 mV. The step
+misses its 2.0 to 3.0 mV row at five crossings, as it does at the locked corners (pending), and
+the supply still moves it most: at ss and -20 C it is 2.13 mV at 1.08 V and 3.65 mV at 1.32 V,
+which is the drift after calibration of review finding V6.
