@@ -126,7 +126,7 @@ fires while DL/DLB trail them most. The other four crossings have not been run w
 
 ## Reworked amplifier at every crossing
 
-`make -j8 -k crossings` at commit 9207d01 with trim_range added to the configuration, nominal,
+`make -j8 -k crossings` at commit 3baa700 (trim_range in the configuration), nominal,
 extracted column_mux and the balanced sense_amp (trim unit L 0.2u, 7 ns bench cycle). The snm and
 standby figures are those of the table above.
 
@@ -144,3 +144,21 @@ The trim covers +/-31 mV at every crossing, and +/-30 mV injected ends within 2.
 misses its 2.0 to 3.0 mV row at five crossings, as it does at the locked corners (pending), and
 the supply still moves it most: at ss and -20 C it is 2.13 mV at 1.08 V and 3.65 mV at 1.32 V,
 which is the drift after calibration of review finding V6.
+
+The macro bench ran in the same call, at every crossing.
+
+| Crossing | Bits | Access (ns) | DL split at SAE, least to most (mV) | Bitline dip (mV) | Cell droop (mV) | Trim off mid (codes) | Supply (uA) | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | 128 | 2.750 | 79.3 to 121.3 | 249.4 | 21.0 | 0 | 64.3 | 2504 s |
+| slow_cold_high | 128 | 1.603 | 86.9 to 136.0 | 322.6 | 43.1 | 0 | 78.7 | 2536 s |
+| fast_low | 128 | 1.691 | 66.2 to 103.3 | 297.2 | 59.1 | 0 | 68.0 | 2270 s |
+| slow_fast_passives | 128 | 2.701 | 84.4 to 128.3 | 235.1 | 12.0 | 1 | 63.7 | 2475 s |
+| fast_slow_passives | 128 | 1.205 | 77.5 to 122.4 | 379.2 | 81.5 | 0 | 84.4 | 2403 s |
+| sf_hot | 128 | 2.164 | 71.0 to 108.4 | 267.8 | 41.1 | 0 | 65.6 | 2331 s |
+| fs_cold | 128 | 2.071 | 72.3 to 114.0 | 268.9 | 41.3 | 0 | 65.0 | 2437 s |
+
+Every crossing reads all 128 bits, calibrates in 7 cycles with SAE in each, and keeps the split
+between 60 and 200 mV. fast_low has the least split (66.2 mV). The passive crossings give exactly
+the figures of the locked corner with the same transistors (slow_cold and fast_hot in the CI run of
+commit c90d3d9), because the macro uses no resistor or capacitor device of the kit. The whole call
+took 18,309 CPU s of user time and 45 minutes of wall time on eight cores.

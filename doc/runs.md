@@ -69,8 +69,9 @@ read from `ps` while they ran. What each run printed is in `doc/design_review.rs
 ## Corner crossings
 
 `make -j2 crossings` runs the shortest bench of each block at the crossings of
-`benches/crossings.toml`. The snm, standby and trim runs and their figures are in
-`doc/crossings.md`; the macro bench has not been run there.
+`benches/crossings.toml`. The last call, `make -j8 -k crossings` at commit 3baa700, ran the snm,
+standby, trim, trim_range and macro benches at all seven crossings in 18,309 CPU s; the figures
+are in `doc/crossings.md`.
 
 ## Budgets
 
