@@ -194,9 +194,10 @@ their schematics.
      - Calibration drifts with the supply: calibrated at 1.08 V and read at 1.32 V, 3 of 10
        samples kept more than 5 mV.
      - minor for the rows, serious for the product
-     - Not mended. The crossings show the same cause at the slow corner (the trim step at ss,
-       -20 C is 1.28 mV at 1.08 V and 2.28 mV at 1.32 V). The datasheet and the model will give
-       the drift and when to recalibrate.
+     - Not mended. The crossings show the same cause at the slow corner: on the drawn amplifier
+       the trim step at ss, -20 C is 2.13 mV at 1.08 V and 3.65 mV at 1.32 V (``make -j8 -k
+       crossings`` at commit 3baa700). The datasheet and the model will give the drift and when
+       to recalibrate.
      - open; ``make crossings``; datasheet and model not built yet
    * - D5
      - The plan described calibration with the precharge on all cycle.
