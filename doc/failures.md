@@ -51,6 +51,17 @@ entry names a corner or a sample.
   picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
   2%. The bench keeps trtol 7.
 
+- **Eight replica cells left the data-line split under 60 mV.** With the reworked amplifier (twice
+  the input pair's gate capacitance) the data lines trail the bitlines further, and 262 ns cuts of
+  the macro deck on the schematic gave 42 to 62 mV on DL/DLB with five replica cells and 57 mV with
+  four at typical. With the drawn core and three cells the same cuts gave 76 to 119 mV, and the CI
+  run of commit c90d3d9 gave 72 to 128 mV over every checked read (extracted sense core). The
+  array now has three replica cells.
+- **Separate make calls raced on a netlist.** Three `make crossing/macro/...` calls started together
+  each rebuilt `build/sense_amp.spice`, and the rule that deletes a netlist without its .subckt
+  line removed one that another call was writing, so two runs found no netlist. Crossing runs now
+  start from one make call with -j.
+
 ## Sense amplifier and calibration
 
 - **The amplifier repeated its last decision.** The NAND SR latch sat directly on LAT and LATB, and
@@ -89,6 +100,14 @@ entry names a corner or a sample.
   gates. SAE now carries a 4 fF wire load, as CLK does, in the offset and trim benches. The sample
   then runs, and so do all 200 offset samples and the five trim corners. Why the bare node failed
   was not traced further.
+
+- **The 5 ns bench cycle read stale decisions from the drawn amplifier at slow_cold.** With 8 mV at
+  its input the drawn amplifier flipped Q 2.04 ns after SAE, past the falling edge at which the
+  search samples it (SAE is high for 1.9 ns of a 5 ns cycle), so the search took the previous
+  decision. The trim bench then read offsets in 4 mV steps with a DNL of 4.2 steps (extracted,
+  slow_cold). The offset, trim and trim_range benches now run a 7 ns cycle, which leaves SAE high
+  for 2.9 ns, and the trim bench gives a DNL of 0.089 step there (run bal_trim, extracted). The
+  macro runs at 50 MHz and is not affected.
 
 ## Array benches
 
