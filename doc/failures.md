@@ -51,10 +51,11 @@ entry names a corner or a sample.
   picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
   2%. The bench keeps trtol 7.
 
-- **Eight replica cells left the data-line split under 60 mV.** With the reworked amplifier (twice
-  the input pair's gate capacitance) the data lines trail the bitlines further, and 262 ns cuts of
-  the macro deck on the schematic gave 42 to 62 mV on DL/DLB with five replica cells and 57 mV with
-  four at typical. With the drawn core and three cells the same cuts gave 76 to 119 mV, and the CI
+- **Eight replica cells left the data-line split under 60 mV.** The whole macro bench on the
+  schematic gave 50.0 mV at typical and 44.0 mV at sf_cold with eight cells (runs q_typical and
+  q_sf_cold, amplifier before its rework). The reworked amplifier has twice the input pair's gate
+  capacitance, so the data lines trail the bitlines further, and 262 ns cuts of the macro deck on
+  the schematic gave 42 to 62 mV with five cells and 57 mV with four at typical. With the drawn core and three cells the same cuts gave 76 to 119 mV, and the CI
   run of commit c90d3d9 gave 72 to 128 mV over every checked read (extracted sense core). The
   array now has three replica cells.
 - **Separate make calls raced on a netlist.** Three `make crossing/macro/...` calls started together
