@@ -93,8 +93,8 @@ review-cases:
 
 # CORNER CROSSINGS
 # Each block's shortest bench, nominal, at the crossings of benches/crossings.toml, each run in its
-# own folder; make -j2 crossings runs two at a time. Outside CI, because the macro bench takes 20 to
-# 30 CPU minutes a crossing. BENCHES="snm standby" selects benches.
+# own folder; make -j2 crossings runs two at a time. Outside CI, because the macro bench takes about
+# 40 CPU minutes a crossing. BENCHES="snm standby" selects benches.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := $(shell $(PYTHON) -m secalis.crossings corners $(CROSSING_CONFIG))
 BENCHES ?= $(shell $(PYTHON) -m secalis.crossings benches $(CROSSING_CONFIG))

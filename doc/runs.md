@@ -76,9 +76,11 @@ are in `doc/crossings.md`.
 ## Budgets
 
 The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
-simulation may take more than 20 CPU minutes. Both budgets are missed, and the macro bench, at
-about 33 CPU minutes a corner, is a simulation over the 20-minute limit. A 60 ns slice spent
+simulation may take more than 20 CPU minutes. Both budgets are missed. The macro bench, at
+about 33 CPU minutes a corner on the schematic and about 43 on the extracted core (runs
+n3_slow_cold and the crossings), is a simulation over the 20-minute limit, and the whole CI is over
+its 240 CPU minutes. A 60 ns slice spent
 17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) with about five Newton
 iterations a time point, and with KLU the load is nearly all of the time, so the remaining gain
-would come from fewer time points, which moved the split (`doc/failures.md`). Both stand in
+would come from fewer time points, which moved the split (`doc/failures.md`). All three stand in
 `signoff/pending`.
