@@ -47,7 +47,12 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
 
 # GENERATED LEVELS
-generated: design/array.spice benches/array_states.spice benches/macro_states.spice benches/macro_stimulus.spice
+# The macro bench runs in two parts (secalis/pattern.py), each with its stimulus, and each starts
+# with the array set to the inverse of the pattern that it writes.
+MACRO_PARTS := checkerboard inverse
+MACRO_FILES := $(foreach part,$(MACRO_PARTS),benches/macro_stimulus_$(part).spice benches/macro_states_$(part).spice)
+
+generated: design/array.spice benches/array_states.spice $(MACRO_FILES)
 
 design/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@
@@ -55,8 +60,11 @@ design/array.spice: scripts/gen_array.py
 benches/array_states.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xarray > $@
 
-benches/macro_states.spice: scripts/gen_array.py
+benches/macro_states_checkerboard.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xmacro.xarray > $@
+
+benches/macro_states_inverse.spice: scripts/gen_array.py
+	$(PYTHON) $< --states xmacro.xarray --inverse > $@
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so
@@ -151,5 +159,5 @@ build/rtl/trim_calibrator_tb.vvp: benches/trim_calibrator_tb.sv rtl/trim_calibra
 logic-bench: build/rtl/trim_calibrator_tb.vvp
 	vvp -n $<
 
-benches/macro_stimulus.spice: secalis/pattern.py
-	$(PYTHON) -m secalis.pattern > $@
+benches/macro_stimulus_%.spice: secalis/pattern.py
+	$(PYTHON) -m secalis.pattern $* > $@

@@ -136,12 +136,15 @@ their schematics.
      - serious
      - Macro bench: supply on from the operating point with the array set (E1), KLU and a 1 ns
        largest step. At typical on the schematic this took 2024 CPU s against 2506 s, with the
-       same 128 bits, codes and cycles, and access, split and current within 0.7%. Offset bench:
-       shorter searches and no DOUT load, 17 to 19 s a sample against 20.6 s. reltol 1e-3, a
-       looser trtol, chgtol and abstol were tried and dropped (``doc/failures.md``). Open: the
-       macro bench on the extracted core takes about 43 CPU minutes a corner and the offset bench
-       about 23 s a sample at its 7 ns cycle, past their budgets of 15 minutes and 15 s, and the
-       whole CI of commit c90d3d9 took 17,642 CPU s (294 minutes), past its 240.
+       same 128 bits, codes and cycles, and access, split and current within 0.7%. Then
+       trapezoidal steps at reltol 2e-4 in the macro deck, which halved its CPU time on the
+       extracted core (runs gear and trap of ``doc/runs.md``), and the bench split into two
+       simulations from power-up, one for the checkerboard and one for its inverse, each with
+       half of the walk (``secalis/macro_bench.py``). Offset bench: shorter searches and no DOUT
+       load, 17 to 19 s a sample against 20.6 s. reltol 1e-3, a looser trtol, chgtol and abstol
+       were tried and dropped, and trapezoidal steps stopped offset samples
+       (``doc/failures.md``). Open: a corner of the macro bench still takes more than its
+       15 CPU minutes in its two parts, and the offset bench more than 15 s a sample.
      - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed

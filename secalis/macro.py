@@ -1,4 +1,4 @@
-"""Figures of the macro bench, from the waveforms that its deck writes."""
+"""Figures of the macro bench, from the waveforms that each of its parts writes."""
 
 import math
 import os
@@ -9,8 +9,8 @@ import numpy as np
 
 from . import pattern
 
-DATA_FILE = "macro.dat"
-CHECKED_GROUPS = ("checkerboard", "inverse")
+DATA_FILE = "macro.dat"      # in the folder of each part
+CHECKED_GROUPS = tuple(pattern.PARTS)
 TRIM_BITS = 5
 MID_CODE = 15.5          # a balanced amplifier lands on 15 or 16
 DIP_WINDOW_NS = 1.0      # the wordline falls within this of SAE
@@ -107,13 +107,13 @@ def edge_near(edges, nominal, tolerance):
     return near[0]
 
 
-def reads(waves, vdd):
-    """One record per read bit: group, whether it is right, the access time and the split at SAE."""
+def reads(waves, vdd, part):
+    """One record per read bit of a part: group, whether it is right, the access time and the split at SAE."""
     time, half = waves["time"], vdd / 2
     ns, period = 1e-9, pattern.PERIOD_NS * 1e-9
     edges = clock_edges(waves, half)
     records, previous = [], None
-    for index, cycle in enumerate(pattern.sequence()):
+    for index, cycle in enumerate(pattern.sequence(part)):
         if cycle.write:
             continue
         start = edge_near(edges, pattern.rise_ns(index) * ns, period / 4)
@@ -180,11 +180,23 @@ def trim_codes(waves, vdd):
     return codes
 
 
-def figures(waves, vdd):
-    records = reads(waves, vdd)
+def figures(parts, vdd):
+    """Figures of the whole bench from {part: waves}: the reads of both parts count together, and
+    calibration, whose figures each part repeats, counts at its worst."""
+    if sorted(parts) != sorted(pattern.PARTS):
+        raise BadData(f"the parts are {', '.join(pattern.PARTS)}, not {', '.join(parts) or 'none'}")
+    records, calibrations, codes, supplies = [], [], [], []
+    for part in pattern.PARTS:
+        waves = parts[part]
+        records += reads(waves, vdd, part)
+        calibrations.append(calibration(waves, vdd))
+        codes.append(trim_codes(waves, vdd))
+        start, stop = (value * 1e-9 for value in pattern.pattern_window_ns(part))
+        supplies.append(-average(waves["time"], need(waves, "i(vdd)"), start, stop) * 1e6)
+
     checked = [record for record in records if record["group"] in CHECKED_GROUPS]
     walk = [record for record in records if record["group"] == "walk"]
-    expected = 2 * pattern.WORDS * pattern.BITS
+    expected = len(pattern.PARTS) * pattern.WORDS * pattern.BITS
     if len(checked) != expected:
         raise BadData(f"{len(checked)} checked read bits, not {expected}")
     walk_errors = sum(not record["right"] for record in walk)
@@ -208,18 +220,23 @@ def figures(waves, vdd):
         found["cell_droop_mv"] = max(droops) * 1e3
     found["sae_missing"] = sum(record["split"] is None for record in checked)
 
-    cycles, missed = calibration(waves, vdd)
-    if cycles is not None:
-        found["cal_cycles"] = cycles
-        found["cal_sae_missed"] = missed
-    codes = trim_codes(waves, vdd)
-    for amplifier, code in enumerate(codes):
-        found[f"trim_code{amplifier}"] = code
-    found["trim_off_mid"] = max(max(0.0, abs(code - MID_CODE) - 0.5) for code in codes)
+    # A part whose calibration never ends has no cycle count, and then none is printed
+    if all(cycles is not None for cycles, _ in calibrations):
+        found["cal_cycles"] = max(cycles for cycles, _ in calibrations)
+        found["cal_sae_missed"] = sum(missed for _, missed in calibrations)
+    for amplifier in range(4):
+        found[f"trim_code{amplifier}"] = codes[0][amplifier]
+    found["trim_parts_differ"] = sum(first != other for part_codes in codes[1:] for first, other in zip(codes[0], part_codes))
+    found["trim_off_mid"] = max(max(0.0, abs(code - MID_CODE) - 0.5) for part_codes in codes for code in part_codes)
 
-    start, stop = (value * 1e-9 for value in pattern.pattern_window_ns())
-    found["supply_ua"] = -average(waves["time"], need(waves, "i(vdd)"), start, stop) * 1e6
+    # Both parts' pattern windows are equally long
+    found["supply_ua"] = sum(supplies) / len(supplies)
     return found
+
+
+def read_parts(folder):
+    """{part: waves} of a finished run, each part in its own folder."""
+    return {part: read_waves(Path(folder) / part / DATA_FILE) for part in pattern.PARTS}
 
 
 def main(argv=None):
@@ -227,7 +244,7 @@ def main(argv=None):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(read_waves(folder / DATA_FILE), vdd)
+        found = figures(read_parts(folder), vdd)
     except (BadData, KeyError, ValueError) as error:
         print(f"macro figures: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,11 @@
-"""The macro bench's access sequence and the stimulus that drives it."""
+"""The macro bench's access sequence and the stimulus that drives it.
+
+The bench runs in two parts, each a simulation of its own from power-up: calibration, then one
+pattern written over its inverse and read back, then one half of the walk. The checkerboard part
+starts from the inverse checkerboard and the inverse part from the checkerboard, so every write of
+a pattern flips its cells, and the two parts together write and read the checkerboard, then its
+inverse, at every address.
+"""
 
 import dataclasses
 import sys
@@ -8,7 +15,8 @@ FIRST_RISE_NS = 20.0
 HOLD_NS = 0.5
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 35.0
-PATTERN_START_CYCLE = 12
+# CAL_DONE rises in cycle 7 (170.6 ns at slow_cold, CI run of commit c90d3d9); two idle reads follow
+PATTERN_START_CYCLE = 10
 WORDS = 16
 BITS = 4
 COLUMNS_PER_BIT = 4
@@ -19,7 +27,15 @@ PRIMING_ADDRESS = 14
 
 # Calibration runs with a write asked for at a column away from 0
 CALIBRATION_ROW, CALIBRATION_COLUMN, CALIBRATION_DATA = 9, 3, 0b0101
-CALIBRATION_WRITE_CYCLES = 10
+CALIBRATION_WRITE_CYCLES = PATTERN_START_CYCLE - 2
+
+# One-hot words across the columns of row 5, and down column 2 of rows 0, 4, 8 and 12, so that a
+# dead address bit or a swapped data bit shows (review case S2). Each part carries one of the two.
+ROW_WALK = [(5, column, 1 << column) for column in range(4)]
+COLUMN_WALK = [(row, 2, 1 << index) for index, row in enumerate((0, 4, 8, 12))]
+
+# Part name: (pattern inverted, walk)
+PARTS = {"checkerboard": (False, ROW_WALK), "inverse": (True, COLUMN_WALK)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,36 +65,39 @@ def checkerboard_word(address, inverse=False):
     return word
 
 
-def sequence():
-    """Every cycle of the bench from the first clock edge on."""
+def sequence(part):
+    """Every cycle of one part of the bench from the first clock edge on."""
+    inverse, walk = PARTS[part]
     cycles = []
     for index in range(PATTERN_START_CYCLE):
         write = index < CALIBRATION_WRITE_CYCLES
         cycles.append(Cycle(CALIBRATION_ROW, CALIBRATION_COLUMN, write, CALIBRATION_DATA))
 
-    for inverse, group in ((False, "checkerboard"), (True, "inverse")):
-        for address in ORDER:
-            cycles.append(Cycle(address, address // 4, True, checkerboard_word(address, inverse)))
-        primer = PRIMING_ADDRESS
-        cycles.append(Cycle(primer, primer // 4, False, checkerboard_word(primer, inverse)))
-        for address in ORDER:
-            cycles.append(Cycle(address, address // 4, False, checkerboard_word(address, inverse), group))
+    for address in ORDER:
+        cycles.append(Cycle(address, address // 4, True, checkerboard_word(address, inverse)))
+    primer = PRIMING_ADDRESS
+    cycles.append(Cycle(primer, primer // 4, False, checkerboard_word(primer, inverse)))
+    for address in ORDER:
+        cycles.append(Cycle(address, address // 4, False, checkerboard_word(address, inverse), part))
 
-    # One-hot words across the columns of one row and down one column, so a dead address bit or swapped data bit shows
-    walk = [(5, column, 1 << column) for column in range(4)] + [(row, 2, 1 << index) for index, row in enumerate((0, 4, 8, 12))]
     cycles += [Cycle(row, column, True, data) for row, column, data in walk]
     cycles += [Cycle(row, column, False, data, "walk") for row, column, data in walk]
     return cycles
 
 
-def pattern_window_ns():
-    """From the first write of the checkerboard to the end of the last read of the inverse."""
-    groups = [index for index, cycle in enumerate(sequence()) if cycle.group == "inverse"]
-    return rise_ns(PATTERN_START_CYCLE), rise_ns(groups[-1] + 1)
+def start_inverted(part):
+    """Whether the part's array starts from the inverse checkerboard: the opposite of what it writes."""
+    return not PARTS[part][0]
 
 
-def stop_ns():
-    return rise_ns(len(sequence()) + 1)
+def pattern_window_ns(part):
+    """From the first write of the pattern to the end of its last read."""
+    reads = [index for index, cycle in enumerate(sequence(part)) if cycle.group == part]
+    return rise_ns(PATTERN_START_CYCLE), rise_ns(reads[-1] + 1)
+
+
+def stop_ns(part):
+    return rise_ns(len(sequence(part)) + 1)
 
 
 # STIMULUS
@@ -102,9 +121,9 @@ def _steps(levels):
     return points
 
 
-def pins():
-    """{pin: points} for every input of the macro."""
-    cycles = sequence()
+def pins(part):
+    """{pin: points} for every input of the macro in one part."""
+    cycles = sequence(part)
     found = {"RST_N": [(0.0, 0), (RESET_RELEASE_NS, 0), (RESET_RELEASE_NS + EDGE_NS, 1)],
              "WE": _steps([int(cycle.write) for cycle in cycles])}
     for bit in range(6):
@@ -114,12 +133,12 @@ def pins():
     return found
 
 
-def stimulus(source_ohms=500):
+def stimulus(part, source_ohms=500):
     clock = (f"pulse(0 {{vdd}} {FIRST_RISE_NS - EDGE_NS / 2:.3f}n {EDGE_NS:.3f}n {EDGE_NS:.3f}n "
              f"{PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS:.3f}n)")
-    sources = {"CLK": clock} | {pin: _pwl(points) for pin, points in pins().items()}
-    lines = ["* Generated by secalis/pattern.py (python3 -m secalis.pattern); do not edit.",
-             f".param tstop={stop_ns():.1f}n"]
+    sources = {"CLK": clock} | {pin: _pwl(points) for pin, points in pins(part).items()}
+    lines = [f"* Generated by secalis/pattern.py (python3 -m secalis.pattern {part}); do not edit.",
+             f".param tstop={stop_ns(part):.1f}n"]
     for pin, source in sources.items():
         name = pin.lower()
         words = source.split(" ")
@@ -130,4 +149,6 @@ def stimulus(source_ohms=500):
 
 
 if __name__ == "__main__":
-    sys.stdout.write(stimulus())
+    if len(sys.argv) != 2 or sys.argv[1] not in PARTS:
+        sys.exit(f"usage: python3 -m secalis.pattern {{{'|'.join(PARTS)}}}")
+    sys.stdout.write(stimulus(sys.argv[1]))

@@ -28,11 +28,11 @@ def pulses(time, windows, depth):
     return level
 
 
-def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, codes=(15, 16, 15, 16),
+def synthetic(part, access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, codes=(15, 16, 15, 16),
               bitline_split_v=0.16, wide=None, dip=None):
-    """Waves of a working macro; the options break it in one way each."""
-    time = np.arange(0, pattern.stop_ns() * NS, STEP)
-    rises = [pattern.rise_ns(index) * NS for index in range(len(pattern.sequence()) + 1)]
+    """Waves of one working part of the macro bench; the options break it in one way each."""
+    time = np.arange(0, pattern.stop_ns(part) * NS, STEP)
+    rises = [pattern.rise_ns(index) * NS for index in range(len(pattern.sequence(part)) + 1)]
     waves = {"time": time}
     waves["clk"] = square(time, [edge for rise in rises for edge in (rise, rise + 10 * NS)], 0)
     waves["rst_n"] = square(time, [pattern.RESET_RELEASE_NS * NS], 0)
@@ -40,7 +40,7 @@ def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, c
 
     sae_edges, outputs = [], {bit: [] for bit in range(4)}
     level = {bit: 0 for bit in range(4)}
-    for index, cycle in enumerate(pattern.sequence()):
+    for index, cycle in enumerate(pattern.sequence(part)):
         rise = rises[index]
         if not cycle.write or index < pattern.PATTERN_START_CYCLE:
             sae_edges += [rise + 0.8 * NS, rise + 10 * NS]
@@ -64,7 +64,7 @@ def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, c
     # Only the selected pair splits, so a wrong column shows as no split
     windows = {pair: [] for pair in range(16)}
     dips = {pair: [] for pair in range(16)}
-    for index, cycle in enumerate(pattern.sequence()):
+    for index, cycle in enumerate(pattern.sequence(part)):
         if cycle.write:
             continue
         for bit in range(4):
@@ -82,9 +82,14 @@ def synthetic(access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=None, c
     return waves
 
 
+def both(broken=None, **options):
+    """Waves of both parts, with the options applied to the part named broken, or to both."""
+    return {part: synthetic(part, **(options if broken in (None, part) else {})) for part in pattern.PARTS}
+
+
 @pytest.fixture(scope="module")
 def good():
-    return macro.figures(synthetic(), VDD)
+    return macro.figures(both(), VDD)
 
 
 def test_crossings_interpolate_and_pick_direction():
@@ -113,49 +118,57 @@ def test_working_macro(good):
 
 
 def test_dead_read_path_fails_every_bit_it_holds():
-    found = macro.figures(synthetic(dead_bits=(2,)), VDD)
+    found = macro.figures(both(dead_bits=(2,)), VDD)
     assert found["checkerboard_errors"] == 32
     assert found["bits_correct"] < 128 - 32
 
 
-def test_swapped_data_bits_fail_the_walk():
-    found = macro.figures(synthetic(swap=(3, 1, 2, 0)), VDD)
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_swapped_data_bits_fail_the_walk_of_either_part(part):
+    found = macro.figures(both(part, swap=(3, 1, 2, 0)), VDD)
     assert found["walk_errors"] > 0
     assert found["bits_correct"] < 128
 
 
-@pytest.mark.parametrize("cycle", [29, 70])
-def test_access_is_the_worst_read_in_either_half(cycle):
-    found = macro.figures(synthetic(late=(cycle, 1.2)), VDD)
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_access_is_the_worst_read_in_either_part(part):
+    found = macro.figures(both(part, late=(30, 1.2)), VDD)
     assert found["access_ns"] == pytest.approx(2.7, abs=0.03)
 
 
 def test_split_is_the_smallest():
-    assert macro.figures(synthetic(split_v=0.06), VDD)["split_mv"] == pytest.approx(60, abs=1)
+    assert macro.figures(both(split_v=0.06), VDD)["split_mv"] == pytest.approx(60, abs=1)
+    assert macro.figures(both("inverse", split_v=0.06), VDD)["split_mv"] == pytest.approx(60, abs=1)
 
 
 def test_bitline_split_is_on_the_selected_pair():
-    found = macro.figures(synthetic(bitline_split_v=0.09), VDD)
+    found = macro.figures(both(bitline_split_v=0.09), VDD)
     assert found["bl_split_mv"] == pytest.approx(90, abs=1)
     assert found["bl_split_max_mv"] == pytest.approx(90, abs=1)
     assert found["bl_dip_mv"] == pytest.approx(0, abs=1)
 
 
-@pytest.mark.parametrize("cycle", [29, 70])
-def test_split_max_is_the_largest_in_either_half(cycle):
-    found = macro.figures(synthetic(wide=(cycle, 0.1)), VDD)
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_split_max_is_the_largest_in_either_part(part):
+    found = macro.figures(both(part, wide=(30, 0.1)), VDD)
     assert found["split_max_mv"] == pytest.approx(220, abs=1)
     assert found["split_mv"] == pytest.approx(120, abs=1)
 
 
-@pytest.mark.parametrize("cycle", [29, 70])
-def test_dip_of_the_high_bitline_after_sae(cycle):
-    assert macro.figures(synthetic(dip=(cycle, 0.3)), VDD)["bl_dip_mv"] == pytest.approx(300, abs=2)
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_dip_of_the_high_bitline_after_sae(part):
+    assert macro.figures(both(part, dip=(30, 0.3)), VDD)["bl_dip_mv"] == pytest.approx(300, abs=2)
 
 
 def test_trim_far_from_mid_code():
-    assert macro.figures(synthetic(codes=(0, 16, 15, 31)), VDD)["trim_off_mid"] == 15
-    assert macro.figures(synthetic(codes=(15, 16, 12, 16)), VDD)["trim_off_mid"] == 3
+    assert macro.figures(both(codes=(0, 16, 15, 31)), VDD)["trim_off_mid"] == 15
+    assert macro.figures(both(codes=(15, 16, 12, 16)), VDD)["trim_off_mid"] == 3
+    assert macro.figures(both("inverse", codes=(15, 16, 12, 16)), VDD)["trim_off_mid"] == 3
+
+
+def test_codes_that_differ_between_the_parts_are_counted(good):
+    assert good["trim_parts_differ"] == 0
+    assert macro.figures(both("inverse", codes=(15, 16, 12, 17)), VDD)["trim_parts_differ"] == 2
 
 
 def test_read_waves_round_trip(tmp_path):
@@ -175,25 +188,51 @@ def test_garbled_waves_fail(tmp_path, text):
         macro.read_waves(path)
 
 
-def test_missing_file_and_vector_fail(tmp_path, monkeypatch):
+def test_missing_file_part_and_vector_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert macro.main([str(tmp_path)]) == 1
-    waves = synthetic()
-    del waves["sae"]
+    parts = both()
+    del parts["inverse"]
     with pytest.raises(macro.BadData):
-        macro.figures(waves, VDD)
+        macro.figures(parts, VDD)
+    parts = both()
+    del parts["checkerboard"]["sae"]
+    with pytest.raises(macro.BadData):
+        macro.figures(parts, VDD)
 
 
-def test_pattern_flips_every_checked_read():
+def test_each_part_is_read_from_its_own_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    names = ["clk", "rst_n", "cal_done", "sae", "i(vdd)"] + [f"{kind}{bit}" for bit in range(4) for kind in ("dout", "dl", "dlb")]
+    names += [f"{kind}{pair}" for pair in range(16) for kind in ("bl", "blb")] + [f"trim{line}" for line in range(20)]
+    for part, waves in both().items():
+        (tmp_path / part).mkdir()
+        rows = np.column_stack([waves["time"][::5]] + [waves[name][::5] for name in names])
+        np.savetxt(tmp_path / part / macro.DATA_FILE, rows, header=" ".join(["time"] + names), comments="")
+    assert macro.main([str(tmp_path)]) == 0
+    assert "bits_correct = 128" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_pattern_flips_every_checked_read(part):
     previous = None
-    for cycle in pattern.sequence():
-        if not cycle.write and cycle.group in ("checkerboard", "inverse"):
+    for cycle in pattern.sequence(part):
+        if not cycle.write and cycle.group == part:
             assert previous is not None and cycle.data == previous ^ 0b1111
         if not cycle.write:
             previous = cycle.data
-    checked = [cycle for cycle in pattern.sequence() if cycle.group == "checkerboard"]
+    checked = [cycle for cycle in pattern.sequence(part) if cycle.group == part]
     assert {cycle.row for cycle in checked} == set(range(16))
     assert {cycle.column for cycle in checked} == set(range(4))
+
+
+def test_parts_write_the_checkerboard_then_its_inverse_over_the_other():
+    words = {part: {cycle.address: cycle.data for cycle in pattern.sequence(part) if cycle.group == part} for part in pattern.PARTS}
+    assert len(words["checkerboard"]) == 16 and words["checkerboard"].keys() == words["inverse"].keys()
+    assert all(words["checkerboard"][address] ^ words["inverse"][address] == 0b1111 for address in words["inverse"])
+    assert pattern.start_inverted("checkerboard") and not pattern.start_inverted("inverse")
+    walks = [sorted((cycle.row, cycle.column) for cycle in pattern.sequence(part) if cycle.group == "walk") for part in pattern.PARTS]
+    assert walks[0] != walks[1] and len(walks[0]) == len(walks[1]) == 4
 
 
 def test_storage_node_names_keep_their_cell():
@@ -203,15 +242,16 @@ def test_storage_node_names_keep_their_cell():
 
 
 def test_droop_of_the_selected_cells_high_node():
-    waves = synthetic()
+    parts = both()
+    waves = parts["inverse"]
     time = waves["time"]
-    reads = [index for index, cycle in enumerate(pattern.sequence()) if not cycle.write and cycle.row == 5]
+    reads = [index for index, cycle in enumerate(pattern.sequence("inverse")) if not cycle.write and cycle.row == 5]
     for column in range(16):
         waves[f"cell_5_{column}.q"] = np.full_like(time, VDD)
         waves[f"cell_5_{column}.qb"] = np.zeros_like(time)
     index = reads[-1]
-    cycle = pattern.sequence()[index]
+    cycle = pattern.sequence("inverse")[index]
     start = pattern.rise_ns(index) * NS
     waves[f"cell_5_{4 + cycle.column}.q"] = pulses(time, [(start + 1.0 * NS, start + 1.2 * NS)], 0.04)
-    assert macro.figures(waves, VDD)["cell_droop_mv"] == pytest.approx(40, abs=1)
-    assert "cell_droop_mv" not in macro.figures(synthetic(), VDD)
+    assert macro.figures(parts, VDD)["cell_droop_mv"] == pytest.approx(40, abs=1)
+    assert "cell_droop_mv" not in macro.figures(both(), VDD)

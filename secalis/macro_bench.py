@@ -1,0 +1,98 @@
+"""The macro bench: benches/macro.sp once for each part of the access sequence, then the figures of both.
+
+A command bench of signoff/secalis.toml. Each part (secalis/pattern.py) is a simulation of its own
+from power-up, in its own folder under $SIGNOFF_DIR, so that no simulation takes more than 20 CPU
+minutes. The deck of a part is the bench's title, the corner's header and cells from signoff, the
+macro's hand-written levels, the part's stimulus and initial states, and then the rest of
+benches/macro.sp. The parts run one after the other on one ngspice thread each.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import macro, pattern
+
+ROOT = Path(__file__).resolve().parents[1]
+BODY = ROOT / "benches" / "macro.sp"
+LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice"]
+CALIBRATOR = ROOT / "design" / "calibrator.spice"
+CONTROLLER = ROOT / "build" / "rtl" / "trim_calibrator.vvp"
+CONTROLLER_PATH = "$ROOT/build/rtl/trim_calibrator.vvp"
+
+# What ngspice writes when a run goes wrong; any of these fails the part
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                    r"no simulations run|unable to open input file|undefined parameter|too (few|many) parameters")
+
+
+class PartFailed(Exception):
+    pass
+
+
+def states_name(part):
+    return "inverse" if pattern.start_inverted(part) else "checkerboard"
+
+
+def deck(part, header, netlist):
+    """The text of one part's deck, to run in that part's folder."""
+    title, *rest = BODY.read_text().split("\n")
+    includes = [header, netlist, *(ROOT / level for level in LEVELS[:2]), "calibrator.spice", ROOT / LEVELS[2],
+                ROOT / "benches" / f"macro_stimulus_{part}.spice", ROOT / "benches" / f"macro_states_{states_name(part)}.spice"]
+    return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
+
+
+def calibrator():
+    """design/calibrator.spice with the controller read through a link in the part's folder.
+
+    ngspice lowers the case of a path in sim_args, so the compiled controller is linked in.
+    """
+    text = CALIBRATOR.read_text()
+    if text.count(CONTROLLER_PATH) != 1:
+        raise PartFailed(f"{CALIBRATOR} does not name the controller as {CONTROLLER_PATH} once")
+    return text.replace(CONTROLLER_PATH, "./trim_calibrator.vvp")
+
+
+def run_part(part, folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    if not CONTROLLER.is_file():
+        raise PartFailed(f"no compiled controller {CONTROLLER}; run make rtl")
+    link = folder / "trim_calibrator.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+    (folder / "calibrator.spice").write_text(calibrator())
+    (folder / macro.DATA_FILE).unlink(missing_ok=True)
+    (folder / "run.sp").write_text(deck(part, header, netlist))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or (found := FAILED.search(text)):
+        what = f"exit code {done.returncode}" if done.returncode else found[0].strip()
+        raise PartFailed(f"part {part}: ngspice: {what}; see {folder / 'run.log'}")
+    if not (folder / macro.DATA_FILE).is_file():
+        raise PartFailed(f"part {part} wrote no {macro.DATA_FILE}; see {folder / 'run.log'}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"macro bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
+        return 1
+    try:
+        for part in pattern.PARTS:
+            run_part(part, folder / part, header, netlist)
+        found = macro.figures(macro.read_parts(folder), vdd)
+    except (PartFailed, macro.BadData) as error:
+        print(f"macro bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,6 +51,14 @@ entry names a corner or a sample.
   picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
   2%. The bench keeps trtol 7.
 
+- **Trapezoidal steps at reltol 5e-4 stopped the macro bench.** A 200 ns cut of the macro deck at
+  slow_cold on the extracted core stopped on a time step too small at 122.5 ns, with 1313 Newton
+  iterations spent on the last time point. At reltol 2e-4 the same cut ran through, and so did the
+  whole sequence at all five corners, so the bench takes trapezoidal steps at 2e-4.
+- **Trapezoidal steps stopped offset samples.** At reltol 1e-4, fast_hot sample 1 of the offset
+  bench stopped on a time step too small at 134 ns; at 2e-4, typical samples 4, 10 and 15 of the
+  first 21 stopped at 106.5 ns, 1.8 ns (in the supply ramp) and 43.5 ns.
+  The offset bench keeps Gear steps at reltol 1e-4, under which all 200 samples ran in CI.
 - **Eight replica cells left the data-line split under 60 mV.** The whole macro bench on the
   schematic gave 50.0 mV at typical and 44.0 mV at sf_cold with eight cells (runs q_typical and
   q_sf_cold, amplifier before its rework). The reworked amplifier has twice the input pair's gate

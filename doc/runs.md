@@ -57,6 +57,40 @@ In 300 ns runs at sf_cold the 1 ns step left every saved point of the events unc
 the steps between events grew. What was tried and dropped (reltol 1e-3, a looser trtol, chgtol,
 abstol and vntol) is in `doc/failures.md`.
 
+## Macro bench with trapezoidal steps
+
+The run "gear" is the macro bench of the CI run of commit c90d3d9 (Gear steps at reltol 1e-4, the
+whole sequence in one simulation, extracted sense core). The run "trap" is the same deck of each
+corner, taken from that run's folders, with only `.option klu method=trap reltol=2e-4` in place
+of `.option klu`, run by hand with ngspice on one thread, eight runs sharing eight cores. CPU
+time is from `/usr/bin/time` for trap, and from the run folders' file times for gear, since each
+gear run was one single-threaded process.
+
+| Corner | access_ns | split_mv | split_max_mv | bl_split_mv | bl_split_max_mv | supply_ua | codes | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| typical, gear | 1.6603 | 76.87 | 120.73 | 173.58 | 242.68 | 72.75 | 15 | 2573 s |
+| typical, trap | 1.661 (+0.04%) | 75.57 (-1.7%) | 118.6 (-1.8%) | 171.9 (-1.0%) | 240.2 (-1.0%) | 73.16 (+0.6%) | 15 | 1241 s |
+| slow_cold, gear | 2.7011 | 84.40 | 128.27 | 166.29 | 233.05 | 63.72 | 14 | 2678 s |
+| slow_cold, trap | 2.717 (+0.6%) | 83.46 (-1.1%) | 126.8 (-1.1%) | 165.3 (-0.6%) | 231.5 (-0.7%) | 63.99 (+0.4%) | 15 | 1280 s |
+| fast_hot, gear | 1.2045 | 77.52 | 122.43 | 178.19 | 249.51 | 84.39 | 15 | 2516 s |
+| fast_hot, trap | 1.207 (+0.2%) | 77.95 (+0.6%) | 123.1 (+0.5%) | 182.2 (+2.2%) | 254.8 (+2.1%) | 85.03 (+0.8%) | 15 | 1238 s |
+| sf_cold, gear | 2.1139 | 73.66 | 111.06 | 140.18 | 196.74 | 64.69 | 15 | 2533 s |
+| sf_cold, trap | 2.120 (+0.3%) | 76.22 (+3.5%) | 115.5 (+4.0%) | 142.8 (+1.9%) | 200.6 (+2.0%) | 64.99 (+0.5%) | 15 | 1242 s |
+| fs_hot, gear | 2.1344 | 72.26 | 113.95 | 172.39 | 239.98 | 65.86 | 15 | 2411 s |
+| fs_hot, trap | 2.139 (+0.2%) | 74.2 (+2.7%) | 116.9 (+2.6%) | 176.6 (+2.4%) | 245.9 (+2.5%) | 66.25 (+0.6%) | 15 | 1209 s |
+
+Every run read 128 bits with no walk error in 7 calibration cycles, with no calibration cycle
+without SAE. At typical every figure stayed within 1.8%, and the bits, codes and cycles stayed
+the same. At the other corners the splits moved by up to 4.0% (sf_cold), past the 2% that the plan
+allows a solver setting, and the nominal codes at slow_cold went from 14 to 15, a rounding
+decision at the half-step boundary (doc/sense_amp.md). No row's verdict changed, since the
+splits keep 12 mV or more from their limits. The split at SAE is this sensitive to the
+integration: a looser trtol moved it by up to 8% (doc/failures.md), because a few picoseconds of
+SAE edge move it, and which of the two methods is nearer the exact answer was not measured. Trapezoidal
+runs at reltol 1e-4 gave the figures of 2e-4 within 0.3% at typical (1554 s), and at slow_cold
+the splits within 1.5% and code 14, as with Gear (1614 s), so the splits' move comes with the
+method and the code's with the tolerance.
+
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
