@@ -47,8 +47,8 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
 
 # GENERATED LEVELS
-# The macro bench runs in two parts (secalis/pattern.py), each with its stimulus, and each starts
-# with the array set to the inverse of the pattern that it writes.
+# The macro bench runs in two parts (secalis/pattern.py), each with its stimulus and its array's
+# initial states
 MACRO_PARTS := checkerboard inverse
 MACRO_FILES := $(foreach part,$(MACRO_PARTS),benches/macro_stimulus_$(part).spice benches/macro_states_$(part).spice)
 
@@ -60,11 +60,6 @@ design/array.spice: scripts/gen_array.py
 benches/array_states.spice: scripts/gen_array.py
 	$(PYTHON) $< --states xarray > $@
 
-benches/macro_states_checkerboard.spice: scripts/gen_array.py
-	$(PYTHON) $< --states xmacro.xarray > $@
-
-benches/macro_states_inverse.spice: scripts/gen_array.py
-	$(PYTHON) $< --states xmacro.xarray --inverse > $@
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so
@@ -161,3 +156,6 @@ logic-bench: build/rtl/trim_calibrator_tb.vvp
 
 benches/macro_stimulus_%.spice: secalis/pattern.py
 	$(PYTHON) -m secalis.pattern $* > $@
+
+benches/macro_states_%.spice: secalis/pattern.py
+	$(PYTHON) -m secalis.pattern $* --states > $@

@@ -31,15 +31,11 @@ class PartFailed(Exception):
     pass
 
 
-def states_name(part):
-    return "inverse" if pattern.start_inverted(part) else "checkerboard"
-
-
 def deck(part, header, netlist):
     """The text of one part's deck, to run in that part's folder."""
     title, *rest = BODY.read_text().split("\n")
     includes = [header, netlist, *(ROOT / level for level in LEVELS[:2]), "calibrator.spice", ROOT / LEVELS[2],
-                ROOT / "benches" / f"macro_stimulus_{part}.spice", ROOT / "benches" / f"macro_states_{states_name(part)}.spice"]
+                ROOT / "benches" / f"macro_stimulus_{part}.spice", ROOT / "benches" / f"macro_states_{part}.spice"]
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
 
 

@@ -230,7 +230,15 @@ def test_parts_write_the_checkerboard_then_its_inverse_over_the_other():
     words = {part: {cycle.address: cycle.data for cycle in pattern.sequence(part) if cycle.group == part} for part in pattern.PARTS}
     assert len(words["checkerboard"]) == 16 and words["checkerboard"].keys() == words["inverse"].keys()
     assert all(words["checkerboard"][address] ^ words["inverse"][address] == 0b1111 for address in words["inverse"])
-    assert pattern.start_inverted("checkerboard") and not pattern.start_inverted("inverse")
+    for part in pattern.PARTS:
+        written = pattern.written_cells(part)
+        assert len(written) == 64
+        for (row, column), value in written.items():
+            assert pattern.initial_value(part, row, column) == 1 - value
+        after = {(row, column): written.get((row, column), pattern.initial_value(part, row, column))
+                 for row in range(pattern.ROWS) for column in range(pattern.COLUMNS)}
+        inverse = part == "inverse"
+        assert all(value == (row + column + inverse) % 2 for (row, column), value in after.items())
     walks = [sorted((cycle.row, cycle.column) for cycle in pattern.sequence(part) if cycle.group == "walk") for part in pattern.PARTS]
     assert walks[0] != walks[1] and len(walks[0]) == len(walks[1]) == 4
 

@@ -94,6 +94,10 @@ run signoff/secalis.toml` judges every row of the specification over the corners
 samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which `make test` prints at the end.
 
+The macro bench (`make macro`) runs in two parts, each a simulation of its own from power-up with
+calibration: one writes and reads the checkerboard, the other its inverse, and each carries half of
+the walk. `secalis/macro_bench.py` runs both and prints their figures together.
+
 `make layout` draws the two sense-core cells with Magic into `build/layout/`, and `make rules`
 measures LU.b and the wide-metal spacing on them with our own script (`secalis/rules.py`). `make -j2
 crossings` runs each block's shortest bench at the supply, temperature and process crossings of
@@ -115,7 +119,7 @@ results are in `doc/design_review.rst`.
 | design/calibrator.spice | the controller in ngspice, through d_cosim and kit buffers |
 | rtl/ | the calibration controller in SystemVerilog |
 | benches/ | ngspice decks and the controller's testbench |
-| secalis/ | the stimulus generator and the measurement code of the benches |
+| secalis/ | the stimulus generator, the macro bench's runner and the measurement code of the benches |
 | signoff/ | the sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | tests/ | tests of the measurement code; deliberate test bugs of the review cases in tests/cases/review |
 | scripts/ | the array generator and the runner of the review cases |

@@ -51,6 +51,19 @@ entry names a corner or a sample.
   picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
   2%. The bench keeps trtol 7.
 
+- **The first split of the macro bench hid the checkerboard's smallest split.** Each part first
+  started from the inverse of its pattern in every cell. The pattern writes only 64 of the 256
+  cells, so at each read the columns beside the selected one held the same data as it, where the
+  whole-array checkerboard gives them the opposite. The data-line split then came out at 103 to
+  117 mV at every corner, against 80 to 88 mV for the checkerboard pass of the one-part bench at
+  typical, with the same SAE time and 7% less bitline split there. Each part now starts with the
+  array holding its pattern, except the 64 cells that it writes, which start inverted, so every
+  write still flips its cell and every read sees the whole pattern around it.
+- **Trapezoidal steps stopped the first split of the macro bench at fast_hot.** The inverse part
+  stopped on a time step too small at 323.5 ns, 3.5 ns into a write. With the trapezoidal
+  coefficient xmu at 0.495 the same part ran past it, while at 0.45 it stopped at 303.5 ns. The
+  bench runs with xmu 0.495, and each of the three offset samples that had stopped ran through
+  with it as well.
 - **Trapezoidal steps at reltol 5e-4 stopped the macro bench.** A 200 ns cut of the macro deck at
   slow_cold on the extracted core stopped on a time step too small at 122.5 ns, with 1313 Newton
   iterations spent on the last time point. At reltol 2e-4 the same cut ran through, and so did the
