@@ -11,7 +11,8 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean
+.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
+        logic-bench reset-test
 
 all: netlists rtl generated layout macro
 
@@ -158,6 +159,14 @@ build/rtl/trim_calibrator_tb.vvp: benches/trim_calibrator_tb.sv rtl/trim_calibra
 
 logic-bench: build/rtl/trim_calibrator_tb.vvp
 	vvp -n $<
+
+# RESET TEST
+build/rtl/trim_calibrator_reset_tb.vvp: benches/trim_calibrator_reset_tb.sv rtl/trim_calibrator.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+reset-test: build/rtl/trim_calibrator_reset_tb.vvp
+	vvp -N $<
 
 benches/macro_stimulus_%.spice: secalis/pattern.py
 	$(PYTHON) -m secalis.pattern $* > $@
