@@ -19,6 +19,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | snm | `signoff sim signoff/secalis.toml snm` | 5 corners x 40 samples at 1.08 V | 0.9 s a sample |
 | standby | `signoff sim signoff/secalis.toml standby` | fast_hot, nominal | 23 s |
 | logic | `make -s logic-bench` | none | 1 s |
+| reset | `signoff sim signoff/secalis.toml reset --corner typical` at commit 10b4ccd | RTL, 116 cases, 4026 sample times | 1.6 s |
 | column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
