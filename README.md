@@ -73,9 +73,9 @@ All rows come from the whole CI run of commit c90d3d9 (`.ci/run` in a clean clon
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. The reset test came
-later and its row is from `signoff sim signoff/secalis.toml reset` (run reset of `doc/runs.md`). "Extracted sense core"
-means the drawn column_mux and sense_amp extracted by Magic with every other block from its
-schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
+later, and its row is from `signoff sim signoff/secalis.toml reset` (run reset of the run table).
+"Extracted sense core" means the drawn column_mux and sense_amp extracted by Magic with every
+other block from its schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
 fault is a listed miss.
 
 What is not built yet (the Python model and its bench, the OpenROAD flow, the equalizer fault and
