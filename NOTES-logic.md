@@ -61,8 +61,9 @@ above.
 
 ## Open
 
-- At an offset of exactly 0 ps, Icarus applies the falling CLK edge before the release, so only
-  that order is simulated at the same instant. The 1 ps offsets on both sides cover the two orders.
+- At an offset of exactly 0 ps, Icarus raises RST_N before CAL_CLK falls (CAL_CLK follows CLK
+  through the gate), so that edge already counts as the first step. Only that order is simulated
+  at the same instant. The 1 ps offsets on both sides cover the two orders.
 - An unknown step counter reads as no match in Icarus, so the outputs stay known and only the
   never-finished guard catches it. Any other internal register that Icarus hides the same way is
   caught only if it stops the search.
