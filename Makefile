@@ -11,7 +11,8 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean
+.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
+        flow controller-png
 
 all: netlists rtl generated layout macro
 
@@ -88,6 +89,23 @@ build/rtl/trim_search.so: benches/offset_search.sv
 	cp $< build/rtl/trim_search/offset_search.v
 	cd build/rtl/trim_search && ngspice vlnggen -- -GBITS=12 offset_search.v > vlnggen.log
 	mv build/rtl/trim_search/offset_search.so $@
+
+# CONTROLLER FLOW
+# The stock ORFS flow for ihp-sg13g2 runs in build/flow, then the routed controller is timed at the
+# slow and fast corners. Each run starts from an empty build/flow.
+FLOW_GDS := build/flow/results/ihp-sg13g2/trim_calibrator/base/6_final.gds
+
+flow:
+	flow/run_flow.sh
+
+$(FLOW_GDS): flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/slack.tcl flow/make_tracks.tcl \
+             flow/fastroute.tcl rtl/trim_calibrator.sv
+	flow/run_flow.sh
+
+controller-png: doc/controller_layout.png
+
+doc/controller_layout.png: $(FLOW_GDS) doc/controller_layout.py
+	$${PYTHON_EXE:-$(PYTHON)} doc/controller_layout.py $< $@ 640
 
 # MAIN JOB
 macro: netlists rtl generated
