@@ -37,7 +37,7 @@ CPU times are user plus system time from `/usr/bin/time`, on one thread (NUM_COR
 | flow_repeat | `make -s flow`, same content | the same figures to the last digit | 55.8 s |
 | flow_rc | flow_final's routed design, OpenRCX extraction scaled by 1.11 at slow and 0.89 at fast (adjust_rc), by hand | setup 2.8126 / 3.4055 ns, hold 0.3643 / 0.1244 ns | a few seconds |
 
-The larger core moved the ports further from the registers, which cost 0.38 ns of setup slack at slow. Hold at fast is the tightest figure (0.125 ns, cal_done onto itself through two gates). The flow_rc run shows that the wires move it by less than 1 ps, because the nets are short.
+The larger core moved the ports further from the registers, which cost 0.38 ns of setup slack at slow. Hold at fast is the tightest figure (0.125 ns, a trim register onto itself through an inverter and an o21ai). The flow_rc run shows that the wires move it by less than 1 ps, because the nets are short.
 
 ## Open
 
