@@ -26,6 +26,8 @@ The SDC (flow/constraint.sdc) sets cal_clk at 20 ns with 0.2 ns setup and 0.05 n
 - Each timing session fails on a missing ODB or SPEF, on an error in its log, and on any driver of a net that has no parasitics. The tree's dummy loads (clkload*) drive no net and are left out.
 - Every run empties build/flow first, so no result of an earlier run is timed.
 
+We checked by hand, on a copy of the script without the flow, that a missing DRC report, a report that disagrees with the log, a missing SPEF and a log without a violation count each stop it with exit 1.
+
 ## Runs
 
 CPU times are user plus system time from `/usr/bin/time`, on one thread (NUM_CORES=1, openroad -threads 1).
@@ -36,6 +38,8 @@ CPU times are user plus system time from `/usr/bin/time`, on one thread (NUM_COR
 | flow_final | `signoff sim signoff/secalis.toml flow --out build/sim/flow` at commit 0846084 | 0 violations; setup 2.8295 / 3.3989 ns, hold 0.3628 / 0.1249 ns (slow / fast); all five rows met | 56.8 s (53 s wall) |
 | flow_repeat | `make -s flow`, same content | the same figures to the last digit | 55.8 s |
 | flow_rc | flow_final's routed design, OpenRCX extraction scaled by 1.11 at slow and 0.89 at fast (adjust_rc), by hand | setup 2.8126 / 3.4055 ns, hold 0.3643 / 0.1244 ns | a few seconds |
+
+The bench takes about one CPU minute, well within the ten that the budget gives the logic and its flow together.
 
 The larger core moved the ports further from the registers, which cost 0.38 ns of setup slack at slow. Hold at fast is the tightest figure (0.125 ns, a trim register onto itself through an inverter and an o21ai). The flow_rc run shows that the wires move it by less than 1 ps, because the nets are short.
 
