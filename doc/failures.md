@@ -159,6 +159,22 @@ entry names a corner or a sample.
 - **reltol 1e-3 moved a calibration code.** In the offset bench it ended nominal calibration on
   code 14 with 4.6 mV of residual, against code 15 and 1.4 mV at 1e-4, so the benches keep 1e-4.
 
+## Controller
+
+- **A step counter without reset passed the first reset test.** Icarus takes an unknown `if` as
+  false, so every output stayed known and the search simply never ended. The test now stops with
+  an error when a search does not end within 20 cycles and no unknown was counted, and that bug is
+  a case of tests/test_reset.py.
+- **Three unannotated drivers at both flow corners.** The clock tree's dummy loads (clkload0 to
+  clkload2) have an output pin on no net, so the SPEF has nothing for them. Only drivers of a net
+  count now, and each is named in the log.
+- **An annotation count of zero that meant nothing.** `sta::with_output_to_variable` ran the report
+  outside the capture, so the listing was empty and every driver passed. The listing is captured
+  with `sta::redirect_string_begin` and `redirect_string_end`, and the script fails unless it lists
+  as many drivers as its "Found N" line says.
+- **A pin on no net still passed as connected.** `get_nets -quiet -of_objects` returns the string
+  NULL there, not an empty list, so NULL is tested as well.
+
 ## Measurement code
 
 - **The SNM post-processor found no lobe on ideal curves.** The first version needed three
