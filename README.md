@@ -130,4 +130,4 @@ results are in `doc/design_review.rst`.
 | signoff/ | the sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | tests/ | tests of the measurement code and of the reset test; deliberate test bugs in tests/cases/ |
 | scripts/ | the array generator and the runner of the review cases |
-| doc/ | design review, design failures, run times, layout, amplifier, rule-script and crossing notes, layout plots |
+| doc/ | design review, design failures, run times, layout, amplifier, controller, rule-script and crossing notes, layout plots |
