@@ -58,14 +58,30 @@ In 300 ns runs at sf_cold the 1 ns step left every saved point of the events unc
 the steps between events grew. What was tried and dropped (reltol 1e-3, a looser trtol, chgtol,
 abstol and vntol) is in `doc/failures.md`.
 
-## Macro bench with trapezoidal steps
+## Macro bench solver settings
 
-The run "gear" is the macro bench of the CI run of commit c90d3d9 (Gear steps at reltol 1e-4, the
-whole sequence in one simulation, extracted sense core). The run "trap" is the same deck of each
-corner, taken from that run's folders, with only `.option klu method=trap reltol=2e-4` in place
-of `.option klu`, run by hand with ngspice on one thread, eight runs sharing eight cores. CPU
-time is from `/usr/bin/time` for trap, and from the run folders' file times for gear, since each
-gear run was one single-threaded process.
+The macro bench runs with Gear steps at reltol 2e-4, in place of the header's 1e-4, in two parts
+(`secalis/macro_bench.py`). Looser settings halve its CPU time, but each of them stopped some part
+on a time step too small. In a rerun of a stopped part with every node saved (Gear at 5e-4,
+fast_hot, 263.6 ns), the nodes that moved most in the last 0.3 ns before the stop were the end of
+the write timing chain in timing_control (write_done rising, done_b falling), where a write's
+wordline pulse ends after the write has flipped its cell. With the first initial states of the two
+parts (every cell inverted), fewer writes flipped cells, and the stops were rarer.
+
+| Setting | Runs, extracted sense core | What happened |
+|---|---|---|
+| Gear, reltol 1e-4 | whole sequence in one simulation, CI run of commit c90d3d9 | ran at all five corners, 2411 to 2678 CPU s a corner |
+| trapezoidal, 2e-4 | the same decks with only the option changed (run trap) | ran at all five corners, 1209 to 1280 s; figures below |
+| trapezoidal, 2e-4 | two parts, first initial states | fast_hot inverse part stopped at 323.5 ns |
+| trapezoidal, 2e-4, xmu 0.495 | two parts | slow_cold and fast_hot checkerboard parts stopped at 163.0 and 383.5 ns |
+| Gear, 5e-4 | two parts | typical, fast_hot and fs_hot checkerboard parts stopped at 283.7, 263.6 and 284.9 ns |
+| Gear, 3e-4 | checkerboard part cut at 420 ns, typical, slow_cold, fast_hot | typical stopped at 383.6 ns |
+| trapezoidal, 1e-4 | the same cuts | ran through |
+| Gear, 2e-4 | the same cuts, then both parts at all five corners (run val) | ran through |
+
+The trapezoidal runs on the one-part decks, against the CI run (gear). CPU time is from
+`/usr/bin/time` for trap, and from the run folders' file times for gear, since each gear run was
+one single-threaded process.
 
 | Corner | access_ns | split_mv | split_max_mv | bl_split_mv | bl_split_max_mv | supply_ua | codes | CPU time |
 |---|---|---|---|---|---|---|---|---|
@@ -80,18 +96,10 @@ gear run was one single-threaded process.
 | fs_hot, gear | 2.1344 | 72.26 | 113.95 | 172.39 | 239.98 | 65.86 | 15 | 2411 s |
 | fs_hot, trap | 2.139 (+0.2%) | 74.2 (+2.7%) | 116.9 (+2.6%) | 176.6 (+2.4%) | 245.9 (+2.5%) | 66.25 (+0.6%) | 15 | 1209 s |
 
-Every run read 128 bits with no walk error in 7 calibration cycles, with no calibration cycle
-without SAE. At typical every figure stayed within 1.8%, and the bits, codes and cycles stayed
-the same. At the other corners the splits moved by up to 4.0% (sf_cold), past the 2% that the plan
-allows a solver setting, and the nominal codes at slow_cold went from 14 to 15, a rounding
-decision at the half-step boundary (doc/sense_amp.md). No row's verdict changed, since the
-splits keep 12 mV or more from their limits. The split at SAE is this sensitive to the
-integration: a looser trtol moved it by up to 8% (doc/failures.md), because a few picoseconds of
-SAE edge move it, and which of the two methods is nearer the exact answer was not measured. Trapezoidal
-runs at reltol 1e-4 gave the figures of 2e-4 within 0.3% at typical (1554 s), and at slow_cold
-the splits within 1.5% and code 14, as with Gear (1614 s), so the splits' move comes with the
-method and the code's with the tolerance.
+The trapezoidal steps moved the splits by up to 4.0% (sf_cold), past the 2% that the plan allows
+a solver setting, and were not kept for that and for the stops above.
 
+@GEAR2@
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
