@@ -93,23 +93,21 @@ def bitline_split(table, wordline_time, wordline, c_bitline, c_dataline, r_mux, 
     current = read_current(table, np.interp(time, wordline_time, wordline))
     dt = time[1] - time[0]
 
-    # Fall of each line below the precharge level
-    drop_bitline = drop_dataline = 0.0
-    tau = r_mux * c_dataline
-    for k in range(steps):
-        charge = 0.5 * (current[k] + current[k + 1]) * dt
-        if c_dataline == 0:
-            drop_bitline += charge / c_bitline
-            continue
-        if tau == 0:
-            drop_bitline += charge / (c_bitline + c_dataline)
-            drop_dataline = drop_bitline
-            continue
-        flow = (drop_bitline - drop_dataline) / r_mux
-        drop_bitline += (charge - flow * dt) / c_bitline
-        drop_dataline += (drop_bitline - drop_dataline) * (1 - math.exp(-dt / tau))
+    # Fall of each line below the precharge level. The charge drawn so far sets the mean fall, and
+    # the gap between the lines relaxes with tau = R_mux C_BL C_DL / (C_BL + C_DL) towards I tau / C_BL.
     sign = 1.0 if data == 0 else -1.0
-    return sign * drop_bitline, sign * (drop_dataline if c_dataline else drop_bitline)
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * dt)
+    if c_dataline == 0:
+        return sign * charge / c_bitline, sign * charge / c_bitline
+    tau = r_mux * c_bitline * c_dataline / (c_bitline + c_dataline)
+    decay = math.exp(-dt / tau) if tau > 0 else 0.0
+    gap = 0.0
+    for k in range(steps):
+        settled = 0.5 * (current[k] + current[k + 1]) * tau / c_bitline
+        gap = settled + (gap - settled) * decay
+    drop_bitline = (charge + c_dataline * gap) / (c_bitline + c_dataline)
+    drop_dataline = drop_bitline - gap
+    return sign * drop_bitline, sign * drop_dataline
 
 
 def split_error_pct(model, transistor):
