@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 TRIM_SEARCH = ROOT / "build" / "rtl" / "trim_search.so"
 TRIM_SEARCH_PATH = "$ROOT/build/rtl/trim_search.so"
+COLUMN_ZERO = re.compile(r"(?i)^(xcell_\d+_0|xprecharge0)\s+bl0\s+blb0\s")
 
 LOAD_CURRENT = 2e-6           # A, drawn from BL or DL in the capacitance run
 FALL_START, FALL_END = 0.02, 0.17   # V below the supply, about the split at SAE
@@ -62,14 +63,20 @@ def printed(text, name, where):
 
 
 def trim_body():
-    """benches/trim.sp with its search read through a link in the run's folder.
+    """benches/trim.sp with its search read through a link, and column 0 without cells or precharge.
 
-    ngspice lowers the case of a path in sim_args, so the compiled search is linked in.
+    ngspice lowers the case of a path in sim_args, so the compiled search is linked in. The model
+    needs the amplifier's own step, so the input source alone drives BL0 and BLB0. A fault in the
+    column's cells or precharge then leaves the step as it is and cannot pin the search.
     """
     text = (BENCHES / "trim.sp").read_text()
     if text.count(TRIM_SEARCH_PATH) != 1:
         raise BenchFailed(f"benches/trim.sp does not name the search as {TRIM_SEARCH_PATH} once")
-    return text.replace(TRIM_SEARCH_PATH, "./trim_search.so")
+    lines = text.replace(TRIM_SEARCH_PATH, "./trim_search.so").split("\n")
+    kept = [line for line in lines if not COLUMN_ZERO.match(line)]
+    if len(lines) - len(kept) != 17:
+        raise BenchFailed("benches/trim.sp does not hold column 0 as 16 cells and one precharge")
+    return "\n".join(kept)
 
 
 # BLOCK FIGURES

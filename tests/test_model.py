@@ -178,3 +178,10 @@ def test_bench_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() != 0
+
+
+def test_trim_deck_loses_column_zero_only():
+    body = model_bench.trim_body()
+    assert "./trim_search.so" in body and "$ROOT" not in body
+    assert not any(model_bench.COLUMN_ZERO.match(line) for line in body.split("\n"))
+    assert "xcell_0_1 bl1 blb1" in body and "xprecharge1 bl1 blb1" in body
