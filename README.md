@@ -66,7 +66,8 @@ the SNM, as the row asks.
 | Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | schematic array | nominal | met |
 | Controller testbench failures | 0 | 0 | | RTL | | met |
 | column_mux and sense_amp: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the trim bit 4 fault is caught by lvs |
-| Model against transistors, split at SAE | at most 10% | | | | | not built, pending |
+| Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
+| Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
 All rows come from the whole CI run of commit c90d3d9 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
@@ -74,10 +75,11 @@ HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
 means the drawn column_mux and sense_amp extracted by Magic with every other block from its
 schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
-fault is a listed miss.
+fault is a listed miss. The two model rows come from the model bench's own runs at the five
+corners (`doc/model.md`), not from that CI run.
 
-What is not built yet (the Python model and its bench, the reset test, the OpenROAD flow, two of
-the planted faults and the datasheet) and every figure still missed are listed in
+What is not built yet (the reset test, the OpenROAD flow, one of the planted faults and the
+datasheet) and every figure still missed are listed in
 `signoff/pending`, which CI prints. The design review (`doc/design_review.rst`) gives each
 finding with its fix and the run that covers it, `doc/failures.md` the failures met on the way,
 and `doc/runs.md` the CPU time of every bench.

@@ -22,6 +22,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
+| model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit 324332d, two at a time | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
 | n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
 
 ## Whole CI
