@@ -34,7 +34,7 @@ rtrim_high vdd trim_high 1k
 rtrim_low trim_low 0 1k
 
 * BITLINE CAPACITANCE
-* One column with its mux off; a current of iload is drawn from BL0 after 1 ns
+* One column with its mux off, and iload drawn from BL0 after 1 ns
 iload_a bl0_a 0 pwl(0 0 1n 0 1.05n {iload})
 xcell_a_0 bl0_a blb0_a wl_off vdd 0 bitcell
 xcell_a_1 bl0_a blb0_a wl_off vdd 0 bitcell
@@ -63,7 +63,7 @@ cwire_a dout_a 0 10f
 xload_a next_a dout_a vdd 0 sg13g2_buf_1
 
 * DATA-LINE CAPACITANCE
-* One column with its mux off; a current of iload is drawn from DL after 1 ns
+* One column with its mux off, and iload drawn from DL after 1 ns
 iload_b dl_b 0 pwl(0 0 1n 0 1.05n {iload})
 xcell_b_0 bl0_b blb0_b wl_off vdd 0 bitcell
 xcell_b_1 bl0_b blb0_b wl_off vdd 0 bitcell

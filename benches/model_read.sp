@@ -1,9 +1,9 @@
 Secalis model bench, transistor read of one column with the replica column, four reads at 50 MHz
 
 * secalis/model_bench.py places the corner's header and cells above these lines.
-* Column 0 holds 0 in row 0 and 1 in row 1, and the reads go to rows 0, 1, 0, 1. Only column 0 of
-* its group has its 16 cells; columns 1 to 3 carry the two cells of rows 0 and 1 and their
-* precharge, and columns 4 to 15 of both rows load the wordlines with their cells and precharge.
+* Column 0 holds 0 in row 0 and 1 in row 1, and the reads go to rows 0, 1, 0, 1. Only column 0
+* has its 16 cells. The other columns carry the cells of rows 0 and 1 with their precharge, so
+* that each wordline drives 16 cells as in the array.
 
 * SUPPLY
 vdd vdd_source 0 {vdd}
