@@ -55,12 +55,19 @@ slow_cold and sf_cold that of 437675d.
 | sf_cold | 46.8 | 125.1 / 85.3 | 23.16 | 174 s |
 | fs_hot | 14.7 | 133.4 / 116.4 | 23.07 | 139 s |
 
+`signoff run signoff/secalis.toml --only faults -j 2 --out build/signoff/faults_run` at commit
+a82502c planted the fault in its own copy and gave split_error_pct 23.04 (typical), 34.19
+(slow_cold) and 23.63 (fast_hot) before it was stopped. It was stopped by its process group after
+about 7 minutes because its clean pass runs every row without the faults, the macro bench among
+them (about 5 CPU minutes of a macro run at slow_cold were spent and nothing of it is used).
+
 At fast_hot with the code of 437675d the fault pinned the trim search in the model bench's trim
 run, and the bench stopped with no figure, which is no catch. Column 0 of the trim run now has no
 cells or precharge, so the trim step is the amplifier's own (3.9153 mV at typical with and
 without the fault).
 
-`python3 -m pytest -q tests` passed, 149 tests.
+`python3 -m pytest -q tests` passed, 149 tests. The commits after 324332d change only comments of
+the decks, the size note of the fault patch's inverter and the documents.
 
 ## Open
 
