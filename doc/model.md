@@ -56,7 +56,7 @@ DNL to a half-width of step (0.5 + DNL). The model bench runs `benches/trim.sp` 
 DNL at the corner, with the 16 cells and the precharge of column 0 left out, so that the input
 source alone drives the amplifier's input through the mux. The step is then the amplifier's own,
 and a fault in the column cannot pin the search. The step agrees with the trim bench's within
-0.1%. The DNL differs by up to 0.06 step, about four LSBs of the search at slow_cold.
+0.1%. The DNL differs by up to 0.06 step, about two LSBs of the search at slow_cold.
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The amplifier's
 noise is therefore an estimate: `.noise` at a static point with SAE high, both inputs at VDD, and
