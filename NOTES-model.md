@@ -72,9 +72,12 @@ the decks, the size note of the fault patch's inverter and the documents.
 ## Open
 
 - The model's data-line split is 21 to 26 mV above the transistors' at every corner, while the
-  bitline split agrees within 1.6%. The cause is not found. R_mux taken 100 mV lower (3.60 against
-  3.12 kohm at typical) moves it only a few mV. The failure probability uses the model's data-line
-  split, so it is optimistic by that margin, which changes nothing at 1e-95 and below.
+  bitline split agrees within 1.6%. A diagnostic rerun of the read at typical (outside the bench,
+  by hand, with RSEL_N0, PRE_N and the tail saved) shows the cause: the end of the precharge kicks
+  both lines above VDD, and the high lines then fall back (BLB by 28 mV, DLB by 20 mV at SAE). The
+  low data line's fall (90 mV) matches the model's (94 mV). The model leaves the kick and the high
+  side's fall out. The failure probability uses the model's data-line split, so it is optimistic
+  by that margin, which changes nothing at 1e-95 and below.
 - The slice drives one amplifier from SAE in place of four, a lighter load than the macro's. The
   model takes the SAE time from the same read, so agreement is not
   affected. Its transistor splits (158 to 196 mV) are above the macro bench's (140 to 178 mV,
@@ -84,10 +87,9 @@ the decks, the size note of the fault patch's inverter and the documents.
 - The trim run is about 100 s of the 135 to 138 s a corner. The model bench and its fault add about
   23 CPU minutes to CI.
 - The fault's margin is smallest at fs_hot (14.7% against 10%).
-- The model leaves out the precharge's release, which kicks both bitlines about 45 mV above VDD
-  (sf_cold), after which the cell's high side falls back by about 26 mV before SAE. The bitline
-  agreement holds within 1.6%, but partly because that loss and the stronger current from the
-  raised level cancel.
+- The bitline agreement holds within 1.6% partly because the high side's fall and the faster low
+  line cancel (BL fell 214 mV against the model's 189 mV at typical). A model of the precharge
+  kick and of the high side would remove that reliance.
 - tool: signoff labels the model rows "met on the schematic" although the bench simulates the
   extracted column_mux and sense_amp (its cells file holds their extracted netlists); the summary
   line names the nine schematic blocks correctly.

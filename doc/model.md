@@ -109,11 +109,15 @@ from the split. The low line starts from the same raised level, where the access
 little more than the I(V_WL) of the block run, which is taken with the bitlines at VDD.
 
 The model's data-line split is 21 to 26 mV above the transistors' at every corner, although its
-bitline split agrees within 1.6%. The data line lags the bitline more than the block runs' R_mux and
-C_DL predict. A pass gate resistance taken 100 mV lower (3.60 against 3.12 kohm at typical) does
-not explain it, since a larger R_mux raises the bitline split and lowers the data-line split only
-slowly. The read-failure figure uses the model's data-line split, so it is optimistic by that
-margin, which changes nothing at these probabilities.
+bitline split agrees within 1.6%. The cause is the same fall of the high side. In a diagnostic
+rerun of the transistor read at typical with the pass gate select, PRE_N and the amplifier's tail
+saved, the low lines fell by 214 mV (BL) and 90 mV (DL) from their level at the wordline's rise to
+SAE, against 189 mV and 94 mV in the model. The high lines fell by 28 mV (BLB) and 20 mV (DLB).
+On the bitline that fall and the faster low line cancel, while on the data line the low line
+trails the bitline and the high line's 20 mV is left over. The read pass gate was fully on
+(RSEL_N0 at 0 V) and the tail had not moved at SAE. The read-failure figure uses the model's
+data-line split, so it is optimistic by that margin, which changes nothing at these
+probabilities.
 
 ## Planted fault
 
