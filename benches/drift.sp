@@ -1,0 +1,139 @@
+Secalis sense amplifier residual offset after a supply move, one column slice
+.include ../design/calibrator.spice
+
+* The amplifier is calibrated at {vdd} and its residual offset searched at {vdd_read}. The
+* timing is that of the offset bench, with three more cycles between calibration and the second
+* search, in which the supply moves.
+.param tclk=7n tsae=0.6n tedge=100p
+.param search_lsb=0.15m
+.param tmove={15.2*tclk} tsettle={16.2*tclk}
+.param tstop={24.7*tclk}
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 2n {vdd} {tmove} {vdd} {tsettle} {vdd_read})
+
+* CLOCK AND PHASES
+* Clock, SAE and reset follow the supply through unit pulses scaled by it.
+vclk clk_unit 0 pulse(0 1 {tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
+bclk clk_source 0 v = v(vdd)*v(clk_unit)
+rclk clk_source clk 200
+cclk clk 0 4f
+vsae sae_unit 0 pulse(0 1 {tclk+tsae} {tedge} {tedge} {tclk/2-tsae-tedge} {tclk})
+bsae sae_source 0 v = v(vdd)*v(sae_unit)
+rsae sae_source sae 300
+csae sae 0 4f
+rpre clk_source pre_n 300
+
+* COLUMN SELECT AND WRITE PATH
+* Column 0 is the one that CAL selects. The write pass gates stay off, with WD and WDB held
+* at the supply as the write driver's precharge leaves them.
+vselect select_on 0 0
+rselect0 select_on rsel_n0 500
+rselect1 vdd rsel_n1 500
+rselect2 vdd rsel_n2 500
+rselect3 vdd rsel_n3 500
+rwsel wsel 0 500
+rwd vdd wd 2k
+rwdb vdd wdb 2k
+rwl wl 0 200
+
+* CONTROLLER
+* The controller's bridges keep their levels at the calibration supply after the move, which
+* the kit buffers behind them absorb.
+vrst rst_unit 0 pwl(0 0 {7.7*tclk} 0 {7.7*tclk+tedge} 1)
+brst rst_source 0 v = v(vdd)*v(rst_unit)
+rrst rst_source rst_n 500
+xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9
++ trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal cal_done vdd 0 calibrator
+
+* SLICE
+xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
++ dl dlb wd wdb vdd 0 column_mux
+xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
+
+* BITLINE LOAD
+* Columns 1 to 3 sit behind read pass gates that stay off, so only their precharge is kept,
+* which holds the far side of each gate. Their cells would double the run time.
+xcell_0_0 bl0 blb0 wl vdd 0 bitcell
+xcell_1_0 bl0 blb0 wl vdd 0 bitcell
+xcell_2_0 bl0 blb0 wl vdd 0 bitcell
+xcell_3_0 bl0 blb0 wl vdd 0 bitcell
+xcell_4_0 bl0 blb0 wl vdd 0 bitcell
+xcell_5_0 bl0 blb0 wl vdd 0 bitcell
+xcell_6_0 bl0 blb0 wl vdd 0 bitcell
+xcell_7_0 bl0 blb0 wl vdd 0 bitcell
+xcell_8_0 bl0 blb0 wl vdd 0 bitcell
+xcell_9_0 bl0 blb0 wl vdd 0 bitcell
+xcell_10_0 bl0 blb0 wl vdd 0 bitcell
+xcell_11_0 bl0 blb0 wl vdd 0 bitcell
+xcell_12_0 bl0 blb0 wl vdd 0 bitcell
+xcell_13_0 bl0 blb0 wl vdd 0 bitcell
+xcell_14_0 bl0 blb0 wl vdd 0 bitcell
+xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+xprecharge0 bl0 blb0 pre_n vdd precharge
+xprecharge1 bl1 blb1 pre_n vdd precharge
+xprecharge2 bl2 blb2 pre_n vdd precharge
+xprecharge3 bl3 blb3 pre_n vdd precharge
+
+* SEARCH
+* As in the offset bench, with the search input held low three cycles longer while the supply
+* moves. The decision threshold sits at 0.6 V, half of either supply in the middle of the range.
+vsearch search 0 pwl(0 1 {9.7*tclk} 1 {9.7*tclk+tedge} 0 {17.7*tclk} 0 {17.7*tclk+tedge} 1)
+.model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
+.model decision_in adc_bridge(in_low={(vdd+vdd_read)/4} in_high={(vdd+vdd_read)/4} rise_delay=40p fall_delay=40p)
+asearch_in [search] [search_d] search_in
+adecision_in [clk q0] [clk_d decision_d] decision_in
+.model search_rtl d_cosim simulation="$ROOT/build/rtl/offset_search.so" delay=100p irreversible=2
+asearch [decision_d search_d clk_d] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_rtl
+.model code_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={tedge} t_fall={tedge} input_load=1f)
+acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9]
++ [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9] code_out
+
+* INPUT DAC
+* The common mode follows the supply, as the equalized bitlines do.
+bdiff diff 0 v = {search_lsb}*(v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*v(bit4) + 32*v(bit5)
++ + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) - 512)
+bbl bl_source 0 v = v(vdd) + v(diff)/2
+bblb blb_source 0 v = v(vdd) - v(diff)/2
+rbl bl_source bl0 1k
+rblb blb_source blb0 1k
+
+.save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.tran 1n {tstop}
+.csparam tclk={tclk} lsb={search_lsb} vdd_cal={vdd} vdd_read={vdd_read} tmove={tmove}
+
+.control
+set xtrtol=7
+run
+
+* READINGS
+let t_before = 9.65*tclk
+let t_after = 24.65*tclk
+meas tran before find v(diff) at=$&t_before
+meas tran after find v(diff) at=$&t_after
+meas tran done_at_move find v(cal_done) at=$&tmove
+meas tran level0 find v(trim0) at=$&t_after
+meas tran level1 find v(trim1) at=$&t_after
+meas tran level2 find v(trim2) at=$&t_after
+meas tran level3 find v(trim3) at=$&t_after
+meas tran level4 find v(trim4) at=$&t_after
+let half = vdd_read/2
+let trim_code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
+
+* Calibration must have ended before the supply moves, and a search pinned at either end of its
+* range has no reading, so no figure is printed then.
+let limit = 255*lsb
+let limit_after = 63*lsb
+if abs(before + lsb/2) lt limit and abs(after + lsb/2) lt limit_after and done_at_move gt vdd_cal/2
+  let offset_before_mv = 1000*(before + lsb/2)
+  let residual_mv = 1000*(after + lsb/2)
+  let residual_abs_mv = abs(residual_mv)
+  print offset_before_mv
+  print residual_mv
+  print residual_abs_mv
+  print trim_code
+else
+  echo offset search out of range or calibration unfinished at the supply move
+end
+.endc
+.end
