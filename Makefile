@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
-        logic-bench reset-test flow controller-png
+        logic-bench reset-test flow controller-png drift datasheet
 
 all: netlists rtl generated layout macro
 
@@ -135,6 +135,26 @@ $(CROSSING_RUNS): crossing/%: netlists rtl generated layout
 	@/usr/bin/time -f "cpu_seconds = %U %S" -o build/crossings/$*.time \
 	  signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --out build/crossings/$* \
 	  > build/crossings/$*.log 2>&1; echo $$? > build/crossings/$*.rc
+
+# SUPPLY DRIFT
+# The offset bench's slice calibrated at one end of the supply range and read at the other, and
+# at one supply for reference, 10 samples each at typical. About 15 CPU minutes, outside CI.
+DRIFT_CORES ?= 2
+
+drift: netlists rtl generated layout
+	@mkdir -p build
+	/usr/bin/time -f "cpu_seconds = %U %S" -o build/drift.time \
+	  signoff sim benches/drift.toml drift -j $(DRIFT_CORES) --out build/drift > build/drift.log 2>&1; \
+	  status=$$?; grep '^row ' build/drift.log; cat build/drift.time; exit $$status
+
+# DATASHEET
+# Plots and the table in doc/ from a finished signoff run of signoff/secalis.toml, outside CI.
+# DRIFT names the folder of a finished drift run.
+RUN ?= build/signoff/secalis
+DRIFT ?= build/drift
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) --drift $(DRIFT) --out doc
 
 # CI
 test: netlists rtl generated layout
