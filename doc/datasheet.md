@@ -1,0 +1,176 @@
+# Secalis SRAM macro datasheet
+
+Secalis is a 256-bit single-port SRAM macro (64 words of 4 bits) for IHP SG13G2, built from
+sg13_lv devices at 1.2 V. The array has 16 rows and 16 columns of 6T cells, and each output bit
+reads one of its four columns through a 4:1 column mux into a StrongARM sense amplifier. Every
+amplifier trims its own offset with a 5-bit capacitive trim, which a small controller sets at
+power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
+come from transistor-level benches.
+
+Unless a caption says otherwise, figures come from the whole CI run of commit c90d3d9 (`signoff
+run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
+that the drawn column_mux and sense_amp are simulated from their Magic extraction and every other
+block from its schematic.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | in | the rising edge starts an access, up to 50 MHz |
+| RST_N | in | low resets the controller, and its release starts calibration |
+| WE | in | 1 writes, 0 reads |
+| ADDR[5:0] | in | ADDR[5:2] selects the row, ADDR[1:0] the column within each group of four |
+| DIN[3:0] | in | write data |
+| DOUT[3:0] | out | read data, held until the next read |
+| CAL_DONE | out | 1 once the four trims are set |
+
+Bit b sits on columns 4b to 4b+3.
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -20 | 27 | 85 | C |
+| Clock frequency | | | 50 | MHz |
+
+The figures hold at the five corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
+fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, -20 C) and fs_hot (fs, 1.08 V, 85 C). The
+slow and fast corners also take the worst- and best-case resistors and capacitors.
+
+## Timing
+
+ADDR, WE and DIN pass through a latch that is open while CLK is low and holds while CLK is high.
+
+```
+            setup  hold
+           |<---->|<->|
+CLK        ________/~~~~~~~~~~~~~~~~~~~~\____________________/~~~~~~
+ADDR, WE,  XXXXX[ valid ]XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+DIN
+SAE (int.) ___________/~~~~~\___________________________________
+DOUT       ==previous read=====X=========== new data =================
+                  |<- access ->|
+```
+
+| Parameter | Typical | Worst (corner) | Unit |
+|---|---|---|---|
+| Setup of ADDR, WE, DIN before the CLK rise | | 1.0 | ns |
+| Hold of ADDR, WE, DIN after the CLK rise | | 0.5 | ns |
+| CLK rise to SAE | 0.55 | 0.90 (slow_cold) | ns |
+| Read access, CLK rise to DOUT | 1.66 | 2.70 (slow_cold) | ns |
+
+SAE is internal and is given as a guide. The SAE times are read from the first read after
+calibration in the macro bench at typical and slow_cold, and the access is the longest over every checked read bit.
+DOUT changes only on a read and is held through writes.
+
+## Power-up and calibration
+
+RST_N resets the controller asynchronously. It is released with CLK running once the supply is
+up, and the controller then spends 7 cycles (140 ns at 50 MHz) on calibration at every corner
+before CAL_DONE rises. The limit for calibration is 40 cycles. While it runs, every wordline is
+held low and writes are blocked, and reads before CAL_DONE are not valid.
+
+A new RST_N pulse recalibrates all four amplifiers at any time. The array keeps its content,
+because no wordline rises during calibration.
+
+## Characteristics
+
+The full table of the specification's rows and the project's rows, with their limits, typical
+and worst figures, the netlist and the bench, is generated into [datasheet_table.md](datasheet_table.md)
+by `scripts/datasheet.py` (`make datasheet`). The main figures from it:
+
+| Figure | Limit | Typical | Worst (corner) | Netlist |
+|---|---|---|---|---|
+| Bits read back, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.66 ns | 2.70 ns (slow_cold) | extracted |
+| Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 72.7 uA | | extracted |
+| Array standby current | at most 0.5 uA at fast_hot | | 0.397 uA (fast_hot) | schematic |
+| Residual offset after calibration, worst of 40 samples | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted |
+| Read SNM at 1.08 V, mean minus 3 sigma of 40 samples | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic |
+| Data-line split at SAE, least | at least 60 mV | 76.9 mV | 72.3 mV (fs_hot) | extracted |
+
+Two project rows are missed and stand on the pending list. The trim step is 2.13 to 5.79 mV over
+the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.49 mV at fast_hot against
+8 mV. Neither moves the residual offset past its limit at a fixed supply.
+
+## Plots
+
+![Read split](datasheet_split.png)
+
+Split of the selected bitline pair and of the data lines (bit 0) against time through the first
+read after calibration, at typical (solid) and slow_cold (dashed). Grey lines mark SAE, where the
+bitline pair carries 227 and 226 mV and the data lines 106 and 121 mV. Macro
+bench of the CI run of commit c90d3d9, extracted sense core, nominal. The model's curve is not
+drawn yet, because the Python model is not built.
+
+![Offset](datasheet_offset.png)
+
+Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
+of the five corners. Offset bench of the CI run of commit c90d3d9, extracted sense core. The red
+lines are the 5 mV limit on the residual.
+
+![Read butterfly](datasheet_snm.png)
+
+Read butterfly of the bitcell at typical and 1.08 V, mismatch sample 1, with its SNM. Snm bench
+of the CI run of commit c90d3d9, schematic bitcell.
+
+![Read access](datasheet_access.png)
+
+Read access at the five corners, the longest over the checked reads. Macro bench of the CI run
+of commit c90d3d9, extracted sense core, nominal. The limit applies at slow_cold.
+
+The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (sense amplifier)
+and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
+four bitcell columns (10.4 um).
+
+## Supply drift and recalibration
+
+The trim capacitors are MOS gates, so one trim code is worth more at a higher supply, and a trim
+set at one supply leaves a residual at another. The drift runs calibrate the amplifier at one end
+of the supply range, move the supply by 0.24 V over 7 ns with the clock running, and then search
+the residual offset. The same ten mismatch samples were also calibrated and read at one supply
+for reference.
+
+| Calibrated at | Read at | Worst residual | Mean | Sigma | Samples over 5 mV |
+|---|---|---|---|---|---|
+| 1.08 V | 1.32 V | 5.63 mV | 1.49 mV | 3.70 mV | 3 of 10 |
+| 1.32 V | 1.08 V | 3.98 mV | -1.04 mV | 1.93 mV | 0 of 10 |
+| 1.08 V | 1.08 V | 1.43 mV | 0.20 mV | 0.80 mV | 0 of 10 |
+| 1.32 V | 1.32 V | 1.73 mV | -0.39 mV | 0.82 mV | 0 of 10 |
+
+Run drift: `make drift` (benches/drift.toml, benches/drift.sp) at commit 7f73b2f, typical
+process at 27 C, seeds 1 to 10, extracted sense core, 807 CPU s for the 40 runs.
+
+The move shifted each sample's residual by up to 5.9 mV, roughly in proportion to the sample's
+trim code's distance from mid code. Taking the shift as proportional to the supply move, and
+leaving room for the worst residual at a fixed supply (2.93 mV at fast_hot in CI), the residual
+stays under 5 mV for a supply move of up to 80 mV. We therefore recommend:
+
+- a RST_N pulse after every power-up,
+- a RST_N pulse once the supply has moved by more than 80 mV from the level at which the macro
+  was last calibrated.
+
+The shift was measured at the two ends of the range only, so the 80 mV rule rests on the shift
+being linear in between. The residual after a temperature change has not been simulated. The trim
+step moves with temperature as well, from 2.42 mV at sf, -20 C (CI run of commit c90d3d9) to
+3.22 mV at sf, 85 C (`make -j8 -k crossings` at commit 3baa700), both at 1.08 V. That is about half
+of the step's move over the supply range at ss, -20 C (2.13 to 3.65 mV), so by the step alone a
+temperature change over the whole range of 105 C shifts the residual by about half as much as a
+0.24 V supply move, about 3 mV, which by the same reckoning leaves room for a change of about
+70 C. That is an estimate, not a run, so until a temperature drift run exists we recommend a
+RST_N pulse after a temperature change of more than 50 C.
+
+## Read-failure probability and model agreement
+
+The read-failure probability and the agreement between the model's split at SAE and the
+transistors' are to come from the Python model of the macro, which is not built yet. Both rows
+stand as not measured in the table, and no figure is given here.
+
+## Regenerating
+
+`make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
+datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
+It fails when an input is missing. The table and plots in this folder come from the CI run of
+commit c90d3d9 and must be generated again from the final CI run.
