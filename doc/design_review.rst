@@ -199,9 +199,11 @@ their schematics.
      - minor for the rows, serious for the product
      - Not mended. The crossings show the same cause at the slow corner: on the drawn amplifier
        the trim step at ss, -20 C is 2.13 mV at 1.08 V and 3.65 mV at 1.32 V (``make -j8 -k
-       crossings`` at commit 3baa700). The datasheet and the model will give the drift and when
-       to recalibrate.
-     - open; ``make crossings``; datasheet and model not built yet
+       crossings`` at commit 3baa700). The drift runs (``make drift``, run drift of the run
+       notes, extracted, typical, 10 samples) keep 3 of 10 samples over 5 mV calibrated at
+       1.08 V and read at 1.32 V (worst 5.63 mV), and none the other way (worst 3.98 mV). The
+       datasheet asks for a RST_N pulse after a supply move of more than 80 mV.
+     - open; ``make drift``, ``make crossings``; the model not built yet
    * - D5
      - The plan described calibration with the precharge on all cycle.
      - minor

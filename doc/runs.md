@@ -24,6 +24,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
 | n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
+| drift | `make drift` (`signoff sim benches/drift.toml drift -j 2`) at commit 7f73b2f | extracted, typical, seeds 1 to 10, calibrated at 1.08 or 1.32 V and read at each | 807 s for 40 runs, about 20 s a run |
 
 ## Whole CI
 
