@@ -39,7 +39,7 @@ Drift figures (residual offset, mV, 10 samples):
 | 1.08 V | 1.08 V | 1.43 | 0.20 | 0.80 | 0 |
 | 1.32 V | 1.32 V | 1.73 | -0.39 | 0.82 | 0 |
 
-The shift against the same sample at one supply is up to 5.9 mV upward and 4.2 mV downward, and
+The shift against the same sample calibrated and read at one supply is up to 5.9 mV after a move up and 4.2 mV after a move down, and
 it follows the final code's distance from mid code (code 19 shifts +5.0 mV, code 12 -4.5 mV, code
 15 within 1.5 mV). From that and the worst residual of CI (2.93 mV) the datasheet asks for a
 RST_N pulse after a supply move of more than 80 mV.
