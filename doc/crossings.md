@@ -145,7 +145,9 @@ misses its 2.0 to 3.0 mV row at five crossings, as it does at the locked corners
 the supply still moves it most: at ss and -20 C it is 2.13 mV at 1.08 V and 3.65 mV at 1.32 V,
 which is the drift after calibration of review finding V6.
 
-The macro bench ran in the same call, at every crossing.
+The macro bench ran in the same call, at every crossing, as one simulation at Gear steps with reltol
+1e-4. It has since been split into two parts at reltol 2e-4 (`doc/runs.md`), and that form has not
+been run at the crossings.
 
 | Crossing | Bits | Access (ns) | DL split at SAE, least to most (mV) | Bitline dip (mV) | Cell droop (mV) | Trim off mid (codes) | Supply (uA) | CPU time |
 |---|---|---|---|---|---|---|---|---|

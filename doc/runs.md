@@ -101,7 +101,38 @@ one single-threaded process.
 The trapezoidal steps moved the splits by up to 4.0% (sf_cold), past the 2% that the plan allows
 a solver setting, and were not kept for that and for the stops above.
 
-@GEAR2@
+The setting that was kept, on the same one-part deck at typical (run gear2: the CI run's deck with
+only `.option klu reltol=2e-4`, by hand, on a loaded machine), against the CI run (gear):
+
+| Figure | gear (reltol 1e-4) | gear2 (reltol 2e-4) | change |
+|---|---|---|---|
+| bits_correct, walk_errors | 128, 0 | 128, 0 | none |
+| cal_cycles, cal_sae_missed, trim codes | 7, 0, 15 15 15 15 | 7, 0, 15 15 15 15 | none |
+| access_ns | 1.6603 | 1.666 | +0.3% |
+| split_mv | 76.87 | 77.9 | +1.3% |
+| split_max_mv | 120.73 | 122.2 | +1.2% |
+| bl_split_mv | 173.58 | 175.1 | +0.9% |
+| bl_split_max_mv | 242.68 | 244.8 | +0.9% |
+| supply_ua | 72.75 | 72.59 | -0.2% |
+| CPU time | 2573 s | 1743 s | -32% |
+
+The bench as committed (run val: both parts at each corner, from `secalis/macro_bench.py`'s
+`run_part` by hand with signoff's header and cells of each corner, the ten parts at once on eight
+cores shared with other work, so the CPU times are high by perhaps a third):
+
+| Corner | Parts, CPU s | bits | access_ns | split_mv | split_max_mv | bl_split_mv | bl_split_max_mv | supply_ua | codes |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 983, 980 | 128 | 1.666 | 81.77 | 91.54 | 184.8 | 213.8 | 73.43 | 15 |
+| slow_cold | 1031, 1009 | 128 | 2.704 | 90.0 | 100.4 | 176.9 | 203.1 | 64.30 | 14 |
+| fast_hot | 939, 949 | 128 | 1.208 | 81.79 | 91.67 | 187.4 | 218.0 | 85.27 | 15 |
+| sf_cold | 993, 989 | 128 | 2.117 | 77.28 | 86.60 | 147.8 | 170.7 | 65.27 | 15 |
+| fs_hot | 935, 936 | 128 | 2.139 | 76.91 | 86.53 | 184.5 | 213.3 | 66.51 | 15 |
+
+Every part calibrated in 7 cycles with SAE in each, and both parts of a corner ended on the same
+codes. The splits are narrower than in the one-part bench (72 to 128 mV in CI of c90d3d9), because
+every read now sees the whole pattern around it. In the one-part bench the inverse pass read cells
+whose neighbours on the row still held the starting checkerboard, the same data as the read
+cell, and those reads gave the largest splits (`doc/failures.md`).
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
