@@ -99,7 +99,7 @@ $(FLOW_GDS): flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/slack.tcl 
 
 controller-png: doc/controller_layout.png
 
-doc/controller_layout.png: $(FLOW_GDS) doc/controller_layout.py
+doc/controller_layout.png: $(FLOW_GDS) doc/controller_layout.py scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} doc/controller_layout.py $< $@ 640
 
 # MAIN JOB

@@ -1,8 +1,10 @@
 # Generates doc/controller_layout.png from the routed trim controller of the flow bench
 # (build/flow, 6_final.gds): make controller-png
 import sys
+from pathlib import Path
 
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import layout_png  # noqa: E402
 
 # Layers and colours, bottom to top; the supply ring and stripes on TopMetal1 and TopMetal2 are outlines
 LAYERS = [
@@ -19,24 +21,7 @@ LAYERS = [
 
 
 def render(gds, png, size):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(str(gds), False)
-    view.clear_layers()
-    for (layer, datatype), colour, dither in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@1"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = dither
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-    scale = size / max(box.width(), box.height())
-    view.save_image_with_options(str(png), int(box.width() * scale), int(box.height() * scale),
-                                 1, 2, 0, box, False)
+    layout_png.render(gds, png, size, layers=LAYERS, margin=1.0)
 
 
 if __name__ == "__main__":

@@ -19,14 +19,14 @@ LAYERS = [
 ]
 
 
-def render(gds, png, size):
+def render(gds, png, size, layers=LAYERS, margin=0.5):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), False)
     view.clear_layers()
-    for (layer, datatype), colour, dither in LAYERS:
+    for (layer, datatype), colour, dither in layers:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
@@ -34,7 +34,7 @@ def render(gds, png, size):
         props.dither_pattern = dither
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
+    box = view.active_cellview().cell.dbbox().enlarged(margin, margin)
     # the longer side gets size pixels
     scale = size / max(box.width(), box.height())
     width = int(box.width() * scale)
