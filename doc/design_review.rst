@@ -117,7 +117,7 @@ Review after the first cut
 --------------------------
 
 The first cut was run outside CI at corners and inputs that CI does not use (V1 to V6), and read
-against the specification and the revised plan (D1 to D5). Later work added E1 to E4. Figures
+against the specification and the revised plan (D1 to D5). Later work added E1 to E7. Figures
 name the run that gave them; "extracted" means the drawn column_mux and sense_amp in place of
 their schematics.
 
@@ -136,16 +136,19 @@ their schematics.
      - serious
      - Macro bench: supply on from the operating point with the array set (E1), KLU and a 1 ns
        largest step. At typical on the schematic this took 2024 CPU s against 2506 s, with the
-       same 128 bits, codes and cycles, and access, split and current within 0.7%. Then
-       trapezoidal steps at reltol 2e-4 in the macro deck, which halved its CPU time on the
-       extracted core (runs gear and trap of ``doc/runs.md``), and the bench split into two
-       simulations from power-up, one for the checkerboard and one for its inverse, each with
-       half of the walk (``secalis/macro_bench.py``). Offset bench: shorter searches and no DOUT
-       load, 17 to 19 s a sample against 20.6 s. reltol 1e-3, a looser trtol, chgtol and abstol
-       were tried and dropped, and trapezoidal steps stopped offset samples
-       (``doc/failures.md``). Open: a corner of the macro bench still takes more than its
-       15 CPU minutes in its two parts, and the offset bench more than 15 s a sample.
-     - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
+       same 128 bits, codes and cycles, and access, split and current within 0.7%. The bench then
+       runs in two simulations from power-up, one for the checkerboard and one for its inverse,
+       each with half of the walk (``secalis/macro_bench.py``), at Gear steps with reltol 2e-4
+       (32% less CPU at typical, figures within 1.3%, run gear2 of ``doc/runs.md``).
+       Trapezoidal steps halved the CPU time but moved the split by up to 4.0% and, like Gear at
+       3e-4 and 5e-4, stopped some part where a write flips its cell. Offset bench: shorter
+       searches and no DOUT load, 17 to 19 s a sample against 20.6 s; trapezoidal steps and Gear
+       at 2e-4 stopped samples (``doc/failures.md``). Every simulation is now under 20 CPU minutes
+       (848 to 1014 s a macro part in the CI run of commit 8516ceb). Open: a macro corner takes
+       30 to 32 CPU minutes against 15, an offset sample 18.9 s against 15, and the whole CI 249
+       CPU minutes against 240.
+     - ``doc/runs.md``; pending rows ``macro_cpu_budget``, ``offset_cpu_budget`` and
+       ``ci_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
        path through the detect inverter, the NAND3 and the SAE driver set most of it.
@@ -240,6 +243,30 @@ their schematics.
      - None: the cell is not weakened to make the fault show. The fault stays in CI as a listed
        miss.
      - ``[[fault]] cell_beta_ratio``; pending row ``secalis:faults:cell_beta_ratio``
+   * - E5
+     - With the macro bench in two parts, each first started from the inverse of its pattern in
+       every cell, so each read saw its own data in the columns beside it and the least split
+       came out 25 to 30 mV high (103 to 117 mV).
+     - serious for the bench
+     - Each part starts with its pattern in the array, inverted only in the 64 cells that it
+       writes (``secalis/pattern.py``), so every write flips its cell and every read sees the
+       whole pattern.
+     - macro bench, rows ``bitline_split`` (76.9 mV at fs_hot) and ``bitline_split_max``
+   * - E6
+     - Where a write flips its cell, trapezoidal steps and Gear at reltol 3e-4 or looser stop the
+       macro bench on a time step too small, so the settings that would meet the CPU budget are
+       not robust.
+     - serious for CI time
+     - Gear at reltol 2e-4, which ran every part at all five corners.
+     - ``doc/failures.md``; pending row ``macro_cpu_budget``
+   * - E7
+     - RST_N reaches the controller's asynchronous reset with no synchroniser, so a release close
+       to a falling CAL_CLK edge can start calibration a cycle early or late, or metastable. The
+       flow times rst_n only as an input released within 6 ns of a rising edge.
+     - minor
+     - None yet. The reset test in Icarus releases RST_N from 9 ns before to 9 ns after a falling
+       edge and finds no unknown output, but a zero-delay RTL run cannot show metastability.
+     - ``make reset-test`` (row ``logic_reset``); ``doc/controller.md``
 
 Runs of the review cases
 ------------------------

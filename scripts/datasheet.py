@@ -342,7 +342,8 @@ def access_times(run):
     found = {}
     for corner in CORNERS:
         folder = Path(run) / "spec" / "macro" / corner
-        logs = [log for log in (folder / "run.log", folder / "post.log") if log.is_file()]
+        # The split macro bench prints its figures in command.log; the one-part bench printed them in post.log
+        logs = [log for log in (folder / "command.log", folder / "post.log") if log.is_file()]
         values = [value for log in logs for value in printed(log, "access_ns")]
         if len(values) != 1:
             raise Missing(f"{folder} prints access_ns {len(values)} times, not once")

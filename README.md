@@ -49,12 +49,12 @@ the SNM, as the row asks.
 |---|---|---|---|---|---|---|
 | Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted sense core | nominal | met |
 | Calibration cycles | at most 40 | 7 | 7 | extracted sense core | nominal | met |
-| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.66 ns | 2.70 ns (slow_cold) | extracted sense core | nominal | met |
-| Average supply current, read and write pattern | at most 300 uA at typical | 72.7 uA | | extracted sense core | nominal | met |
-| Data-line split at SAE, least (project row) | at least 60 mV | 76.9 mV | 72.3 mV (fs_hot) | extracted sense core | nominal | met |
-| Data-line split at SAE, most (project row) | at most 200 mV | 120.7 mV | 128.3 mV (slow_cold) | extracted sense core | nominal | met |
-| Selected bitline split at SAE, least (printed for the model) | | 173.6 mV | 140.2 mV (sf_cold) | extracted sense core | nominal | printed |
-| Bitline dip after SAE, and the selected cell's high node | | 309 mV, 51 mV | 379 mV, 82 mV (fast_hot) | extracted sense core | nominal | printed |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted sense core | nominal | met |
+| Average supply current, read and write pattern | at most 300 uA at typical | 73.4 uA | | extracted sense core | nominal | met |
+| Data-line split at SAE, least (project row) | at least 60 mV | 81.8 mV | 76.9 mV (fs_hot) | extracted sense core | nominal | met |
+| Data-line split at SAE, most (project row) | at most 200 mV | 91.5 mV | 100.4 mV (slow_cold) | extracted sense core | nominal | met |
+| Selected bitline split at SAE, least (printed) | | 184.8 mV | 147.8 mV (sf_cold) | extracted sense core | nominal | printed |
+| Bitline dip after SAE, and the selected cell's high node | | 310 mV, 53 mV | 378 mV, 83 mV (fast_hot) | extracted sense core | nominal | printed |
 | Calibration cycles without SAE (project row) | 0 | 0 | 0 | extracted sense core | nominal | met |
 | Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold) | extracted sense core | nominal | met |
 | Residual offset after calibration | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted sense core | 40 a corner | met |
@@ -65,20 +65,22 @@ the SNM, as the row asks.
 | Read SNM, mean minus 3 sigma, at 1.08 V | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic bitcell | 40 a corner | met |
 | Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | schematic array | nominal | met |
 | Controller testbench failures | 0 | 0 | | RTL | | met |
-| Controller outputs unknown from the first reset on | 0 | 0 of 88,572 bit samples | | RTL | | met |
+| Controller outputs unknown from the first reset on | 0 | 0 of 88,572 bit samples | | RTL | | met; the polarity fault is caught by the logic bench |
+| Controller through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast with 5% derate | 0 violations, no negative slack | | 0; setup 2.83 and 3.40 ns, hold 0.363 and 0.125 ns (slow, fast) | routed netlist | | met |
 | column_mux and sense_amp: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the trim bit 4 fault is caught by lvs |
 | Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
-All rows come from the whole CI run of commit c90d3d9 (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 8516ceb (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
 means the drawn column_mux and sense_amp extracted by Magic with every other block from its
 schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
-fault is a listed miss.
+fault is a listed miss; the equalizer and controller faults were caught. The datasheet
+(`doc/datasheet.md`) is generated from the same run.
 
-What is not built yet (the datasheet) and every figure still missed are listed in
+Every figure still missed is listed in
 `signoff/pending`, which CI prints. The design review (`doc/design_review.rst`) gives each
 finding with its fix and the run that covers it, `doc/failures.md` the failures met on the way,
 and `doc/runs.md` the CPU time of every bench.

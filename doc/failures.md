@@ -43,35 +43,38 @@ entry names a corner or a sample.
   Source stepping (gminsteps=0) got past it in about 150 s, but the whole deck then stopped at
   sf_cold 303.6 ns into the run on a time step too small, and the same deck with fewer saved
   nodes stopped at 2.0 ns; with KLU as well its operating point failed. A looser chgtol (1e-13)
-  stopped at 183.5 ns, and a looser abstol and vntol (1e-10, 1e-5) at 203.7 ns. The bench keeps
-  reltol 1e-4 and ngspice's default tolerances.
+  stopped at 183.5 ns, and a looser abstol and vntol (1e-10, 1e-5) at 203.7 ns. The bench kept
+  ngspice's default tolerances, and its reltol went only to 2e-4 (below).
 - **A looser trtol moved the split at SAE.** In 300 ns runs at sf_cold with KLU, trtol 15, 40, 100
   and 250 in place of 7 gave 49.0, 50.9, 51.3 and 52.0 mV of split at the first read against 45.4 mV,
   and trtol 250 ended calibration on code 14 in place of 15. The split grows by about 1.5 mV a
   picosecond once SAE rises, so a few picoseconds of error in the SAE edge move it by more than
   2%. The bench keeps trtol 7.
-
 - **The first split of the macro bench hid the checkerboard's smallest split.** Each part first
   started from the inverse of its pattern in every cell. The pattern writes only 64 of the 256
   cells, so at each read the columns beside the selected one held the same data as it, where the
   whole-array checkerboard gives them the opposite. The data-line split then came out at 103 to
   117 mV at every corner, against 80 to 88 mV for the checkerboard pass of the one-part bench at
-  typical, with the same SAE time and 7% less bitline split there. Each part now starts with the
+  typical (run trap of doc/runs.md), with the same SAE time and 7% less bitline split there. Each part now starts with the
   array holding its pattern, except the 64 cells that it writes, which start inverted, so every
   write still flips its cell and every read sees the whole pattern around it.
-- **Trapezoidal steps stopped the first split of the macro bench at fast_hot.** The inverse part
-  stopped on a time step too small at 323.5 ns, 3.5 ns into a write. With the trapezoidal
-  coefficient xmu at 0.495 the same part ran past it, while at 0.45 it stopped at 303.5 ns. The
-  bench runs with xmu 0.495, and each of the three offset samples that had stopped ran through
-  with it as well.
 - **Trapezoidal steps at reltol 5e-4 stopped the macro bench.** A 200 ns cut of the macro deck at
   slow_cold on the extracted core stopped on a time step too small at 122.5 ns, with 1313 Newton
   iterations spent on the last time point. At reltol 2e-4 the same cut ran through, and so did the
-  whole sequence at all five corners, so the bench takes trapezoidal steps at 2e-4.
-- **Trapezoidal steps stopped offset samples.** At reltol 1e-4, fast_hot sample 1 of the offset
-  bench stopped on a time step too small at 134 ns; at 2e-4, typical samples 4, 10 and 15 of the
-  first 21 stopped at 106.5 ns, 1.8 ns (in the supply ramp) and 43.5 ns.
-  The offset bench keeps Gear steps at reltol 1e-4, under which all 200 samples ran in CI.
+  whole one-part sequence at all five corners.
+- **Looser settings stopped the two-part macro bench where a write flips its cell.** With every
+  write flipping its cell, trapezoidal steps at reltol 2e-4 stopped the fast_hot inverse part at
+  323.5 ns, and with the coefficient xmu at 0.495 the slow_cold and fast_hot checkerboard parts at
+  163.0 and 383.5 ns. Gear at 5e-4 stopped three of five checkerboard parts at 263.6 to 284.9 ns,
+  and Gear at 3e-4 a 420 ns cut at typical at 383.6 ns. A rerun of a stopped part with every node
+  saved showed the end of the write timing chain (write_done, done_b in timing_control) moving
+  most in its last 0.3 ns. The bench runs Gear at 2e-4, under which every part ran at all five
+  corners, by hand and in CI.
+- **Trapezoidal and looser Gear steps stopped offset samples.** At reltol 1e-4, trapezoidal steps
+  stopped fast_hot sample 1 of the offset bench at 134 ns; at 2e-4, typical samples 4, 10 and 15 of
+  the first 21 at 106.5 ns, 1.8 ns (in the supply ramp) and 43.5 ns. Gear at 2e-4 stopped typical
+  sample 3 at 148.5 ns. The offset bench keeps Gear at 1e-4, under which all 200 samples ran in
+  CI.
 - **Eight replica cells left the data-line split under 60 mV.** The whole macro bench on the
   schematic gave 50.0 mV at typical and 44.0 mV at sf_cold with eight cells (runs q_typical and
   q_sf_cold, amplifier before its rework). The reworked amplifier has twice the input pair's gate

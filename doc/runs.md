@@ -25,18 +25,35 @@ machine, while other runs shared it, so they vary by about 10%.
 | rules | `make rules` | both drawn cells | a few seconds |
 | model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit 324332d, two at a time | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
 | n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
+| trap_CORNER | the CI run's macro deck of commit c90d3d9 with trapezoidal steps at reltol 2e-4, by ngspice on one thread | extracted, 5 corners, nominal | 1209 to 1280 s a corner |
+| gear2 | the same deck at typical with Gear at reltol 2e-4 | extracted, typical, nominal | 1743 s |
+| val | both parts of the two-part macro bench at each corner, through `secalis/macro_bench.py` by hand | extracted, 5 corners, nominal | 935 to 1031 s a part |
+| flow | `signoff sim signoff/secalis.toml flow` at commit 0846084 | routed netlist, slow and fast Liberty | 56.8 s |
 | drift | `make drift` (`signoff sim benches/drift.toml drift -j 2`) at commit 7f73b2f | extracted, typical, seeds 1 to 10, calibrated at 1.08 or 1.32 V and read at each | 807 s for 40 runs, about 20 s a run |
 
 ## Whole CI
 
-`.ci/run` in a clean clone of commit c90d3d9 with an empty HOME, on eight cores while four other
-macro runs shared the machine for its first ten minutes: 17,556 CPU s of user time and 86 s of
-system time (294 CPU minutes), 46 minutes of wall time. The five macro runs, on the extracted
-core, took about 43 CPU minutes each and set its length; the 200 offset samples took about 23 s
-each. It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro, with every
-failure on the pending list, `make rules` clean and 119 Python tests passed, and `.ci/run` exited 0.
-That is past the 240 CPU minutes that CI may take, and each macro run is past the 20 CPU minutes
-that one simulation may take.
+`.ci/run` in a clean clone of commit 8516ceb with an empty HOME, on eight cores, with one other
+macro run (gear2 below) sharing the machine for its first twenty minutes: 14,872 CPU s of user
+time and 89 s of system time (14,961 CPU s, 249 CPU minutes), 40 minutes of wall time, exit 0. From
+the run folders' file times, each a single-threaded run:
+
+| Part of the run | CPU time |
+|---|---|
+| macro bench, ten parts (two at each corner) | 9422 s, 848 to 1014 s a part |
+| offset bench, 200 samples | 3771 s, 18.9 s a sample |
+| trim bench, five corners | 622 s |
+| model bench, five corners | 636 s, and about as much again in the equalizer fault |
+| trim_range, snm, standby, flow, logic and reset benches | 323 s |
+
+It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro (spec 22 of 24
+items, the two misses pending; faults 2 of 3, the cell beta-ratio fault a listed miss), with
+`make rules` clean and 162 Python tests passed. That is still past the 240 CPU minutes that CI may
+take, by 9 minutes. Every simulation stayed under the 20 CPU minutes that one simulation may take.
+
+The CI run of commit c90d3d9 before it, with the macro bench in one simulation at reltol 1e-4, took
+17,556 CPU s of user time and 86 s of system time (294 CPU minutes) and 46 minutes of wall time,
+with each of the five macro runs at about 43 CPU minutes.
 
 ## Macro bench before and after the solver settings
 
@@ -152,11 +169,10 @@ are in `doc/crossings.md`.
 ## Budgets
 
 The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
-simulation may take more than 20 CPU minutes. Both budgets are missed. The macro bench, at
-about 33 CPU minutes a corner on the schematic and about 43 on the extracted core (runs
-n3_slow_cold and the crossings), is a simulation over the 20-minute limit, and the whole CI is over
-its 240 CPU minutes. A 60 ns slice spent
-17 ms on each matrix load of its 9781 equations (about 2,700 PSP devices) with about five Newton
-iterations a time point, and with KLU the load is nearly all of the time, so the remaining gain
-would come from fewer time points, which moved the split (`doc/failures.md`). All three stand in
-`signoff/pending`.
+simulation may take more than 20 CPU minutes. The 20-minute limit is met: the macro bench runs in
+two simulations a corner of 848 to 1014 CPU s each. Both budgets are missed: a macro corner takes
+30 to 32 CPU minutes and an offset sample 18.9 s, and the whole CI 249 CPU minutes against 240. A
+400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360 equations (3079 PSP
+devices) with 3.8 Newton iterations a time point, 91% of its time in the loads, so only fewer
+time points or iterations would help, and every setting that gave them stopped some run
+(`doc/failures.md`). All three stand in `signoff/pending`.
