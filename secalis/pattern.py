@@ -15,8 +15,9 @@ FIRST_RISE_NS = 20.0
 HOLD_NS = 0.5
 EDGE_NS = 0.1
 RESET_RELEASE_NS = 35.0
-# CAL_DONE rises in cycle 7 (170.6 ns at slow_cold, CI run of commit c90d3d9); two idle reads follow
-PATTERN_START_CYCLE = 10
+# CAL_DONE rises in cycle 7, on the controller's seventh falling edge (170.6 ns at slow_cold in the
+# CI run of commit c90d3d9), so the pattern starts at the next rising edge
+PATTERN_START_CYCLE = 8
 WORDS = 16
 BITS = 4
 COLUMNS_PER_BIT = 4
