@@ -91,8 +91,8 @@ and `doc/runs.md` the CPU time of every bench.
     make test       # what CI runs: every signoff configuration, the Python tests, the pending list
 
 Both need ngspice 45, xschem, Magic, Icarus Verilog, Verilator with g++ (for the benches' search
-module), Python 3 with NumPy and pytest, the IHP SG13G2 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff
+module), OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with
+NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. `signoff
 run signoff/secalis.toml` judges every row of the specification over the corners and mismatch
 samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which `make test` prints at the end.
@@ -110,6 +110,14 @@ crossings` runs each block's shortest bench at the supply, temperature and proce
 at every step of the search and near the clock's falling edge, and counts every output bit found
 unknown from the first reset on. `tests/test_reset.py` shows that it catches a register left out
 of the reset (deliberate test bugs in `tests/cases/reset/`).
+
+`make flow` takes the controller through the kit's stock OpenROAD flow and times the routed
+design at the slow and fast corners (`doc/controller.md`). The model bench (`signoff sim
+signoff/secalis.toml model`) fits the Python model of the read path to block runs at a corner and
+compares it with a transistor read (`doc/model.md`). Outside CI, `make drift` calibrates mismatch
+samples at one supply and reads them at the other, and `make datasheet RUN=... DRIFT=...` writes the
+datasheet's table and plots (`doc/datasheet.md`) from a finished sign-off run and drift run;
+it needs matplotlib.
 
 `make review-cases` applies each deliberate test bug of review cases S1 and S2 (in
 `tests/cases/review/`) to its own copy of the project and runs the macro bench on it at typical.
