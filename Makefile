@@ -108,14 +108,14 @@ macro: netlists rtl generated
 
 # REVIEW CASES
 # Deliberate test bugs of review cases S1 and S2, each on its own copy, through the macro bench at
-# one corner; about an hour of CPU each, so outside CI
+# one corner; about half an hour of CPU each, so outside CI
 review-cases:
 	CORNER=$(CORNER) scripts/review_cases.sh
 
 # CORNER CROSSINGS
 # Each block's shortest bench, nominal, at the crossings of benches/crossings.toml, each run in its
 # own folder; make -j2 crossings runs two at a time. Outside CI, because the macro bench takes about
-# 40 CPU minutes a crossing. BENCHES="snm standby" selects benches.
+# 30 CPU minutes a crossing in its two parts. BENCHES="snm standby" selects benches.
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := $(shell $(PYTHON) -m secalis.crossings corners $(CROSSING_CONFIG))
 BENCHES ?= $(shell $(PYTHON) -m secalis.crossings benches $(CROSSING_CONFIG))

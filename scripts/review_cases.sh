@@ -2,7 +2,7 @@
 # Review cases S1 and S2 (doc/design_review.rst): each deliberate test bug in tests/cases/review is
 # applied to its own copy of the project under build/review/, and the macro bench runs on that
 # copy at one corner. For each case the runner prints the bench's figures and the rows that it
-# reports missed. Each run takes about an hour of CPU, so the cases run outside CI:
+# reports missed. Each run takes about half an hour of CPU, so the cases run outside CI:
 #   make review-cases [CORNER=typical] [JOBS=5]
 #   scripts/review_cases.sh [tests/cases/review/NAME.patch ...]   (default: every case)
 set -euo pipefail

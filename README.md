@@ -121,7 +121,7 @@ it needs matplotlib.
 
 `make review-cases` applies each deliberate test bug of review cases S1 and S2 (in
 `tests/cases/review/`) to its own copy of the project and runs the macro bench on it at typical.
-Each run is a whole macro run of about an hour of CPU, so these runs are not part of CI; their last
+Each run is a whole macro run of about half an hour of CPU, so these runs are not part of CI; their last
 results are in `doc/design_review.rst`.
 
 ## Layout of the repository
