@@ -144,8 +144,8 @@ their schematics.
        3e-4 and 5e-4, stopped some part where a write flips its cell. Offset bench: shorter
        searches and no DOUT load, 17 to 19 s a sample against 20.6 s; trapezoidal steps and Gear
        at 2e-4 stopped samples (``doc/failures.md``). Every simulation is now under 20 CPU minutes
-       (848 to 1014 s a macro part in the CI run of commit 8516ceb). Open: a macro corner takes
-       30 to 32 CPU minutes against 15, an offset sample 18.9 s against 15, and the whole CI 249
+       (819 to 892 s a macro part in the CI run of commit 231bfd7). Open: a macro corner takes
+       27 to 30 CPU minutes against 15, an offset sample 17.3 s against 15, and the whole CI 243
        CPU minutes against 240.
      - ``doc/runs.md``; pending rows ``macro_cpu_budget``, ``offset_cpu_budget`` and
        ``ci_cpu_budget``

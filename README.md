@@ -50,7 +50,7 @@ the SNM, as the row asks.
 | Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted sense core | nominal | met |
 | Calibration cycles | at most 40 | 7 | 7 | extracted sense core | nominal | met |
 | Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted sense core | nominal | met |
-| Average supply current, read and write pattern | at most 300 uA at typical | 73.4 uA | | extracted sense core | nominal | met |
+| Average supply current, read and write pattern | at most 300 uA at typical | 73.3 uA | | extracted sense core | nominal | met |
 | Data-line split at SAE, least (project row) | at least 60 mV | 81.8 mV | 76.9 mV (fs_hot) | extracted sense core | nominal | met |
 | Data-line split at SAE, most (project row) | at most 200 mV | 91.5 mV | 100.4 mV (slow_cold) | extracted sense core | nominal | met |
 | Selected bitline split at SAE, least (printed) | | 184.8 mV | 147.8 mV (sf_cold) | extracted sense core | nominal | printed |
@@ -71,7 +71,7 @@ the SNM, as the row asks.
 | Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
-All rows come from the whole CI run of commit 8516ceb (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 231bfd7 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"

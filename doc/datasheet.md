@@ -7,7 +7,7 @@ amplifier trims its own offset with a 5-bit capacitive trim, which a small contr
 power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
 come from transistor-level benches.
 
-Unless a caption says otherwise, figures come from the whole CI run of commit 8516ceb (`signoff
+Unless a caption says otherwise, figures come from the whole CI run of commit 231bfd7 (`signoff
 run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
 that the drawn column_mux and sense_amp are simulated from their Magic extraction and every other
 block from its schematic.
@@ -58,7 +58,7 @@ DOUT       ==previous read=====X=========== new data =================
 |---|---|---|---|
 | Setup of ADDR, WE, DIN before the CLK rise | | 1.0 | ns |
 | Hold of ADDR, WE, DIN after the CLK rise | | 0.5 | ns |
-| CLK rise to SAE | 0.56 | 0.90 (slow_cold) | ns |
+| CLK rise to SAE | 0.55 | 0.90 (slow_cold) | ns |
 | Read access, CLK rise to DOUT | 1.67 | 2.70 (slow_cold) | ns |
 
 SAE is internal and is given as a guide. The SAE times are read from the first read after
@@ -88,7 +88,7 @@ by `scripts/datasheet.py` (`make datasheet`). The main figures from it:
 |---|---|---|---|---|
 | Bits read back, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted |
 | Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted |
-| Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 73.4 uA | | extracted |
+| Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 73.3 uA | | extracted |
 | Array standby current | at most 0.5 uA at fast_hot | | 0.397 uA (fast_hot) | schematic |
 | Residual offset after calibration, worst of 40 samples | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted |
 | Read SNM at 1.08 V, mean minus 3 sigma of 40 samples | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic |
@@ -106,26 +106,26 @@ the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.49 mV a
 
 Split of the selected bitline pair and of the data lines (bit 0) against time through the first
 read after calibration, at typical (solid) and slow_cold (dashed). Grey lines mark SAE, where the
-bitline pair carries 238 and 226 mV and the data lines 116 and 122 mV. Macro
-bench of the CI run of commit 8516ceb (its checkerboard part, the read of row 9 that follows
-calibration), extracted sense core, nominal. The model's curve is not drawn: the model bench
+bitline pair carries 185 and 177 mV and the data lines 84 and 91 mV. Macro
+bench of the CI run of commit 231bfd7 (its checkerboard part, the read of row 14 that comes before
+the checked reads), extracted sense core, nominal. The model's curve is not drawn: the model bench
 computes its split for its own one-column read (`doc/model.md`), not for this read.
 
 ![Offset](datasheet_offset.png)
 
 Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
-of the five corners. Offset bench of the CI run of commit 8516ceb, extracted sense core. The red
+of the five corners. Offset bench of the CI run of commit 231bfd7, extracted sense core. The red
 lines are the 5 mV limit on the residual.
 
 ![Read butterfly](datasheet_snm.png)
 
 Read butterfly of the bitcell at typical and 1.08 V, mismatch sample 1, with its SNM. Snm bench
-of the CI run of commit 8516ceb, schematic bitcell.
+of the CI run of commit 231bfd7, schematic bitcell.
 
 ![Read access](datasheet_access.png)
 
 Read access at the five corners, the longest over the checked reads. Macro bench of the CI run
-of commit 8516ceb, extracted sense core, nominal. The limit applies at slow_cold.
+of commit 231bfd7, extracted sense core, nominal. The limit applies at slow_cold.
 
 The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (sense amplifier)
 and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
@@ -172,7 +172,7 @@ RST_N pulse after a temperature change of more than 50 C.
 
 The Python model of the read path (`doc/model.md`) takes its parameters from block runs of the
 model bench at each corner and compares its split of the selected bitline pair at SAE with a
-transistor read of one column with the replica. In the CI run of commit 8516ceb it agreed within
+transistor read of one column with the replica. In the CI run of commit 231bfd7 it agreed within
 0.79% at typical and 1.59% at worst (fs_hot), against 10%. It predicts a read-failure probability
 of 9.3e-217 at slow_cold, from the data-line split at SAE against the residual offset, uniform over
 one trim step, and the amplifier's noise. The noise is an estimate from an ngspice .noise run at
@@ -185,4 +185,4 @@ larger than the transistors', so the probability is optimistic by that margin.
 `make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
 datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
 It fails when an input is missing. The table and plots in this folder come from the CI run of
-commit 8516ceb.
+commit 231bfd7.

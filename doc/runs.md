@@ -33,27 +33,29 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
-`.ci/run` in a clean clone of commit 8516ceb with an empty HOME, on eight cores, with one other
-macro run (gear2 below) sharing the machine for its first twenty minutes: 14,872 CPU s of user
-time and 89 s of system time (14,961 CPU s, 249 CPU minutes), 40 minutes of wall time, exit 0. From
-the run folders' file times, each a single-threaded run:
+`.ci/run` in a clean clone of commit 231bfd7 with an empty HOME, on eight cores with nothing else
+running: 14,481 CPU s of user time and 89 s of system time (14,570 CPU s, 243 CPU minutes), 38
+minutes of wall time, exit 0. From the run folders' file times, each a single-threaded run:
 
 | Part of the run | CPU time |
 |---|---|
-| macro bench, ten parts (two at each corner) | 9422 s, 848 to 1014 s a part |
-| offset bench, 200 samples | 3771 s, 18.9 s a sample |
-| trim bench, five corners | 622 s |
-| model bench, five corners | 636 s, and about as much again in the equalizer fault |
-| trim_range, snm, standby, flow, logic and reset benches | 323 s |
+| macro bench, ten parts (two at each corner) | 8694 s, 819 to 892 s a part |
+| offset bench, 200 samples | 3465 s, 17.3 s a sample |
+| trim bench, five corners | 607 s |
+| model bench, five corners | 624 s, and about as much again in the equalizer fault |
+| trim_range, snm, standby, flow, logic and reset benches | 316 s |
 
 It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro (spec 22 of 24
 items, the two misses pending; faults 2 of 3, the cell beta-ratio fault a listed miss), with
 `make rules` clean and 162 Python tests passed. That is still past the 240 CPU minutes that CI may
-take, by 9 minutes. Every simulation stayed under the 20 CPU minutes that one simulation may take.
+take, by 3 minutes. Every simulation stayed under the 20 CPU minutes that one simulation may take.
 
-The CI run of commit c90d3d9 before it, with the macro bench in one simulation at reltol 1e-4, took
-17,556 CPU s of user time and 86 s of system time (294 CPU minutes) and 46 minutes of wall time,
-with each of the five macro runs at about 43 CPU minutes.
+The run of commit 8516ceb before it, with the pattern starting two cycles later in each macro part
+and one other macro run sharing the machine for its first twenty minutes, took 14,961 CPU s (249
+minutes) in 40 minutes and gave the same figures except the supply current (73.43 in place of
+73.29 uA at typical, over its longer window). The run of commit c90d3d9, with the macro bench in
+one simulation at reltol 1e-4, took 17,642 CPU s (294 minutes) and 46 minutes of wall time, with
+each of the five macro runs at about 43 CPU minutes.
 
 ## Macro bench before and after the solver settings
 
@@ -170,8 +172,8 @@ are in `doc/crossings.md`.
 
 The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
 simulation may take more than 20 CPU minutes. The 20-minute limit is met: the macro bench runs in
-two simulations a corner of 848 to 1014 CPU s each. Both budgets are missed: a macro corner takes
-30 to 32 CPU minutes and an offset sample 18.9 s, and the whole CI 249 CPU minutes against 240. A
+two simulations a corner of 819 to 892 CPU s each. Both budgets are missed: a macro corner takes
+27 to 30 CPU minutes and an offset sample 17.3 s, and the whole CI 243 CPU minutes against 240. A
 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360 equations (3079 PSP
 devices) with 3.8 Newton iterations a time point, 91% of its time in the loads, so only fewer
 time points or iterations would help, and every setting that gave them stopped some run
