@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import pattern
+from . import command, pattern
 
 DATA_FILE = "macro.dat"      # in the folder of each part
 CHECKED_GROUPS = tuple(pattern.PARTS)
@@ -248,8 +248,7 @@ def main(argv=None):
     except (BadData, KeyError, ValueError) as error:
         print(f"macro figures: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    command.print_figures(found)
     return 0
 
 

@@ -7,13 +7,10 @@ macro's hand-written levels, the part's stimulus and initial states, and then th
 benches/macro.sp. The parts run one after the other on one ngspice thread each.
 """
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import macro, pattern
+from . import command, macro, pattern
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "macro.sp"
@@ -22,13 +19,7 @@ CALIBRATOR = ROOT / "design" / "calibrator.spice"
 CONTROLLER = ROOT / "build" / "rtl" / "trim_calibrator.vvp"
 CONTROLLER_PATH = "$ROOT/build/rtl/trim_calibrator.vvp"
 
-# What ngspice writes when a run goes wrong; any of these fails the part
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                    r"no simulations run|unable to open input file|undefined parameter|too (few|many) parameters")
-
-
-class PartFailed(Exception):
-    pass
+PartFailed = command.RunFailed
 
 
 def deck(part, header, netlist):
@@ -60,33 +51,21 @@ def run_part(part, folder, header, netlist):
     (folder / "calibrator.spice").write_text(calibrator())
     (folder / macro.DATA_FILE).unlink(missing_ok=True)
     (folder / "run.sp").write_text(deck(part, header, netlist))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or (found := FAILED.search(text)):
-        what = f"exit code {done.returncode}" if done.returncode else found[0].strip()
-        raise PartFailed(f"part {part}: ngspice: {what}; see {folder / 'run.log'}")
+    command.ngspice(f"part {part}", folder)
     if not (folder / macro.DATA_FILE).is_file():
         raise PartFailed(f"part {part} wrote no {macro.DATA_FILE}; see {folder / 'run.log'}")
 
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"macro bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd = command.signoff_inputs()
         for part in pattern.PARTS:
             run_part(part, folder / part, header, netlist)
         found = macro.figures(macro.read_parts(folder), vdd)
     except (PartFailed, macro.BadData) as error:
         print(f"macro bench: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    command.print_figures(found)
     return 0
 
 

@@ -1,14 +1,11 @@
 """The model bench: block runs and one transistor read at the corner, then the model's figures."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import macro, model
+from . import command, macro, model
 from .macro import BadData, crossings, level_at, need
-from .macro_bench import FAILED
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -28,8 +25,7 @@ READS = [(10e-9, "wl0", 0), (30e-9, "wl1", 1), (50e-9, "wl0", 0), (70e-9, "wl1",
 READ_WINDOW = 8e-9
 
 
-class BenchFailed(Exception):
-    pass
+BenchFailed = command.RunFailed
 
 
 # RUNS
@@ -42,13 +38,7 @@ def run(name, body, folder, header, netlist, extra=()):
     """Run one deck in its own folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(body, header, netlist, extra))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or (found := FAILED.search(text)):
-        what = f"exit code {done.returncode}" if done.returncode else found[0].strip()
-        raise BenchFailed(f"{name}: ngspice: {what}; see {folder / 'run.log'}")
-    return text
+    return command.ngspice(name, folder)
 
 
 def printed(text, name, where):
@@ -174,13 +164,7 @@ def figures(block, read_list, noise, trim, vdd):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd = command.signoff_inputs()
         # Block runs
         (folder / "blocks" / "blocks.dat").unlink(missing_ok=True)
         text = run("blocks", (BENCHES / "model_blocks.sp").read_text(), folder / "blocks", header, netlist,
@@ -212,8 +196,7 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     print(f"model bench: {model.NOISE_CAVEAT}", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    command.print_figures(found)
     return 0
 
 
