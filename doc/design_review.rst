@@ -145,10 +145,9 @@ their schematics.
        searches and no DOUT load, 17 to 19 s a sample against 20.6 s; trapezoidal steps and Gear
        at 2e-4 stopped samples (``doc/failures.md``). Every simulation is now under 20 CPU minutes
        (819 to 892 s a macro part in the CI run of commit 231bfd7). Open: a macro corner takes
-       27 to 30 CPU minutes against 15, an offset sample 17.3 s against 15, and the whole CI 243
-       CPU minutes against 240.
-     - ``doc/runs.md``; pending rows ``macro_cpu_budget``, ``offset_cpu_budget`` and
-       ``ci_cpu_budget``
+       27 to 30 CPU minutes against 15 and an offset sample 17.3 s against 15. The whole CI of
+       commit c709fa4 took 232 CPU minutes, within 240 (243 in the run of commit 231bfd7).
+     - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
        path through the detect inverter, the NAND3 and the SAE driver set most of it.

@@ -71,7 +71,7 @@ the SNM, as the row asks.
 | Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
-All rows come from the whole CI run of commit 231bfd7 (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit c709fa4 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
