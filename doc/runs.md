@@ -188,4 +188,4 @@ commit 231bfd7). A
 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360 equations (3079 PSP
 devices) with 3.8 Newton iterations a time point, 91% of its time in the loads, so only fewer
 time points or iterations would help, and every setting that gave them stopped some run
-(`doc/failures.md`). All three stand in `signoff/pending`.
+(`doc/failures.md`). Both budgets stand in `signoff/pending`.
