@@ -63,7 +63,7 @@ benches/array_states.spice: scripts/gen_array.py
 
 
 # CONTROLLER
-rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/trim_search.so
+rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/drift_search.so build/rtl/trim_search.so
 
 build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.sv
 	mkdir -p $(@D)
@@ -72,18 +72,18 @@ build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.
 # BENCH STIMULUS
 # ngspice runs one Icarus simulation a process, which the controller takes, so the benches'
 # own search runs through Verilator. vlnggen names its library after a .v source.
-# The offset bench searches from bit 8 before calibration and from bit 6 after it.
-build/rtl/offset_search.so: benches/offset_search.sv
-	mkdir -p build/rtl/offset_search
-	cp $< build/rtl/offset_search/offset_search.v
-	cd build/rtl/offset_search && ngspice vlnggen -- -GFIRST_TOP=8 -GLATER_TOP=6 offset_search.v > vlnggen.log
-	mv build/rtl/offset_search/offset_search.so $@
+# The offset bench searches from bit 8 to bit 3 before calibration, which gives the offset to
+# 8 steps (1.2 mV), and from bit 6 to bit 0 after it. The drift bench, whose runs predate the
+# shorter first search, searches from bit 8 to bit 0 before calibration.
+SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=3 -GLATER_TOP=6
+SEARCH_PARAMETERS_drift := -GFIRST_TOP=8 -GLATER_TOP=6
+SEARCH_PARAMETERS_trim := -GBITS=12
 
-build/rtl/trim_search.so: benches/offset_search.sv
-	mkdir -p build/rtl/trim_search
-	cp $< build/rtl/trim_search/offset_search.v
-	cd build/rtl/trim_search && ngspice vlnggen -- -GBITS=12 offset_search.v > vlnggen.log
-	mv build/rtl/trim_search/offset_search.so $@
+build/rtl/%_search.so: benches/offset_search.sv
+	mkdir -p build/rtl/$*_search
+	cp $< build/rtl/$*_search/offset_search.v
+	cd build/rtl/$*_search && ngspice vlnggen -- $(SEARCH_PARAMETERS_$*) offset_search.v > vlnggen.log
+	mv build/rtl/$*_search/offset_search.so $@
 
 # CONTROLLER FLOW
 # The stock ORFS flow for ihp-sg13g2 runs in build/flow, then the routed controller is timed at the

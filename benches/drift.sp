@@ -83,7 +83,7 @@ vsearch search 0 pwl(0 1 {9.7*tclk} 1 {9.7*tclk+tedge} 0 {17.7*tclk} 0 {17.7*tcl
 .model decision_in adc_bridge(in_low={(vdd+vdd_read)/4} in_high={(vdd+vdd_read)/4} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
 adecision_in [clk q0] [clk_d decision_d] decision_in
-.model search_rtl d_cosim simulation="$ROOT/build/rtl/offset_search.so" delay=100p irreversible=2
+.model search_rtl d_cosim simulation="$ROOT/build/rtl/drift_search.so" delay=100p irreversible=2
 asearch [decision_d search_d clk_d] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_rtl
 .model code_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={tedge} t_fall={tedge} input_load=1f)
 acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9]

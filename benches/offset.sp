@@ -6,7 +6,7 @@ Secalis sense amplifier offset before and after calibration, one column slice
 * took the previous decision.
 .param tclk=7n tsae=0.6n tedge=100p
 .param search_lsb=0.15m
-.param tstop={21.7*tclk}
+.param tstop={18.7*tclk}
 
 * SUPPLY
 * The supply ramps up before the first clock. Started from an operating point at full supply,
@@ -42,10 +42,21 @@ rwl wl 0 200
 * CONTROLLER
 * RST_N is released two cycles before the first search ends, so that the controller's two
 * settling cycles, in which it reads no decision, overlap that search.
-vrst rst_source 0 pwl(0 0 {7.7*tclk} 0 {7.7*tclk+tedge} {vdd})
+vrst rst_source 0 pwl(0 0 {4.7*tclk} 0 {4.7*tclk+tedge} {vdd})
 rrst rst_source rst_n 500
-xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9
-+ trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal cal_done vdd 0 calibrator
+* The controller's logic with the kit buffers of the slice's own outputs: its five trim bits,
+* CAL and CAL_DONE. The fifteen trim outputs of the other slices drive nothing here, and their
+* buffers took a tenth of the run time.
+xcalibrator clk rst_n q0 0 0 0 trim0_a trim1_a trim2_a trim3_a trim4_a trim5_a trim6_a trim7_a trim8_a
++ trim9_a trim10_a trim11_a trim12_a trim13_a trim14_a trim15_a trim16_a trim17_a trim18_a trim19_a
++ cal_a cal_done_a calibrator_logic
+xtrim0 trim0 trim0_a vdd 0 sg13g2_buf_1
+xtrim1 trim1 trim1_a vdd 0 sg13g2_buf_1
+xtrim2 trim2 trim2_a vdd 0 sg13g2_buf_1
+xtrim3 trim3 trim3_a vdd 0 sg13g2_buf_1
+xtrim4 trim4 trim4_a vdd 0 sg13g2_buf_1
+xcal cal cal_a vdd 0 sg13g2_buf_2
+xcal_done cal_done cal_done_a vdd 0 sg13g2_buf_1
 
 * SLICE
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
@@ -77,11 +88,14 @@ xprecharge2 bl2 blb2 pre_n vdd precharge
 xprecharge3 bl3 blb3 pre_n vdd precharge
 
 * SEARCH
-* Nine decisions before calibration and seven after. The search input drops between them, which
+* Six decisions before calibration and seven after. The search input drops between them, which
 * sets the code back to mid-scale, so the bitlines see no difference while the trim is set. The
 * searches start at bit 8 and bit 6 of the 10-bit code (offset_search's FIRST_TOP and LATER_TOP),
-* which cover 38.4 mV and 9.6 mV each side, and end on the code that a full search gives there.
-vsearch search 0 pwl(0 1 {9.7*tclk} 1 {9.7*tclk+tedge} 0 {14.7*tclk} 0 {14.7*tclk+tedge} 1)
+* which cover 38.4 mV and 9.6 mV each side. The one after calibration ends on the code that a
+* full search gives there. The one before it stops after bit 3 (FIRST_BOTTOM), at the centre of
+* a bin of 8 steps (1.2 mV): the offset before trim is read only for its spread of about 8 mV,
+* which that bin widens by less than 0.1%, and the three decisions saved are a seventh of the run.
+vsearch search 0 pwl(0 1 {6.7*tclk} 1 {6.7*tclk+tedge} 0 {11.7*tclk} 0 {11.7*tclk+tedge} 1)
 .model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
@@ -115,8 +129,8 @@ set xtrtol=7
 run
 
 * READINGS
-let t_before = 9.65*tclk
-let t_after = 21.65*tclk
+let t_before = 6.65*tclk
+let t_after = 18.65*tclk
 meas tran before find v(diff) at=$&t_before
 meas tran after find v(diff) at=$&t_after
 meas tran done find v(cal_done) at=$&t_after
@@ -128,11 +142,12 @@ meas tran level4 find v(trim4) at=$&t_after
 let half = vdd/2
 let trim_code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
 
-* A search pinned at either end of its range has no reading, so no figure is printed then.
-let limit = 255*lsb
+* A search pinned at either end of its range has no reading, so no figure is printed then. The
+* first search's codes lie 4, 12, ... 252 steps from mid-scale, the pinned ones at 252.
+let limit = 251*lsb
 let limit_after = 63*lsb
-if abs(before + lsb/2) lt limit and abs(after + lsb/2) lt limit_after and done gt half
-  let offset_before_mv = 1000*(before + lsb/2)
+if abs(before) lt limit and abs(after + lsb/2) lt limit_after and done gt half
+  let offset_before_mv = 1000*before
   let residual_mv = 1000*(after + lsb/2)
   let residual_abs_mv = abs(residual_mv)
   print offset_before_mv

@@ -3,6 +3,7 @@
 module offset_search #(
   parameter int BITS = 10,
   parameter int FIRST_TOP = BITS - 1,  // top bit of the first search
+  parameter int FIRST_BOTTOM = 0,      // last bit that the first search decides
   parameter int LATER_TOP = BITS - 1   // top bit of every search after it
 ) (
   input  logic [2:0]      inputs,   // {decision, search, clk}
@@ -12,6 +13,8 @@ module offset_search #(
   logic clk, search, decision;
   logic [BITS-1:0] code = 1'b1 << (BITS - 1);
   logic [BITS-1:0] test_bit = 1'b1 << FIRST_TOP;
+  logic            first = 1'b1;
+  localparam logic [BITS-1:0] FIRST_LAST_BIT = {{(BITS - 1){1'b0}}, 1'b1} << FIRST_BOTTOM;
 
   assign clk = inputs[0];
   assign search = inputs[1];
@@ -22,11 +25,14 @@ module offset_search #(
   // The code then ends one step below the offset, and holds until search drops.
   // A search from a lower top bit starts at mid-scale as well and joins the path of a full
   // search once that has passed its larger steps, so it gives the same code within its range.
+  // A first search that stops after FIRST_BOTTOM = k > 0 leaves the code at the centre of a
+  // bin of 2^k steps, in which the offset lies.
   always_ff @(negedge clk or negedge search) begin
     if (!search) begin
       code     <= 1'b1 << (BITS - 1);
       test_bit <= 1'b1 << LATER_TOP;
-    end else if (test_bit != '0) begin
+      first    <= 1'b0;
+    end else if (test_bit != '0 && !(first && test_bit < FIRST_LAST_BIT)) begin
       if (decision)
         code <= code - test_bit + (test_bit >> 1);
       else

@@ -149,7 +149,11 @@ entry names a corner or a sample.
 - **Two d_cosim instances in call place 1 crashed ngspice.** The search takes place 2.
 - **Removing instances ahead of the amplifier drew new samples.** Mismatch is drawn in instance
   order. Without the controller's unused buffers, which come before the slice, every offset sample
-  had other draws on the amplifier, so the buffers stay in the offset bench.
+  had other draws on the amplifier, so the buffers first stayed in the offset bench. The bench
+  still missed its 15 CPU s a sample with them (17.3 s in the CI run of commit 231bfd7), so they
+  went later with a shorter first search, and the new draw is the bench's now. It gives 8.24 to
+  8.68 mV of sigma before trim against 7.78 to 8.49 mV, within the 11% standard error of a sigma
+  from 40 samples (`doc/sense_amp.md`, Offset bench cost).
 - **A 2 ns print step stopped an offset sample.** slow_cold sample 5 stopped on a time step too
   small, so the offset bench keeps 1 ns.
 - **The column's cells as a capacitor stopped an offset sample.** With the 16 cells of column 0

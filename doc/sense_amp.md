@@ -90,19 +90,43 @@ with the supply after calibration (finding V6), which this rework does not chang
 
 ## Offset bench cost
 
-Two changes were kept:
+Four changes were kept, the last two made after the CI run of commit c709fa4:
 
-- the search before calibration starts at bit 8 (9 decisions, +/-38.4 mV) and the one after it
-  at bit 6 (7 decisions, +/-9.6 mV), through the parameters FIRST_TOP and LATER_TOP of
-  offset_search. Within its range a shorter search ends on the code of a full one. The deck is
-  21.7 cycles long in place of 25.7.
+- the search after calibration starts at bit 6 (7 decisions, +/-9.6 mV), through the parameter
+  LATER_TOP of offset_search. Within its range a shorter search ends on the code of a full one.
 - the DOUT load (10 fF and a kit buffer) is gone.
+- the bench takes the controller's logic (`calibrator_logic` of `design/calibrator.spice`) with
+  kit buffers on its slice's outputs only: TRIM0 to TRIM4, CAL and CAL_DONE. The fifteen trim
+  buffers of the other slices drove nothing and took a tenth of the run time.
+- the search before calibration starts at bit 8 and stops after bit 3 (6 decisions, +/-38.4 mV,
+  FIRST_TOP and FIRST_BOTTOM), which leaves the code at the centre of a bin of 8 steps (1.2 mV).
+  The offset before trim is read only for its spread of about 8 mV, which a bin of 1.2 mV widens
+  by less than 0.1% (its rms error is 0.35 mV, added in quadrature). The deck is 18.7 cycles
+  long, in place of 21.7 with nine decisions and 25.7 before that.
 
-Three more were tried and withdrawn:
+Removing the buffers draws every sample again, because mismatch is drawn in instance order and the
+controller comes before the slice in the deck. That was why it was withdrawn once (below): the
+bench could no longer be compared sample by sample with its earlier runs. It is kept now because
+the bench misses its budget without it. The new draw gives a larger spread before trim at every
+corner (run off_all of `doc/runs.md`, extracted amplifier, 40 samples a corner):
 
-- Removing the controller's 16 unused buffers drew every sample again, because mismatch is drawn
-  in instance order and the controller comes before the slice in the deck. On the amplifier before the
-  rework, fast_hot sample 1 went from 5.5 to -22.6 mV, and the sigma of the first samples from
+| Corner | sigma before trim, earlier draw (CI run of commit c709fa4) | sigma before trim, new draw (off_all) | worst residual, earlier | worst residual, new |
+|---|---|---|---|---|
+| typical | 7.78 mV | 8.24 mV | 1.88 mV | 2.03 mV |
+| slow_cold | 7.87 mV | 8.68 mV | 1.28 mV | 0.98 mV |
+| fast_hot | 8.49 mV | 8.60 mV | 2.93 mV | 2.78 mV |
+| sf_cold | 7.86 mV | 8.57 mV | 1.28 mV | 1.28 mV |
+| fs_hot | 7.85 mV | 8.28 mV | 1.88 mV | 2.03 mV |
+
+A sigma from 40 samples has a standard error of about 11% (1/sqrt(78)), so the two draws agree;
+the row offset_before_sigma, missed at fast_hot in the earlier draw, is missed at every corner in
+this one. The model's estimate from the kit's mismatch terms is 8.92 mV at fast_hot
+(`doc/model.md`).
+
+Earlier attempts, withdrawn:
+
+- Removing the controller's 16 unused buffers, the first time, on the amplifier before the
+  rework: fast_hot sample 1 went from 5.5 to -22.6 mV, and the sigma of the first samples from
   9.7 mV (12 samples) to 14.2 mV (18 samples), runs cmp_A and cmp_B. Each draw is as legitimate
   as the other, but the bench could no longer be compared sample by sample, and the spread between
   two draws shows how loose a sigma of 40 samples is.
@@ -137,6 +161,8 @@ other work shared the machine, and they vary by about 10% from run to run, so th
 7% and 17% here.
 
 The whole set of 200 samples and the ten trim_range runs took 3781 CPU s in run final2, about
-18 s a run over the five corners. The bench stays above its budget of 15 CPU s a sample (design
-review finding D4). The controller's unused buffers can only go with a new draw of the samples,
-and the cells need a load that keeps every sample running.
+18 s a run over the five corners, and 17.3 s a sample in the CI run of commit 231bfd7. With the
+slice's own buffers and the shorter first search, the 200 samples took 2566 CPU s in run off_all,
+12.8 s a sample, with seven ngspice runs sharing the machine, within the budget of 15 CPU s a
+sample (design review finding D4). At typical, on an idle machine, four samples took 52.3 CPU s
+against 67.0 s before the two changes.
