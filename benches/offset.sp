@@ -40,8 +40,8 @@ rwdb vdd wdb 2k
 rwl wl 0 200
 
 * CONTROLLER
-* RST_N is released two cycles before the first search ends, so that the controller's two
-* settling cycles, in which it reads no decision, overlap that search.
+* RST_N is released two cycles before the first search ends, so that the two cycles of the
+* controller's reset synchroniser, in which it reads no decision, overlap that search.
 vrst rst_source 0 pwl(0 0 {4.7*tclk} 0 {4.7*tclk+tedge} {vdd})
 rrst rst_source rst_n 500
 * The controller's logic with the kit buffers of the slice's own outputs: its five trim bits,

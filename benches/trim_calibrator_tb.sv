@@ -4,7 +4,7 @@ module trim_calibrator_tb;
 
   localparam int AMPS = 4;
   localparam int BITS = 5;
-  localparam int STEPS = 7;           // two settling cycles and five decisions
+  localparam int STEPS = 7;           // two reset synchroniser cycles and five decisions
   localparam real STEP_MV = 2.0;      // trim step, (2c - 31) units of 1 mV
 
   logic clk = 1'b0;

@@ -13,8 +13,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# Decisions and the reset release count from the rising edge, where SAE fires. Trims must
-# settle before the next rising edge.
+# Decisions count from the rising edge, where SAE fires. Trims must settle before the next
+# rising edge.
 set inputs [get_ports {decision[*] rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -max [expr 0.3 * $period] -clock cal_clk $inputs
@@ -23,3 +23,10 @@ set_input_delay -min 0.2 -clock cal_clk $inputs
 set_load 0.01 [all_outputs]
 set_output_delay -max [expr 0.2 * $period] -clock cal_clk [all_outputs]
 set_output_delay -min 0.0 -clock cal_clk [all_outputs]
+
+# RESET
+# RST_N is asynchronous. It clears the reset synchroniser's two stages at once, and its release
+# reaches the other registers from the second stage, on a falling edge of cal_clk, where those
+# paths are timed. A release near an edge can leave only the first stage metastable, with a
+# cycle to resolve, so no path from the pin is timed.
+set_false_path -from [get_ports rst_n]
