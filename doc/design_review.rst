@@ -259,13 +259,18 @@ their schematics.
      - Gear at reltol 2e-4, which ran every part at all five corners.
      - ``doc/failures.md``; pending row ``macro_cpu_budget``
    * - E7
-     - RST_N reaches the controller's asynchronous reset with no synchroniser, so a release close
-       to a falling CAL_CLK edge can start calibration a cycle early or late, or metastable. The
-       flow times rst_n only as an input released within 6 ns of a rising edge.
+     - RST_N reached the controller's asynchronous reset with no synchroniser, so a release close
+       to a falling CAL_CLK edge could start calibration a cycle early or late, or metastable. The
+       flow timed rst_n only as an input released within 6 ns of a rising edge.
      - minor
-     - None yet. The reset test in Icarus releases RST_N from 9 ns before to 9 ns after a falling
-       edge and finds no unknown output, but a zero-delay RTL run cannot show metastability.
-     - ``make reset-test`` (row ``logic_reset``); ``doc/controller.md``
+     - A two-stage reset synchroniser on the falling CAL_CLK edge (``rst_sync`` in
+       ``rtl/trim_calibrator.sv``) takes the place of the two settling cycles, so calibration
+       still takes 7 cycles and every bench keeps its timing. RST_N clears it at once; its release
+       reaches the other registers from the second stage, where the flow times recovery and
+       removal, and the SDC has a false path from rst_n (run flow_sync of ``doc/controller.md``).
+       The RTL runs cannot show metastability, and no transistor run of a release inside the
+       first stage's window was made.
+     - ``make reset-test`` (row ``logic_reset``), logic bench, flow rows
 
 Runs of the review cases
 ------------------------

@@ -27,7 +27,7 @@ RST_N -> trim_calibrator (RTL) -> TRIM[19:0], CAL, CAL_DONE  <- decisions Q[3:0]
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | 50 MHz, the rising edge starts an access |
-| RST_N | in | low resets the controller, its release starts calibration |
+| RST_N | in | low resets the controller at once, its release (synchronised on the falling CLK edge) starts calibration |
 | WE | in | 1 writes, 0 reads |
 | ADDR[5:0] | in | ADDR[5:2] selects the row, ADDR[1:0] the column within each group |
 | DIN[3:0] | in | write data |

@@ -18,7 +18,7 @@ block from its schematic.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | the rising edge starts an access, up to 50 MHz |
-| RST_N | in | low resets the controller, and its release starts calibration |
+| RST_N | in | low resets the controller at once; its release, synchronised on the falling CLK edge, starts calibration |
 | WE | in | 1 writes, 0 reads |
 | ADDR[5:0] | in | ADDR[5:2] selects the row, ADDR[1:0] the column within each group of four |
 | DIN[3:0] | in | write data |
@@ -72,8 +72,9 @@ up, and the controller then spends 7 cycles (140 ns at 50 MHz) on calibration at
 before CAL_DONE rises. The limit for calibration is 40 cycles. While it runs, every wordline is
 held low and writes are blocked, and reads before CAL_DONE are not valid.
 
-RST_N must be released within 6 ns after a rising CLK edge. The controller has no synchroniser
-of its own, and its routed timing assumes that window (`doc/controller.md`).
+RST_N may be released at any time while CLK runs. A two-stage synchroniser takes the release on
+the falling CLK edges, and those two cycles are the first two of the seven; a release within the
+first stage's setup and hold window at a falling edge may add one cycle (`doc/controller.md`).
 
 A new RST_N pulse recalibrates all four amplifiers at any time. The array keeps its content,
 because no wordline rises during calibration.
