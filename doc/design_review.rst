@@ -142,12 +142,13 @@ their schematics.
        (32% less CPU at typical, figures within 1.3%, run gear2 of ``doc/runs.md``).
        Trapezoidal steps halved the CPU time but moved the split by up to 4.0% and, like Gear at
        3e-4 and 5e-4, stopped some part where a write flips its cell. Offset bench: shorter
-       searches and no DOUT load, 17 to 19 s a sample against 20.6 s; trapezoidal steps and Gear
-       at 2e-4 stopped samples (``doc/failures.md``). Every simulation is now under 20 CPU minutes
-       (819 to 892 s a macro part in the CI run of commit 231bfd7). Open: a macro corner takes
-       27 to 30 CPU minutes against 15 and an offset sample 17.3 s against 15. The whole CI of
-       commit c709fa4 took 232 CPU minutes, within 240 (243 in the run of commit 231bfd7).
-     - ``doc/runs.md``; pending rows ``macro_cpu_budget`` and ``offset_cpu_budget``
+       searches and no DOUT load, 17 to 19 s a sample against 20.6 s; then the slice's own
+       controller buffers in place of all 22 and six decisions before calibration in place of
+       nine, 12.8 s a sample (run off_all), within the 15 s budget. Trapezoidal steps and Gear at
+       2e-4 stopped samples (``doc/failures.md``). Every simulation is under 20 CPU minutes (819
+       to 892 s a macro part in the CI run of commit 231bfd7). Open: a macro corner takes 27 to
+       30 CPU minutes against 15.
+     - ``doc/runs.md``; pending row ``macro_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
        path through the detect inverter, the NAND3 and the SAE driver set most of it.
@@ -179,8 +180,11 @@ their schematics.
      - Offset sigma 8.12 mV at typical and 8.94 mV at fast_hot against 8 mV.
      - serious
      - Input pair W 4.8u L 0.5u (twice the area). On the schematic sigma is 5.79 to 7.65 mV over
-       40 samples a corner, above the 6.5 mV aimed at, at fast_hot.
-     - row ``offset_before_sigma``
+       40 samples a corner, above the 6.5 mV aimed at, at fast_hot. On the extracted amplifier it
+       was 7.78 to 8.49 mV (CI of commit c709fa4), and 8.24 to 8.68 mV in the draw that the offset
+       bench makes since its unused controller buffers went (run off_all); a sigma of 40 samples
+       carries about 11% of standard error. Still open.
+     - row ``offset_before_sigma`` (pending)
    * - V5
      - At SAE the tail's fall couples through the input pair onto DL/DLB and through the open pass
        gate onto the selected bitline while the wordline is high.

@@ -108,10 +108,10 @@ CPU times are user plus system time from `/usr/bin/time`, on one thread (NUM_COR
 
 | Run | Command, commit | Figures | CPU time |
 |---|---|---|---|
-| flow_small | `flow/run_flow.sh`, first floorplan (core 76.8 x 75.6 um, 40% utilisation), before commit d927652 | 0 violations; setup 3.2135 / 3.5684 ns, hold 0.3699 / 0.1276 ns (slow / fast), timed by hand after the annotation check was mended | 56.8 s |
+| flow_small | `flow/run_flow.sh`, first floorplan (core 76.8 x 75.6 um, 40% utilisation), before commit d927652 | 0 violations; setup 3.2135 / 3.5684 ns, hold 0.3699 / 0.1276 ns (slow / fast), timed directly after the annotation check was mended | 56.8 s |
 | flow_final | `signoff sim signoff/secalis.toml flow --out build/sim/flow` at commit 0846084 | 0 violations; setup 2.8295 / 3.3989 ns, hold 0.3628 / 0.1249 ns (slow / fast); all five rows met | 56.8 s (53 s wall) |
 | flow_repeat | `make -s flow`, same content | the same figures to the last digit | 55.8 s |
-| flow_rc | flow_final's routed design, OpenRCX extraction scaled by 1.11 at slow and 0.89 at fast (adjust_rc), by hand | setup 2.8126 / 3.4055 ns, hold 0.3643 / 0.1244 ns | a few seconds |
+| flow_rc | flow_final's routed design, OpenRCX extraction scaled by 1.11 at slow and 0.89 at fast (adjust_rc), timed directly | setup 2.8126 / 3.4055 ns, hold 0.3643 / 0.1244 ns | a few seconds |
 | flow_sync | `make -s flow` at commit c51b074, with the reset synchroniser and the false path from rst_n | 0 violations; setup 3.2618 / 3.5913 ns, hold 0.3647 / 0.1256 ns (slow / fast); the worst setup path is now a decision into a trim register, and rst_n's paths are gone | 58.8 s |
 
 The bench takes about one CPU minute, well within the ten that the budget gives the logic and its flow together.

@@ -69,7 +69,7 @@ entry names a corner or a sample.
   and Gear at 3e-4 a 420 ns cut at typical at 383.6 ns. A rerun of a stopped part with every node
   saved showed the end of the write timing chain (write_done, done_b in timing_control) moving
   most in its last 0.3 ns. The bench runs Gear at 2e-4, under which every part ran at all five
-  corners, by hand and in CI.
+  corners, in direct runs and in CI.
 - **Trapezoidal and looser Gear steps stopped offset samples.** At reltol 1e-4, trapezoidal steps
   stopped fast_hot sample 1 of the offset bench at 134 ns; at 2e-4, typical samples 4, 10 and 15 of
   the first 21 at 106.5 ns, 1.8 ns (in the supply ramp) and 43.5 ns. Gear at 2e-4 stopped typical

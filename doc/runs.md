@@ -27,9 +27,12 @@ machine, while other runs shared it, so they vary by about 10%.
 | n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
 | trap_CORNER | the CI run's macro deck of commit c90d3d9 with trapezoidal steps at reltol 2e-4, by ngspice on one thread | extracted, 5 corners, nominal | 1209 to 1280 s a corner |
 | gear2 | the same deck at typical with Gear at reltol 2e-4 | extracted, typical, nominal | 1743 s |
-| val | both parts of the two-part macro bench at each corner, through `secalis/macro_bench.py` by hand | extracted, 5 corners, nominal | 935 to 1031 s a part |
+| val | both parts of the two-part macro bench at each corner, called directly through `secalis/macro_bench.py` | extracted, 5 corners, nominal | 935 to 1031 s a part |
 | flow | `signoff sim signoff/secalis.toml flow` at commit 0846084 | routed netlist, slow and fast Liberty | 56.8 s |
 | drift | `make drift` (`signoff sim benches/drift.toml drift -j 2`) at commit 7f73b2f | extracted, typical, seeds 1 to 10, calibrated at 1.08 or 1.32 V and read at each | 807 s for 40 runs, about 20 s a run |
+| off_all | `signoff sim signoff/secalis.toml offset -j 3` at commit 652595a (the slice's own controller buffers, six decisions before calibration), beside seven other ngspice runs | extracted, 5 corners x 40 samples | 2566 s, 12.8 s a sample |
+| mop_a, mop_b | the typical checkerboard part of the CI run of commit c709fa4, cut to 1 ns and run directly with ngspice, without and with `noopiter` | extracted, typical, nominal | 49.1 s and 39.2 s; operating point and every saved point the same to the last digit |
+| flow_sync | `make -s flow` at commit c51b074 (reset synchroniser) | routed netlist, slow and fast Liberty | 58.8 s |
 
 ## Whole CI
 
@@ -131,7 +134,7 @@ The trapezoidal steps moved the splits by up to 4.0% (sf_cold), past the 2% that
 a solver setting, and were not kept for that and for the stops above.
 
 The setting that was kept, on the same one-part deck at typical (run gear2: the CI run's deck with
-only `.option klu reltol=2e-4`, by hand, on a loaded machine), against the CI run (gear):
+only `.option klu reltol=2e-4`, run directly with ngspice on a loaded machine), against the CI run (gear):
 
 | Figure | gear (reltol 1e-4) | gear2 (reltol 2e-4) | change |
 |---|---|---|---|
@@ -146,7 +149,7 @@ only `.option klu reltol=2e-4`, by hand, on a loaded machine), against the CI ru
 | CPU time | 2573 s | 1743 s | -32% |
 
 The bench as committed (run val: both parts at each corner, from `secalis/macro_bench.py`'s
-`run_part` by hand with signoff's header and cells of each corner, the ten parts at once on eight
+`run_part` called directly with signoff's header and cells of each corner, the ten parts at once on eight
 cores shared with other work, so the CPU times are high by perhaps a third):
 
 | Corner | Parts, CPU s | bits | access_ns | split_mv | split_max_mv | bl_split_mv | bl_split_max_mv | supply_ua | codes |
