@@ -93,10 +93,9 @@ No circuit was changed for these runs. The proposals were:
 ## Open
 
 - The trim figures above are of the amplifier before its rework (input pair 3u/0.4u, trim unit
-  0.15u, schematic). They have not been rerun on the reworked, drawn amplifier.
-- The macro bench has not been run at the crossings. It takes
-  20 to 30 CPU minutes a run, so `make -j2 crossings BENCHES=macro` takes about 1.5 hours of wall
-  time on two cores for the seven crossings.
+  0.15u, schematic). The reworked, drawn amplifier ran at every crossing later (sections below).
+- The macro bench was not in this call. It ran at three crossings, then at all seven (sections
+  below), and takes 28 to 31 CPU minutes a crossing in its two parts.
 - The standby bench at slow_fast_passives printed 0.0004 uA, which signoff first took for a lost
   prefix and did not judge. The figure is right (ss at -20 C leaks well under a nanoampere), so the
   bench lists `as_printed = ["array_ua"]` in `benches/crossings.toml`.
@@ -146,8 +145,8 @@ the supply still moves it most: at ss and -20 C it is 2.13 mV at 1.08 V and 3.65
 which is the drift after calibration of review finding V6.
 
 The macro bench ran in the same call, at every crossing, as one simulation at Gear steps with reltol
-1e-4. It has since been split into two parts at reltol 2e-4 (`doc/runs.md`), and that form has not
-been run at the crossings.
+1e-4. It has since been split into two parts at reltol 2e-4 (`doc/runs.md`), and that form ran at
+every crossing in the call of the next section.
 
 | Crossing | Bits | Access (ns) | DL split at SAE, least to most (mV) | Bitline dip (mV) | Cell droop (mV) | Trim off mid (codes) | Supply (uA) | CPU time |
 |---|---|---|---|---|---|---|---|---|
@@ -164,3 +163,32 @@ between 60 and 200 mV. fast_low has the least split (66.2 mV). The passive cross
 the figures of the locked corner with the same transistors (slow_cold and fast_hot in the CI run of
 commit c90d3d9), because the macro uses no resistor or capacitor device of the kit. The whole call
 took 18,309 CPU s of user time and 45 minutes of wall time on eight cores.
+
+## Two-part macro bench at every crossing
+
+`make -j4 -k crossings` in a clean clone of commit 43b1012, nominal, extracted column_mux and
+sense_amp, with the macro bench in its two parts (checkerboard with the row walk, inverse with the
+column walk, Gear steps at reltol 2e-4). The snm, standby, trim and trim_range figures came out
+the same as in the call at commit 3baa700 above, the trim benches again missing trim_step at
+slow_cold_high, fast_low, fast_slow_passives, sf_hot and fs_cold. The whole call took 13,322 CPU s
+and 63 minutes of wall time on four cores.
+
+| Crossing | Bits | Access (ns) | DL split at SAE, least to most (mV) | Bitline split at SAE, least to most (mV) | Bitline dip (mV) | Cell droop (mV) | Trim off mid (codes) | Supply (uA) | CPU time, both parts |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 128 | 2.758 | 84.8 to 94.9 | 172.2 to 199.1 | 245.8 | 22.1 | 0 | 64.7 | 1694 s |
+| slow_cold_high | 128 | 1.607 | 93.3 to 104.3 | 204.6 to 236.5 | 322.6 | 44.1 | 0 | 79.3 | 1865 s |
+| fast_low | 128 | 1.699 | 70.9 to 79.5 | 155.2 to 179.3 | 294.8 | 61.9 | 0 | 68.6 | 1653 s |
+| slow_fast_passives | 128 | 2.704 | 90.0 to 100.4 | 176.9 to 203.1 | 232.1 | 13.4 | 1 | 64.2 | 1801 s |
+| fast_slow_passives | 128 | 1.208 | 81.8 to 91.7 | 187.4 to 218.0 | 378.2 | 83.1 | 0 | 85.1 | 1697 s |
+| sf_hot | 128 | 2.174 | 75.9 to 85.0 | 148.2 to 171.2 | 262.2 | 44.2 | 0 | 66.1 | 1699 s |
+| fs_cold | 128 | 2.079 | 76.6 to 86.2 | 182.7 to 211.6 | 268.8 | 41.6 | 0 | 65.5 | 1703 s |
+
+Every crossing reads all 128 bits, calibrates in 7 cycles with SAE in each, ends both parts on the
+same codes, and keeps the data-line split between 60 and 200 mV: fast_low has the least (70.9 mV)
+and slow_cold_high the most (104.3 mV). As in the one-part bench, the splits are narrower than
+there, because every read now sees the whole pattern around it. The two passive crossings give the
+figures of the locked corner with the same transistors in the CI run of commit c709fa4 (slow_cold:
+2.704 ns, 90.0 to 100.4 mV; fast_hot: 1.208 ns, 81.8 to 91.7 mV), because the macro uses no
+resistor or capacitor device of the kit. The deepest bitline dip is at fast_slow_passives, as at
+fast_hot (378 mV, with the selected cell's high node 83 mV down), and every read there returned
+its data. Each crossing took 1653 to 1865 CPU s in its two parts, four runs sharing the machine.

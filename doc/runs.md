@@ -177,9 +177,11 @@ read from `ps` while they ran. What each run printed is in `doc/design_review.rs
 ## Corner crossings
 
 `make -j2 crossings` runs the shortest bench of each block at the crossings of
-`benches/crossings.toml`. The last call, `make -j8 -k crossings` at commit 3baa700, ran the snm,
-standby, trim, trim_range and macro benches at all seven crossings in 18,309 CPU s; the figures
-are in `doc/crossings.md`.
+`benches/crossings.toml`. The last call, `make -j4 -k crossings` in a clean clone of commit
+43b1012, ran the snm, standby, trim, trim_range and macro benches, the macro bench in its two
+parts, at all seven crossings in 13,322 CPU s and 63 minutes on four cores (the call at commit
+3baa700, with the one-part macro bench, took 18,309 CPU s); the figures are in
+`doc/crossings.md`.
 
 ## Budgets
 
