@@ -159,6 +159,17 @@ entry names a corner or a sample.
 - **The column's cells as a capacitor stopped an offset sample.** With the 16 cells of column 0
   replaced by their junction load, typical sample 17 stopped on a time step too small, and with
   the cells it ran through, so the offset bench keeps them.
+- **A typical sample calibrated at 85 C stopped.** The temperature drift bench runs the offset
+  bench's deck at typical and 85 C, which no locked corner gives, and sample 1 stopped on a time
+  step too small at 43.6 ns, while the latch resolved the last decision of the first search.
+  Columns 1 to 3 carry only their precharge and the mux's off pass gates, and bl3 and blb3 rose to
+  1.30 V in the high clock phases, so their cells' junction load (6.8 fF a bitline) was tried on
+  them: that sample then ran, but typical sample 3 at 27 C stopped at 99.6 ns in the 200-sample
+  set and 27 samples moved by a step or a bin, so it was withdrawn. `.option rshunt=1e12` (1 pS
+  from every node to ground) let the sample run, and over the other 19 runs of the temperature
+  bench it gave the same figures to the last digit but one residual, 0.15 mV (one search step)
+  apart (runs tdrift_plain and tdrift_sh). The temperature bench keeps it; the offset bench, which
+  ran all 200 samples at the locked corners, is unchanged.
 - **vlnggen built a library named only `.so`.** It takes the name from a `.v` source, so the
   Makefile compiles a copy under that name.
 - **A print went missing and stray files appeared.** Inside `.control`, `>` in a `let` is output
