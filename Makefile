@@ -139,14 +139,14 @@ $(CROSSING_RUNS): crossing/%: netlists rtl generated layout
 # SUPPLY AND TEMPERATURE DRIFT
 # The offset bench's slice calibrated at one end of the supply range and read at the other, and
 # at one supply for reference (bench drift), then calibrated at one end of the temperature range
-# and read at the other (bench temperature), 10 samples each at typical. About 25 CPU minutes,
-# outside CI.
+# and read at the other (bench temperature), 10 samples each at typical, and the nominal trim at
+# the four ends (bench trim) for the model's prediction. About 35 CPU minutes, outside CI.
 DRIFT_CORES ?= 2
 
 drift: netlists rtl generated layout
 	@mkdir -p build
 	/usr/bin/time -f "cpu_seconds = %U %S" -o build/drift.time \
-	  signoff sim benches/drift.toml drift temperature -j $(DRIFT_CORES) --out build/drift > build/drift.log 2>&1; \
+	  signoff sim benches/drift.toml drift temperature trim -j $(DRIFT_CORES) --out build/drift > build/drift.log 2>&1; \
 	  status=$$?; grep '^row ' build/drift.log; cat build/drift.time; exit $$status
 
 # DATASHEET

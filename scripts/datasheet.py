@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from secalis import pattern  # noqa: E402
+from secalis import model, pattern  # noqa: E402
 from secalis.macro import BadData, crossings, level_at, need, read_waves  # noqa: E402
 from secalis.snm import read_snm  # noqa: E402
 
@@ -155,11 +155,35 @@ def table_rows(run, rows):
     return lines
 
 
+def trim_at(folder, condition):
+    """(offset at code 15, step) of the nominal amplifier in V, from the drift run's trim bench."""
+    log = Path(folder) / "spec" / "trim" / f"typical_{condition}" / "run.log"
+    return one_printed(log, "offset15"), one_printed(log, "trim_step_mv") / 1000
+
+
+def drift_line(name, calibrated, read, entries, signed, predicted=None):
+    """A table line: worst and spread of the transistors' residual, and the model's where it has one."""
+    largest = max(entries, key=lambda entry: entry[1])
+    over = sum(entry[1] > 5 for entry in entries)
+    if predicted is None:
+        model = "| | |"
+    else:
+        gap = max(abs(guess - value) for guess, value in zip(predicted, signed))
+        model = f"| {number(max(abs(guess) for guess in predicted))} | {number(gap)} |"
+    return (f"| {name} | {calibrated} | {read} | {len(entries)} | {number(largest[1])} ({largest[0]}) | "
+            f"{number(statistics.mean(signed))} | {number(statistics.stdev(signed))} | {over} {model}")
+
+
+def sample_of(entry):
+    return re.search(r"sample (\d+)", entry[0]).group(1)
+
+
 def drift_rows(folder):
-    """One line per drift row: the worst and the spread of the residual over its samples."""
+    """One line per supply row: the worst and the spread of the residual over its samples, and the
+    model's prediction from the residual at the calibration supply and the trim at both supplies."""
     values = read_values(folder)
-    lines = []
-    for name in DRIFT_ROWS:
+    signed_at, codes_at, lines = {}, {}, []
+    for name in DRIFT_ROWS[2:] + DRIFT_ROWS[:2]:
         entries = values.get(name)
         if not entries:
             raise Missing(f"{folder}/spec/values.csv has no row {name}")
@@ -168,16 +192,20 @@ def drift_rows(folder):
         if not match:
             raise Missing(f"{folder}: row {name} is not at a vdd and vdd_read, but at '{where}'")
         corner, calibrated, read = match.groups()
-        signed = []
+        signed, codes = {}, {}
         for entry in entries:
-            sample = re.search(r"sample (\d+)", entry[0]).group(1)
-            log = Path(folder) / "spec" / "drift" / f"{corner}_vdd_{calibrated}_vdd_read_{read}_sample_{sample}" / "run.log"
-            signed.append(one_printed(log, "residual_mv"))
-        largest = max(entries, key=lambda entry: entry[1])
-        over = sum(entry[1] > 5 for entry in entries)
-        lines.append(f"| {name} | {calibrated} | {read} | {len(entries)} | {number(largest[1])} ({largest[0]}) | "
-                     f"{number(statistics.mean(signed))} | {number(statistics.stdev(signed))} | {over} |")
-    return lines
+            log = Path(folder) / "spec" / "drift" / f"{corner}_vdd_{calibrated}_vdd_read_{read}_sample_{sample_of(entry)}" / "run.log"
+            signed[sample_of(entry)] = one_printed(log, "residual_mv")
+            codes[sample_of(entry)] = one_printed(log, "trim_code")
+        predicted = None
+        if calibrated == read:
+            signed_at[calibrated], codes_at[calibrated] = signed, codes
+        else:
+            trim_cal, trim_read = trim_at(folder, f"vdd_{calibrated}"), trim_at(folder, f"vdd_{read}")
+            predicted = [1000 * model.drift_residual(signed_at[calibrated][k] / 1000, codes_at[calibrated][k], trim_cal, trim_read)
+                         for k in signed]
+        lines.append(drift_line(name, calibrated, read, entries, list(signed.values()), predicted))
+    return lines[2:] + lines[:2]
 
 
 def temperature_rows(folder):
@@ -192,18 +220,18 @@ def temperature_rows(folder):
         if not match:
             raise Missing(f"{folder}: row {name} is not at a temp and temp_read, but at '{entries[0][0]}'")
         corner, calibrated, read = match.groups()
-        if signed_figure == "residual_cal_mv":
-            read = calibrated
-        signed = []
+        signed, predicted = [], []
+        trim_cal, trim_read = trim_at(folder, f"temp_{calibrated}"), trim_at(folder, f"temp_{read}")
         for entry in entries:
-            sample = re.search(r"sample (\d+)", entry[0]).group(1)
             log = (Path(folder) / "spec" / "temperature" /
-                   f"{corner}_temp_{match.group(2)}_temp_read_{match.group(3)}_sample_{sample}" / "command.log")
+                   f"{corner}_temp_{calibrated}_temp_read_{read}_sample_{sample_of(entry)}" / "command.log")
             signed.append(one_printed(log, signed_figure))
-        largest = max(entries, key=lambda entry: entry[1])
-        over = sum(entry[1] > 5 for entry in entries)
-        lines.append(f"| {name} | {calibrated} | {read} | {len(entries)} | {number(largest[1])} ({largest[0]}) | "
-                     f"{number(statistics.mean(signed))} | {number(statistics.stdev(signed))} | {over} |")
+            predicted.append(1000 * model.drift_residual(one_printed(log, "residual_cal_mv") / 1000,
+                                                         one_printed(log, "trim_code"), trim_cal, trim_read))
+        if signed_figure == "residual_cal_mv":
+            lines.append(drift_line(name, calibrated, calibrated, entries, signed))
+        else:
+            lines.append(drift_line(name, calibrated, read, entries, signed, predicted))
     return lines
 
 
@@ -214,12 +242,12 @@ def write_table(run, rows, out, drift=None):
     text += table_rows(run, rows)
     if drift is not None:
         text += ["", f"Supply drift, from the run folder {drift} ({DRIFT_CONFIG}), residual offset in mV:", "",
-                 "| Row | Calibrated at (V) | Read at (V) | Samples | Worst abs (where) | Mean | Sigma | Over 5 mV |",
-                 "|---|---|---|---|---|---|---|---|"]
+                 "| Row | Calibrated at (V) | Read at (V) | Samples | Worst abs (where) | Mean | Sigma | Over 5 mV | Model, worst abs | Model against transistors, largest gap |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
         text += drift_rows(drift)
         text += ["", "Temperature drift, from the same run folder, residual offset in mV:", "",
-                 "| Row | Calibrated at (C) | Read at (C) | Samples | Worst abs (where) | Mean | Sigma | Over 5 mV |",
-                 "|---|---|---|---|---|---|---|---|"]
+                 "| Row | Calibrated at (C) | Read at (C) | Samples | Worst abs (where) | Mean | Sigma | Over 5 mV | Model, worst abs | Model against transistors, largest gap |",
+                 "|---|---|---|---|---|---|---|---|---|---|"]
         text += temperature_rows(drift)
     Path(out).write_text("\n".join(text) + "\n")
 

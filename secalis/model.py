@@ -153,6 +153,23 @@ def residual_half_width(step, dnl):
     return step * (0.5 + dnl)
 
 
+def trim_correction(code, offset_at_15, step):
+    """Input offset that the trim gives at a code, in V: linear through the nominal amplifier's
+    reading at code 15, at step a code."""
+    if not (math.isfinite(code) and 0 <= code <= 31):
+        raise ModelError(f"trim code must lie in 0 to 31, got {code!r}")
+    return offset_at_15 + (code - 15) * _positive("trim step", step)
+
+
+def drift_residual(residual_cal, code, trim_cal, trim_read):
+    """Residual offset after the supply or temperature moves, in V.
+
+    The amplifier's own offset is taken as fixed and only the trim's correction at the calibrated
+    code moves, from trim_cal to trim_read, each (offset at code 15, step) of the nominal amplifier.
+    """
+    return residual_cal + trim_correction(code, *trim_read) - trim_correction(code, *trim_cal)
+
+
 # READ FAILURE
 def _tail(x):
     """P(N(0,1) > x)."""

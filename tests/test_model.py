@@ -185,3 +185,25 @@ def test_trim_deck_loses_column_zero_only():
     assert "./trim_search.so" in body and "$ROOT" not in body
     assert not any(model_bench.COLUMN_ZERO.match(line) for line in body.split("\n"))
     assert "xcell_0_1 bl1 blb1" in body and "xprecharge1 bl1 blb1" in body
+
+
+# DRIFT
+def test_drift_at_code_15_moves_only_by_the_reading_there():
+    assert model.drift_residual(1e-3, 15, (0.4e-3, 2e-3), (0.4e-3, 3e-3)) == pytest.approx(1e-3)
+
+
+def test_drift_grows_with_the_code_distance_and_the_step_change():
+    once = model.drift_residual(0.0, 20, (0.0, 2e-3), (0.0, 3e-3))
+    twice = model.drift_residual(0.0, 25, (0.0, 2e-3), (0.0, 3e-3))
+    assert once == pytest.approx(5 * 1e-3) and twice == pytest.approx(2 * once)
+
+
+def test_drift_below_code_15_has_the_other_sign():
+    assert model.drift_residual(0.0, 10, (0.0, 2e-3), (0.0, 3e-3)) == pytest.approx(-5e-3)
+
+
+@pytest.mark.parametrize("code, step", [(32, 2e-3), (-1, 2e-3), (float("nan"), 2e-3), (20, 0.0), (20, -2e-3)])
+def test_drift_with_a_code_or_step_out_of_range_fails(code, step):
+    with pytest.raises(model.ModelError):
+        model.drift_residual(0.0, code, (0.0, 2e-3), (0.0, step))
+
