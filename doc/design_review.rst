@@ -208,8 +208,12 @@ their schematics.
        crossings`` at commit 3baa700). The drift runs (``make drift``, run drift of the run
        notes, extracted, typical, 10 samples) keep 3 of 10 samples over 5 mV calibrated at
        1.08 V and read at 1.32 V (worst 5.63 mV), and none the other way (worst 3.98 mV). The
-       datasheet asks for a RST_N pulse after a supply move of more than 80 mV.
-     - open; ``make drift``, ``make crossings``; the model not built yet
+       temperature drift runs (same call, commit c8ddbac) keep 1 of 10 over 5 mV calibrated at
+       -20 C and read at 85 C (worst 6.08 mV), and none the other way (worst 2.78 mV). The model's
+       drift_residual, which moves only the trim's correction, comes within 1.63 mV of every
+       sample. The datasheet asks for a RST_N pulse after a supply move of more than 80 mV or a
+       temperature move of more than 40 C.
+     - open; ``make drift`` (supply, temperature and the model's prediction), ``make crossings``
    * - D5
      - The plan described calibration with the precharge on all cycle.
      - minor

@@ -132,42 +132,56 @@ The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (s
 and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
 four bitcell columns (10.4 um).
 
-## Supply drift and recalibration
+## Supply and temperature drift, and recalibration
 
-The trim capacitors are MOS gates, so one trim code is worth more at a higher supply, and a trim
-set at one supply leaves a residual at another. The drift runs calibrate the amplifier at one end
-of the supply range, move the supply by 0.24 V over 7 ns with the clock running, and then search
-the residual offset. The same ten mismatch samples were also calibrated and read at one supply
-for reference.
+The trim capacitors are MOS gates, so one trim code is worth more at a higher supply or
+temperature, and a trim set at one point leaves a residual at another. The supply drift runs
+calibrate the amplifier at one end of the supply range, move the supply by 0.24 V over 7 ns with
+the clock running, and then search the residual offset. ngspice holds one temperature through a
+run, so the temperature drift runs calibrate the amplifier at one end of the temperature range
+and then search its residual at the other in a second run of the same deck, with the same
+mismatch draw and the trim held at the code that the first run ended on
+(`secalis/temperature_drift.py`). The same ten mismatch samples were also calibrated and read at
+one point for reference.
 
-| Calibrated at | Read at | Worst residual | Mean | Sigma | Samples over 5 mV |
-|---|---|---|---|---|---|
-| 1.08 V | 1.32 V | 5.63 mV | 1.49 mV | 3.70 mV | 3 of 10 |
-| 1.32 V | 1.08 V | 3.98 mV | -1.04 mV | 1.93 mV | 0 of 10 |
-| 1.08 V | 1.08 V | 1.43 mV | 0.20 mV | 0.80 mV | 0 of 10 |
-| 1.32 V | 1.32 V | 1.73 mV | -0.39 mV | 0.82 mV | 0 of 10 |
+| Calibrated at | Read at | Worst residual | Mean | Sigma | Samples over 5 mV | Model, worst |
+|---|---|---|---|---|---|---|
+| 1.08 V | 1.32 V | 5.63 mV | 1.49 mV | 3.70 mV | 3 of 10 | 6.09 mV |
+| 1.32 V | 1.08 V | 3.98 mV | -1.04 mV | 1.93 mV | 0 of 10 | 5.34 mV |
+| 1.08 V | 1.08 V | 1.43 mV | 0.20 mV | 0.80 mV | 0 of 10 | |
+| 1.32 V | 1.32 V | 1.73 mV | -0.39 mV | 0.82 mV | 0 of 10 | |
+| -20 C | 85 C | 6.08 mV | -1.10 mV | 2.90 mV | 1 of 10 | 5.16 mV |
+| 85 C | -20 C | 2.78 mV | 0.11 mV | 2.02 mV | 0 of 10 | 2.56 mV |
+| -20 C | -20 C | 2.03 mV | -0.24 mV | 1.03 mV | 0 of 10 | |
+| 85 C | 85 C | 1.88 mV | -0.63 mV | 1.27 mV | 0 of 10 | |
 
-Run drift: `make drift` (benches/drift.toml, benches/drift.sp) at commit 7f73b2f, typical
-process at 27 C, seeds 1 to 10, extracted sense core, 807 CPU s for the 40 runs.
+Run drift: `make drift` (benches/drift.toml: benches/drift.sp, the temperature bench and the trim
+bench) at commit c8ddbac, typical process, the supply rows at 27 C and the temperature rows at
+1.2 V, seeds 1 to 10, extracted sense core, 1833 CPU s for its 64 runs (84 simulations). The temperature bench's
+two runs carry `.option rshunt=1e12`, without which one sample calibrated at 85 C stopped on a
+time step too small (`doc/failures.md`).
 
-The move shifted each sample's residual by up to 5.9 mV, roughly in proportion to the sample's
-trim code's distance from mid code. Taking the shift as proportional to the supply move, and
-leaving room for the worst residual at a fixed supply (2.93 mV at fast_hot in CI), the residual
-stays under 5 mV for a supply move of up to 80 mV. We therefore recommend:
+The model column is the Python model's prediction (`secalis/model.py`, drift_residual): each
+sample's residual at the calibration point, with only the trim's correction at its code moved
+from the nominal amplifier's trim at that point to the one at the read point (trim bench of the
+same run: step 3.12 mV at 1.08 V, 4.70 mV at 1.32 V, 3.55 mV at -20 C and 4.38 mV at 85 C). It
+keeps the amplifier's own offset fixed, and comes within 1.44 mV of each supply sample and 1.63 mV
+of each temperature sample. The rest is the amplifier's own offset moving with the supply or the
+temperature, which the model leaves out.
+
+A supply move of 0.24 V shifted a sample's residual by up to 5.9 mV, and a temperature move of
+105 C by up to 5.1 mV, roughly in proportion to the sample's code's distance from mid code.
+Taking the shift as proportional to the move, and leaving room for the worst residual at a fixed
+point (2.78 mV at fast_hot in the offset bench of the CI run), the residual stays under 5 mV for
+a supply move of up to about 90 mV and a temperature move of up to about 45 C. We therefore
+recommend:
 
 - a RST_N pulse after every power-up,
-- a RST_N pulse once the supply has moved by more than 80 mV from the level at which the macro
-  was last calibrated.
+- a RST_N pulse once the supply has moved by more than 80 mV, or the temperature by more than
+  40 C, from the point at which the macro was last calibrated.
 
-The shift was measured at the two ends of the range only, so the 80 mV rule rests on the shift
-being linear in between. The residual after a temperature change has not been simulated. The trim
-step moves with temperature as well, from 2.42 mV at sf, -20 C (CI run of commit c90d3d9) to
-3.22 mV at sf, 85 C (`make -j8 -k crossings` at commit 3baa700), both at 1.08 V. That is about half
-of the step's move over the supply range at ss, -20 C (2.13 to 3.65 mV), so by the step alone a
-temperature change over the whole range of 105 C shifts the residual by about half as much as a
-0.24 V supply move, about 3 mV, which by the same reckoning leaves room for a change of about
-70 C. That is an estimate, not a run, so until a temperature drift run exists we recommend a
-RST_N pulse after a temperature change of more than 50 C.
+Each shift was measured at the two ends of its range only, at typical process, so both rules rest
+on the shift being linear in between and on the other corners shifting alike.
 
 ## Read-failure probability and model agreement
 

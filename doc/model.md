@@ -64,6 +64,20 @@ INT and INTB held 0.3 V below VDD by 1 H inductors (the integration bias point),
 input and integrated from 1 MHz to 1/(2T) for an integration window T of 100 ps. The bench prints
 this caveat with its figures.
 
+## Drift after calibration
+
+A code c set at one supply or temperature corrects the offset t(c) = t15 + (c - 15) step there,
+linear through the nominal amplifier's reading at code 15. At another point the same code
+corrects t'(c), so drift_residual gives the residual there as
+
+    r' = r + t'(c) - t(c)
+
+with r the residual at the calibration point. It keeps the amplifier's own offset fixed. `make
+drift` runs the trim bench at the four ends of the supply and temperature ranges for t and t',
+and scripts/datasheet.py sets the prediction beside the transistor runs of the same samples: in
+the run of commit c8ddbac it comes within 1.44 mV of every supply sample and 1.63 mV of every
+temperature sample (doc/datasheet.md, Supply and temperature drift). The model is not run in CI.
+
 ## Read failure
 
 A read fails when the data-line split at SAE, s, is smaller than the residual offset plus noise:

@@ -30,6 +30,8 @@ machine, while other runs shared it, so they vary by about 10%.
 | val | both parts of the two-part macro bench at each corner, called directly through `secalis/macro_bench.py` | extracted, 5 corners, nominal | 935 to 1031 s a part |
 | flow | `signoff sim signoff/secalis.toml flow` at commit 0846084 | routed netlist, slow and fast Liberty | 56.8 s |
 | drift | `make drift` (`signoff sim benches/drift.toml drift -j 2`) at commit 7f73b2f | extracted, typical, seeds 1 to 10, calibrated at 1.08 or 1.32 V and read at each | 807 s for 40 runs, about 20 s a run |
+| drift (temperature) | `make drift DRIFT_CORES=6` (`signoff sim benches/drift.toml drift temperature trim -j 6`) at commit c8ddbac | extracted, typical, seeds 1 to 10: the supply runs as above (the same figures), the temperature bench calibrated at -20 or 85 C and read at the other, and the nominal trim at the four ends | 1833 s for 64 runs (84 simulations) |
+| tdrift_plain, tdrift_sh | `signoff sim benches/drift.toml temperature -j 5` without and with `.option rshunt=1e12` | extracted, typical, seeds 1 to 10 | 19 of 20 runs alike to the last digit but one residual 0.15 mV apart; without it, sample 1 calibrated at 85 C stopped |
 | off_all | `signoff sim signoff/secalis.toml offset -j 3` at commit 652595a (the slice's own controller buffers, six decisions before calibration), beside seven other ngspice runs | extracted, 5 corners x 40 samples | 2566 s, 12.8 s a sample |
 | mop_a, mop_b | the typical checkerboard part of the CI run of commit c709fa4, cut to 1 ns and run directly with ngspice, without and with `noopiter` | extracted, typical, nominal | 49.1 s and 39.2 s; operating point and every saved point the same to the last digit |
 | flow_sync | `make -s flow` at commit c51b074 (reset synchroniser) | routed netlist, slow and fast Liberty | 58.8 s |
