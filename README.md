@@ -115,7 +115,8 @@ of the reset (deliberate test bugs in `tests/cases/reset/`).
 design at the slow and fast corners (`doc/controller.md`). The model bench (`signoff sim
 signoff/secalis.toml model`) fits the Python model of the read path to block runs at a corner and
 compares it with a transistor read (`doc/model.md`). Outside CI, `make drift` calibrates mismatch
-samples at one supply and reads them at the other, and `make datasheet RUN=... DRIFT=...` writes the
+samples at one end of the supply or temperature range and reads them at the other, beside the
+model's prediction, and `make datasheet RUN=... DRIFT=...` writes the
 datasheet's table and plots (`doc/datasheet.md`) from a finished sign-off run and drift run;
 it needs matplotlib.
 
