@@ -57,8 +57,8 @@ the SNM, as the row asks.
 | Bitline dip after SAE, and the selected cell's high node | | 310 mV, 53 mV | 378 mV, 83 mV (fast_hot) | extracted sense core | nominal | printed |
 | Calibration cycles without SAE (project row) | 0 | 0 | 0 | extracted sense core | nominal | met |
 | Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold) | extracted sense core | nominal | met |
-| Residual offset after calibration | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted sense core | 40 a corner | met |
-| Offset before trim, standard deviation (project row) | at most 8 mV | 7.78 mV | 8.49 mV (fast_hot) | extracted sense core | 40 a corner | missed at fast_hot, pending |
+| Residual offset after calibration | at most 5 mV | 2.03 mV | 2.78 mV (fast_hot) | extracted sense core | 40 a corner | met |
+| Offset before trim, standard deviation (project row) | at most 8 mV | 8.24 mV | 8.68 mV (slow_cold) | extracted sense core | 40 a corner | missed at every corner, pending |
 | Trim range, +/-30 mV injected (project row) | at most 5 mV left | 1.41 mV | 1.41 mV (typical) | extracted sense amplifier | nominal | met |
 | Trim step (project row) | 2.0 to 3.0 mV | 3.91 mV | 2.13 mV (slow_cold), 5.79 mV (fast_hot) | extracted sense amplifier | nominal | missed, pending |
 | Trim DNL (project row) | at most 0.25 step | 0.022 | 0.089 (slow_cold) | extracted sense amplifier | nominal | met |
@@ -66,19 +66,22 @@ the SNM, as the row asks.
 | Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | schematic array | nominal | met |
 | Controller testbench failures | 0 | 0 | | RTL | | met |
 | Controller outputs unknown from the first reset on | 0 | 0 of 88,572 bit samples | | RTL | | met; the polarity fault is caught by the logic bench |
-| Controller through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast with 5% derate | 0 violations, no negative slack | | 0; setup 2.83 and 3.40 ns, hold 0.363 and 0.125 ns (slow, fast) | routed netlist | | met |
+| Controller through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast with 5% derate | 0 violations, no negative slack | | 0; setup 3.26 and 3.59 ns, hold 0.365 and 0.126 ns (slow, fast) | routed netlist | | met |
 | column_mux and sense_amp: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the trim bit 4 fault is caught by lvs |
 | Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
-All rows come from the whole CI run of commit c709fa4 (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 9ec59ce (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
 means the drawn column_mux and sense_amp extracted by Magic with every other block from its
 schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
-fault is a listed miss; the equalizer and controller faults were caught. The datasheet
-(`doc/datasheet.md`) is generated from the same run.
+fault is a listed miss; the equalizer and controller faults were caught. The offset bench draws
+its mismatch samples anew since its unused controller buffers went (commit 652595a): the spread
+before trim came out 8.24 to 8.68 mV, against 7.78 to 8.49 mV in the earlier draw
+(`doc/sense_amp.md`, Offset bench cost). The datasheet (`doc/datasheet.md`) is generated from
+the same run and the drift run.
 
 Every figure still missed is listed in
 `signoff/pending`, which CI prints. The design review (`doc/design_review.rst`) gives each

@@ -7,7 +7,7 @@ amplifier trims its own offset with a 5-bit capacitive trim, which a small contr
 power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
 come from transistor-level benches.
 
-Unless a caption says otherwise, figures come from the whole CI run of commit c709fa4 (`signoff
+Unless a caption says otherwise, figures come from the whole CI run of commit 9ec59ce (`signoff
 run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
 that the drawn column_mux and sense_amp are simulated from their Magic extraction and every other
 block from its schematic.
@@ -91,15 +91,15 @@ by `scripts/datasheet.py` (`make datasheet`). The main figures from it:
 | Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted |
 | Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 73.3 uA | | extracted |
 | Array standby current | at most 0.5 uA at fast_hot | | 0.397 uA (fast_hot) | schematic |
-| Residual offset after calibration, worst of 40 samples | at most 5 mV | 1.88 mV | 2.93 mV (fast_hot) | extracted |
+| Residual offset after calibration, worst of 40 samples | at most 5 mV | 2.03 mV | 2.78 mV (fast_hot) | extracted |
 | Read SNM at 1.08 V, mean minus 3 sigma of 40 samples | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic |
 | Data-line split at SAE, least | at least 60 mV | 81.8 mV | 76.9 mV (fs_hot) | extracted |
 | Data-line split at SAE, most | at most 200 mV | 91.5 mV | 100.4 mV (slow_cold) | extracted |
 | Model against transistors, bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | model |
 
 Two project rows are missed and stand on the pending list. The trim step is 2.13 to 5.79 mV over
-the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.49 mV at fast_hot against
-8 mV. Neither moves the residual offset past its limit at a fixed supply.
+the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.24 to 8.68 mV over the
+corners (slow_cold the largest) against 8 mV. Neither moves the residual offset past its limit at a fixed supply.
 
 ## Plots
 
@@ -108,25 +108,26 @@ the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.49 mV a
 Split of the selected bitline pair and of the data lines (bit 0) against time through the first
 read after calibration, at typical (solid) and slow_cold (dashed). Grey lines mark SAE, where the
 bitline pair carries 185 and 177 mV and the data lines 84 and 91 mV. Macro
-bench of the CI run of commit c709fa4 (its checkerboard part, the read of row 14 that comes before
+bench of the CI run of commit 9ec59ce (its checkerboard part, the read of row 14 that comes before
 the checked reads), extracted sense core, nominal. The model's curve is not drawn: the model bench
 computes its split for its own one-column read (`doc/model.md`), not for this read.
 
 ![Offset](datasheet_offset.png)
 
 Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
-of the five corners. Offset bench of the CI run of commit c709fa4, extracted sense core. The red
+of the five corners. Offset bench of the CI run of commit 9ec59ce, extracted sense core. Before
+calibration the search reads the offset to the centre of a bin of 1.2 mV, after it to 0.15 mV. The red
 lines are the 5 mV limit on the residual.
 
 ![Read butterfly](datasheet_snm.png)
 
 Read butterfly of the bitcell at typical and 1.08 V, mismatch sample 1, with its SNM. Snm bench
-of the CI run of commit c709fa4, schematic bitcell.
+of the CI run of commit 9ec59ce, schematic bitcell.
 
 ![Read access](datasheet_access.png)
 
 Read access at the five corners, the longest over the checked reads. Macro bench of the CI run
-of commit c709fa4, extracted sense core, nominal. The limit applies at slow_cold.
+of commit 9ec59ce, extracted sense core, nominal. The limit applies at slow_cold.
 
 The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (sense amplifier)
 and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
@@ -187,7 +188,7 @@ on the shift being linear in between and on the other corners shifting alike.
 
 The Python model of the read path (`doc/model.md`) takes its parameters from block runs of the
 model bench at each corner and compares its split of the selected bitline pair at SAE with a
-transistor read of one column with the replica. In the CI run of commit c709fa4 it agreed within
+transistor read of one column with the replica. In the CI run of commit 9ec59ce it agreed within
 0.79% at typical and 1.59% at worst (fs_hot), against 10%. It predicts a read-failure probability
 of 9.3e-217 at slow_cold, from the data-line split at SAE against the residual offset, uniform over
 one trim step, and the amplifier's noise. The noise is an estimate from an ngspice .noise run at
@@ -200,4 +201,4 @@ larger than the transistors', so the probability is optimistic by that margin.
 `make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
 datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
 It fails when an input is missing. The table and plots in this folder come from the CI run of
-commit c709fa4.
+commit 9ec59ce.

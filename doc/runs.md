@@ -38,13 +38,34 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
-`CI=true bash .ci/run`, under `/usr/bin/time -v`, in a clean clone of commit c709fa4 beside the project
-(`git clone . ../ci-clean`), on eight cores: 13,813 CPU s of user time and 83 s of system
-time (13,896 CPU s, 232 CPU minutes), 36:03.10 of wall time, exit 0. Commit c709fa4 differs
-from 231bfd7 below only in documents and in the command benches' shared code
-(`secalis/command.py`), and it gave the same figures. Its macro parts took 760 to 900 s each. The
-CPU time of a whole run varies by about 5% between runs on this machine (243 and 232 minutes for
-the same figures), so the margin under 240 minutes is small.
+`CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder, in a clean
+clone of commit 9ec59ce beside the project (`git clone . ../ci-clean`), on eight cores with
+nothing else running: 14,063 CPU s of user time and 90 s of system time (14,154 CPU s, 236 CPU
+minutes), 38:51 of wall time, exit 0. From the run folders, each a single-threaded run:
+
+| Part of the run | CPU time |
+|---|---|
+| macro bench, ten parts (two at each corner) | 8955 s, 834 to 948 s a part, 1716 to 1854 s a corner |
+| offset bench, 200 samples | 2719 s, 13.6 s a sample |
+| trim bench, five corners | 637 s |
+| model bench, five corners | about 640 s, 128 s a corner, and about as much again in the equalizer fault |
+| trim_range, snm, standby, flow, logic and reset benches | about 300 s |
+
+It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro (spec 22 of 24
+items, the two misses pending; faults 2 of 3, the cell beta-ratio fault a listed miss), with `make
+rules` clean and 180 Python tests passed. Against the run of commit c709fa4 below, every figure of
+the macro, trim, model, snm and standby benches came out the same. The offset bench's figures are
+those of run off_all (its new draw), and the flow's those of run flow_sync (the reset
+synchroniser). The offset bench took 746 CPU s less than in the run of commit 231bfd7, but the
+macro parts took 5% more than in the run of commit c709fa4 (760 to 900 s a part there), so the
+whole run took about as long as that one. The margin under 240 minutes stays small: the CPU time
+of the same figures has varied by about 5% between runs on this machine.
+
+The run of commit c709fa4:
+
+`CI=true bash .ci/run`, under `/usr/bin/time -v`, in a clean clone of commit c709fa4 beside the
+project, on eight cores: 13,813 CPU s of user time and 83 s of system time (13,896 CPU s, 232 CPU
+minutes), 36:03.10 of wall time, exit 0. Its macro parts took 760 to 900 s each.
 
 The run of commit 231bfd7:
 
@@ -189,10 +210,10 @@ parts, at all seven crossings in 13,322 CPU s and 63 minutes on four cores (the 
 
 The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
 simulation may take more than 20 CPU minutes. The 20-minute limit is met: the macro bench runs in
-two simulations a corner of 819 to 892 CPU s each. Both budgets are missed: a macro corner takes
-27 to 30 CPU minutes and an offset sample 17.3 s, while the whole CI of commit c709fa4 took 232 CPU minutes, within its 240 (243 in the run of
-commit 231bfd7). A
-400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360 equations (3079 PSP
-devices) with 3.8 Newton iterations a time point, 91% of its time in the loads, so only fewer
-time points or iterations would help, and every setting that gave them stopped some run
-(`doc/failures.md`). Both budgets stand in `signoff/pending`.
+two simulations a corner of 834 to 948 CPU s each in the CI run of commit 9ec59ce. The offset
+budget is met there: 13.6 s a sample, with the slice's own controller buffers and six decisions
+before calibration (run off_all: 12.8 s). The macro budget is missed: a corner takes 28.6 to 30.9
+CPU minutes. A 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360
+equations (3079 PSP devices) with 3.8 Newton iterations a time point, 91% of its time in the
+loads, so only fewer time points or iterations would help, and every setting that gave them
+stopped some run (`doc/failures.md`). That budget stands in `signoff/pending`.
