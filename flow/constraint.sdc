@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 
 # PORTS
 # Decisions count from the rising edge, where SAE fires. Trims must settle before the next
-# rising edge.
+# rising edge. rst_n takes the same drive, and its paths are false (RESET below).
 set inputs [get_ports {decision[*] rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -max [expr 0.3 * $period] -clock cal_clk $inputs

@@ -3,7 +3,7 @@
 module trim_calibrator #(
   parameter int AMPS = 4,
   parameter int BITS = 5,
-  parameter int SYNC = 2,     // reset synchroniser stages
+  parameter int SYNC = 2,     // reset synchroniser stages, at least 2
   parameter int SETTLE = 0    // further cycles with CAL high before the first decision
 ) (
   input  logic                 cal_clk,   // CLK gated by cal, acts on its falling edge

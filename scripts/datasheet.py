@@ -21,6 +21,8 @@ CORNERS = ["typical", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
 SPLIT_CORNERS = ["typical", "slow_cold"]
 SNM_FOLDERS = ["typical_vdd_1.08_sample_1", "typical_sample_1", "typical"]
 DRIFT_ROWS = ["drift_up", "drift_down", "steady_low", "steady_high"]
+# Supply rows with a move, and the row of the same samples calibrated and read at their calibration supply
+DRIFT_REFERENCES = {"drift_up": "steady_low", "drift_down": "steady_high"}
 # Temperature rows: (row, signed figure in the command's log)
 TEMPERATURE_ROWS = [("temperature_up", "residual_mv"), ("temperature_down", "residual_mv"),
                     ("steady_cold", "residual_cal_mv"), ("steady_hot", "residual_cal_mv")]
@@ -166,72 +168,72 @@ def drift_line(name, calibrated, read, entries, signed, predicted=None):
     largest = max(entries, key=lambda entry: entry[1])
     over = sum(entry[1] > 5 for entry in entries)
     if predicted is None:
-        model = "| | |"
+        model_cells = "| | |"
     else:
         gap = max(abs(guess - value) for guess, value in zip(predicted, signed))
-        model = f"| {number(max(abs(guess) for guess in predicted))} | {number(gap)} |"
+        model_cells = f"| {number(max(abs(guess) for guess in predicted))} | {number(gap)} |"
     return (f"| {name} | {calibrated} | {read} | {len(entries)} | {number(largest[1])} ({largest[0]}) | "
-            f"{number(statistics.mean(signed))} | {number(statistics.stdev(signed))} | {over} {model}")
+            f"{number(statistics.mean(signed))} | {number(statistics.stdev(signed))} | {over} {model_cells}")
 
 
-def sample_of(entry):
-    return re.search(r"sample (\d+)", entry[0]).group(1)
+# Bench of the drift run: (swept quantity, log of a run)
+DRIFT_BENCHES = {"drift": ("vdd", "run.log"), "temperature": ("temp", "command.log")}
+
+
+def row_logs(folder, values, name, bench):
+    """A drift row's entries, calibration and read points, and {sample: log} in the entries' order."""
+    quantity, log_name = DRIFT_BENCHES[bench]
+    entries = values.get(name)
+    if not entries:
+        raise Missing(f"{folder}/spec/values.csv has no row {name}")
+    match = re.match(rf"(\w+) {quantity}=(-?[\d.]+) {quantity}_read=(-?[\d.]+)", entries[0][0])
+    if not match:
+        raise Missing(f"{folder}: row {name} is not at a {quantity} and {quantity}_read, but at '{entries[0][0]}'")
+    corner, calibrated, read = match.groups()
+    logs = {}
+    for entry in entries:
+        sample = re.search(r"sample (\d+)", entry[0]).group(1)
+        logs[sample] = (Path(folder) / "spec" / bench /
+                        f"{corner}_{quantity}_{calibrated}_{quantity}_read_{read}_sample_{sample}" / log_name)
+    return entries, calibrated, read, logs
+
+
+def predicted_mv(residual_cal_mv, code, trim_cal, trim_read):
+    return 1000 * model.drift_residual(residual_cal_mv / 1000, code, trim_cal, trim_read)
 
 
 def drift_rows(folder):
-    """One line per supply row: the worst and the spread of the residual over its samples, and the
-    model's prediction from the residual at the calibration supply and the trim at both supplies."""
+    """One line per supply row: the worst and the spread of the residual over its samples, and for a
+    move the model's prediction from the same sample's residual at the calibration supply."""
     values = read_values(folder)
-    signed_at, codes_at, lines = {}, {}, []
-    for name in DRIFT_ROWS[2:] + DRIFT_ROWS[:2]:
-        entries = values.get(name)
-        if not entries:
-            raise Missing(f"{folder}/spec/values.csv has no row {name}")
-        where = entries[0][0]
-        match = re.match(r"(\w+) vdd=([\d.]+) vdd_read=([\d.]+)", where)
-        if not match:
-            raise Missing(f"{folder}: row {name} is not at a vdd and vdd_read, but at '{where}'")
-        corner, calibrated, read = match.groups()
-        signed, codes = {}, {}
-        for entry in entries:
-            log = Path(folder) / "spec" / "drift" / f"{corner}_vdd_{calibrated}_vdd_read_{read}_sample_{sample_of(entry)}" / "run.log"
-            signed[sample_of(entry)] = one_printed(log, "residual_mv")
-            codes[sample_of(entry)] = one_printed(log, "trim_code")
+    lines = []
+    for name in DRIFT_ROWS:
+        entries, calibrated, read, logs = row_logs(folder, values, name, "drift")
+        signed = [one_printed(log, "residual_mv") for log in logs.values()]
         predicted = None
-        if calibrated == read:
-            signed_at[calibrated], codes_at[calibrated] = signed, codes
-        else:
-            trim_cal, trim_read = trim_at(folder, f"vdd_{calibrated}"), trim_at(folder, f"vdd_{read}")
-            predicted = [1000 * model.drift_residual(signed_at[calibrated][k] / 1000, codes_at[calibrated][k], trim_cal, trim_read)
-                         for k in signed]
-        lines.append(drift_line(name, calibrated, read, entries, list(signed.values()), predicted))
-    return lines[2:] + lines[:2]
+        if name in DRIFT_REFERENCES:
+            _, _, _, reference = row_logs(folder, values, DRIFT_REFERENCES[name], "drift")
+            trims = trim_at(folder, f"vdd_{calibrated}"), trim_at(folder, f"vdd_{read}")
+            predicted = [predicted_mv(one_printed(reference[sample], "residual_mv"), one_printed(log, "trim_code"), *trims)
+                         for sample, log in logs.items()]
+        lines.append(drift_line(name, calibrated, read, entries, signed, predicted))
+    return lines
 
 
 def temperature_rows(folder):
-    """One line per temperature row, as drift_rows, from the temperature bench's command logs."""
+    """As drift_rows for the temperature rows, whose runs print the residual at both points."""
     values = read_values(folder)
     lines = []
     for name, signed_figure in TEMPERATURE_ROWS:
-        entries = values.get(name)
-        if not entries:
-            raise Missing(f"{folder}/spec/values.csv has no row {name}")
-        match = re.match(r"(\w+) temp=(-?[\d.]+) temp_read=(-?[\d.]+)", entries[0][0])
-        if not match:
-            raise Missing(f"{folder}: row {name} is not at a temp and temp_read, but at '{entries[0][0]}'")
-        corner, calibrated, read = match.groups()
-        signed, predicted = [], []
-        trim_cal, trim_read = trim_at(folder, f"temp_{calibrated}"), trim_at(folder, f"temp_{read}")
-        for entry in entries:
-            log = (Path(folder) / "spec" / "temperature" /
-                   f"{corner}_temp_{calibrated}_temp_read_{read}_sample_{sample_of(entry)}" / "command.log")
-            signed.append(one_printed(log, signed_figure))
-            predicted.append(1000 * model.drift_residual(one_printed(log, "residual_cal_mv") / 1000,
-                                                         one_printed(log, "trim_code"), trim_cal, trim_read))
+        entries, calibrated, read, logs = row_logs(folder, values, name, "temperature")
+        signed = [one_printed(log, signed_figure) for log in logs.values()]
         if signed_figure == "residual_cal_mv":
             lines.append(drift_line(name, calibrated, calibrated, entries, signed))
-        else:
-            lines.append(drift_line(name, calibrated, read, entries, signed, predicted))
+            continue
+        trims = trim_at(folder, f"temp_{calibrated}"), trim_at(folder, f"temp_{read}")
+        predicted = [predicted_mv(one_printed(log, "residual_cal_mv"), one_printed(log, "trim_code"), *trims)
+                     for log in logs.values()]
+        lines.append(drift_line(name, calibrated, read, entries, signed, predicted))
     return lines
 
 

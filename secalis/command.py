@@ -1,9 +1,15 @@
-"""What the command benches share: signoff's inputs, one ngspice run in its folder, the printed figures."""
+"""What the command benches share: signoff's inputs, their decks and links, one ngspice run in its
+folder, the figures that a run printed and the ones that a bench prints."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CALIBRATOR = ROOT / "design" / "calibrator.spice"
+CONTROLLER = ROOT / "build" / "rtl" / "trim_calibrator.vvp"
+CONTROLLER_PATH = "$ROOT/build/rtl/trim_calibrator.vvp"
 
 # What ngspice writes when a run goes wrong; any of these fails the run
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error|"
@@ -25,6 +31,34 @@ def signoff_inputs():
     return folder, header, netlist, vdd
 
 
+def deck(body, header, netlist, extra=()):
+    """A deck's text with signoff's header and cells, and any extra lines, after its title."""
+    title, *rest = body.split("\n")
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *extra, *rest])
+
+
+def link(folder, name, target):
+    """folder/name as a link to target, in place of what was there."""
+    path = folder / name
+    path.unlink(missing_ok=True)
+    path.symlink_to(target)
+    return path
+
+
+def controller_in(folder, controller=CONTROLLER):
+    """design/calibrator.spice in folder, with a compiled controller linked beside it.
+
+    ngspice lowers the case of a path in sim_args, so the controller is read through a link.
+    """
+    if not Path(controller).is_file():
+        raise RunFailed(f"no compiled controller {controller}; run make rtl")
+    text = CALIBRATOR.read_text()
+    if text.count(CONTROLLER_PATH) != 1:
+        raise RunFailed(f"{CALIBRATOR} does not name the controller as {CONTROLLER_PATH} once")
+    link(folder, "trim_calibrator.vvp", controller)
+    (folder / "calibrator.spice").write_text(text.replace(CONTROLLER_PATH, "./trim_calibrator.vvp"))
+
+
 def ngspice(name, folder):
     """Run folder/run.sp on one ngspice, its output in folder/run.log, and return that log."""
     with open(folder / "run.log", "w") as log:
@@ -34,6 +68,17 @@ def ngspice(name, folder):
         what = f"exit code {done.returncode}" if done.returncode else found[0].strip()
         raise RunFailed(f"{name}: ngspice: {what}; see {folder / 'run.log'}")
     return text
+
+
+def printed(text, name, where):
+    """The value that ngspice printed once as 'name = value'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise RunFailed(f"{where}: {name} printed {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunFailed(f"{where}: {name} = {found[0]!r} is not a number") from None
 
 
 def print_figures(found):

@@ -15,9 +15,6 @@ from . import command, macro, pattern
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "macro.sp"
 LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice"]
-CALIBRATOR = ROOT / "design" / "calibrator.spice"
-CONTROLLER = ROOT / "build" / "rtl" / "trim_calibrator.vvp"
-CONTROLLER_PATH = "$ROOT/build/rtl/trim_calibrator.vvp"
 
 PartFailed = command.RunFailed
 
@@ -30,25 +27,9 @@ def deck(part, header, netlist):
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
 
 
-def calibrator():
-    """design/calibrator.spice with the controller read through a link in the part's folder.
-
-    ngspice lowers the case of a path in sim_args, so the compiled controller is linked in.
-    """
-    text = CALIBRATOR.read_text()
-    if text.count(CONTROLLER_PATH) != 1:
-        raise PartFailed(f"{CALIBRATOR} does not name the controller as {CONTROLLER_PATH} once")
-    return text.replace(CONTROLLER_PATH, "./trim_calibrator.vvp")
-
-
 def run_part(part, folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
-    if not CONTROLLER.is_file():
-        raise PartFailed(f"no compiled controller {CONTROLLER}; run make rtl")
-    link = folder / "trim_calibrator.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(CONTROLLER)
-    (folder / "calibrator.spice").write_text(calibrator())
+    command.controller_in(folder)
     (folder / macro.DATA_FILE).unlink(missing_ok=True)
     (folder / "run.sp").write_text(deck(part, header, netlist))
     command.ngspice(f"part {part}", folder)

@@ -29,27 +29,11 @@ BenchFailed = command.RunFailed
 
 
 # RUNS
-def deck(body, header, netlist, extra=()):
-    title, *rest = body.split("\n")
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *extra, *rest])
-
-
 def run(name, body, folder, header, netlist, extra=()):
     """Run one deck in its own folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(body, header, netlist, extra))
+    (folder / "run.sp").write_text(command.deck(body, header, netlist, extra))
     return command.ngspice(name, folder)
-
-
-def printed(text, name, where):
-    """The last value that ngspice printed as 'name = value'."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchFailed(f"{where}: no {name} in the log")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchFailed(f"{where}: {name} = {found[-1]!r} is not a number") from None
 
 
 def trim_body():
@@ -169,22 +153,20 @@ def main():
         (folder / "blocks" / "blocks.dat").unlink(missing_ok=True)
         text = run("blocks", (BENCHES / "model_blocks.sp").read_text(), folder / "blocks", header, netlist,
                    [f".param iload={LOAD_CURRENT}"])
-        block = blocks(macro.read_waves(folder / "blocks" / "blocks.dat"), vdd, printed(text, "pass_current", "blocks"))
+        block = blocks(macro.read_waves(folder / "blocks" / "blocks.dat"), vdd, command.printed(text, "pass_current", "blocks"))
 
         text = run("noise", (BENCHES / "model_noise.sp").read_text(), folder / "noise", header, netlist,
                    [f".param noise_top={1 / (2 * NOISE_WINDOW)}"])
-        noise = {name: printed(text, key, "noise") for name, key in
+        noise = {name: command.printed(text, key, "noise") for name, key in
                  (("inoise_total", "inoise_total"), ("gm", "@n.xprobe.nsg13_lv_nmos[gm]"),
                   ("ids", "@n.xprobe.nsg13_lv_nmos[ids]"), ("vth", "@n.xprobe.nsg13_lv_nmos[vth]"))}
 
         if not TRIM_SEARCH.is_file():
             raise BenchFailed(f"no compiled search {TRIM_SEARCH}; run make rtl")
         (folder / "trim").mkdir(parents=True, exist_ok=True)
-        link = folder / "trim" / "trim_search.so"
-        link.unlink(missing_ok=True)
-        link.symlink_to(TRIM_SEARCH)
+        command.link(folder / "trim", "trim_search.so", TRIM_SEARCH)
         text = run("trim", trim_body(), folder / "trim", header, netlist)
-        trim = {name: printed(text, name, "trim") for name in ("trim_step_mv", "trim_dnl")}
+        trim = {name: command.printed(text, name, "trim") for name in ("trim_step_mv", "trim_dnl")}
 
         # Transistor read
         (folder / "read" / "read.dat").unlink(missing_ok=True)

@@ -21,9 +21,8 @@ import sys
 from pathlib import Path
 
 from secalis import command
-from secalis.macro_bench import CONTROLLER, calibrator
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = command.ROOT
 DECK = ROOT / "benches" / "offset.sp"
 HOLD = ROOT / "benches" / "trim_hold.sv"
 SEARCH = ROOT / "build" / "rtl" / "offset_search.so"
@@ -38,15 +37,14 @@ RunFailed = command.RunFailed
 
 
 def deck_text(header, netlist):
-    """benches/offset.sp with signoff's header and cells, the calibrator and the search read from
-    the run folder."""
-    title, *rest = DECK.read_text().split("\n")
-    body = "\n".join(rest)
+    """benches/offset.sp with signoff's header and cells and the shunt, the calibrator and the
+    search read from the run folder."""
+    body = DECK.read_text()
     for old, new in ((CALIBRATOR_INCLUDE, ".include calibrator.spice"), (SEARCH_PATH, "./offset_search.so")):
         if body.count(old) != 1:
             raise RunFailed(f"{DECK} does not hold '{old}' once")
         body = body.replace(old, new)
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', SHUNT, body])
+    return command.deck(body, header, netlist, [SHUNT])
 
 
 def at_temperature(header_text, temperature):
@@ -56,28 +54,11 @@ def at_temperature(header_text, temperature):
     return TEMPERATURE.sub(f".temp {temperature:g}", header_text)
 
 
-def printed(text, name, where):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise RunFailed(f"{where}: {name} printed {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise RunFailed(f"{where}: {name} = {found[0]} is not a number") from None
-
-
-def link(folder, name, target):
-    path = folder / name
-    path.unlink(missing_ok=True)
-    path.symlink_to(target)
-
-
 def run(folder, header, netlist, controller):
-    """One run of the offset deck in folder, with controller as its compiled controller."""
+    """One run of the offset deck in folder, with controller as its compiled controller; its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    link(folder, "trim_calibrator.vvp", controller)
-    link(folder, "offset_search.so", SEARCH)
-    (folder / "calibrator.spice").write_text(calibrator())
+    command.controller_in(folder, controller)
+    command.link(folder, "offset_search.so", SEARCH)
     (folder / "run.sp").write_text(deck_text(header, netlist))
     return command.ngspice(folder.name, folder)
 
@@ -89,13 +70,12 @@ def main():
             temperature_read = float(os.environ["SIGNOFF_TEMP_READ"])
         except (KeyError, ValueError) as error:
             raise RunFailed(f"needs SIGNOFF_TEMP_READ ({error})") from None
-        for needed in (CONTROLLER, SEARCH):
-            if not needed.is_file():
-                raise RunFailed(f"no {needed}; run make rtl")
+        if not SEARCH.is_file():
+            raise RunFailed(f"no {SEARCH}; run make rtl")
 
-        calibrated = run(folder / "calibrated", header, netlist, CONTROLLER)
-        code = printed(calibrated, "trim_code", "calibrated")
-        residual_cal = printed(calibrated, "residual_mv", "calibrated")
+        calibrated = run(folder / "calibrated", header, netlist, command.CONTROLLER)
+        code = command.printed(calibrated, "trim_code", "calibrated")
+        residual_cal = command.printed(calibrated, "residual_mv", "calibrated")
         if code != int(code) or not 0 <= code <= 31:
             raise RunFailed(f"calibrated: trim code {code} is not one of 0 to 31")
 
@@ -108,8 +88,9 @@ def main():
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             raise RunFailed(f"iverilog: {compiled.stderr.strip()}")
-        residual = printed(run(read, header_read, netlist, hold), "residual_mv", "read")
-        if printed((read / "run.log").read_text(), "trim_code", "read") != code:
+        held = run(read, header_read, netlist, hold)
+        residual = command.printed(held, "residual_mv", "read")
+        if command.printed(held, "trim_code", "read") != code:
             raise RunFailed("read: the slice's trim code is not the one held")
     except RunFailed as error:
         sys.exit(f"temperature drift: {error}")

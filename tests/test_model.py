@@ -141,14 +141,6 @@ def test_bad_split_inputs_raise():
         model.residual_half_width(0.0, 0.1)
 
 
-def test_printed_figure_missing_or_garbled_fails():
-    assert model_bench.printed("pass_current = 3.2e-06\n", "pass_current", "blocks") == pytest.approx(3.2e-6)
-    with pytest.raises(model_bench.BenchFailed):
-        model_bench.printed("nothing here\n", "pass_current", "blocks")
-    with pytest.raises(model_bench.BenchFailed):
-        model_bench.printed("pass_current = nan(x)\n", "pass_current", "blocks")
-
-
 def test_capacitance_from_a_known_fall():
     time = np.linspace(0, 5e-9, 5001)
     voltage = VDD - np.clip(time - 1e-9, 0, None) * model_bench.LOAD_CURRENT / 15e-15

@@ -29,19 +29,6 @@ def test_header_with_two_temperatures_fails():
         temperature_drift.at_temperature(HEADER + ".temp 27\n", 85.0)
 
 
-# PRINTED FIGURES
-def test_printed_figure_is_read():
-    assert temperature_drift.printed("trim_code = 1.3e+01\nresidual_mv = -1.575\n", "residual_mv", "x") == -1.575
-
-
-@pytest.mark.parametrize("log", ["offset search out of range or calibration unfinished\n",
-                                 "residual_mv = 1\nresidual_mv = 2\n",
-                                 "residual_mv = nan-ish\n"])
-def test_missing_doubled_or_garbled_figure_fails(log):
-    with pytest.raises(RunFailed):
-        temperature_drift.printed(log, "residual_mv", "x")
-
-
 # DECK
 def test_deck_reads_calibrator_and_search_from_the_run_folder(tmp_path):
     text = temperature_drift.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice")

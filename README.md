@@ -79,7 +79,8 @@ means the drawn column_mux and sense_amp extracted by Magic with every other blo
 schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
 fault is a listed miss; the equalizer and controller faults were caught. The offset bench draws
 its mismatch samples anew since its unused controller buffers went (commit 652595a): the spread
-before trim came out 8.24 to 8.68 mV, against 7.78 to 8.49 mV in the earlier draw
+before trim came out 8.24 to 8.68 mV in the CI run of commit 9ec59ce (extracted sense core),
+against 7.78 to 8.49 mV in the earlier draw (CI run of commit c709fa4)
 (`doc/sense_amp.md`, Offset bench cost). The datasheet (`doc/datasheet.md`) is generated from
 the same run and the drift run.
 

@@ -168,8 +168,11 @@ entry names a corner or a sample.
   set and 27 samples moved by a step or a bin, so it was withdrawn. `.option rshunt=1e12` (1 pS
   from every node to ground) let the sample run, and over the other 19 runs of the temperature
   bench it gave the same figures to the last digit but one residual, 0.15 mV (one search step)
-  apart (runs tdrift_plain and tdrift_sh). The temperature bench keeps it; the offset bench, which
+  apart (runs tdrift_plain and tdrift_sh, extracted sense core, typical). The temperature bench keeps it; the offset bench, which
   ran all 200 samples at the locked corners, is unchanged.
+- **Verilator stopped the shorter search's build.** `1'b1 << FIRST_BOTTOM` compared with the
+  10-bit test bit raised WIDTHEXPAND, which vlnggen treats as an error, so no library was built.
+  The last bit of the first search is now a localparam of the search's own width.
 - **vlnggen built a library named only `.so`.** It takes the name from a `.v` source, so the
   Makefile compiles a copy under that name.
 - **A print went missing and stray files appeared.** Inside `.control`, `>` in a `let` is output
