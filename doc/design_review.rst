@@ -144,11 +144,11 @@ their schematics.
        3e-4 and 5e-4, stopped some part where a write flips its cell. Offset bench: shorter
        searches and no DOUT load, 17 to 19 s a sample against 20.6 s; then the slice's own
        controller buffers in place of all 22 and six decisions before calibration in place of
-       nine, 13.6 s a sample in the CI run of commit 9ec59ce (12.8 s in run off_all), within the
+       nine, 13.1 s a sample in the CI run of commit 5156fdf (12.8 s in run off_all), within the
        15 s budget. Trapezoidal steps and Gear at 2e-4 stopped samples (``doc/failures.md``).
-       Every simulation is under 20 CPU minutes (834 to 948 s a macro part in the CI run of
-       commit 9ec59ce), and that whole CI took 236 CPU minutes, within 240. Open: a macro corner
-       takes 28.6 to 30.9 CPU minutes against 15.
+       Every simulation is under 20 CPU minutes (853 to 934 s a macro part in the CI run of
+       commit 5156fdf), and that whole CI took 233 CPU minutes, within 240. Open: a macro corner
+       takes 28.5 to 30.4 CPU minutes against 15.
      - ``doc/runs.md``; pending row ``macro_cpu_budget``
    * - V2, D1
      - SAE fired at 293 to 361 mV of split, which an untrimmed amplifier reads anyway; the fixed
@@ -183,7 +183,7 @@ their schematics.
      - Input pair W 4.8u L 0.5u (twice the area). On the schematic sigma is 5.79 to 7.65 mV over
        40 samples a corner, above the 6.5 mV aimed at, at fast_hot. On the extracted amplifier it
        was 7.78 to 8.49 mV (CI of commit c709fa4), and 8.24 to 8.68 mV in the draw that the offset
-       bench makes since its unused controller buffers went (run off_all, CI of commit 9ec59ce); a
+       bench makes since its unused controller buffers went (run off_all, CI of commit 5156fdf); a
        sigma of 40 samples
        carries about 11% of standard error. Still open.
      - row ``offset_before_sigma`` (pending)

@@ -71,7 +71,7 @@ the SNM, as the row asks.
 | Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
 
-All rows come from the whole CI run of commit 9ec59ce (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 5156fdf (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
@@ -79,7 +79,7 @@ means the drawn column_mux and sense_amp extracted by Magic with every other blo
 schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
 fault is a listed miss; the equalizer and controller faults were caught. The offset bench draws
 its mismatch samples anew since its unused controller buffers went (commit 652595a): the spread
-before trim came out 8.24 to 8.68 mV in the CI run of commit 9ec59ce (extracted sense core),
+before trim came out 8.24 to 8.68 mV in the CI run of commit 5156fdf (extracted sense core),
 against 7.78 to 8.49 mV in the earlier draw (CI run of commit c709fa4)
 (`doc/sense_amp.md`, Offset bench cost). The datasheet (`doc/datasheet.md`) is generated from
 the same run and the drift run.

@@ -7,7 +7,7 @@ amplifier trims its own offset with a 5-bit capacitive trim, which a small contr
 power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
 come from transistor-level benches.
 
-Unless a caption says otherwise, figures come from the whole CI run of commit 9ec59ce (`signoff
+Unless a caption says otherwise, figures come from the whole CI run of commit 5156fdf (`signoff
 run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
 that the drawn column_mux and sense_amp are simulated from their Magic extraction and every other
 block from its schematic.
@@ -108,26 +108,26 @@ corners (slow_cold the largest) against 8 mV. Neither moves the residual offset 
 Split of the selected bitline pair and of the data lines (bit 0) against time through the first
 read after calibration, at typical (solid) and slow_cold (dashed). Grey lines mark SAE, where the
 bitline pair carries 185 and 177 mV and the data lines 84 and 91 mV. Macro
-bench of the CI run of commit 9ec59ce (its checkerboard part, the read of row 14 that comes before
+bench of the CI run of commit 5156fdf (its checkerboard part, the read of row 14 that comes before
 the checked reads), extracted sense core, nominal. The model's curve is not drawn: the model bench
 computes its split for its own one-column read (`doc/model.md`), not for this read.
 
 ![Offset](datasheet_offset.png)
 
 Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
-of the five corners. Offset bench of the CI run of commit 9ec59ce, extracted sense core. Before
+of the five corners. Offset bench of the CI run of commit 5156fdf, extracted sense core. Before
 calibration the search reads the offset to the centre of a bin of 1.2 mV, after it to 0.15 mV. The red
 lines are the 5 mV limit on the residual.
 
 ![Read butterfly](datasheet_snm.png)
 
 Read butterfly of the bitcell at typical and 1.08 V, mismatch sample 1, with its SNM. Snm bench
-of the CI run of commit 9ec59ce, schematic bitcell.
+of the CI run of commit 5156fdf, schematic bitcell.
 
 ![Read access](datasheet_access.png)
 
 Read access at the five corners, the longest over the checked reads. Macro bench of the CI run
-of commit 9ec59ce, extracted sense core, nominal. The limit applies at slow_cold.
+of commit 5156fdf, extracted sense core, nominal. The limit applies at slow_cold.
 
 The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (sense amplifier)
 and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
@@ -188,7 +188,7 @@ on the shift being linear in between and on the other corners shifting alike.
 
 The Python model of the read path (`doc/model.md`) takes its parameters from block runs of the
 model bench at each corner and compares its split of the selected bitline pair at SAE with a
-transistor read of one column with the replica. In the CI run of commit 9ec59ce it agreed within
+transistor read of one column with the replica. In the CI run of commit 5156fdf it agreed within
 0.79% at typical and 1.59% at worst (fs_hot), against 10%. It predicts a read-failure probability
 of 9.3e-217 at slow_cold, from the data-line split at SAE against the residual offset, uniform over
 one trim step, and the amplifier's noise. The noise is an estimate from an ngspice .noise run at
@@ -201,4 +201,4 @@ larger than the transistors', so the probability is optimistic by that margin.
 `make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
 datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
 It fails when an input is missing. The table and plots in this folder come from the CI run of
-commit 9ec59ce.
+commit 5156fdf.

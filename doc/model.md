@@ -75,7 +75,7 @@ corrects t'(c), so drift_residual gives the residual there as
 with r the residual at the calibration point. It keeps the amplifier's own offset fixed. `make
 drift` runs the trim bench at the four ends of the supply and temperature ranges for t and t',
 and scripts/datasheet.py sets the prediction beside the transistor runs of the same samples: in
-the run of commit c8ddbac it comes within 1.44 mV of every supply sample and 1.63 mV of every
+the run of commit c8ddbac (extracted sense core, typical, 10 samples) it comes within 1.44 mV of every supply sample and 1.63 mV of every
 temperature sample (doc/datasheet.md, Supply and temperature drift). The model is not run in CI.
 
 ## Read failure

@@ -39,27 +39,31 @@ machine, while other runs shared it, so they vary by about 10%.
 ## Whole CI
 
 `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder, in a clean
-clone of commit 9ec59ce beside the project (`git clone . ../ci-clean`), on eight cores with
-nothing else running: 14,063 CPU s of user time and 90 s of system time (14,154 CPU s, 236 CPU
-minutes), 38:51 of wall time, exit 0. From the run folders, each a single-threaded run:
+clone of commit 5156fdf beside the project (`git clone . ../ci-clean`), on eight cores with
+nothing else running: 13,907 CPU s of user time and 90 s of system time (13,997 CPU s, 233 CPU
+minutes), 38:11 of wall time, exit 0. From the run folders, each a single-threaded run:
 
 | Part of the run | CPU time |
 |---|---|
-| macro bench, ten parts (two at each corner) | 8955 s, 834 to 948 s a part, 1716 to 1854 s a corner |
-| offset bench, 200 samples | 2719 s, 13.6 s a sample |
-| trim bench, five corners | 637 s |
+| macro bench, ten parts (two at each corner) | 8834 s, 853 to 934 s a part, 1710 to 1821 s a corner |
+| offset bench, 200 samples | 2625 s, 13.1 s a sample |
+| trim bench, five corners | about 640 s |
 | model bench, five corners | about 640 s, 128 s a corner, and about as much again in the equalizer fault |
 | trim_range, snm, standby, flow, logic and reset benches | about 300 s |
 
 It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro (spec 22 of 24
 items, the two misses pending; faults 2 of 3, the cell beta-ratio fault a listed miss), with `make
-rules` clean and 180 Python tests passed. Against the run of commit c709fa4 below, every figure of
-the macro, trim, model, snm and standby benches came out the same. The offset bench's figures are
-those of run off_all (its new draw), and the flow's those of run flow_sync (the reset
-synchroniser). The offset bench took 746 CPU s less than in the run of commit 231bfd7, but the
-macro parts took 5% more than in the run of commit c709fa4 (760 to 900 s a part there), so the
-whole run took about as long as that one. The margin under 240 minutes stays small: the CPU time
-of the same figures has varied by about 5% between runs on this machine.
+rules` clean and 184 Python tests passed. Every figure is the same as in the run of commit 9ec59ce
+below; commit 5156fdf differs from it in the command benches' shared code (`secalis/command.py`),
+the datasheet generator, comments and documents.
+
+The run of commit 9ec59ce, the same way: 14,063 CPU s of user time and 90 s of system time (14,154
+CPU s, 236 CPU minutes), 38:51 of wall time, exit 0; macro parts 834 to 948 s, offset bench 2719 s
+(13.6 s a sample). Against the run of commit c709fa4 below, every figure of the macro, trim,
+model, snm and standby benches came out the same. The offset bench's figures are those of run
+off_all (its new draw), and the flow's those of run flow_sync (the reset synchroniser). The
+offset bench takes about 800 CPU s less than in the run of commit 231bfd7, while the macro parts
+vary by about 5% from run to run, so the margin under 240 minutes stays small.
 
 The run of commit c709fa4:
 
@@ -210,10 +214,10 @@ parts, at all seven crossings in 13,322 CPU s and 63 minutes on four cores (the 
 
 The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s a sample, and no
 simulation may take more than 20 CPU minutes. The 20-minute limit is met: the macro bench runs in
-two simulations a corner of 834 to 948 CPU s each in the CI run of commit 9ec59ce. The offset
-budget is met there: 13.6 s a sample, with the slice's own controller buffers and six decisions
-before calibration (run off_all: 12.8 s). The macro budget is missed: a corner takes 28.6 to 30.9
-CPU minutes. A 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360
+two simulations a corner of 853 to 934 CPU s each in the CI run of commit 5156fdf. The offset
+budget is met there: 13.1 s a sample, with the slice's own controller buffers and six decisions
+before calibration (run off_all: 12.8 s). The macro budget is missed: a corner takes 28.5 to 30.4
+CPU minutes (28.6 to 30.9 in the run of commit 9ec59ce). A 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360
 equations (3079 PSP devices) with 3.8 Newton iterations a time point, 91% of its time in the
 loads, so only fewer time points or iterations would help, and every setting that gave them
 stopped some run (`doc/failures.md`). That budget stands in `signoff/pending`.

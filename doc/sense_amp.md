@@ -163,6 +163,6 @@ other work shared the machine, and they vary by about 10% from run to run, so th
 The whole set of 200 samples and the ten trim_range runs took 3781 CPU s in run final2, about
 18 s a run over the five corners, and 17.3 s a sample in the CI run of commit 231bfd7. With the
 slice's own buffers and the shorter first search, the 200 samples took 2566 CPU s in run off_all,
-12.8 s a sample, with seven ngspice runs sharing the machine, and 2719 CPU s, 13.6 s a sample, in
-the CI run of commit 9ec59ce, within the budget of 15 CPU s a sample (design review finding D4). At typical, on an idle machine, four samples took 52.3 CPU s
+12.8 s a sample, with seven ngspice runs sharing the machine, and 2625 CPU s, 13.1 s a sample, in
+the CI run of commit 5156fdf, within the budget of 15 CPU s a sample (design review finding D4). At typical, on an idle machine, four samples took 52.3 CPU s
 against 67.0 s before the two changes.
