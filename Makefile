@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
-        logic-bench reset-test flow controller-png drift datasheet
+        logic-bench reset-test flow controller-png drift datasheet recalibration
 
 all: netlists rtl generated layout macro
 
@@ -148,6 +148,16 @@ drift: netlists rtl generated layout
 	/usr/bin/time -f "cpu_seconds = %U %S" -o build/drift.time \
 	  signoff sim benches/drift.toml drift temperature trim -j $(DRIFT_CORES) --out build/drift > build/drift.log 2>&1; \
 	  status=$$?; grep '^row ' build/drift.log; cat build/drift.time; exit $$status
+
+# RECALIBRATION
+# The macro through a RST_N pulse that falls inside a write, with writes asked for through the
+# recalibration, at typical and slow_cold (benches/recalibration.toml). About half an hour of CPU
+# a corner, outside CI.
+recalibration: netlists rtl generated layout
+	@mkdir -p build
+	/usr/bin/time -f "cpu_seconds = %U %S" -o build/recalibration.time \
+	  signoff sim benches/recalibration.toml recalibration -j 2 --out build/recalibration > build/recalibration.log 2>&1; \
+	  status=$$?; grep -i "^recalibration\|words\|cycles\|bits" build/recalibration.log; cat build/recalibration.time; exit $$status
 
 # DATASHEET
 # Plots and the table in doc/ from a finished signoff run of signoff/secalis.toml, outside CI.

@@ -14,6 +14,9 @@ CHECKED_GROUPS = tuple(pattern.PARTS)
 TRIM_BITS = 5
 MID_CODE = 15.5          # a balanced amplifier lands on 15 or 16
 DIP_WINDOW_NS = 1.0      # the wordline falls within this of SAE
+# Supply branches of design/secalis.spice, by the name of their figure
+SUPPLY_GROUPS = {"array": "vsupply_array", "column": "vsupply_column", "amplifiers": "vsupply_amp",
+                 "periphery": "vsupply_periphery", "controller": "vsupply_controller"}
 
 
 class BadData(Exception):
@@ -58,6 +61,8 @@ def _plain(name):
         name = name[2:-1]
     if name.endswith("#branch"):
         name = f"i({name[:-7]})"
+    if name.startswith("i(v.") and "." in name[4:]:
+        return f"i({name[:-1].split('.')[-1]})"
     if name.startswith("i("):
         return name
     parts = name.split(".")
@@ -109,11 +114,17 @@ def edge_near(edges, nominal, tolerance):
 
 def reads(waves, vdd, part):
     """One record per read bit of a part: group, whether it is right, the access time and the split at SAE."""
+    return cycle_reads(waves, vdd, pattern.sequence(part))
+
+
+def cycle_reads(waves, vdd, cycles):
+    """The records of reads for a sequence of cycles; each also names its cycle, row, column, bit and the
+    level read."""
     time, half = waves["time"], vdd / 2
     ns, period = 1e-9, pattern.PERIOD_NS * 1e-9
     edges = clock_edges(waves, half)
     records, previous = [], None
-    for index, cycle in enumerate(pattern.sequence(part)):
+    for index, cycle in enumerate(cycles):
         if cycle.write:
             continue
         start = edge_near(edges, pattern.rise_ns(index) * ns, period / 4)
@@ -140,7 +151,8 @@ def reads(waves, vdd, part):
                 cell = f"cell_{cycle.row}_{pair}"
                 if f"{cell}.q" in waves:
                     droop = high_line_dip(time, need(waves, f"{cell}.q"), need(waves, f"{cell}.qb"), sae[0])
-            records.append({"group": cycle.group, "right": right, "access": toward[0] - start if toward else None,
+            records.append({"cycle": index, "row": cycle.row, "column": cycle.column, "bit": bit, "read": int(level_at(time, dout, stop) > half),
+                            "group": cycle.group, "right": right, "access": toward[0] - start if toward else None,
                             "split": split, "bitline_split": bitline_split, "dip": dip, "droop": droop})
         previous = cycle.data
     return records
@@ -186,6 +198,7 @@ def figures(parts, vdd):
     if sorted(parts) != sorted(pattern.PARTS):
         raise BadData(f"the parts are {', '.join(pattern.PARTS)}, not {', '.join(parts) or 'none'}")
     records, calibrations, codes, supplies = [], [], [], []
+    groups = {group: [] for group in SUPPLY_GROUPS}
     for part in pattern.PARTS:
         waves = parts[part]
         records += reads(waves, vdd, part)
@@ -193,6 +206,8 @@ def figures(parts, vdd):
         codes.append(trim_codes(waves, vdd))
         start, stop = (value * 1e-9 for value in pattern.pattern_window_ns(part))
         supplies.append(-average(waves["time"], need(waves, "i(vdd)"), start, stop) * 1e6)
+        for group, source in SUPPLY_GROUPS.items():
+            groups[group].append(average(waves["time"], need(waves, f"i({source})"), start, stop) * 1e6)
 
     checked = [record for record in records if record["group"] in CHECKED_GROUPS]
     walk = [record for record in records if record["group"] == "walk"]
@@ -231,6 +246,12 @@ def figures(parts, vdd):
 
     # Both parts' pattern windows are equally long
     found["supply_ua"] = sum(supplies) / len(supplies)
+    cycle = pattern.PERIOD_NS * 1e-9
+    found["energy_pj"] = found["supply_ua"] * 1e-6 * vdd * cycle * 1e12
+    for group, currents in groups.items():
+        current = sum(currents) / len(currents)
+        found[f"supply_{group}_ua"] = current
+        found[f"energy_{group}_pj"] = current * 1e-6 * vdd * cycle * 1e12
     return found
 
 

@@ -19,19 +19,22 @@ LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice
 PartFailed = command.RunFailed
 
 
-def deck(part, header, netlist):
-    """The text of one part's deck, to run in that part's folder."""
+def deck(part, header, netlist, stimulus=None, states=None):
+    """The text of one part's deck, to run in that part's folder; a sequence of another bench
+    brings its own stimulus and states files."""
     title, *rest = BODY.read_text().split("\n")
+    stimulus = stimulus or ROOT / "benches" / f"macro_stimulus_{part}.spice"
+    states = states or ROOT / "benches" / f"macro_states_{part}.spice"
     includes = [header, netlist, *(ROOT / level for level in LEVELS[:2]), "calibrator.spice", ROOT / LEVELS[2],
-                ROOT / "benches" / f"macro_stimulus_{part}.spice", ROOT / "benches" / f"macro_states_{part}.spice"]
+                stimulus, states]
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
 
 
-def run_part(part, folder, header, netlist):
+def run_part(part, folder, header, netlist, stimulus=None, states=None):
     folder.mkdir(parents=True, exist_ok=True)
     command.controller_in(folder)
     (folder / macro.DATA_FILE).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck(part, header, netlist))
+    (folder / "run.sp").write_text(deck(part, header, netlist, stimulus, states))
     command.ngspice(f"part {part}", folder)
     if not (folder / macro.DATA_FILE).is_file():
         raise PartFailed(f"part {part} wrote no {macro.DATA_FILE}; see {folder / 'run.log'}")

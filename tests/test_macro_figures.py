@@ -79,7 +79,14 @@ def synthetic(part, access_ns=1.5, split_v=0.12, dead_bits=(), late=None, swap=N
         for bit in range(5):
             waves[f"trim{amplifier * 5 + bit}"] = np.full_like(time, VDD * (code >> bit & 1))
     waves["i(vdd)"] = np.full_like(time, -120e-6)
+    for source, current in BRANCHES.items():
+        waves[f"i({source})"] = np.full_like(time, current)
     return waves
+
+
+# Unequal branch currents, so that a group read from another's branch shows
+BRANCHES = {"vsupply_array": 4e-6, "vsupply_column": 11e-6, "vsupply_amp": 60e-6, "vsupply_periphery": 37e-6,
+            "vsupply_controller": 2e-6}
 
 
 def both(broken=None, **options):
@@ -171,6 +178,28 @@ def test_codes_that_differ_between_the_parts_are_counted(good):
     assert macro.figures(both("inverse", codes=(15, 16, 12, 17)), VDD)["trim_parts_differ"] == 2
 
 
+def test_supply_branches_and_energy(good):
+    assert good["energy_pj"] == pytest.approx(120e-6 * VDD * 20e-9 * 1e12)
+    assert good["supply_array_ua"] == pytest.approx(4)
+    assert good["supply_column_ua"] == pytest.approx(11)
+    assert good["supply_amplifiers_ua"] == pytest.approx(60)
+    assert good["supply_periphery_ua"] == pytest.approx(37)
+    assert good["supply_controller_ua"] == pytest.approx(2)
+    assert good["energy_amplifiers_pj"] == pytest.approx(60e-6 * VDD * 20e-9 * 1e12)
+    assert good["energy_periphery_pj"] == pytest.approx(37e-6 * VDD * 20e-9 * 1e12)
+
+
+def test_branch_current_inside_the_macro_keeps_its_source():
+    assert macro._plain("i(v.xmacro.vsupply_amp)") == "i(vsupply_amp)"
+
+
+def test_missing_branch_fails():
+    parts = both()
+    del parts["inverse"]["i(vsupply_column)"]
+    with pytest.raises(macro.BadData):
+        macro.figures(parts, VDD)
+
+
 def test_read_waves_round_trip(tmp_path):
     path = tmp_path / "macro.dat"
     path.write_text("time v(clk) xmacro.xcore.dl0 i(vdd)\n0 0 1.2 -1e-6\n1e-9 1.2 1.1 -2e-6\n")
@@ -204,6 +233,7 @@ def test_missing_file_part_and_vector_fail(tmp_path, monkeypatch):
 def test_each_part_is_read_from_its_own_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     names = ["clk", "rst_n", "cal_done", "sae", "i(vdd)"] + [f"{kind}{bit}" for bit in range(4) for kind in ("dout", "dl", "dlb")]
+    names += [f"i({source})" for source in BRANCHES]
     names += [f"{kind}{pair}" for pair in range(16) for kind in ("bl", "blb")] + [f"trim{line}" for line in range(20)]
     for part, waves in both().items():
         (tmp_path / part).mkdir()
