@@ -19,13 +19,14 @@ def rotated(x, y):
     return (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
 
 
-def read_snm(sweep, left_q, right_qb):
-    """Side of the largest square in the smaller lobe of the butterfly, in volts.
+def lobes(sweep, left_q, right_qb):
+    """[(u, side)] of each lobe of the butterfly: where along the diagonal it lies, and the side of
+    its largest square in volts.
 
     The plane is (QB, Q). The left half gives Q from a forced QB, the right half QB from a
     forced Q. A lobe is closed by a crossing of the curves at each end, and an end of the
-    sweep counts as a crossing where the curves meet there. A cell with fewer than two lobes
-    holds one state only and reads 0.
+    sweep counts as a crossing where the curves meet there. A lobe at positive u holds QB above
+    Q, which is the state with Q low.
     """
     u_left, w_left = rotated(sweep, left_q)
     u_right, w_right = rotated(right_qb, sweep)
@@ -44,10 +45,26 @@ def read_snm(sweep, left_q, right_qb):
     turns = [index for index in range(len(u) - 1)
              if gap[index] <= 0 < gap[index + 1] or gap[index] >= 0 > gap[index + 1]]
     ends = sorted(set(([0] if closed[0] else []) + turns + ([len(u) - 1] if closed[-1] else [])))
-    lobes = sorted(float(np.max(np.abs(gap[start:stop + 1]))) for start, stop in zip(ends, ends[1:]))
-    if len(lobes) < 2:
+    found = []
+    for start, stop in zip(ends, ends[1:]):
+        widest = start + int(np.argmax(np.abs(gap[start:stop + 1])))
+        found.append((float(u[widest]), float(abs(gap[widest])) / math.sqrt(2)))
+    return found
+
+
+def read_snm(sweep, left_q, right_qb):
+    """Side of the largest square in the smaller lobe of the butterfly, in volts. A cell with
+    fewer than two lobes holds one state only and reads 0."""
+    sides = sorted(side for _, side in lobes(sweep, left_q, right_qb))
+    if len(sides) < 2:
         return 0.0
-    return min(lobes[-2:]) / math.sqrt(2)
+    return min(sides[-2:])
+
+
+def state_margin(sweep, left_q, right_qb, q_high):
+    """Side of the largest square in the lobe of one state (Q high or Q low), 0 where it has none."""
+    sides = [side for u, side in lobes(sweep, left_q, right_qb) if (u < 0) == q_high]
+    return max(sides, default=0.0)
 
 
 def figures(waves):

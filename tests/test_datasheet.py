@@ -60,11 +60,19 @@ VALUES = [
 ]
 
 
+ENERGY_GROUPS = ["array", "column", "amplifiers", "periphery", "controller"]
+
+
 def make_run(folder, values):
     (folder / "spec").mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in values]
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (folder / "spec" / "table.md").write_text(TABLE)
+    for number, corner in enumerate(datasheet.ENERGY_CORNERS):
+        log = folder / "spec" / "macro" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        energies = [f"energy_{group}_pj = {0.1 * (index + 1) + number:.4f}" for index, group in enumerate(ENERGY_GROUPS)]
+        log.write_text("\n".join(["bits_correct = 128", *energies, f"energy_pj = {2 + number}"]) + "\n")
     return folder
 
 
@@ -141,3 +149,19 @@ def test_missing_offset_sample_figure_fails(tmp_path):
     (run / "spec" / "offset" / "fs_hot_sample_1" / "run.log").write_text("offset_before_mv = 1.5\n")
     with pytest.raises(datasheet.Missing):
         datasheet.offset_samples(run)
+
+
+def test_energy_by_branch(tmp_path):
+    text, _ = table(tmp_path, VALUES)
+    assert "| typical | 0.100 | 0.200 | 0.300 | 0.400 | 0.500 | 2.000 |" in text
+    assert "| fs_hot | 4.100 | 4.200 | 4.300 | 4.400 | 4.500 | 6.000 |" in text
+    assert list(datasheet.macro.SUPPLY_GROUPS) == ENERGY_GROUPS
+
+
+def test_missing_energy_figure_fails(tmp_path):
+    run = make_run(tmp_path / "run", VALUES)
+    log = run / "spec" / "macro" / "sf_cold" / "command.log"
+    log.write_text(log.read_text().replace("energy_column_pj", "energy_columns_pj"))
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    assert datasheet.main([str(run), "--config", str(config), "--out", str(tmp_path), "--table-only"]) == 1

@@ -25,6 +25,19 @@ def test_lobes_of_step_inverters():
     assert snm.read_snm(SWEEP, inverter(0.5), inverter(0.7)) == pytest.approx(0.5, abs=0.01)
 
 
+def test_margin_of_each_state():
+    # The right half's threshold of 0.7 V bounds the lobe where Q is low, the left half's 0.5 V
+    # the lobe where Q is high.
+    assert snm.state_margin(SWEEP, inverter(0.5), inverter(0.7), q_high=False) == pytest.approx(0.7, abs=0.01)
+    assert snm.state_margin(SWEEP, inverter(0.5), inverter(0.7), q_high=True) == pytest.approx(0.5, abs=0.01)
+    assert snm.state_margin(SWEEP, inverter(0.7), inverter(0.5), q_high=False) == pytest.approx(0.5, abs=0.01)
+
+
+def test_state_without_a_lobe_has_no_margin():
+    weak = VDD - SWEEP
+    assert snm.state_margin(SWEEP, weak * 0.3 + 0.5, weak * 0.3 + 0.5, q_high=True) == 0.0
+
+
 def test_smaller_lobe_in_both_orders():
     assert snm.read_snm(SWEEP, inverter(0.7), inverter(0.5)) == pytest.approx(0.5, abs=0.01)
     assert snm.read_snm(SWEEP, inverter(0.45), inverter(0.6)) == pytest.approx(0.45, abs=0.01)
