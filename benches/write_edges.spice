@@ -1,6 +1,6 @@
 * Control edges of a write at the column slice, at 1.08 V. benches/write_margin.sp drives its slice
-* with one set at every corner, so each edge takes the corner that is worst for the write, with 10 to
-* 20 ps to spare and the pulse 4% short. benches/write_timing.sp holds them to the macro's own edges.
+* with one set at every corner, so each edge takes the corner that is worst for the write, with 16 to
+* 21 ps to spare and the pulse 4% short. benches/write_timing.sp holds them to the macro's own edges.
 * Edges are 10% to 90%, and times are taken at 50%.
 
 * PRECHARGE RELEASE

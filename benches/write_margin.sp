@@ -1,15 +1,15 @@
 Secalis write margin, one column slice written as the macro writes it
 
 .include write_edges.spice
-.param settle=0.5n
+.param settle=0.25n
 .param tstop={t_close+settle}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * CONTROLS
-* Smooth edges, so that the sources set no breakpoints, which took a third of each step's time
-* points with straight-line edges. Each source sits behind the on-resistance of the stage that
+* Smooth edges set no breakpoints. Straight-line edges doubled each step's time points (111 in
+* place of 54 in an sf_cold sample). Each source sits behind the on-resistance of the stage that
 * drives its net in the macro (6 um PMOS on PRE_N, 2 um PMOS on the others).
 .func rise(at, edge) {0.5 + 0.5*tanh(2.197*(time - at)/edge)}
 bpre pre_source 0 v = {vdd}*rise(t_pre, edge_pre)
@@ -23,7 +23,8 @@ rwsel wsel_source wsel0 1.2k
 
 * WRITE PATH
 * A 1 is written, so WDB is pulled down and WD floats from its precharge. The driver's ground is
-* the swept level, which holds WDB and, through the pass gate, the low bitline there.
+* the swept level, which holds WDB and, through the pass gate, the low bitline there. A 0 written
+* over a 1 gave the same margin within 5 mV at typical, sf_cold and fs_hot, nominal.
 vlevel low 0 0
 xwrite vdd wen pre_n wd wdb vdd low write_driver
 * Columns 1 to 3 of the group are not written, and their bitlines are held at the precharge level
@@ -31,7 +32,7 @@ xmux bl0 blb0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wsel0 0 0 0 pre_n dl dlb w
 xprecharge bl0 blb0 pre_n vdd precharge
 
 * COLUMN
-* The cell of row 0 holds a 0 and is written. The other rows hold a checkerboard column.
+* The cell of row 0 holds a 0 and takes the 1. The other rows hold a checkerboard column.
 xcell_0_0 bl0 blb0 wl vdd 0 bitcell
 xcell_1_0 bl0 blb0 0 vdd 0 bitcell
 xcell_2_0 bl0 blb0 0 vdd 0 bitcell
@@ -65,8 +66,9 @@ xcell_15_0 bl0 blb0 0 vdd 0 bitcell
 .ic v(xcell_14_0.q)=0 v(xcell_14_0.qb)={vdd}
 .ic v(xcell_15_0.q)={vdd} v(xcell_15_0.qb)=0
 
-* reltol 1e-3 in place of the header's 1e-4 lowered the margin at typical by 2.4 mV, under one step of
-* the search, and took a third less time
+* reltol 1e-3 in place of the header's 1e-4 takes a third less time. With steps of at most 0.1 ns
+* it gave the margin within 1 mV of a run at 1e-5 and 20 ps steps, at typical and in a slow_cold
+* sample. Steps of up to 0.5 ns stopped four slow_cold samples of 40 on a time step too small.
 .option reltol=1e-3
 .save v(xcell_0_0.q) v(xcell_0_0.qb)
 .csparam vdd={vdd} tstop={tstop}
@@ -85,7 +87,7 @@ let step = 0
 while step < 7
   let level = (low + high)/2
   alter vlevel dc = $&level
-  tran 0.2n $&tstop 0 0.5n
+  tran 0.2n $&tstop 0 0.1n
   let last = length(time) - 1
   let split = v(xcell_0_0.q)[last] - v(xcell_0_0.qb)[last]
   let end_time = time[last]
@@ -109,7 +111,7 @@ end
 if written_any = 0
   let low = 0
   alter vlevel dc = 0
-  tran 0.2n $&tstop 0 0.5n
+  tran 0.2n $&tstop 0 0.1n
   let last = length(time) - 1
   let split = v(xcell_0_0.q)[last] - v(xcell_0_0.qb)[last]
   let end_time = time[last]

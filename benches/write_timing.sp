@@ -124,6 +124,7 @@ let wen_slack_ps = 1e12*((wl_at - wen_at) - wen_lead)
 let wen_fall_slack_ps = 1e12*(wen_fall_lead - (close_at - wen_fall_at))
 let wsel_slack_ps = 1e12*(wsel_lag - (wsel_at - wl_at))
 let wsel_fall_slack_ps = 1e12*((wsel_fall_at - close_at) - wsel_fall_lag)
+* Least of the six, taken two at a time
 let worst_slack_ps = pulse_slack_ps
 let worst_slack_ps = (worst_slack_ps + pre_gap_slack_ps - abs(worst_slack_ps - pre_gap_slack_ps))/2
 let worst_slack_ps = (worst_slack_ps + wen_slack_ps - abs(worst_slack_ps - wen_slack_ps))/2

@@ -141,6 +141,21 @@ entry names a corner or a sample.
   bench measures. `scripts/gen_array.py --states` now writes a checkerboard of initial conditions,
   which the standby bench includes.
 
+## Write margin bench
+
+- **Four slow_cold samples stopped on a time step too small.** With steps of up to 0.5 ns at reltol
+  1e-3, samples 3, 13, 14 and 33 of 40 stopped in one write of their search, three of them at the
+  wordline's rise and one 1.58 ns into the write, with ngspice naming node pre_n (run wm_all). Steps
+  of at most 0.2 ns ran samples 3 and 13, but sample 13 then came out one search step (4.2 mV)
+  above its margin at reltol 1e-5 and 20 ps steps. At most 0.1 ns gave it within 0.4 mV, and every
+  one of the 200 samples ran (run wm_all2).
+- **A reset in every search step cost 0.3 s.** alterparam needs a reset, which expanded the
+  netlist and the kit's models again, 0.3 s of each step in a hand run at typical. The search sets
+  the level with alter on its source, which keeps the sample's mismatch and needs no reset.
+- **Straight-line control edges doubled the time points.** Each corner of a PWL source is a
+  breakpoint, after which ngspice restarts with a small step. Smooth (tanh) edges with the same 10%
+  to 90% times took 54 time points a write in place of 111 in an sf_cold sample.
+
 ## Offset and trim benches
 
 - **Icarus runs once a process.** ngspice's Icarus interface cannot start a second simulation in
