@@ -37,6 +37,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | flow_sync | `make -s flow` at commit c51b074 (reset synchroniser) | routed netlist, slow and fast Liberty | 58.8 s |
 | wm_all | `signoff sim signoff/secalis.toml write_margin -j 2 --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40` at commit 7421aac (steps of up to 0.5 ns) | extracted column_mux, 5 corners x 40 samples at 1.08 V | 204 s; 4 slow_cold samples stopped (`doc/failures.md`) |
 | wm_all2 | the same with steps of at most 0.1 ns and 0.25 ns after the wordline closes | extracted column_mux, 5 corners x 40 samples at 1.08 V | 238 s with signoff's own work, 1.2 s a sample; ngspice alone 1.0 to 1.2 s a sample |
+| wm_final | `signoff sim signoff/secalis.toml write_margin write_timing -j 2 --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40` at commit 2918465 | as wm_all2, and write_timing at 1.08 V nominal and with 40 samples at each corner's own supply | 996 s in all; every write_margin and 1.08 V write_timing figure the same as in wm_all2 and wt_all |
 | wm_nominal | the same with `--samples 0 --at vdd=1.08` | extracted column_mux, 5 corners, nominal | 9 s |
 | wt_all | `signoff sim signoff/secalis.toml write_timing -j 2 --corner typical,slow_cold,fast_hot,sf_cold,fs_hot` | extracted column_mux, 5 corners, nominal at 1.08 V | 16 s |
 | chain_CORNER | benches/write_timing.sp with the write margin search and the driver's ground swept, by ngspice on the kit's corner files and the cell netlist of commit ffd229c | extracted column_mux, 5 corners, nominal at 1.08 V | 16 to 18 s a corner |
