@@ -112,9 +112,9 @@ def edge_near(edges, nominal, tolerance):
     return near[0]
 
 
-def reads(waves, vdd, part):
+def reads(waves, vdd, part, walk=True):
     """One record per read bit of a part: group, whether it is right, the access time and the split at SAE."""
-    return cycle_reads(waves, vdd, pattern.sequence(part))
+    return cycle_reads(waves, vdd, pattern.sequence(part, walk))
 
 
 def cycle_reads(waves, vdd, cycles):
@@ -192,16 +192,17 @@ def trim_codes(waves, vdd):
     return codes
 
 
-def figures(parts, vdd):
+def figures(parts, vdd, walk=True):
     """Figures of the whole bench from {part: waves}: the reads of both parts count together, and
-    calibration, whose figures each part repeats, counts at its worst."""
+    calibration, whose figures each part repeats, counts at its worst. Without the walk, the parts
+    end after their checked reads."""
     if sorted(parts) != sorted(pattern.PARTS):
         raise BadData(f"the parts are {', '.join(pattern.PARTS)}, not {', '.join(parts) or 'none'}")
     records, calibrations, codes, supplies = [], [], [], []
     groups = {group: [] for group in SUPPLY_GROUPS}
     for part in pattern.PARTS:
         waves = parts[part]
-        records += reads(waves, vdd, part)
+        records += reads(waves, vdd, part, walk)
         calibrations.append(calibration(waves, vdd))
         codes.append(trim_codes(waves, vdd))
         start, stop = (value * 1e-9 for value in pattern.pattern_window_ns(part))
@@ -216,7 +217,9 @@ def figures(parts, vdd):
         raise BadData(f"{len(checked)} checked read bits, not {expected}")
     walk_errors = sum(not record["right"] for record in walk)
     correct = sum(record["right"] for record in checked)
-    found = {"bits_correct": max(0, correct - walk_errors), "checkerboard_errors": expected - correct, "walk_errors": walk_errors}
+    found = {"bits_correct": max(0, correct - walk_errors), "checkerboard_errors": expected - correct}
+    if walk:
+        found["walk_errors"] = walk_errors
 
     accesses = [record["access"] for record in checked if record["access"] is not None]
     if accesses:
@@ -265,7 +268,7 @@ def main(argv=None):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found = figures(read_parts(folder), vdd)
+        found = figures(read_parts(folder), vdd, pattern.walks_at(os.environ.get("SIGNOFF_CORNER", "typical")))
     except (BadData, KeyError, ValueError) as error:
         print(f"macro figures: {error}", file=sys.stderr)
         return 1

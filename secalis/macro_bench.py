@@ -7,6 +7,7 @@ macro's hand-written levels, the part's stimulus and initial states, and then th
 benches/macro.sp. The parts run one after the other on one ngspice thread each.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -43,9 +44,15 @@ def run_part(part, folder, header, netlist, stimulus=None, states=None):
 def main():
     try:
         folder, header, netlist, vdd = command.signoff_inputs()
+        walk = pattern.walks_at(os.environ.get("SIGNOFF_CORNER"))
         for part in pattern.PARTS:
-            run_part(part, folder / part, header, netlist)
-        found = macro.figures(macro.read_parts(folder), vdd)
+            stimulus = None
+            if not walk:
+                stimulus = folder / f"stimulus_{part}.spice"
+                folder.mkdir(parents=True, exist_ok=True)
+                stimulus.write_text(pattern.stimulus(part, walk=False))
+            run_part(part, folder / part, header, netlist, stimulus)
+        found = macro.figures(macro.read_parts(folder), vdd, walk)
     except (PartFailed, macro.BadData) as error:
         print(f"macro bench: {error}", file=sys.stderr)
         return 1

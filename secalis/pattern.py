@@ -39,6 +39,15 @@ COLUMN_WALK = [(row, 2, 1 << index) for index, row in enumerate((0, 4, 8, 12))]
 # Part name: (pattern inverted, walk)
 PARTS = {"checkerboard": (False, ROW_WALK), "inverse": (True, COLUMN_WALK)}
 
+# The walks check the address and data wiring, which no corner changes, so they run at typical
+# alone, where function_typical holds them. At the other corners each part ends after its
+# checked reads, which saves about a sixth of the run.
+WALK_CORNERS = {"typical"}
+
+
+def walks_at(corner):
+    return corner in WALK_CORNERS
+
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:
@@ -67,9 +76,10 @@ def checkerboard_word(address, inverse=False):
     return word
 
 
-def sequence(part):
-    """Every cycle of one part of the bench from the first clock edge on."""
-    inverse, walk = PARTS[part]
+def sequence(part, walk=True):
+    """Every cycle of one part of the bench from the first clock edge on; without the walk, the
+    part ends after its checked reads."""
+    inverse, words = PARTS[part]
     cycles = []
     for index in range(PATTERN_START_CYCLE):
         write = index < CALIBRATION_WRITE_CYCLES
@@ -82,8 +92,9 @@ def sequence(part):
     for address in ORDER:
         cycles.append(Cycle(address, address // 4, False, checkerboard_word(address, inverse), part))
 
-    cycles += [Cycle(row, column, True, data) for row, column, data in walk]
-    cycles += [Cycle(row, column, False, data, "walk") for row, column, data in walk]
+    if walk:
+        cycles += [Cycle(row, column, True, data) for row, column, data in words]
+        cycles += [Cycle(row, column, False, data, "walk") for row, column, data in words]
     return cycles
 
 
@@ -115,8 +126,8 @@ def pattern_window_ns(part):
     return rise_ns(PATTERN_START_CYCLE), rise_ns(reads[-1] + 1)
 
 
-def stop_ns(part):
-    return rise_ns(len(sequence(part)) + 1)
+def stop_ns(part, walk=True):
+    return rise_ns(len(sequence(part, walk)) + 1)
 
 
 # STIMULUS
@@ -144,9 +155,9 @@ def power_up_reset():
     return [(0.0, 0), (RESET_RELEASE_NS, 0), (RESET_RELEASE_NS + EDGE_NS, 1)]
 
 
-def pins(part):
+def pins(part, walk=True):
     """{pin: points} for every input of the macro in one part."""
-    return cycle_pins(sequence(part), power_up_reset())
+    return cycle_pins(sequence(part, walk), power_up_reset())
 
 
 def cycle_pins(cycles, reset):
@@ -159,9 +170,9 @@ def cycle_pins(cycles, reset):
     return found
 
 
-def stimulus(part, source_ohms=500):
-    return sources_text(pins(part), stop_ns(part), f"secalis/pattern.py (python3 -m secalis.pattern {part})",
-                        source_ohms)
+def stimulus(part, source_ohms=500, walk=True):
+    generator = f"secalis/pattern.py (python3 -m secalis.pattern {part})" if walk else "secalis/pattern.py"
+    return sources_text(pins(part, walk), stop_ns(part, walk), generator, source_ohms)
 
 
 def sources_text(pin_points, stop, generator, source_ohms=500):

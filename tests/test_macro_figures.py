@@ -293,3 +293,28 @@ def test_droop_of_the_selected_cells_high_node():
     waves[f"cell_5_{4 + cycle.column}.q"] = pulses(time, [(start + 1.0 * NS, start + 1.2 * NS)], 0.04)
     assert macro.figures(parts, VDD)["cell_droop_mv"] == pytest.approx(40, abs=1)
     assert "cell_droop_mv" not in macro.figures(both(), VDD)
+
+
+@pytest.mark.parametrize("part", list(pattern.PARTS))
+def test_parts_without_the_walk_end_after_the_checked_reads(part):
+    full, short = pattern.sequence(part), pattern.sequence(part, walk=False)
+    assert full[:len(short)] == short
+    assert short[-1].group == part
+    assert not any(cycle.group == "walk" for cycle in short)
+    assert pattern.stop_ns(part, walk=False) < pattern.stop_ns(part)
+    assert "tstop=" in pattern.stimulus(part, walk=False)
+
+
+def test_walk_only_at_typical():
+    assert pattern.walks_at("typical")
+    assert not any(pattern.walks_at(corner) for corner in ("slow_cold", "fast_hot", "sf_cold", "fs_hot"))
+
+
+def test_figures_without_the_walk():
+    parts = {part: synthetic(part) for part in pattern.PARTS}
+    found = macro.figures(parts, VDD, walk=False)
+    assert found["bits_correct"] == 128
+    assert "walk_errors" not in found
+    # A dead read path still fails every checked bit that it holds
+    parts["checkerboard"] = synthetic("checkerboard", dead_bits=(2,))
+    assert macro.figures(parts, VDD, walk=False)["bits_correct"] < 128
