@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
-        logic-bench reset-test flow controller-png drift datasheet
+        logic-bench reset-test flow controller-png drift datasheet read-variation
 
 all: netlists rtl generated layout macro
 
@@ -63,7 +63,8 @@ benches/array_states.spice: scripts/gen_array.py
 
 
 # CONTROLLER
-rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/drift_search.so build/rtl/trim_search.so
+rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/drift_search.so build/rtl/trim_search.so \
+     build/rtl/step_search.so
 
 build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.sv
 	mkdir -p $(@D)
@@ -74,10 +75,12 @@ build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.
 # own search runs through Verilator. vlnggen names its library after a .v source.
 # The offset bench searches from bit 8 to bit 3 before calibration, which gives the offset to
 # 8 steps (1.2 mV), and from bit 6 to bit 0 after it. The drift bench, whose runs predate the
-# shorter first search, searches from bit 8 to bit 0 before calibration.
+# shorter first search, searches from bit 8 to bit 0 before calibration. The model bench measures
+# the trim step with two searches of nine decisions.
 SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=3 -GLATER_TOP=6
 SEARCH_PARAMETERS_drift := -GFIRST_TOP=8 -GLATER_TOP=6
 SEARCH_PARAMETERS_trim := -GBITS=12
+SEARCH_PARAMETERS_step := -GBITS=9
 
 build/rtl/%_search.so: benches/offset_search.sv
 	mkdir -p build/rtl/$*_search
@@ -201,6 +204,20 @@ build/rtl/trim_calibrator_reset_tb.vvp: benches/trim_calibrator_reset_tb.sv rtl/
 
 reset-test: build/rtl/trim_calibrator_reset_tb.vvp
 	vvp -N $<
+
+# READ SPLIT UNDER MISMATCH
+# The model bench's transistor read with 40 mismatch samples at slow_cold and fs_hot, and the model
+# bench there, nominal, whose mean and sigma of the data-line split are set beside the samples'.
+# About 35 CPU minutes, outside CI.
+VARIATION_CORES ?= 2
+
+read-variation: netlists rtl generated layout
+	@mkdir -p build
+	/usr/bin/time -f "cpu_seconds = %U %S" -o build/read_variation.time \
+	  signoff sim benches/read_variation.toml read model -j $(VARIATION_CORES) --out build/read_variation \
+	  > build/read_variation.log 2>&1; \
+	  status=$$?; grep '^row ' build/read_variation.log; cat build/read_variation.time; \
+	  $(PYTHON) -m secalis.read_variation table build/read_variation || status=1; exit $$status
 
 benches/macro_stimulus_%.spice: secalis/pattern.py
 	$(PYTHON) -m secalis.pattern $* > $@

@@ -128,7 +128,8 @@ xload_b next_b dout_b vdd 0 sg13g2_buf_1
 
 .save v(wl) i(vbl_cell) v(bl0_a) v(dl_b) v(blb0_a) i(vdl_pass)
 .option klu
-.tran 10p 8n
+* A 20 ps step gave the 10 ps step's read current and capacitances to six digits at typical.
+.tran 20p 8n
 
 .control
 * PASS GATE

@@ -23,6 +23,18 @@ LATCH_PMOS = (2e-6, 0.25e-6)
 TRIM_CODES = 32
 STEP_TIME = 0.1e-12               # s, integration step of the split
 
+# TRIM BOUNDS
+# Benches share no results, so the model takes the trim_dnl row's limit for the DNL
+TRIM_DNL_BOUND = 0.25             # steps
+# Relative change of the trim step with the supply and the temperature, the largest recorded: at
+# ss, 2.13 mV at 1.08 V and -20 C, 3.65 mV at 1.32 V and 2.90 mV at 85 C (corner crossings of the
+# reworked amplifier)
+STEP_CHANGE_PER_VOLT = (3.65 / 2.13 - 1) / 0.24
+STEP_CHANGE_PER_KELVIN = (2.90 / 2.13 - 1) / 105
+# Moves after which the datasheet asks for a recalibration
+ALLOWED_SUPPLY_MOVE = 0.08        # V
+ALLOWED_TEMPERATURE_MOVE = 40.0   # K
+
 NOISE_CAVEAT = ("noise: ngspice has no periodic noise analysis, so the amplifier's noise is an estimate "
                 "from .noise at a static integration bias point, not from the clocked circuit")
 
@@ -110,6 +122,26 @@ def bitline_split(table, wordline_time, wordline, c_bitline, c_dataline, r_mux, 
     return sign * drop_bitline, sign * drop_dataline
 
 
+def with_high_side(split, high_fall):
+    """A signed split less the fall of the line on the cell's high side, in V.
+
+    The release of the precharge kicks both lines above VDD, and the high line then falls back
+    before SAE while the low line is discharged. The high line's fall shrinks the split whatever
+    its sign.
+    """
+    if not (math.isfinite(split) and math.isfinite(high_fall)):
+        raise ModelError("the split and the high side's fall must be numbers")
+    return math.copysign(abs(split) - high_fall, split)
+
+
+def dataline_rate(table, wordline_time, wordline, c_bitline, c_dataline, r_mux, t_sense, data=0, interval=2e-12):
+    """How fast the data-line split grows at SAE, in V/s, from two model splits an interval apart."""
+    interval = _positive("interval", interval)
+    _, late = bitline_split(table, wordline_time, wordline, c_bitline, c_dataline, r_mux, t_sense, data)
+    _, early = bitline_split(table, wordline_time, wordline, c_bitline, c_dataline, r_mux, t_sense - interval, data)
+    return abs(late - early) / interval
+
+
 def split_error_pct(model, transistor):
     """Relative error of the model's signed split against the transistors', in %."""
     if transistor == 0:
@@ -170,25 +202,88 @@ def drift_residual(residual_cal, code, trim_cal, trim_read):
     return residual_cal + trim_correction(code, *trim_read) - trim_correction(code, *trim_cal)
 
 
+# VARIATION
+def spread(draws):
+    """Mean and relative sigma of mismatch draws of a positive quantity."""
+    draws = np.asarray(draws, dtype=float)
+    if draws.ndim != 1 or len(draws) < 2 or not np.all(np.isfinite(draws)):
+        raise ModelError("a spread needs at least two draws, all numbers")
+    mean = float(np.mean(draws))
+    if mean <= 0:
+        raise ModelError(f"draws of a positive quantity have a mean of {mean!r}")
+    return mean, float(np.std(draws, ddof=1)) / mean
+
+
+def sense_time_sigma(threshold_sigma, replica_spread, swing, slope):
+    """Sigma of the SAE time from the replica, in s.
+
+    SAE fires when the replica bitline, falling at slope through the detect inverter's threshold,
+    has lost swing from its precharge level. A threshold higher by dV fires dV / slope earlier,
+    and replica cells stronger by a fraction e fire e swing / slope earlier.
+    """
+    if not (math.isfinite(threshold_sigma) and threshold_sigma >= 0 and math.isfinite(replica_spread)
+            and replica_spread >= 0):
+        raise ModelError("the threshold sigma and replica spread must be numbers not below zero")
+    swing, slope = _positive("replica swing", swing), _positive("replica slope", abs(slope))
+    return math.hypot(threshold_sigma, swing * replica_spread) / slope
+
+
+def split_sigma(low_fall, cell_spread, rate, time_sigma):
+    """Sigma of the split at SAE, in V, from the read cell's current and the SAE time.
+
+    The low line's fall scales with the cell's current, and the split moves by its rate times a
+    shift of SAE. The two are independent draws.
+    """
+    for name, value in (("low line's fall", low_fall), ("cell spread", cell_spread), ("rate", rate),
+                        ("time sigma", time_sigma)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"the {name} must be a number not below zero, got {value!r}")
+    return math.hypot(low_fall * cell_spread, rate * time_sigma)
+
+
+def allowed_step_change():
+    """Relative change of the trim step over the supply and temperature moves that the datasheet
+    allows before a recalibration, both at once."""
+    return STEP_CHANGE_PER_VOLT * ALLOWED_SUPPLY_MOVE + STEP_CHANGE_PER_KELVIN * ALLOWED_TEMPERATURE_MOVE
+
+
+def drift_sigma(offset_before, step_change):
+    """Sigma of the drift after calibration over amplifiers, in V.
+
+    drift_residual moves a residual by (c - 15) (step' - step). The code's distance from 15 is the
+    amplifier's offset over the step, so the drift is the offset times the relative step change.
+    """
+    offset_before = _positive("offset sigma", offset_before)
+    if not math.isfinite(step_change):
+        raise ModelError(f"the step change must be a number, got {step_change!r}")
+    return offset_before * abs(step_change)
+
+
 # READ FAILURE
 def _tail(x):
     """P(N(0,1) > x)."""
     return 0.5 * math.erfc(x / math.sqrt(2))
 
 
-def read_fail_probability(split, step, dnl, noise_sigma, offset_before, points=201):
-    """P(split at SAE < residual offset + noise) for one read.
+def read_fail_probability(split, step, dnl, noise_sigma, offset_before, split_sigma=0.0, drift_sigma=0.0,
+                          points=201):
+    """P(split at SAE < residual offset + drift + noise) for one read.
 
-    The residual is uniform over one step centred on zero, widened by the DNL, and the noise is
-    Gaussian. An offset beyond the trim's reach leaves a residual of its excess, which fails when
-    that excess passes the split.
+    The split is Gaussian about its mean with split_sigma, the residual is uniform over one step
+    centred on zero, widened by the DNL, and the drift and the noise are Gaussian. An offset
+    beyond the trim's reach leaves a residual of its excess, which fails when that excess passes
+    the split.
     """
     split = abs(split)
     noise_sigma = _positive("noise sigma", noise_sigma)
     offset_before = _positive("offset sigma", offset_before)
+    for name, value in (("split sigma", split_sigma), ("drift sigma", drift_sigma)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"the {name} must be a number not below zero, got {value!r}")
+    sigma = math.sqrt(noise_sigma ** 2 + split_sigma ** 2 + drift_sigma ** 2)
     half = residual_half_width(step, dnl)
     residual = np.linspace(-half, half, points)
-    inside = float(np.mean([_tail((split - r) / noise_sigma) for r in residual]))
+    inside = float(np.mean([_tail((split - r) / sigma) for r in residual]))
     reach = (TRIM_CODES - 1) / 2 * step
     outside = 2 * _tail((reach + split) / offset_before)
     return min(inside + outside, 1.0)

@@ -4,14 +4,20 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import command, macro, model
 from .macro import BadData, crossings, level_at, need
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-TRIM_SEARCH = ROOT / "build" / "rtl" / "trim_search.so"
-TRIM_SEARCH_PATH = "$ROOT/build/rtl/trim_search.so"
-COLUMN_ZERO = re.compile(r"(?i)^(xcell_\d+_0|xprecharge0)\s+bl0\s+blb0\s")
+STEP_SEARCH = ROOT / "build" / "rtl" / "step_search.so"
+STEP_SEARCH_PATH = "$ROOT/build/rtl/step_search.so"
+MOS_LIBRARY = re.compile(r"(?im)^(\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+?)(_mismatch)?\s*$")
+SEED = re.compile(r"(?i)\bseed=\d+")
+DRAW_SEED = 1                 # mismatch seed of the DC draws at every corner
+DRAWS = 40
+DETECT_LEVELS = (-0.02, 0.02)  # V about the detect threshold, for the replica bitline's slope
 
 LOAD_CURRENT = 2e-6           # A, drawn from BL or DL in the capacitance run
 FALL_START, FALL_END = 0.02, 0.17   # V below the supply, about the split at SAE
@@ -36,21 +42,41 @@ def run(name, body, folder, header, netlist, extra=()):
     return command.ngspice(name, folder)
 
 
-def trim_body():
-    """benches/trim.sp with its search read through a link, and column 0 without cells or precharge.
+def step_body():
+    """benches/model_step.sp with its search read through a link.
 
-    ngspice lowers the case of a path in sim_args, so the compiled search is linked in. The model
-    needs the amplifier's own step, so the input source alone drives BL0 and BLB0. A fault in the
-    column's cells or precharge then leaves the step as it is and cannot pin the search.
+    ngspice lowers the case of a path in sim_args, so the compiled search is linked in.
     """
-    text = (BENCHES / "trim.sp").read_text()
-    if text.count(TRIM_SEARCH_PATH) != 1:
-        raise BenchFailed(f"benches/trim.sp does not name the search as {TRIM_SEARCH_PATH} once")
-    lines = text.replace(TRIM_SEARCH_PATH, "./trim_search.so").split("\n")
-    kept = [line for line in lines if not COLUMN_ZERO.match(line)]
-    if len(lines) - len(kept) != 17:
-        raise BenchFailed("benches/trim.sp does not hold column 0 as 16 cells and one precharge")
-    return "\n".join(kept)
+    text = (BENCHES / "model_step.sp").read_text()
+    if text.count(STEP_SEARCH_PATH) != 1:
+        raise BenchFailed(f"benches/model_step.sp does not name the search as {STEP_SEARCH_PATH} once")
+    return text.replace(STEP_SEARCH_PATH, "./step_search.so")
+
+
+def mismatch_header(text, seed=DRAW_SEED):
+    """The corner's header with the kit's mismatch section of its low-voltage MOS and a fixed seed."""
+    if len(MOS_LIBRARY.findall(text)) != 1 or len(SEED.findall(text)) != 1:
+        raise BenchFailed("the header does not hold one cornerMOSlv.lib line and one seed")
+    text = MOS_LIBRARY.sub(lambda found: found[1] + "_mismatch", text)
+    return SEED.sub(f"seed={seed}", text)
+
+
+def detect_inverter(netlist):
+    """A subcircuit of timing_control's devices that RBL drives, which make SAE.
+
+    The draws need those devices alone, because a DC sweep of timing_control's latches took
+    gmin steps at every point (148 CPU s for 40 copies).
+    """
+    found = re.search(r"(?ims)^\.subckt\s+timing_control\b.*?$(.*?)^\.ends\b", netlist)
+    if not found:
+        raise BenchFailed("the netlist holds no timing_control")
+    lines = re.sub(r"\n\+", " ", found[1]).split("\n")
+    devices = [line for line in lines if re.match(r"(?i)^[xm]\S*\s+\S+\s+rbl\s", line)]
+    nodes = {word.lower() for line in devices for word in line.split()[1:5]}
+    kinds = {word for line in devices for word in line.split() if word in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    if len(devices) < 2 or not nodes <= {"sae", "rbl", "vdd", "vss"} or len(kinds) != 2:
+        raise BenchFailed("timing_control's replica detect is not an inverter from RBL to SAE")
+    return "\n".join([".subckt detect_inverter RBL SAE VDD VSS", *devices, ".ends"])
 
 
 # BLOCK FIGURES
@@ -92,6 +118,8 @@ def reads(waves, vdd):
             raise BenchFailed(f"read at {edge * 1e9:.0f} ns: {line} or SAE did not rise")
         at = sense[0]
         window = (time >= edge) & (time <= at + 0.1e-9)
+        before = (time >= edge) & (time <= at)
+        high_bitline, high_dataline = ("blb0", "dlb") if data == 0 else ("bl0", "dl")
         found.append({
             "data": data,
             "t_half": rise[0.5][0],
@@ -101,48 +129,113 @@ def reads(waves, vdd):
             "t_sense": at,
             "bitline": level_at(time, need(waves, "blb0"), at) - level_at(time, need(waves, "bl0"), at),
             "dataline": level_at(time, need(waves, "dlb"), at) - level_at(time, need(waves, "dl"), at),
+            "high_bitline_fall": high_fall(time, need(waves, high_bitline), before, at),
+            "high_dataline_fall": high_fall(time, need(waves, high_dataline), before, at),
+            "wordline_at_sense": level_at(time, need(waves, line), at),
+            "replica_time": time[before],
+            "replica": need(waves, "rbl")[before],
         })
     return found
 
 
-# FIGURES
-def figures(block, read_list, noise, trim, vdd):
-    errors, model_splits, model_data_splits = [], [], []
-    for read in read_list:
-        split, data_split = model.bitline_split(block["table"], read["wordline_time"], read["wordline"], block["c_bitline"],
-                                                block["c_dataline"], block["r_mux"], read["t_sense"], read["data"])
-        read["model"], read["model_dataline"] = split, data_split
-        errors.append(model.split_error_pct(split, read["bitline"]))
-        model_splits.append(abs(split))
-        model_data_splits.append(abs(data_split))
+def high_fall(time, line, before, at):
+    """Fall of the line on the cell's high side from its highest level after the clock edge to SAE."""
+    return float(np.max(line[before])) - level_at(time, line, at)
 
-    step, dnl = trim["trim_step_mv"] * 1e-3, trim["trim_dnl"]
+
+def replica_slope(time, line, threshold):
+    """Highest level of the replica bitline and its falling slope through the detect threshold."""
+    low, high = (threshold + offset for offset in DETECT_LEVELS)
+    upper = crossings(time, line, high, rising=False)
+    lower = crossings(time, line, low, rising=False)
+    if not upper or not lower or lower[0] <= upper[0]:
+        raise BenchFailed("transistor read: the replica bitline did not fall through the detect threshold")
+    return float(np.max(line)), (high - low) / (lower[0] - upper[0])
+
+
+# MISMATCH DRAWS
+def currents(text, name, count=DRAWS):
+    return [command.printed(text, f"{name}{number}", "draws") for number in range(count)]
+
+
+def thresholds(waves, vdd, count=DRAWS):
+    """RBL level at which each detect inverter's output falls through half the supply."""
+    found = []
+    for number in range(count):
+        crossed = crossings(waves["v-sweep"], need(waves, f"sae{number}"), vdd / 2, rising=False)
+        if len(crossed) != 1:
+            raise BenchFailed(f"draws: detect inverter {number} crossed half the supply {len(crossed)} times")
+        found.append(crossed[0])
+    return np.array(found)
+
+
+# FIGURES
+def figures(block, read_list, noise, step, draws, vdd):
+    errors, data_errors = [], []
+    for read in read_list:
+        line = (block["table"], read["wordline_time"], read["wordline"], block["c_bitline"], block["c_dataline"],
+                block["r_mux"], read["t_sense"], read["data"])
+        split, low_data = model.bitline_split(*line)
+        read["model"], read["model_low_dataline"] = split, abs(low_data)
+        read["model_dataline"] = model.with_high_side(low_data, read["high_dataline_fall"])
+        read["rate"] = model.dataline_rate(*line)
+        errors.append(model.split_error_pct(split, read["bitline"]))
+        data_errors.append(model.split_error_pct(read["model_dataline"], read["dataline"]))
+
+    # Spread of the split
+    _, cell_spread = model.spread(draws["cell"])
+    _, replica_spread = model.spread(draws["replica"])
+    threshold, threshold_spread = model.spread(draws["threshold"])
+    threshold_sigma = threshold * threshold_spread
+    for read in read_list:
+        top, slope = replica_slope(read["replica_time"], read["replica"], threshold)
+        read["time_sigma"] = model.sense_time_sigma(threshold_sigma, replica_spread, top - threshold, slope)
+        read["split_sigma"] = model.split_sigma(read["model_low_dataline"], cell_spread, read["rate"], read["time_sigma"])
+    worst = min(read_list, key=lambda read: abs(read["model_dataline"]))
+
+    step = step * 1e-3
+    dnl = model.TRIM_DNL_BOUND
     overdrive = 2 * noise["ids"] / noise["gm"]
     offset = model.offset_sigma(overdrive, noise["vth"])
+    drift = model.drift_sigma(offset, model.allowed_step_change())
     found = {
         "split_error_pct": max(errors),
-        "read_fail_probability": model.read_fail_probability(min(model_data_splits), step, dnl,
-                                                             noise["inoise_total"], offset),
+        "dl_split_error_pct": max(data_errors),
+        "read_fail_probability": model.read_fail_probability(worst["model_dataline"], step, dnl, noise["inoise_total"],
+                                                             offset, worst["split_sigma"], drift),
         "cell_current_ua": float(model.read_current(block["table"], vdd)) * 1e6,
         "c_bl_ff": block["c_bitline"] * 1e15,
         "c_dl_ff": block["c_dataline"] * 1e15,
         "r_mux_kohm": block["r_mux"] * 1e-3,
         "sae_delay_ns": max(read["t_sense"] - read["t_half"] for read in read_list) * 1e9,
         "wordline_slope_v_per_ns": min(read["slope"] for read in read_list) * 1e-9,
-        "model_split_mv": min(model_splits) * 1e3,
+        "model_split_mv": min(abs(read["model"]) for read in read_list) * 1e3,
         "transistor_split_mv": min(abs(read["bitline"]) for read in read_list) * 1e3,
-        "model_dl_split_mv": min(model_data_splits) * 1e3,
+        "model_dl_split_mv": abs(worst["model_dataline"]) * 1e3,
         "transistor_dl_split_mv": min(abs(read["dataline"]) for read in read_list) * 1e3,
+        "high_bl_fall_mv": max(read["high_bitline_fall"] for read in read_list) * 1e3,
+        "high_dl_fall_mv": max(read["high_dataline_fall"] for read in read_list) * 1e3,
+        "dl_split_sigma_mv": worst["split_sigma"] * 1e3,
+        "dl_split_rate_mv_per_ps": worst["rate"] * 1e-9,
+        "sae_time_sigma_ps": worst["time_sigma"] * 1e12,
+        "cell_current_spread_pct": cell_spread * 100,
+        "replica_current_spread_pct": replica_spread * 100,
+        "detect_threshold_mv": threshold * 1e3,
+        "detect_threshold_sigma_mv": threshold_sigma * 1e3,
         "offset_before_model_mv": offset * 1e3,
+        "drift_sigma_mv": drift * 1e3,
         "residual_half_width_mv": model.residual_half_width(step, dnl) * 1e3,
-        "trim_step_mv": trim["trim_step_mv"],
-        "trim_dnl": dnl,
+        "trim_step_mv": step * 1e3,
+        "trim_dnl_bound": dnl,
         "noise_sigma_mv": noise["inoise_total"] * 1e3,
         "overdrive_mv": overdrive * 1e3,
     }
     for number, read in enumerate(read_list):
         found[f"read{number}_model_mv"] = read["model"] * 1e3
         found[f"read{number}_transistor_mv"] = read["bitline"] * 1e3
+        found[f"read{number}_model_dl_mv"] = read["model_dataline"] * 1e3
+        found[f"read{number}_transistor_dl_mv"] = read["dataline"] * 1e3
+        found[f"read{number}_dl_sigma_mv"] = read["split_sigma"] * 1e3
     return found
 
 
@@ -161,19 +254,29 @@ def main():
                  (("inoise_total", "inoise_total"), ("gm", "@n.xprobe.nsg13_lv_nmos[gm]"),
                   ("ids", "@n.xprobe.nsg13_lv_nmos[ids]"), ("vth", "@n.xprobe.nsg13_lv_nmos[vth]"))}
 
-        if not TRIM_SEARCH.is_file():
-            raise BenchFailed(f"no compiled search {TRIM_SEARCH}; run make rtl")
-        (folder / "trim").mkdir(parents=True, exist_ok=True)
-        command.link(folder / "trim", "trim_search.so", TRIM_SEARCH)
-        text = run("trim", trim_body(), folder / "trim", header, netlist)
-        trim = {name: command.printed(text, name, "trim") for name in ("trim_step_mv", "trim_dnl")}
+        if not STEP_SEARCH.is_file():
+            raise BenchFailed(f"no compiled search {STEP_SEARCH}; run make rtl")
+        (folder / "step").mkdir(parents=True, exist_ok=True)
+        command.link(folder / "step", "step_search.so", STEP_SEARCH)
+        step = command.printed(run("step", step_body(), folder / "step", header, netlist), "trim_step_mv", "step")
 
         # Transistor read
         (folder / "read" / "read.dat").unlink(missing_ok=True)
         run("read", (BENCHES / "model_read.sp").read_text(), folder / "read", header, netlist)
         read_list = reads(macro.read_waves(folder / "read" / "read.dat"), vdd)
 
-        found = figures(block, read_list, noise, trim, vdd)
+        # Mismatch draws at the least wordline level at SAE
+        draws_folder = folder / "draws"
+        draws_folder.mkdir(parents=True, exist_ok=True)
+        (draws_folder / "detect.dat").unlink(missing_ok=True)
+        (draws_folder / "header.spice").write_text(mismatch_header(Path(header).read_text()))
+        wordline = min(read["wordline_at_sense"] for read in read_list)
+        text = run("draws", (BENCHES / "model_draws.sp").read_text(), draws_folder, draws_folder / "header.spice",
+                   netlist, [f".param wl_read={wordline:.6g}", detect_inverter(Path(netlist).read_text())])
+        draws = {"cell": currents(text, "cell"), "replica": currents(text, "replica"),
+                 "threshold": thresholds(macro.read_waves(draws_folder / "detect.dat", scale="v-sweep"), vdd)}
+
+        found = figures(block, read_list, noise, step, draws, vdd)
     except (BenchFailed, BadData, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

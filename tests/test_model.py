@@ -113,6 +113,70 @@ def test_failure_known_tail_and_noise_order():
     assert model.read_fail_probability(-3e-3, 1e-9, 0.0, 1e-3, 1e-11) == probability
 
 
+# HIGH SIDE AND VARIATION
+def test_high_side_comes_off_either_sign():
+    assert model.with_high_side(0.09, 0.02) == pytest.approx(0.07)
+    assert model.with_high_side(-0.09, 0.02) == pytest.approx(-0.07)
+    with pytest.raises(model.ModelError):
+        model.with_high_side(float("nan"), 0.02)
+
+
+def test_dataline_rate_of_a_constant_current():
+    time, wordline = step_wordline(3e-9)
+    rate = model.dataline_rate(flat_table(20e-6), time, wordline, 10e-15, 10e-15, 0.0, 2e-9, data=1)
+    assert rate == pytest.approx(20e-6 / 20e-15, rel=1e-6)
+
+
+def test_spread_of_known_draws():
+    mean, relative = model.spread([0.9, 1.0, 1.1])
+    assert mean == pytest.approx(1.0) and relative == pytest.approx(0.1)
+    for draws in ([1.0], [1.0, float("nan")], [-1.0, -2.0]):
+        with pytest.raises(model.ModelError):
+            model.spread(draws)
+
+
+def test_sense_time_sigma_adds_threshold_and_replica():
+    # 3 mV of threshold and 4 mV of replica swing (1% of 0.4 V) at 5 V/ns: 1 ps
+    assert model.sense_time_sigma(3e-3, 0.01, 0.4, 5e9) == pytest.approx(1e-12)
+    assert model.sense_time_sigma(3e-3, 0.01, 0.4, -5e9) == pytest.approx(1e-12)
+    assert model.sense_time_sigma(6e-3, 0.0, 0.4, 5e9) == pytest.approx(1.2e-12)
+    with pytest.raises(model.ModelError):
+        model.sense_time_sigma(3e-3, -0.01, 0.4, 5e9)
+    with pytest.raises(model.ModelError):
+        model.sense_time_sigma(3e-3, 0.01, 0.4, 0.0)
+
+
+def test_split_sigma_adds_cell_and_timing():
+    # 5% of 60 mV is 3 mV, 2 mV/ps times 2 ps is 4 mV
+    assert model.split_sigma(0.06, 0.05, 2e9, 2e-12) == pytest.approx(5e-3)
+    assert model.split_sigma(0.12, 0.05, 0.0, 2e-12) == pytest.approx(6e-3)
+    with pytest.raises(model.ModelError):
+        model.split_sigma(-0.06, 0.05, 2e9, 2e-12)
+
+
+def test_allowed_step_change_from_the_recorded_steps():
+    assert model.allowed_step_change() == pytest.approx((3.65 / 2.13 - 1) / 3 + (2.90 / 2.13 - 1) * 40 / 105)
+
+
+def test_drift_sigma_matches_drift_residual_over_codes():
+    step, changed, offsets = 3e-3, 3.3e-3, np.linspace(-15, 15, 31) * 3e-3
+    residuals = [model.drift_residual(0.0, 15 + o / step, (0.0, step), (0.0, changed)) for o in offsets]
+    assert model.drift_sigma(1.0, 0.1) == pytest.approx(0.1)
+    assert max(abs(r) for r in residuals) == pytest.approx(max(abs(offsets)) * 0.1)
+    assert model.drift_sigma(5e-3, -0.1) == pytest.approx(0.5e-3)
+    with pytest.raises(model.ModelError):
+        model.drift_sigma(0.0, 0.1)
+
+
+def test_split_spread_dominates_failure():
+    # A split 3 sigma away, the sigma all from the split's spread, fails 0.135% of the reads
+    probability = model.read_fail_probability(3e-3, 1e-9, 0.0, 1e-9, 1e-11, split_sigma=1e-3)
+    assert probability == pytest.approx(1.3499e-3, rel=1e-3)
+    assert model.read_fail_probability(3e-3, 1e-9, 0.0, 1e-9, 1e-11, 1e-3, drift_sigma=1e-3) > 2 * probability
+    with pytest.raises(model.ModelError):
+        model.read_fail_probability(3e-3, 1e-9, 0.0, 1e-9, 1e-11, split_sigma=-1e-3)
+
+
 # MISSING OR GARBLED INPUT
 @pytest.mark.parametrize("wordline, current", [
     ([0.0, VDD], [0.0, float("nan")]),
@@ -149,21 +213,32 @@ def test_capacitance_from_a_known_fall():
         model_bench.fall_capacitance(time, np.full_like(time, VDD), VDD)
 
 
+def bench_read(data, split, dataline, high_fall):
+    time, wordline = step_wordline(2e-9)
+    replica_time = np.linspace(0, 1e-9, 1001)
+    return dict(data=data, t_half=0.1e-9, slope=1e10, wordline_time=time, wordline=wordline, t_sense=1e-9,
+                bitline=split, dataline=dataline, high_bitline_fall=high_fall, high_dataline_fall=high_fall,
+                wordline_at_sense=VDD, replica_time=replica_time, replica=VDD - 1e9 * replica_time)
+
+
+def bench_draws():
+    return {"cell": [0.9, 1.1], "replica": [0.95, 1.05], "threshold": [0.6, 0.6]}
+
+
 def test_worst_error_in_both_orders():
     table = flat_table(20e-6)
-    time, wordline = step_wordline(2e-9)
     block = {"table": table, "c_bitline": 10e-15, "c_dataline": 0.0, "r_mux": 0.0}
     exact = 20e-6 * 1e-9 / 10e-15
-    reads = [dict(data=0, t_half=0.1e-9, slope=1e10, wordline_time=time, wordline=wordline, t_sense=1e-9,
-                  bitline=exact * 1.05, dataline=exact),
-             dict(data=1, t_half=0.1e-9, slope=1e10, wordline_time=time, wordline=wordline, t_sense=1e-9,
-                  bitline=-exact * 1.25, dataline=-exact)]
+    reads = [bench_read(0, exact * 1.05, exact - 0.01, 0.01), bench_read(1, -exact * 1.25, -exact, 0.0)]
     noise = {"inoise_total": 0.4e-3, "gm": 1e-3, "ids": 1e-4, "vth": 0.35}
-    trim = {"trim_step_mv": 3.0, "trim_dnl": 0.05}
-    forward = model_bench.figures(block, [dict(r) for r in reads], noise, trim, VDD)
-    backward = model_bench.figures(block, [dict(r) for r in reversed(reads)], noise, trim, VDD)
+    forward = model_bench.figures(block, [dict(r) for r in reads], noise, 3.0, bench_draws(), VDD)
+    backward = model_bench.figures(block, [dict(r) for r in reversed(reads)], noise, 3.0, bench_draws(), VDD)
     assert forward["split_error_pct"] == backward["split_error_pct"] == pytest.approx(20.0, rel=1e-3)
     assert forward["transistor_split_mv"] == backward["transistor_split_mv"] == pytest.approx(exact * 1.05e3)
+    # The high side's 10 mV comes off the model's data-line split, so both reads agree
+    assert forward["dl_split_error_pct"] == backward["dl_split_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert forward["model_dl_split_mv"] == pytest.approx((exact - 0.01) * 1e3)
+    assert forward["trim_dnl_bound"] == 0.25
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
@@ -172,11 +247,85 @@ def test_bench_without_its_environment_fails(monkeypatch):
     assert model_bench.main() != 0
 
 
-def test_trim_deck_loses_column_zero_only():
-    body = model_bench.trim_body()
-    assert "./trim_search.so" in body and "$ROOT" not in body
-    assert not any(model_bench.COLUMN_ZERO.match(line) for line in body.split("\n"))
-    assert "xcell_0_1 bl1 blb1" in body and "xprecharge1 bl1 blb1" in body
+def test_step_deck_reads_its_search_through_a_link():
+    body = model_bench.step_body()
+    assert "./step_search.so" in body and "$ROOT" not in body
+    assert not any(line.startswith(("xcell", "xprecharge")) for line in body.split("\n"))
+
+
+HEADER = """* typical
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.option seed=7 method=gear reltol=1e-4
+"""
+
+
+def test_mismatch_header_takes_the_kit_section_and_a_fixed_seed():
+    text = model_bench.mismatch_header(HEADER, seed=3)
+    assert "cornerMOSlv.lib mos_tt_mismatch\n" in text and "cornerMOShv.lib mos_tt\n" in text
+    assert "seed=3 " in text and "seed=7" not in text
+    assert model_bench.mismatch_header(text, seed=3) == text
+
+
+@pytest.mark.parametrize("header", [HEADER.replace("cornerMOSlv", "cornerMOS"), HEADER.replace("seed=7 ", "")])
+def test_mismatch_header_without_its_lines_fails(header):
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.mismatch_header(header)
+
+
+TIMING = """.subckt timing_control CLK CAL WE RBL PRE_N RPRE_N WLEN_N RWL SAE WEN CAL_CLK VDD VSS
+XM1 clk_b CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM63 SAE RBL VDD VDD sg13_lv_pmos w=6u l=0.13u
++ ng=2 m=1
+XM64 SAE RBL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_detect_inverter_keeps_the_devices_on_rbl():
+    text = model_bench.detect_inverter(TIMING)
+    lines = text.split("\n")
+    assert lines[0] == ".subckt detect_inverter RBL SAE VDD VSS" and lines[-1] == ".ends"
+    assert len(lines) == 4 and "ng=2" in lines[1] and "clk_b" not in text
+
+
+@pytest.mark.parametrize("netlist", ["", TIMING.replace("XM64 SAE", "XM64 other"),
+                                     TIMING.replace("sg13_lv_nmos", "sg13_lv_pmos")])
+def test_detect_inverter_that_is_not_there_fails(netlist):
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.detect_inverter(netlist)
+
+
+def test_thresholds_from_a_known_sweep():
+    sweep = np.linspace(0.2, 1.1, 91)
+    waves = {"v-sweep": sweep, "sae0": np.interp(sweep, [0.2, 0.63, 0.64, 1.1], [VDD, VDD, 0, 0]),
+             "sae1": np.clip(VDD / 2 - 10 * (sweep - 0.6), 0, VDD)}
+    assert list(model_bench.thresholds(waves, VDD, count=2)) == pytest.approx([0.635, 0.6], abs=1e-6)
+    waves["sae1"] = np.full_like(sweep, VDD)
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.thresholds(waves, VDD, count=2)
+
+
+def test_replica_slope_and_top_of_a_known_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    line = np.minimum(1.25, 1.6 - 8e9 * time)
+    top, slope = model_bench.replica_slope(time, line, 0.67)
+    assert top == pytest.approx(1.25) and slope == pytest.approx(8e9, rel=1e-6)
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.replica_slope(time, np.full_like(time, VDD), 0.67)
+
+
+def test_high_side_fall_from_its_peak():
+    time = np.linspace(0, 1e-9, 101)
+    line = VDD + np.interp(time, [0, 0.3e-9, 1e-9], [0.0, 0.048, 0.024])
+    assert model_bench.high_fall(time, line, time <= 1e-9, 1e-9) == pytest.approx(0.024)
+
+
+def test_printed_currents_are_all_needed():
+    text = "cell0 = 5e-05\ncell1 = 6e-05\n"
+    assert model_bench.currents(text, "cell", count=2) == [5e-05, 6e-05]
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.currents(text, "cell", count=3)
 
 
 # DRIFT
