@@ -4,7 +4,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import command, macro
+from . import command, macro, model
 from .model_bench import BENCHES, BenchFailed, reads, run
 
 CORNERS = ("slow_cold", "fs_hot")
@@ -52,20 +52,27 @@ def model_log(folder, corner):
 
 
 def table(folder):
-    """Mean and sigma of each row's data-line split over the samples, beside the model's."""
+    """Mean and sigma of each row's data-line split over the samples, beside the model's, and the
+    model's read-failure probability with either."""
     lines = ["| Corner | Read | Samples | Transistors, mean (mV) | Transistors, sigma (mV) | Least (mV) "
-             "| Model, mean (mV) | Model, sigma (mV) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Model, mean (mV) | Model, sigma (mV) | P, model | P, samples' mean and sigma |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         logs = sample_logs(folder, corner)
-        model = model_log(folder, corner)
+        text = model_log(folder, corner)
+        figure = (lambda name: command.printed(text, name, corner))
+        others = (figure("trim_step_mv") * 1e-3, figure("trim_dnl_bound"), figure("noise_sigma_mv") * 1e-3,
+                  figure("offset_before_model_mv") * 1e-3)
+        drift = figure("drift_sigma_mv") * 1e-3
         for number in READS:
-            name = f"read{number}_dl_mv"
-            found = [abs(command.printed(log.read_text(), name, str(log))) for log in logs]
-            mean = abs(command.printed(model, f"read{number}_model_dl_mv", corner))
-            sigma = command.printed(model, f"read{number}_dl_sigma_mv", corner)
-            lines.append(f"| {corner} | {number} | {len(found)} | {statistics.mean(found):.1f} "
-                         f"| {statistics.stdev(found):.2f} | {min(found):.1f} | {mean:.1f} | {sigma:.2f} |")
+            found = [abs(command.printed(log.read_text(), f"read{number}_dl_mv", str(log))) for log in logs]
+            mean, sigma = statistics.mean(found), statistics.stdev(found)
+            model_mean = abs(figure(f"read{number}_model_dl_mv"))
+            model_sigma = figure(f"read{number}_dl_sigma_mv")
+            predicted = model.read_fail_probability(model_mean * 1e-3, *others, model_sigma * 1e-3, drift)
+            sampled = model.read_fail_probability(mean * 1e-3, *others, sigma * 1e-3, drift)
+            lines.append(f"| {corner} | {number} | {len(found)} | {mean:.1f} | {sigma:.2f} | {min(found):.1f} "
+                         f"| {model_mean:.1f} | {model_sigma:.2f} | {predicted:.1e} | {sampled:.1e} |")
     return "\n".join(lines)
 
 
@@ -78,7 +85,7 @@ def main(argv=None):
         return 2
     try:
         print(table(argv[1]))
-    except BenchFailed as error:
+    except (BenchFailed, model.ModelError) as error:
         print(f"read variation: {error}", file=sys.stderr)
         return 1
     return 0

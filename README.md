@@ -120,7 +120,9 @@ design at the slow and fast corners (`doc/controller.md`). The model bench (`sig
 signoff/secalis.toml model`) fits the Python model of the read path to block runs at a corner and
 compares it with a transistor read (`doc/model.md`). Outside CI, `make drift` calibrates mismatch
 samples at one end of the supply or temperature range and reads them at the other, beside the
-model's prediction, and `make datasheet RUN=... DRIFT=...` writes the
+model's prediction, `make read-variation` runs the model bench's transistor read with 40
+mismatch samples at slow_cold and fs_hot beside the model's mean and sigma of the data-line split
+(read-path model page), and `make datasheet RUN=... DRIFT=...` writes the
 datasheet's table and plots (`doc/datasheet.md`) from a finished sign-off run and drift run;
 it needs matplotlib.
 

@@ -205,6 +205,12 @@ entry names a corner or a sample.
 - **.meas with a level from $& failed in ngspice.** ngspice takes no vector expression as the level of a when measure. The capacitance is measured in Python from the written waveforms.
 - **The data-line lag 0.2% off its known answer in the tests.** An explicit step of the bitline against an exact step of the data line. Both lines solved per step: the charge sets the mean fall and the gap relaxes exactly.
 - **With the equalizer fault at fast_hot the model bench stopped on "no trim_step_mv in the log", which is no catch.** The trim run is benches/trim.sp, whose input source drives BL0 and BLB0 through 1 kohm; the faulty equalizer shorted them while the precharge was off, the search was pinned at its end, and the deck printed no step. The model bench leaves column 0's 16 cells and precharge out of its trim run, so the step is the amplifier's own; the fault then reads 23.6% at fast_hot.
+- **The mismatch draws took 148 CPU s with 40 copies of timing_control.** Its latches made the DC sweep of RBL take gmin steps at every point. The bench now takes timing_control's devices driven by RBL (the detect inverter) from the netlist into a subcircuit of their own, and the whole deck takes about 5 s.
+- **wrdata wrote no currents file after the operating point.** A 40-element vector made with let cannot be written beside the operating point's one-point scale ("different lengths"). Each current is a scalar of its own and is printed.
+- **The failure probability came out three times its known answer in a new test (4.0e-3 against 1.35e-3).** With the split's sigma also in the term for offsets beyond the trim's reach, a negative split was counted there as well as in the residual term. That term keeps the offset's sigma alone.
+- **The first make read-variation sampled slow_cold only.** A sampled row without a corners list is sampled at one corner, and the table then stopped on no fs_hot samples. The row names slow_cold and fs_hot.
+- **The model's sigma of the data-line split is about half of the transistors' (8.6 against 15 to 17 mV at slow_cold, run read_variation).** The DC draws cover the read cell, the replica cells and the detect threshold, while the largest part is the mismatch of the row driver's and the replica wordline driver's paths (11 to 12 ps each at slow_cold). Not mended: a transient of those paths costs 30 CPU s a corner. The read-failure figure stays optimistic until it is.
+- **The model's data-line split was 21 to 26 mV above the transistors' (review F2).** The line on the cell's high side falls back after the precharge kick, 20 to 26 mV on the data line by SAE, and the model had it at VDD. The model now takes that fall from the transistor read; 1.7 to 5.6% against 10%.
 
 ## Datasheet and drift
 

@@ -1,11 +1,13 @@
 # Read-path model
 
-The model (`secalis/model.py`) predicts the split of the selected bitline pair at SAE, the sense
-amplifier's offset before trim, what the trim leaves of it, and from these the probability that a
-read fails. Its parameters come from block runs that the model bench (`secalis/model_bench.py`,
-bench `model` of `signoff/secalis.toml`) makes at the corner, with the extracted column_mux and
-sense_amp and every other block from its schematic. The same bench makes one transistor read of a
-column slice, and the row model_agreement compares the model's split with that read's.
+The model (`secalis/model.py`) predicts the split of the selected bitline pair and of the data
+lines at SAE, the spread of that split under mismatch, the sense amplifier's offset before trim,
+what the trim leaves of it, and from these the probability that a read fails. Its parameters come
+from block runs that the model bench (`secalis/model_bench.py`, bench `model` of
+`signoff/secalis.toml`) makes at the corner, with the extracted column_mux and sense_amp and every
+other block from its schematic. The same bench makes one transistor read of a column slice. The
+row model_agreement compares the model's bitline split with that read's, and the row
+model_dl_agreement does the same for the data lines.
 
 ## Bitline split
 
@@ -41,6 +43,30 @@ column mux, write driver and one sense amplifier at trim code 15. It reads rows 
 and 1 (a stored 1) twice each. The wordline carries 16 cells as in the macro, but SAE drives one
 amplifier instead of four, so its figures are close to but not the macro bench's.
 
+## Data line and the high side
+
+The release of the precharge kicks both lines of the pair about 48 mV above VDD (typical). While
+the cell discharges the low line, the line on the cell's high side falls back before SAE, by 27 to
+34 mV on the bitline and 20 to 26 mV on the data line. The model takes the high data line's fall
+from the transistor read, as its highest level after the clock edge less its level at SAE, and
+subtracts it from the modelled fall of the low data line. This is the data-line split that the
+read-failure figure uses, and model_dl_agreement holds it within 10% of the read's.
+
+The bitline split keeps its form. On the bitline the high line's fall is cancelled by a low line
+that falls faster than the model (213 mV against 189 mV from the wordline's rise at typical), so
+the model stays within 1.6% there, and model_agreement stays on that pair.
+
+Because the high side's fall is measured, model_dl_agreement checks the model's low data line
+(cell current, C_DL and R_mux), not the kick itself. A diagnostic rerun of the read at typical
+and a DC sweep of the pass gate (runs diag_read and diag_rmux of the runs page) point at two
+effects that the model leaves out:
+
+- The high bitline's fall tracks the low bitline's, at about 13% of it through the read, while the
+  cell's high node rises up to 40 mV above VDD as the wordline opens.
+- The read pass gate's resistance grows as the lines fall: 2.97 kohm with both lines at 1.24 V,
+  3.12 kohm at 1.2 V and 4.36 kohm at 1.0 V (DC sweep, typical). The model keeps its value at VDD,
+  so its data line trails the bitline by less than the read's (95 mV against 124 mV at SAE).
+
 ## Offset, trim and noise
 
 The offset before trim follows Pelgrom's law with the kit's mismatch terms for one sg13_lv device
@@ -52,11 +78,14 @@ um a side) enters directly, its current-factor term times half its overdrive. Th
 2 V_TH / V_ov. V_ov (as 2 I_D / g_m) and V_TH come from one input device at the amplifier's bias.
 
 The rounding search leaves a residual uniform over one trim step centred on zero, widened by the
-DNL to a half-width of step (0.5 + DNL). The model bench runs `benches/trim.sp` for the step and
-DNL at the corner, with the 16 cells and the precharge of column 0 left out, so that the input
-source alone drives the amplifier's input through the mux. The step is then the amplifier's own,
-and a fault in the column cannot pin the search. The step agrees with the trim bench's within
-0.1%. The DNL differs by up to 0.06 step, about two LSBs of the search at slow_cold.
+DNL to a half-width of step (0.5 + DNL). The model bench measures the step with
+`benches/model_step.sp`: two searches of nine decisions (0.5 mV a decision, +/-128 mV) at codes 0
+and 31, on the amplifier and its mux with the input source alone on BL0 and BLB0, and the step is
+their span over 31, as in the trim bench. No column's cells or precharge are in the deck, so a
+fault in the column cannot pin the search. Benches share no results, so the DNL is not measured
+here and the model takes 0.25 step, the limit of the trim_dnl row. The step comes within 0.3% of
+the trim bench's at every corner (3.919 against 3.92 mV at typical, 2.129 against 2.13 mV at
+slow_cold, 5.790 against 5.80 mV at fast_hot).
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The amplifier's
 noise is therefore an estimate: `.noise` at a static point with SAE high, both inputs at VDD, and
@@ -76,62 +105,149 @@ with r the residual at the calibration point. It keeps the amplifier's own offse
 drift` runs the trim bench at the four ends of the supply and temperature ranges for t and t',
 and scripts/datasheet.py sets the prediction beside the transistor runs of the same samples: in
 the run of commit c8ddbac (extracted sense core, typical, 10 samples) it comes within 1.44 mV of every supply sample and 1.63 mV of every
-temperature sample (doc/datasheet.md, Supply and temperature drift). The model is not run in CI.
+temperature sample (doc/datasheet.md, Supply and temperature drift). That comparison is made
+outside CI.
+
+## Spread of the split
+
+The cell's current and the SAE time both move with mismatch, so the data-line split is taken as
+Gaussian about the model's value with
+
+    sigma_s^2 = (F_DL e_cell)^2 + (dS/dt sigma_t)^2
+    sigma_t^2 = (sigma_th^2 + (dV e_replica)^2) / slope^2
+
+F_DL is the model's fall of the low data line, which scales with the cell's current, and dS/dt
+is the model's growth of the data-line split at SAE. SAE fires when the replica bitline, falling at
+slope, crosses the detect inverter's threshold after a swing dV from its kicked level, so a
+threshold higher by x fires x / slope earlier and stronger replica cells fire e_replica dV / slope
+earlier. The slope and dV come from the transistor read's RBL, taken 20 mV either side of the
+threshold.
+
+| Draw | 40 instances, each with its own mismatch |
+|---|---|
+| e_cell, relative sigma of the read current | bitcell, Q at 0, BL and BLB at VDD, wordline at its least level at SAE in the read |
+| e_replica, relative sigma of the replica current | three replica cells on one bitline at VDD, replica wordline high |
+| sigma_th, detect threshold | timing_control's devices driven by RBL (the inverter that makes SAE), RBL swept, SAE at VDD/2 |
+
+The draws are one DC deck (`benches/model_draws.sp`): an operating point for the currents and a
+sweep of RBL in 10 mV steps for the thresholds, about 5 CPU s. The bench copies the corner's
+header with the kit's mismatch section of the corner's process (mos_tt_mismatch at typical, for
+example) and seed 1 at every corner. The inverter's two devices are taken from timing_control's
+netlist into a subcircuit of their own, because 40 copies of the whole block took gmin steps at
+every point of the sweep (148 CPU s).
+
+Left out: the mismatch of the read pass gate, the precharge and its kick, the row driver and
+timing_control's replica wordline driver, and the path from the detect inverter to the amplifier's
+tail. The read slice under mismatch shows that the two drivers matter most (Split under mismatch,
+below).
+
+## Allowed drift
+
+The datasheet asks for a RST_N pulse after a supply move of more than 80 mV or a temperature
+move of more than 40 C. Up to then the code set at calibration moves the residual by (c - 15)
+(step' - step), as in drift_residual, and c - 15 is the amplifier's offset over the step. Over
+amplifiers the drift is therefore Gaussian with sigma
+
+    sigma_d = sigma_offset (step' - step) / step
+
+The relative change of the step is bounded by the largest recorded: at ss the step is 2.13 mV at
+1.08 V and -20 C, 3.65 mV at 1.32 V and 2.90 mV at 85 C (corner crossings page, Reworked
+amplifier at every crossing, run of `make -j8 -k crossings` at commit 3baa700). Scaled to the allowed moves this is 0.238 for 80 mV and 0.138 for
+40 C, 0.376 with both at once, the value the model uses at every corner. The shift of the
+nominal amplifier's reading at code 15, which drift_residual also carries, is left out.
 
 ## Read failure
 
-A read fails when the data-line split at SAE, s, is smaller than the residual offset plus noise:
+A read fails when the data-line split at SAE, s, is smaller than the residual offset plus the
+drift and noise:
 
-    P = mean over r in [-h, h] of Q((s - r) / sigma_noise) + 2 Q((15.5 step + s) / sigma_offset)
+    P = mean over r in [-h, h] of Q((s - r) / sigma) + 2 Q((15.5 step + s) / sigma_offset)
+    sigma^2 = sigma_noise^2 + sigma_s^2 + sigma_d^2
 
 where h is the residual's half-width and the second term counts offsets beyond the trim's reach.
-s is the least model data-line split of the reads.
+s is the least model data-line split of the reads, high side included, and sigma_s is that read's.
 
 ## Results
 
-Each run is `signoff sim signoff/secalis.toml model --corner CORNER --out build/sim/model_CORNER`
-at commit 324332d, two runs at a time. CPU time is user time from `/usr/bin/time` of the whole
-call.
+Each run is `signoff sim signoff/secalis.toml model --corner CORNER --out
+/work/exp/model/runs/CORNER` at commit e75e8db, two runs at a time, extracted column_mux and
+sense_amp, nominal. CPU time is user time from `/usr/bin/time` of the whole call.
 
 | Figure | typical | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Read current at full wordline (uA) | 60.1 | 32.9 | 87.3 | 37.7 | 46.6 |
 | C_BL (fF) | 11.49 | 11.65 | 11.36 | 11.56 | 11.56 |
-| C_DL (fF) | 17.53 | 17.55 | 17.83 | 17.49 | 17.73 |
+| C_DL (fF) | 17.53 | 17.55 | 17.86 | 17.49 | 17.73 |
 | R_mux (kohm) | 3.12 | 4.07 | 2.37 | 3.05 | 4.10 |
 | Wordline 50% to SAE 50%, longest (ns) | 0.098 | 0.184 | 0.065 | 0.138 | 0.122 |
-| Wordline slope, 30% to 70% (V/ns) | 13.0 | 8.2 | 18.8 | 10.7 | 8.7 |
-| Bitline split, model, least (mV) | 189.2 | 180.8 | 199.1 | 158.7 | 180.8 |
+| Bitline split, model, least (mV) | 189.2 | 180.8 | 199.0 | 158.7 | 180.8 |
 | Bitline split, transistors, least (mV) | 187.7 | 181.8 | 196.3 | 157.6 | 182.7 |
-| split_error_pct, worst of 4 reads (limit 10) | 0.79 | 1.19 | 1.48 | 1.17 | 1.59 |
-| Data-line split, model, least (mV) | 93.7 | 106.3 | 94.6 | 94.6 | 86.0 |
+| split_error_pct, worst of 4 reads (limit 10) | 0.79 | 1.20 | 1.45 | 1.17 | 1.59 |
+| High side's fall, bitline / data line, largest (mV) | 28.6 / 21.6 | 33.6 / 25.8 | 28.3 / 23.6 | 27.2 / 19.9 | 27.0 / 22.0 |
+| Data-line split, model, least (mV) | 72.2 | 81.7 | 70.8 | 74.8 | 64.2 |
 | Data-line split, transistors, least (mV) | 68.9 | 80.1 | 70.1 | 73.5 | 62.7 |
+| dl_split_error_pct, worst of 4 reads (limit 10) | 5.64 | 2.66 | 1.65 | 2.83 | 3.80 |
+| Read current spread, e_cell (%) | 4.78 | 6.70 | 3.62 | 6.31 | 5.19 |
+| Replica current spread, e_replica (%) | 3.01 | 4.20 | 2.36 | 3.94 | 3.18 |
+| Detect threshold, mean and sigma (mV) | 673, 5.46 | 573, 5.67 | 776, 5.44 | 624, 5.40 | 578, 5.55 |
+| SAE time sigma (ps) | 2.17 | 4.72 | 1.31 | 3.52 | 2.81 |
+| Data-line split rate at SAE (mV/ps) | 1.74 | 1.04 | 2.45 | 1.20 | 1.30 |
+| Data-line split sigma, sigma_s (mV) | 5.86 | 8.66 | 4.69 | 7.31 | 5.77 |
 | Offset before trim, model sigma (mV) | 5.78 | 4.43 | 8.92 | 4.62 | 6.97 |
-| Trim step (mV), DNL (steps) | 3.92, 0.010 | 2.13, 0.029 | 5.80, 0.062 | 2.41, 0.036 | 3.90, 0.011 |
+| Drift sigma, sigma_d (mV) | 2.17 | 1.66 | 3.35 | 1.74 | 2.62 |
+| Trim step (mV) | 3.919 | 2.129 | 5.790 | 2.403 | 3.903 |
+| Residual half-width at 0.25 step of DNL (mV) | 2.94 | 1.60 | 4.34 | 1.80 | 2.93 |
 | Noise sigma, estimate (mV) | 0.41 | 0.41 | 0.45 | 0.39 | 0.53 |
-| read_fail_probability | 7.1e-157 | 9.3e-217 | 6.4e-95 | 2.3e-179 | 5.8e-98 |
-| CPU time (s) | 137 | 137 | 136 | 138 | 135 |
+| read_fail_probability | 8.6e-30 | 1.6e-20 | 3.9e-32 | 3.2e-23 | 2.9e-23 |
+| CPU time (s) | 40.0 | 42.4 | 41.4 | 41.4 | 41.6 |
 
-The trim run takes about 100 s of each call, the transistor read about 20 s and the block runs
-about 8 s. The model's offset sigma can be set beside the offset bench's 40-sample figures on the
-extracted amplifier (run bal_off of the runs page gave 8.49 mV at fast_hot against 8.92 mV here).
+Of each call the transistor read takes about 21 s, the step searches 7 s, the block runs 5 s and
+the draws about 4 s (ngspice's elapsed time at typical). The model's offset sigma can be set beside the offset bench's
+40-sample figures on the extracted amplifier (run bal_off of the runs page gave 8.49 mV at
+fast_hot against 8.92 mV here).
 
-Two effects that the model leaves out partly cancel in the bitline split. The end of the
-precharge kicks both bitlines about 45 mV above VDD (sf_cold), and the line on the cell's high
-side then falls back by about 26 mV into the cell's high node before SAE, which takes that much
-from the split. The low line starts from the same raised level, where the access device is likely to draw a
-little more than the I(V_WL) of the block run, which is taken with the bitlines at VDD.
+The read-failure probability at slow_cold went from 9.3e-217 (nominal split of 106 mV) to 1.6e-20
+(81.7 mV, 8.8 mV of sigma in all). The mean split sits about 9 sigma above the residual there, so
+the split's own tail, not the residual offset, sets the figure.
 
-The model's data-line split is 21 to 26 mV above the transistors' at every corner, although its
-bitline split agrees within 1.6%. The cause is the same fall of the high side. In a diagnostic
-rerun of the transistor read at typical with the pass gate select, PRE_N and the amplifier's tail
-saved, the low lines fell by 214 mV (BL) and 90 mV (DL) from their level at the wordline's rise to
-SAE, against 189 mV and 94 mV in the model. The high lines fell by 28 mV (BLB) and 20 mV (DLB).
-On the bitline that fall and the faster low line cancel, while on the data line the low line
-trails the bitline and the high line's 20 mV is left over. The read pass gate was fully on
-(RSEL_N0 at 0 V) and the tail had not moved at SAE. The read-failure figure uses the model's
-data-line split, so it is optimistic by that margin, which changes nothing at these
-probabilities.
+## Split under mismatch
+
+`make read-variation` runs the model bench's transistor read with 40 mismatch samples at
+slow_cold and fs_hot (bench `read` of `benches/read_variation.toml`) and the model bench there,
+and sets each row's data-line split beside the model's. Run read_variation of the runs page, at
+commit e75e8db, extracted column_mux and sense_amp. Its table step ran the next commit's
+`secalis/read_variation.py`, which adds the two probability columns.
+
+| Corner | Read | Transistors, mean / sigma (mV) | Least of 40 (mV) | Model, mean / sigma (mV) | P, model | P, samples' mean and sigma |
+|---|---|---|---|---|---|---|
+| slow_cold | row 0, stored 0 | 82.7 / 16.65 | 51.9 | 81.7 / 8.64 | 1.3e-20 | 4.1e-7 |
+| slow_cold | row 1, stored 1 | 82.1 / 14.96 | 55.0 | 82.2 / 8.66 | 9.6e-21 | 2.7e-8 |
+| fs_hot | row 0, stored 0 | 65.2 / 12.57 | 40.6 | 64.2 / 5.77 | 2.9e-23 | 2.4e-7 |
+| fs_hot | row 1, stored 1 | 63.8 / 11.45 | 42.8 | 65.1 / 5.87 | 3.3e-23 | 3.8e-8 |
+
+The model's mean is within 1.6% of the samples', but its sigma is about half of theirs, so its
+read-failure probability is far too optimistic. With the samples' own mean and sigma the same
+formula gives 4.1e-7 at slow_cold, below the 1e-6 of the stretch row but not by much. The least
+data-line split of the four reads fell below the 60 mV of the bitline_split row in 7 of 40
+samples at slow_cold and 20 of 40 at fs_hot (row read_dl_split, printed only).
+
+The reads' own times show where the spread comes from (row 0, times from the clock's 50% point):
+
+| Part | slow_cold, mean / sigma | fs_hot, mean / sigma | In the model |
+|---|---|---|---|
+| Clock to wordline 50% (ps) | 671 / 10.9 | 536 / 7.0 | no |
+| Clock to the replica bitline's fall (50 mV) (ps) | 635 / 11.7 | 486 / 7.4 | no |
+| Replica bitline's fall to the detect threshold (ps) | 109 / 3.4 | 88 / 1.9 | yes, e_replica |
+| Detect threshold to SAE 50% (ps) | 112 / 2.9 | 85 / 1.7 | threshold only |
+| Wordline 50% to SAE 50% (ps) | 185 / 16.0 | 123 / 10.0 | 4.7 and 2.8 ps |
+| High data line's fall (mV) | 26.5 / 7.3 | 23.5 / 6.2 | fixed at the nominal read's |
+
+The largest part is the mismatch of the two driver paths, the row driver with timing_control's
+WLEN_N on one side and timing_control's replica wordline driver on the other, which the DC draws
+leave out, followed by the spread of the high side's fall. A transient of 40 copies of
+timing_control, each with two row drivers and a 16 fF wordline (run timing_try of the runs page),
+gave a sigma of 5.0 ps between the wordline's and the replica wordline's 50% points at typical,
+but took 30 CPU s, which the bench's budget cannot carry.
 
 ## Planted fault
 
@@ -151,6 +267,11 @@ there.
 | sf_cold | 23.16 | 125.1 / 85.3 | 46.8 |
 | fs_hot | 23.07 | 133.4 / 116.4 | 14.7 |
 
-The runs at slow_cold and sf_cold were made before the trim run left out column 0. There the
-fault moved the trim step as well (2.66 against 2.13 mV at slow_cold), and at fast_hot it pinned
-the trim search, which stopped the bench, until column 0 was left out of the trim run.
+The typical row was made again at commit e75e8db (run fault_typical, 48.7 CPU s) and gave the
+same bitline figures. There the fault also fails model_dl_agreement (55.3%: model 24.4 mV against
+54.5 mV, because the measured high data line falls by 50.5 mV as the equalizer drags it along)
+and read_failure_probability (2.7e-6). The other rows come from runs made before the short step
+measurement, with the same block runs and bitline model. At slow_cold and sf_cold those runs
+predate leaving column 0 out of the trim run, which the fault then moved as well (2.66 against
+2.13 mV at slow_cold); at fast_hot it pinned the trim search and stopped the bench. The step deck
+has no column cells or precharge at all.

@@ -23,7 +23,16 @@ machine, while other runs shared it, so they vary by about 10%.
 | column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
-| model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit 324332d, two at a time | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
+| model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model/runs/CORNER` at commit e75e8db (short step searches, DC mismatch draws), two at a time | extracted, 5 corners, nominal | 40.0 to 42.4 s a corner, about 21 s of it the read |
+| model (before) | the same at commit 324332d, with the trim run | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
+| fault_typical | the model bench at typical in a copy of commit e75e8db with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 48.7 s |
+| read_variation | `make read-variation` (`signoff sim benches/read_variation.toml read model -j 2`) at commit e75e8db, its table step from the next commit | extracted, slow_cold and fs_hot x 40 samples, and the model bench at both, nominal | 2012 s, about 24 s a sample |
+| read_variation_first | the same call before the sampled row named its corners, which sampled slow_cold alone | extracted, slow_cold x 40 samples | 1038 s |
+| timing_try | 40 copies of timing_control, each with two row drivers, a 16 fF wordline and 3 fF on the replica wordline, clock edge, mos_tt_mismatch, by ngspice | typical, 40 draws in one deck | 30.4 s |
+| diag_read | benches/model_read.sp with the cells' storage nodes, PRE_N, RSEL_N0 and RBL saved, by ngspice with signoff's typical header and cells | extracted, typical, nominal | 24.9 s |
+| diag_rmux | the read pass gate alone, DC sweep of both lines from 0.8 to 1.26 V, 10 mV apart | extracted, typical, nominal | under 1 s |
+| step_typ | benches/model_step.sp by ngspice with signoff's typical header and cells | extracted, typical, nominal | 7.9 s |
+| draws_typ | benches/model_draws.sp by ngspice, typical header with mos_tt_mismatch and seed 1, first with 40 copies of timing_control and then with its detect inverter alone | schematic cells, typical, 40 draws in one deck | 148 s, then 5.5 s |
 | n3_slow_cold, n3_fs_hot | `signoff sim signoff/secalis.toml macro --corner slow_cold` (and fs_hot) at commit 992cea1 | extracted, first drawing of the reworked amplifier | 2632 s and 2419 s |
 | trap_CORNER | the CI run's macro deck of commit c90d3d9 with trapezoidal steps at reltol 2e-4, by ngspice on one thread | extracted, 5 corners, nominal | 1209 to 1280 s a corner |
 | gear2 | the same deck at typical with Gear at reltol 2e-4 | extracted, typical, nominal | 1743 s |
@@ -216,7 +225,9 @@ The plan gives the macro bench 15 CPU minutes a corner and the offset bench 15 s
 simulation may take more than 20 CPU minutes. The 20-minute limit is met: the macro bench runs in
 two simulations a corner of 853 to 934 CPU s each in the CI run of commit 5156fdf. The offset
 budget is met there: 13.1 s a sample, with the slice's own controller buffers and six decisions
-before calibration (run off_all: 12.8 s). The macro budget is missed: a corner takes 28.5 to 30.4
+before calibration (run off_all: 12.8 s). The model bench takes 40 to 42 CPU s a corner (runs
+model_CORNER), about 210 s over the five corners against about 640 s with the trim run, and the
+equalizer fault's rerun as much again, or about 49 s if it is aimed at a row at typical alone. The macro budget is missed: a corner takes 28.5 to 30.4
 CPU minutes (28.6 to 30.9 in the run of commit 9ec59ce). A 400 ns cut of the macro deck spent 15 ms on each matrix load of its 10,360
 equations (3079 PSP devices) with 3.8 Newton iterations a time point, 91% of its time in the
 loads, so only fewer time points or iterations would help, and every setting that gave them
