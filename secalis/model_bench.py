@@ -140,6 +140,8 @@ def reads(waves, vdd):
 
 def high_fall(time, line, before, at):
     """Fall of the line on the cell's high side from its highest level after the clock edge to SAE."""
+    if not np.any(before):
+        raise BenchFailed("transistor read: no time point between the clock edge and SAE")
     return float(np.max(line[before])) - level_at(time, line, at)
 
 

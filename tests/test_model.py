@@ -125,6 +125,9 @@ def test_dataline_rate_of_a_constant_current():
     time, wordline = step_wordline(3e-9)
     rate = model.dataline_rate(flat_table(20e-6), time, wordline, 10e-15, 10e-15, 0.0, 2e-9, data=1)
     assert rate == pytest.approx(20e-6 / 20e-15, rel=1e-6)
+    assert model.dataline_rate(flat_table(20e-6), time, wordline, 10e-15, 10e-15, 0.0, 2e-9, data=0) == rate
+    with pytest.raises(model.ModelError):
+        model.dataline_rate(flat_table(20e-6), time, wordline, 10e-15, 10e-15, 0.0, 2e-9, interval=0.0)
 
 
 def test_spread_of_known_draws():
@@ -319,6 +322,8 @@ def test_high_side_fall_from_its_peak():
     time = np.linspace(0, 1e-9, 101)
     line = VDD + np.interp(time, [0, 0.3e-9, 1e-9], [0.0, 0.048, 0.024])
     assert model_bench.high_fall(time, line, time <= 1e-9, 1e-9) == pytest.approx(0.024)
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.high_fall(time, line, time < 0, 1e-9)
 
 
 def test_printed_currents_are_all_needed():
