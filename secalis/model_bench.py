@@ -1,4 +1,5 @@
-"""The model bench: block runs and one transistor read at the corner, then the model's figures."""
+"""The model bench: block runs, step searches, mismatch draws and one transistor read at the corner, then
+the model's figures."""
 
 import re
 import sys

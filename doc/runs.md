@@ -28,7 +28,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | fault_typical | the model bench at typical in a copy of commit e75e8db with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 48.7 s |
 | read_variation | `make read-variation` (`signoff sim benches/read_variation.toml read model -j 2`) at commit e75e8db, its table step from the next commit | extracted, slow_cold and fs_hot x 40 samples, and the model bench at both, nominal | 2012 s, about 24 s a sample |
 | read_variation_first | the same call before the sampled row named its corners, which sampled slow_cold alone | extracted, slow_cold x 40 samples | 1038 s |
-| timing_try | 40 copies of timing_control, each with two row drivers, a 16 fF wordline and 3 fF on the replica wordline, clock edge, mos_tt_mismatch, by ngspice | typical, 40 draws in one deck | 30.4 s |
+| timing_try | 40 copies of timing_control, each with two row drivers, a 16 fF wordline and 3 fF on the replica wordline, clock edge, mos_tt_mismatch, by ngspice | typical, 40 draws in one deck | 30.4 s, about 12 s of it reading the 3200 devices |
 | diag_read | benches/model_read.sp with the cells' storage nodes, PRE_N, RSEL_N0 and RBL saved, by ngspice with signoff's typical header and cells | extracted, typical, nominal | 24.9 s |
 | diag_rmux | the read pass gate alone, DC sweep of both lines from 0.8 to 1.26 V, 10 mV apart | extracted, typical, nominal | under 1 s |
 | step_typ | benches/model_step.sp by ngspice with signoff's typical header and cells | extracted, typical, nominal | 7.9 s |
