@@ -619,14 +619,6 @@ C {lab_pin.sym} 4980 1770 2 0 {name=l1387 lab=write_done}
 C {lab_pin.sym} 4980 1830 2 0 {name=l1388 lab=VSS}
 C {lab_pin.sym} 4980 1800 2 0 {name=l1389 lab=VSS}
 T {L 1u: write delay, replaces the replica detect} 5110 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 1920 0 0 {name=M109 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4940 1920 0 0 {name=l1500 lab=write_done}
-C {lab_pin.sym} 4980 1890 2 0 {name=l1501 lab=VDD}
-C {lab_pin.sym} 4980 1950 2 0 {name=l1502 lab=VDD}
-C {lab_pin.sym} 4980 1920 2 0 {name=l1503 lab=VDD}
-T {MOS capacitor, 1u x 1u: holds write_done against the kick of its slow driver.
-Without it write_done fell 0.14 V below ground at the end of a write at sf_cold,
-and a mismatch sample stopped the macro bench there} 5110 1910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 0 0 0 {name=M107 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 0 0 0 {name=l1390 lab=sense_allow}
 C {lab_pin.sym} 3060 -30 2 0 {name=l1391 lab=VDD}
