@@ -185,7 +185,7 @@ xprecharge_replica rbl rblb rpre_n vdd precharge
 .ic v(xcell_0_15.q)={vdd} v(xcell_0_15.qb)=0
 .ic v(xcell_1_15.qb)={vdd} v(xcell_1_15.q)=0
 
-.save v(clk) v(wl0) v(wl1) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q) v(rbl)
+.save v(clk) v(wl0) v(wl1) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q) v(rbl) v(rwl) v(xtiming.access_b)
 .option klu
 .tran 1n 76n
 
@@ -195,6 +195,6 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata read.dat v(clk) v(wl0) v(wl1) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q) v(rbl)
+wrdata read.dat v(clk) v(wl0) v(wl1) v(sae) v(bl0) v(blb0) v(dl) v(dlb) v(q) v(rbl) v(rwl) v(xtiming.access_b)
 .endc
 .end

@@ -219,7 +219,7 @@ def sense_time_sigma(threshold_sigma, replica_spread, swing, slope):
 
     SAE fires when the replica bitline, falling at slope through the detect inverter's threshold,
     has lost swing from its precharge level. A threshold higher by dV fires dV / slope earlier,
-    and replica cells stronger by a fraction e fire e swing / slope earlier.
+    and replica cells that have drawn a fraction e more charge by then fire e swing / slope earlier.
     """
     if not (math.isfinite(threshold_sigma) and threshold_sigma >= 0 and math.isfinite(replica_spread)
             and replica_spread >= 0):
@@ -228,17 +228,77 @@ def sense_time_sigma(threshold_sigma, replica_spread, swing, slope):
     return math.hypot(threshold_sigma, swing * replica_spread) / slope
 
 
-def split_sigma(low_fall, cell_spread, rate, time_sigma):
-    """Sigma of the split at SAE, in V, from the read cell's current and the SAE time.
+def charge_spread(levels, currents, wordline_time, wordline, t_sense):
+    """Relative sigma of the charge that mismatch draws of the read cell take up to SAE.
 
-    The low line's fall scales with the cell's current, and the split moves by its rate times a
-    shift of SAE. The two are independent draws.
+    currents holds one row for each draw, its read current at each wordline level. Each draw's
+    current follows the read's wordline from the first time point to t_sense, so the low part of
+    the edge, where a threshold shift weighs most, counts by its share of the charge.
+    """
+    levels, currents = np.asarray(levels, dtype=float), np.asarray(currents, dtype=float)
+    if currents.ndim != 2 or currents.shape[1] != len(levels):
+        raise ModelError("the draws' currents need one row a draw and one column a wordline level")
+    for row in currents:
+        current_table(levels, row)
+    wordline_time, wordline = np.asarray(wordline_time, dtype=float), np.asarray(wordline, dtype=float)
+    if wordline_time.shape != wordline.shape or len(wordline_time) < 2 or np.any(np.diff(wordline_time) <= 0):
+        raise ModelError("the wordline needs a table of rising times and their voltages")
+    if not wordline_time[0] < t_sense <= wordline_time[-1]:
+        raise ModelError("SAE must fall inside the wordline table")
+    if np.max(wordline) > levels[-1] or np.min(wordline) < levels[0]:
+        raise ModelError("the wordline leaves the range of the draws' levels")
+    time = np.linspace(wordline_time[0], t_sense, 2001)
+    profile = np.interp(time, wordline_time, wordline)
+    charges = [np.trapezoid(np.interp(profile, levels, row), time) for row in currents]
+    return spread(charges)[1]
+
+
+def delay_sigma(times):
+    """Sigma of the draws' crossing times of one driver, in s."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or not np.all(np.isfinite(times)):
+        raise ModelError("a delay spread needs at least two crossing times, all numbers")
+    return float(np.std(times, ddof=1))
+
+
+def window_sigma(sense_sigma, wordline_sigma, replica_wordline_sigma):
+    """Sigma of the time from the wordline's rise to SAE, in s.
+
+    A later wordline shortens the window and a later replica wordline lengthens it, each by its
+    own delay. The replica's own spread (sense_sigma) and the two drivers are independent draws.
+    """
+    for name, value in (("SAE time sigma", sense_sigma), ("wordline delay sigma", wordline_sigma),
+                        ("replica wordline delay sigma", replica_wordline_sigma)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"the {name} must be a number not below zero, got {value!r}")
+    return math.sqrt(sense_sigma ** 2 + wordline_sigma ** 2 + replica_wordline_sigma ** 2)
+
+
+def high_side_share(high_fall, low_fall):
+    """The high line's fall as a share of the low line's at SAE.
+
+    Both lines fall from the wordline's rise on, so a longer window takes the high side's share
+    of any extra fall off the split.
+    """
+    low_fall = _positive("low line's fall", low_fall)
+    if not (math.isfinite(high_fall) and 0 <= high_fall < low_fall):
+        raise ModelError(f"the high line's fall must lie from zero to the low line's, got {high_fall!r}")
+    return high_fall / low_fall
+
+
+def split_sigma(low_fall, cell_spread, rate, time_sigma, high_share=0.0):
+    """Sigma of the split at SAE, in V, from the read cell's charge and the window to SAE.
+
+    The low line's fall scales with the cell's charge. A shift of the window moves the low line by
+    its rate, less the high line's share of it. The two are independent draws.
     """
     for name, value in (("low line's fall", low_fall), ("cell spread", cell_spread), ("rate", rate),
                         ("time sigma", time_sigma)):
         if not (math.isfinite(value) and value >= 0):
             raise ModelError(f"the {name} must be a number not below zero, got {value!r}")
-    return math.hypot(low_fall * cell_spread, rate * time_sigma)
+    if not (math.isfinite(high_share) and 0 <= high_share < 1):
+        raise ModelError(f"the high side's share must lie from zero to below one, got {high_share!r}")
+    return math.hypot(low_fall * cell_spread, (1 - high_share) * rate * time_sigma)
 
 
 def allowed_step_change():

@@ -1,5 +1,5 @@
-"""The model bench: block runs, step searches, mismatch draws and one transistor read at the corner, then
-the model's figures."""
+"""The model bench: block runs, step searches, mismatch draws of cells and drivers and one transistor read at
+the corner, then the model's figures."""
 
 import re
 import sys
@@ -30,6 +30,20 @@ NOISE_WINDOW = 100e-12        # s, integration window assumed for the noise band
 # overshoots the slow top of the edge and put the split 18% high at typical.
 READS = [(10e-9, "wl0", 0), (30e-9, "wl1", 1), (50e-9, "wl0", 0), (70e-9, "wl1", 1)]
 READ_WINDOW = 8e-9
+
+# DRIVER DRAWS
+# Nodes that each branch of timing_control drives from ACCESS_B, and the loads of the read slice:
+# one wordline of 16 cells, three replica cells on RWL and the row driver of the unselected row
+# on WLEN_N. The loads' other terminals sit where a read holds them, a stored 0 on Q.
+WORDLINE_ENABLE = ("access", "access_p1", "wlen_n")
+REPLICA_WORDLINE = ("replica_access", "replica_access_p1", "replica_enable_b", "replica_select",
+                    "replica_select_p1", "replica_select_p2", "replica_select_b", "rwl")
+CELL_LEVELS = {"bl": "vdd", "blb": "vdd", "q": "vss", "qb": "vdd", "vdd": "vdd", "vss": "vss"}
+IDLE_ROW_LEVELS = {"select": "vss", "select_p1": "vss", "vdd": "vdd", "vss": "vss"}
+COLUMNS, REPLICA_CELLS, IDLE_ROWS = 16, 3, 1
+ACCESS_LEVELS = tuple(share / 20 for share in range(19, 0, -1))   # of the supply, on ACCESS_B's fall
+ACCESS_LEAD = 20e-12          # s of ACCESS_B held high before its fall
+DRIVER_MARGIN = 50e-12        # s that the driver run goes on past the read's wordline 50% point
 
 
 BenchFailed = command.RunFailed
@@ -78,6 +92,113 @@ def detect_inverter(netlist):
     if len(devices) < 2 or not nodes <= {"sae", "rbl", "vdd", "vss"} or len(kinds) != 2:
         raise BenchFailed("timing_control's replica detect is not an inverter from RBL to SAE")
     return "\n".join([".subckt detect_inverter RBL SAE VDD VSS", *devices, ".ends"])
+
+
+def subcircuit_lines(netlist, name):
+    """The element lines of one subcircuit of the netlist, continuation lines joined."""
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", netlist)
+    if not found:
+        raise BenchFailed(f"the netlist holds no {name}")
+    return [line for line in re.sub(r"\n\+", " ", found[1]).split("\n") if re.match(r"(?i)^[xmc]", line)]
+
+
+def timing_branch(netlist, name, nodes, ports):
+    """A subcircuit of timing_control's devices and capacitors that drive the given nodes.
+
+    Every other node of those devices must be one of the ports, so a branch that gains an input
+    in the design fails here instead of floating in the draws.
+    """
+    nodes, ports = {node.lower() for node in nodes}, [port.lower() for port in ports]
+    kept, touched = [], set()
+    for line in subcircuit_lines(netlist, "timing_control"):
+        words = [word.lower() for word in line.split()]
+        terminals = words[1:3] if words[0].startswith("c") else words[1:5]
+        ends = terminals if words[0].startswith("c") else terminals[0:3:2]
+        if set(ends) & nodes:
+            kept.append(line)
+            touched.update(terminals)
+    if not kept or not nodes <= touched or not touched <= nodes | set(ports):
+        raise BenchFailed(f"timing_control's {name} is not a branch from {', '.join(ports)}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *kept, ".ends"])
+
+
+def gate_load(netlist, cell, gate, levels, count, name):
+    """A subcircuit that loads a line as the gates of count cells do, without mismatch.
+
+    The devices of the cell whose gate is on the line keep their size, with m=count and mm_ok=0
+    and their other terminals at the given levels ("vdd" or "vss"), and the cell's capacitors on
+    the line are multiplied by count. The kit's own device passes m to its model, and with
+    mm_ok=0 no copy draws a mismatch to share.
+    """
+    lines = []
+    for line in subcircuit_lines(netlist, cell):
+        words = line.split()
+        if words[0].lower().startswith("c"):
+            if gate in (words[1].lower(), words[2].lower()):
+                other = words[2] if words[1].lower() == gate else words[1]
+                if other.lower() not in levels:
+                    raise BenchFailed(f"{cell}: no level for {other}")
+                lines.append(f"{words[0]} {gate} {levels[other.lower()]} {words[3]} m={count}")
+            continue
+        if words[2].lower() != gate:
+            continue
+        terminals = []
+        for node in (words[1], words[3], words[4]):
+            if node.lower() not in levels:
+                raise BenchFailed(f"{cell}: no level for {node}")
+            terminals.append(levels[node.lower()])
+        size = [word for word in words[6:] if not re.match(r"(?i)^(m|mm_ok)=", word)]
+        lines.append(" ".join([words[0], terminals[0], gate, *terminals[1:], words[5], *size,
+                               f"m={count}", "mm_ok=0"]))
+    if not any(line.lower().startswith(("x", "m")) for line in lines):
+        raise BenchFailed(f"{cell} has no device gated by {gate}")
+    return "\n".join([f".subckt {name} {gate} vdd vss", *lines, ".ends"])
+
+
+def driver_subcircuits(netlist):
+    """The two driver branches of timing_control and the loads that the read puts on them."""
+    return [
+        timing_branch(netlist, "wordline_enable", WORDLINE_ENABLE, ["access_b", "cal_held", "wlen_n", "vdd", "vss"]),
+        timing_branch(netlist, "replica_wordline", REPLICA_WORDLINE, ["access_b", "write_only", "rwl", "vdd", "vss"]),
+        gate_load(netlist, "bitcell", "wl", CELL_LEVELS, COLUMNS, "wordline_load"),
+        gate_load(netlist, "replica_cell", "wl", CELL_LEVELS, REPLICA_CELLS, "replica_wordline_load"),
+        gate_load(netlist, "row_driver", "wlen_n", IDLE_ROW_LEVELS, IDLE_ROWS, "idle_row_load"),
+    ]
+
+
+def access_source(time, level, start, vdd):
+    """A PWL source that repeats the read's fall of ACCESS_B after start, and its time zero.
+
+    The source passes through the edge's crossings of every 5% of the supply, with its level
+    before them from time zero, so that the read's dense time points do not become breakpoints.
+    """
+    edge = []
+    for share in ACCESS_LEVELS:
+        crossed = [t for t in crossings(time, level, share * vdd, rising=False) if t > start]
+        if not crossed:
+            raise BenchFailed(f"transistor read: ACCESS_B did not fall through {share:.2f} of the supply")
+        edge.append(crossed[0])
+    if np.any(np.diff(edge) <= 0):
+        raise BenchFailed("transistor read: ACCESS_B fell through its levels out of order")
+    zero = edge[0] - ACCESS_LEAD
+    points = [(0.0, level_at(time, level, zero))] + [(t - zero, share * vdd) for t, share in zip(edge, ACCESS_LEVELS)]
+    return "vaccess access_b 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")", zero
+
+
+def driver_delays(waves, vdd, prefix, count=DRAWS):
+    """Time at which each copy's line first rises through half the supply."""
+    found = []
+    for number in range(count):
+        crossed = crossings(waves["time"], need(waves, f"{prefix}{number}"), vdd / 2, rising=True)
+        if not crossed:
+            raise BenchFailed(f"drivers: {prefix}{number} did not rise through half the supply")
+        found.append(crossed[0])
+    return np.array(found)
+
+
+def swept_currents(waves, name, count=DRAWS):
+    """Current of each draw against the swept wordline, one row a draw."""
+    return np.array([-need(waves, f"i(v{name}{number})") for number in range(count)])
 
 
 # BLOCK FIGURES
@@ -135,6 +256,7 @@ def reads(waves, vdd):
             "wordline_at_sense": level_at(time, need(waves, line), at),
             "replica_time": time[before],
             "replica": need(waves, "rbl")[before],
+            "replica_wordline": need(waves, "rwl")[before],
         })
     return found
 
@@ -147,13 +269,14 @@ def high_fall(time, line, before, at):
 
 
 def replica_slope(time, line, threshold):
-    """Highest level of the replica bitline and its falling slope through the detect threshold."""
+    """Highest level of the replica bitline, its falling slope through the detect threshold and the
+    time at which it crosses the threshold."""
     low, high = (threshold + offset for offset in DETECT_LEVELS)
     upper = crossings(time, line, high, rising=False)
     lower = crossings(time, line, low, rising=False)
     if not upper or not lower or lower[0] <= upper[0]:
         raise BenchFailed("transistor read: the replica bitline did not fall through the detect threshold")
-    return float(np.max(line)), (high - low) / (lower[0] - upper[0])
+    return float(np.max(line)), (high - low) / (lower[0] - upper[0]), crossings(time, line, threshold, rising=False)[0]
 
 
 # MISMATCH DRAWS
@@ -190,10 +313,20 @@ def figures(block, read_list, noise, step, draws, vdd):
     _, replica_spread = model.spread(draws["replica"])
     threshold, threshold_spread = model.spread(draws["threshold"])
     threshold_sigma = threshold * threshold_spread
+    wordline_sigma = model.delay_sigma(draws["wordline"])
+    replica_wordline_sigma = model.delay_sigma(draws["replica_wordline"])
     for read in read_list:
-        top, slope = replica_slope(read["replica_time"], read["replica"], threshold)
-        read["time_sigma"] = model.sense_time_sigma(threshold_sigma, replica_spread, top - threshold, slope)
-        read["split_sigma"] = model.split_sigma(read["model_low_dataline"], cell_spread, read["rate"], read["time_sigma"])
+        top, slope, detect = replica_slope(read["replica_time"], read["replica"], threshold)
+        read["replica_charge_spread"] = model.charge_spread(draws["replica_levels"], draws["replica_sweep"],
+                                                            read["replica_time"], read["replica_wordline"], detect)
+        read["time_sigma"] = model.sense_time_sigma(threshold_sigma, read["replica_charge_spread"], top - threshold,
+                                                    slope)
+        read["window_sigma"] = model.window_sigma(read["time_sigma"], wordline_sigma, replica_wordline_sigma)
+        read["charge_spread"] = model.charge_spread(draws["levels"], draws["cell_sweep"], read["wordline_time"],
+                                                    read["wordline"], read["t_sense"])
+        read["high_share"] = model.high_side_share(read["high_dataline_fall"], read["model_low_dataline"])
+        read["split_sigma"] = model.split_sigma(read["model_low_dataline"], read["charge_spread"], read["rate"],
+                                                read["window_sigma"], read["high_share"])
     worst = min(read_list, key=lambda read: abs(read["model_dataline"]))
 
     step = step * 1e-3
@@ -221,8 +354,14 @@ def figures(block, read_list, noise, step, draws, vdd):
         "dl_split_sigma_mv": worst["split_sigma"] * 1e3,
         "dl_split_rate_mv_per_ps": worst["rate"] * 1e-9,
         "sae_time_sigma_ps": worst["time_sigma"] * 1e12,
+        "wordline_delay_sigma_ps": wordline_sigma * 1e12,
+        "replica_wordline_delay_sigma_ps": replica_wordline_sigma * 1e12,
+        "window_sigma_ps": worst["window_sigma"] * 1e12,
+        "high_side_share": worst["high_share"],
         "cell_current_spread_pct": cell_spread * 100,
+        "cell_charge_spread_pct": worst["charge_spread"] * 100,
         "replica_current_spread_pct": replica_spread * 100,
+        "replica_charge_spread_pct": worst["replica_charge_spread"] * 100,
         "detect_threshold_mv": threshold * 1e3,
         "detect_threshold_sigma_mv": threshold_sigma * 1e3,
         "offset_before_model_mv": offset * 1e3,
@@ -266,18 +405,37 @@ def main():
         # Transistor read
         (folder / "read" / "read.dat").unlink(missing_ok=True)
         run("read", (BENCHES / "model_read.sp").read_text(), folder / "read", header, netlist)
-        read_list = reads(macro.read_waves(folder / "read" / "read.dat"), vdd)
+        waves = macro.read_waves(folder / "read" / "read.dat")
+        read_list = reads(waves, vdd)
 
         # Mismatch draws at the least wordline level at SAE
         draws_folder = folder / "draws"
         draws_folder.mkdir(parents=True, exist_ok=True)
-        (draws_folder / "detect.dat").unlink(missing_ok=True)
+        for name in ("detect.dat", "cells.dat", "replica.dat"):
+            (draws_folder / name).unlink(missing_ok=True)
         (draws_folder / "header.spice").write_text(mismatch_header(Path(header).read_text()))
         wordline = min(read["wordline_at_sense"] for read in read_list)
         text = run("draws", (BENCHES / "model_draws.sp").read_text(), draws_folder, draws_folder / "header.spice",
                    netlist, [f".param wl_read={wordline:.6g}", detect_inverter(Path(netlist).read_text())])
+        cells = macro.read_waves(draws_folder / "cells.dat", scale="v-sweep")
+        replicas = macro.read_waves(draws_folder / "replica.dat", scale="v-sweep")
         draws = {"cell": currents(text, "cell"), "replica": currents(text, "replica"),
-                 "threshold": thresholds(macro.read_waves(draws_folder / "detect.dat", scale="v-sweep"), vdd)}
+                 "threshold": thresholds(macro.read_waves(draws_folder / "detect.dat", scale="v-sweep"), vdd),
+                 "levels": cells["v-sweep"], "cell_sweep": swept_currents(cells, "cell"),
+                 "replica_levels": replicas["v-sweep"], "replica_sweep": swept_currents(replicas, "replica")}
+
+        # Mismatch draws of the two drivers, on the first read's access edge
+        drivers_folder = folder / "drivers"
+        drivers_folder.mkdir(parents=True, exist_ok=True)
+        (drivers_folder / "drivers.dat").unlink(missing_ok=True)
+        (drivers_folder / "header.spice").write_text(mismatch_header(Path(header).read_text()))
+        access, zero = access_source(waves["time"], need(waves, "access_b"), READS[0][0], vdd)
+        stop = read_list[0]["t_half"] - zero + DRIVER_MARGIN
+        run("drivers", (BENCHES / "model_drivers.sp").read_text(), drivers_folder, drivers_folder / "header.spice",
+            netlist, [access, f".tran 10p {stop:.6g}", *driver_subcircuits(Path(netlist).read_text())])
+        delays = macro.read_waves(drivers_folder / "drivers.dat")
+        draws["wordline"] = driver_delays(delays, vdd, "wl")
+        draws["replica_wordline"] = driver_delays(delays, vdd, "rwl")
 
         found = figures(block, read_list, noise, step, draws, vdd)
     except (BenchFailed, BadData, model.ModelError) as error:

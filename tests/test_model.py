@@ -157,6 +157,78 @@ def test_split_sigma_adds_cell_and_timing():
         model.split_sigma(-0.06, 0.05, 2e9, 2e-12)
 
 
+def test_split_sigma_takes_the_high_side_off_the_timing_term():
+    # A quarter of the timing term's 4 mV goes with the high side: hypot(3, 3) mV
+    assert model.split_sigma(0.06, 0.05, 2e9, 2e-12, 0.25) == pytest.approx(3e-3 * math.sqrt(2))
+    assert model.split_sigma(0.06, 0.0, 2e9, 2e-12, 0.5) == pytest.approx(2e-3)
+    for share in (1.0, -0.1, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.split_sigma(0.06, 0.05, 2e9, 2e-12, share)
+
+
+def test_high_side_share_of_the_low_fall():
+    assert model.high_side_share(0.02, 0.08) == pytest.approx(0.25)
+    assert model.high_side_share(0.0, 0.08) == 0.0
+    for high, low in ((0.08, 0.08), (-0.01, 0.08), (0.02, 0.0), (float("nan"), 0.08)):
+        with pytest.raises(model.ModelError):
+            model.high_side_share(high, low)
+
+
+def test_window_sigma_adds_the_drivers():
+    assert model.window_sigma(3e-12, 4e-12, 12e-12) == pytest.approx(13e-12)
+    assert model.window_sigma(5e-12, 0.0, 0.0) == pytest.approx(5e-12)
+    for values in ((-1e-12, 4e-12, 12e-12), (3e-12, float("nan"), 12e-12), (3e-12, 4e-12, float("inf"))):
+        with pytest.raises(model.ModelError):
+            model.window_sigma(*values)
+
+
+def test_delay_sigma_of_known_times():
+    assert model.delay_sigma([1e-9, 1.002e-9, 1.004e-9]) == pytest.approx(2e-12)
+    for times in ([1e-9], [1e-9, float("nan")], [[1e-9, 2e-9]]):
+        with pytest.raises(model.ModelError):
+            model.delay_sigma(times)
+
+
+def scaled_draws(levels, factors):
+    # Each draw a scaled copy of a current that grows with the wordline above 0.4 V
+    base = np.clip(np.asarray(levels) - 0.4, 0, None) * 50e-6
+    return np.array([factor * (base + 1e-9) for factor in factors])
+
+
+def test_charge_spread_of_scaled_draws():
+    levels = np.linspace(-0.1, 1.4, 76)
+    time = np.linspace(0, 1e-9, 101)
+    ramp = np.clip(time * 2e9, 0, VDD)
+    assert model.charge_spread(levels, scaled_draws(levels, [0.9, 1.0, 1.1]), time, ramp, 0.8e-9) == pytest.approx(0.1)
+
+
+def test_charge_spread_weighs_the_low_part_of_the_edge():
+    # Draws whose current is shifted along the wordline, as by a threshold: the same shift counts
+    # for more of a charge taken on a slow edge than of one taken at the full level
+    levels = np.linspace(-0.1, 1.4, 151)
+    currents = np.array([np.clip(levels - 0.4 - shift, 0, None) * 50e-6 + 1e-9 for shift in (-0.02, 0.0, 0.02)])
+    time = np.linspace(0, 1e-9, 1001)
+    full = model.charge_spread(levels, currents, time, np.full_like(time, VDD), 1e-9)
+    ramp = model.charge_spread(levels, currents, time, np.clip(time * 1.5e9, 0, VDD), 1e-9)
+    assert full == pytest.approx(0.02 / 0.8, rel=1e-3)
+    assert ramp > 1.5 * full
+
+
+def test_bad_charge_spread_inputs_raise():
+    levels = np.linspace(-0.1, 1.4, 76)
+    draws = scaled_draws(levels, [0.9, 1.1])
+    time = np.linspace(0, 1e-9, 101)
+    ramp = np.clip(time * 2e9, 0, VDD)
+    with pytest.raises(model.ModelError):
+        model.charge_spread(levels, draws[:, :-1], time, ramp, 0.8e-9)
+    with pytest.raises(model.ModelError):
+        model.charge_spread(levels, draws, time, ramp, 2e-9)
+    with pytest.raises(model.ModelError):
+        model.charge_spread(levels, draws, time, ramp + 0.5, 0.8e-9)
+    with pytest.raises(model.ModelError):
+        model.charge_spread(levels, draws * np.nan, time, ramp, 0.8e-9)
+
+
 def test_allowed_step_change_from_the_recorded_steps():
     assert model.allowed_step_change() == pytest.approx((3.65 / 2.13 - 1) / 3 + (2.90 / 2.13 - 1) * 40 / 105)
 
@@ -221,11 +293,16 @@ def bench_read(data, split, dataline, high_fall):
     replica_time = np.linspace(0, 1e-9, 1001)
     return dict(data=data, t_half=0.1e-9, slope=1e10, wordline_time=time, wordline=wordline, t_sense=1e-9,
                 bitline=split, dataline=dataline, high_bitline_fall=high_fall, high_dataline_fall=high_fall,
-                wordline_at_sense=VDD, replica_time=replica_time, replica=VDD - 1e9 * replica_time)
+                wordline_at_sense=VDD, replica_time=replica_time, replica=VDD - 1e9 * replica_time,
+                replica_wordline=np.full_like(replica_time, VDD))
 
 
 def bench_draws():
-    return {"cell": [0.9, 1.1], "replica": [0.95, 1.05], "threshold": [0.6, 0.6]}
+    levels = np.array([-0.1, 1.4])
+    return {"cell": [0.9, 1.1], "replica": [0.95, 1.05], "threshold": [0.6, 0.6],
+            "levels": levels, "cell_sweep": np.array([[18e-6, 18e-6], [22e-6, 22e-6]]),
+            "replica_levels": levels, "replica_sweep": np.array([[0.95e-6, 0.95e-6], [1.05e-6, 1.05e-6]]),
+            "wordline": [1e-9, 1.004e-9], "replica_wordline": [0.5e-9, 0.5e-9]}
 
 
 def test_worst_error_in_both_orders():
@@ -242,6 +319,24 @@ def test_worst_error_in_both_orders():
     assert forward["dl_split_error_pct"] == backward["dl_split_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert forward["model_dl_split_mv"] == pytest.approx((exact - 0.01) * 1e3)
     assert forward["trim_dnl_bound"] == 0.25
+
+
+def test_split_sigma_of_the_bench_from_known_draws():
+    # Two cells 10% either side in charge on a 2 V/ns fall, no replica or threshold spread, and
+    # wordlines 4 ps apart (sigma 2.83 ps). The high side takes 10 mV of the low line's fall.
+    block = {"table": flat_table(20e-6), "c_bitline": 10e-15, "c_dataline": 0.0, "r_mux": 0.0}
+    fall = 20e-6 * 1e-9 / 10e-15
+    noise = {"inoise_total": 0.4e-3, "gm": 1e-3, "ids": 1e-4, "vth": 0.35}
+    draws = bench_draws()
+    draws["replica_sweep"] = np.array([[1e-6, 1e-6], [1e-6, 1e-6]])
+    draws["wordline"] = [1e-9, 1.004e-9]
+    found = model_bench.figures(block, [bench_read(0, fall, fall - 0.01, 0.01)], noise, 3.0, draws, VDD)
+    window = 4e-12 / math.sqrt(2)
+    share = 0.01 / fall
+    assert found["window_sigma_ps"] == pytest.approx(window * 1e12)
+    assert found["cell_charge_spread_pct"] == pytest.approx(100 * 2e-6 * math.sqrt(2) / 20e-6)
+    expected = math.hypot(fall * 0.1 * math.sqrt(2), (1 - share) * 20e-6 / 10e-15 * window)
+    assert found["dl_split_sigma_mv"] == pytest.approx(expected * 1e3, rel=1e-3)
 
 
 def test_bench_without_its_environment_fails(monkeypatch):
@@ -299,6 +394,93 @@ def test_detect_inverter_that_is_not_there_fails(netlist):
         model_bench.detect_inverter(netlist)
 
 
+TIMING_BRANCHES = """.subckt timing_control CLK CAL WE RBL PRE_N RPRE_N WLEN_N RWL SAE WEN CAL_CLK VDD VSS
+XM25 access_b clk_i VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM29 access access_b access_p1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM30 access_p1 cal_held VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XM31 access access_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM32 access cal_held VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM33 WLEN_N access VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XM34 WLEN_N access VSS VSS sg13_lv_nmos
++ w=2u l=0.13u ng=1 m=1
+C3 WLEN_N VSS 8f m=1
+.ends
+"""
+
+
+def test_timing_branch_keeps_the_devices_from_access_b_to_wlen_n():
+    text = model_bench.timing_branch(TIMING_BRANCHES, "wordline_enable", model_bench.WORDLINE_ENABLE,
+                                     ["access_b", "cal_held", "wlen_n", "vdd", "vss"])
+    lines = text.split("\n")
+    assert lines[0] == ".subckt wordline_enable access_b cal_held wlen_n vdd vss" and lines[-1] == ".ends"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XM29", "XM30", "XM31", "XM32", "XM33", "XM34", "C3"]
+    assert "w=2u" in lines[6]
+
+
+@pytest.mark.parametrize("netlist", ["", TIMING_BRANCHES.replace("XM30 access_p1 cal_held", "XM30 access_p1 we"),
+                                     TIMING_BRANCHES.replace("XM33 WLEN_N", "XM33 other").replace("XM34 WLEN_N", "XM34 other")
+                                     .replace("C3 WLEN_N", "C3 other")])
+def test_timing_branch_with_another_input_or_without_its_output_fails(netlist):
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.timing_branch(netlist, "wordline_enable", model_bench.WORDLINE_ENABLE,
+                                  ["access_b", "cal_held", "wlen_n", "vdd", "vss"])
+
+
+CELL = """.subckt bitcell BL BLB WL VDD VSS
+XM5 BL WL Q VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XM6 BLB WL QB VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XM1 Q QB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+C3 WL VSS 0.4f m=1
+.ends
+"""
+
+
+def test_gate_load_multiplies_the_gated_devices_without_mismatch():
+    text = model_bench.gate_load(CELL, "bitcell", "wl", model_bench.CELL_LEVELS, 16, "wordline_load")
+    assert text.split("\n") == [
+        ".subckt wordline_load wl vdd vss",
+        "XM5 vdd wl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 mm_ok=0",
+        "XM6 vdd wl vdd vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=16 mm_ok=0",
+        "C3 wl vss 0.4f m=16",
+        ".ends"]
+
+
+@pytest.mark.parametrize("netlist", ["", CELL.replace("WL Q VSS", "WL X VSS"), CELL.replace(" WL ", " WLX ")])
+def test_gate_load_with_a_node_left_open_or_no_device_fails(netlist):
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.gate_load(netlist, "bitcell", "wl", model_bench.CELL_LEVELS, 16, "wordline_load")
+
+
+def test_access_source_follows_the_fall():
+    # A fall from 1.2 V to 0 between 2.0 and 2.1 ns, after a start at 1 ns
+    time = np.linspace(0, 4e-9, 4001)
+    level = np.clip(VDD - (time - 2e-9) * VDD / 0.1e-9, 0, VDD)
+    line, zero = model_bench.access_source(time, level, 1e-9, VDD)
+    assert zero == pytest.approx(2e-9 + 0.05 * 0.1e-9 - model_bench.ACCESS_LEAD, abs=1e-14)
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    assert values[:2] == pytest.approx([0.0, VDD])
+    assert values[2:4] == pytest.approx([model_bench.ACCESS_LEAD, 0.95 * VDD])
+    assert values[-2:] == pytest.approx([model_bench.ACCESS_LEAD + 0.09e-9, 0.05 * VDD], abs=1e-13)
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.access_source(time, level, 3e-9, VDD)
+
+
+def test_driver_delays_from_known_edges():
+    time = np.linspace(0, 1e-9, 1001)
+    waves = {"time": time, "wl0": np.clip((time - 0.4e-9) * 12e9, 0, VDD), "wl1": np.clip((time - 0.41e-9) * 12e9, 0, VDD)}
+    assert list(model_bench.driver_delays(waves, VDD, "wl", count=2)) == pytest.approx([0.45e-9, 0.46e-9])
+    waves["wl1"] = np.zeros_like(time)
+    with pytest.raises(model_bench.BenchFailed):
+        model_bench.driver_delays(waves, VDD, "wl", count=2)
+
+
+def test_swept_currents_are_drawn_from_the_source():
+    waves = {"i(vcell0)": np.array([-1e-6, -2e-6]), "i(vcell1)": np.array([-3e-6, -4e-6])}
+    assert model_bench.swept_currents(waves, "cell", count=2).tolist() == [[1e-6, 2e-6], [3e-6, 4e-6]]
+    with pytest.raises(model_bench.BadData):
+        model_bench.swept_currents(waves, "cell", count=3)
+
+
 def test_thresholds_from_a_known_sweep():
     sweep = np.linspace(0.2, 1.1, 91)
     waves = {"v-sweep": sweep, "sae0": np.interp(sweep, [0.2, 0.63, 0.64, 1.1], [VDD, VDD, 0, 0]),
@@ -312,8 +494,9 @@ def test_thresholds_from_a_known_sweep():
 def test_replica_slope_and_top_of_a_known_ramp():
     time = np.linspace(0, 1e-9, 1001)
     line = np.minimum(1.25, 1.6 - 8e9 * time)
-    top, slope = model_bench.replica_slope(time, line, 0.67)
+    top, slope, detect = model_bench.replica_slope(time, line, 0.67)
     assert top == pytest.approx(1.25) and slope == pytest.approx(8e9, rel=1e-6)
+    assert detect == pytest.approx((1.6 - 0.67) / 8e9, rel=1e-6)
     with pytest.raises(model_bench.BenchFailed):
         model_bench.replica_slope(time, np.full_like(time, VDD), 0.67)
 
