@@ -8,8 +8,8 @@ Secalis model bench, mismatch draws of the read cell, the replica cells and the 
 vdd vdd 0 {vdd}
 
 * READ CELLS
-* Q at 0, so BL carries the read current, both bitlines at VDD and the wordline at its level at SAE
-vwl wl 0 {wl_read}
+* Q at 0, so BL carries the read current, both bitlines at VDD and the wordline swept
+vwl wl 0 0
 vcell0 cell_bl0 0 {vdd}
 xcell0 cell_bl0 vdd wl vdd 0 bitcell
 vcell1 cell_bl1 0 {vdd}
@@ -92,168 +92,167 @@ vcell39 cell_bl39 0 {vdd}
 xcell39 cell_bl39 vdd wl vdd 0 bitcell
 
 * REPLICA CELLS
-* Three cells on each replica bitline, held at VDD, replica wordline high
-vrwl rwl 0 {vdd}
+* Three cells on each replica bitline, held at VDD, on the same swept wordline
 vreplica0 replica_bl0 0 {vdd}
-xreplica0_0 replica_bl0 replica_blb0 rwl vdd 0 replica_cell
-xreplica0_1 replica_bl0 replica_blb0 rwl vdd 0 replica_cell
-xreplica0_2 replica_bl0 replica_blb0 rwl vdd 0 replica_cell
+xreplica0_0 replica_bl0 replica_blb0 wl vdd 0 replica_cell
+xreplica0_1 replica_bl0 replica_blb0 wl vdd 0 replica_cell
+xreplica0_2 replica_bl0 replica_blb0 wl vdd 0 replica_cell
 vreplica1 replica_bl1 0 {vdd}
-xreplica1_0 replica_bl1 replica_blb1 rwl vdd 0 replica_cell
-xreplica1_1 replica_bl1 replica_blb1 rwl vdd 0 replica_cell
-xreplica1_2 replica_bl1 replica_blb1 rwl vdd 0 replica_cell
+xreplica1_0 replica_bl1 replica_blb1 wl vdd 0 replica_cell
+xreplica1_1 replica_bl1 replica_blb1 wl vdd 0 replica_cell
+xreplica1_2 replica_bl1 replica_blb1 wl vdd 0 replica_cell
 vreplica2 replica_bl2 0 {vdd}
-xreplica2_0 replica_bl2 replica_blb2 rwl vdd 0 replica_cell
-xreplica2_1 replica_bl2 replica_blb2 rwl vdd 0 replica_cell
-xreplica2_2 replica_bl2 replica_blb2 rwl vdd 0 replica_cell
+xreplica2_0 replica_bl2 replica_blb2 wl vdd 0 replica_cell
+xreplica2_1 replica_bl2 replica_blb2 wl vdd 0 replica_cell
+xreplica2_2 replica_bl2 replica_blb2 wl vdd 0 replica_cell
 vreplica3 replica_bl3 0 {vdd}
-xreplica3_0 replica_bl3 replica_blb3 rwl vdd 0 replica_cell
-xreplica3_1 replica_bl3 replica_blb3 rwl vdd 0 replica_cell
-xreplica3_2 replica_bl3 replica_blb3 rwl vdd 0 replica_cell
+xreplica3_0 replica_bl3 replica_blb3 wl vdd 0 replica_cell
+xreplica3_1 replica_bl3 replica_blb3 wl vdd 0 replica_cell
+xreplica3_2 replica_bl3 replica_blb3 wl vdd 0 replica_cell
 vreplica4 replica_bl4 0 {vdd}
-xreplica4_0 replica_bl4 replica_blb4 rwl vdd 0 replica_cell
-xreplica4_1 replica_bl4 replica_blb4 rwl vdd 0 replica_cell
-xreplica4_2 replica_bl4 replica_blb4 rwl vdd 0 replica_cell
+xreplica4_0 replica_bl4 replica_blb4 wl vdd 0 replica_cell
+xreplica4_1 replica_bl4 replica_blb4 wl vdd 0 replica_cell
+xreplica4_2 replica_bl4 replica_blb4 wl vdd 0 replica_cell
 vreplica5 replica_bl5 0 {vdd}
-xreplica5_0 replica_bl5 replica_blb5 rwl vdd 0 replica_cell
-xreplica5_1 replica_bl5 replica_blb5 rwl vdd 0 replica_cell
-xreplica5_2 replica_bl5 replica_blb5 rwl vdd 0 replica_cell
+xreplica5_0 replica_bl5 replica_blb5 wl vdd 0 replica_cell
+xreplica5_1 replica_bl5 replica_blb5 wl vdd 0 replica_cell
+xreplica5_2 replica_bl5 replica_blb5 wl vdd 0 replica_cell
 vreplica6 replica_bl6 0 {vdd}
-xreplica6_0 replica_bl6 replica_blb6 rwl vdd 0 replica_cell
-xreplica6_1 replica_bl6 replica_blb6 rwl vdd 0 replica_cell
-xreplica6_2 replica_bl6 replica_blb6 rwl vdd 0 replica_cell
+xreplica6_0 replica_bl6 replica_blb6 wl vdd 0 replica_cell
+xreplica6_1 replica_bl6 replica_blb6 wl vdd 0 replica_cell
+xreplica6_2 replica_bl6 replica_blb6 wl vdd 0 replica_cell
 vreplica7 replica_bl7 0 {vdd}
-xreplica7_0 replica_bl7 replica_blb7 rwl vdd 0 replica_cell
-xreplica7_1 replica_bl7 replica_blb7 rwl vdd 0 replica_cell
-xreplica7_2 replica_bl7 replica_blb7 rwl vdd 0 replica_cell
+xreplica7_0 replica_bl7 replica_blb7 wl vdd 0 replica_cell
+xreplica7_1 replica_bl7 replica_blb7 wl vdd 0 replica_cell
+xreplica7_2 replica_bl7 replica_blb7 wl vdd 0 replica_cell
 vreplica8 replica_bl8 0 {vdd}
-xreplica8_0 replica_bl8 replica_blb8 rwl vdd 0 replica_cell
-xreplica8_1 replica_bl8 replica_blb8 rwl vdd 0 replica_cell
-xreplica8_2 replica_bl8 replica_blb8 rwl vdd 0 replica_cell
+xreplica8_0 replica_bl8 replica_blb8 wl vdd 0 replica_cell
+xreplica8_1 replica_bl8 replica_blb8 wl vdd 0 replica_cell
+xreplica8_2 replica_bl8 replica_blb8 wl vdd 0 replica_cell
 vreplica9 replica_bl9 0 {vdd}
-xreplica9_0 replica_bl9 replica_blb9 rwl vdd 0 replica_cell
-xreplica9_1 replica_bl9 replica_blb9 rwl vdd 0 replica_cell
-xreplica9_2 replica_bl9 replica_blb9 rwl vdd 0 replica_cell
+xreplica9_0 replica_bl9 replica_blb9 wl vdd 0 replica_cell
+xreplica9_1 replica_bl9 replica_blb9 wl vdd 0 replica_cell
+xreplica9_2 replica_bl9 replica_blb9 wl vdd 0 replica_cell
 vreplica10 replica_bl10 0 {vdd}
-xreplica10_0 replica_bl10 replica_blb10 rwl vdd 0 replica_cell
-xreplica10_1 replica_bl10 replica_blb10 rwl vdd 0 replica_cell
-xreplica10_2 replica_bl10 replica_blb10 rwl vdd 0 replica_cell
+xreplica10_0 replica_bl10 replica_blb10 wl vdd 0 replica_cell
+xreplica10_1 replica_bl10 replica_blb10 wl vdd 0 replica_cell
+xreplica10_2 replica_bl10 replica_blb10 wl vdd 0 replica_cell
 vreplica11 replica_bl11 0 {vdd}
-xreplica11_0 replica_bl11 replica_blb11 rwl vdd 0 replica_cell
-xreplica11_1 replica_bl11 replica_blb11 rwl vdd 0 replica_cell
-xreplica11_2 replica_bl11 replica_blb11 rwl vdd 0 replica_cell
+xreplica11_0 replica_bl11 replica_blb11 wl vdd 0 replica_cell
+xreplica11_1 replica_bl11 replica_blb11 wl vdd 0 replica_cell
+xreplica11_2 replica_bl11 replica_blb11 wl vdd 0 replica_cell
 vreplica12 replica_bl12 0 {vdd}
-xreplica12_0 replica_bl12 replica_blb12 rwl vdd 0 replica_cell
-xreplica12_1 replica_bl12 replica_blb12 rwl vdd 0 replica_cell
-xreplica12_2 replica_bl12 replica_blb12 rwl vdd 0 replica_cell
+xreplica12_0 replica_bl12 replica_blb12 wl vdd 0 replica_cell
+xreplica12_1 replica_bl12 replica_blb12 wl vdd 0 replica_cell
+xreplica12_2 replica_bl12 replica_blb12 wl vdd 0 replica_cell
 vreplica13 replica_bl13 0 {vdd}
-xreplica13_0 replica_bl13 replica_blb13 rwl vdd 0 replica_cell
-xreplica13_1 replica_bl13 replica_blb13 rwl vdd 0 replica_cell
-xreplica13_2 replica_bl13 replica_blb13 rwl vdd 0 replica_cell
+xreplica13_0 replica_bl13 replica_blb13 wl vdd 0 replica_cell
+xreplica13_1 replica_bl13 replica_blb13 wl vdd 0 replica_cell
+xreplica13_2 replica_bl13 replica_blb13 wl vdd 0 replica_cell
 vreplica14 replica_bl14 0 {vdd}
-xreplica14_0 replica_bl14 replica_blb14 rwl vdd 0 replica_cell
-xreplica14_1 replica_bl14 replica_blb14 rwl vdd 0 replica_cell
-xreplica14_2 replica_bl14 replica_blb14 rwl vdd 0 replica_cell
+xreplica14_0 replica_bl14 replica_blb14 wl vdd 0 replica_cell
+xreplica14_1 replica_bl14 replica_blb14 wl vdd 0 replica_cell
+xreplica14_2 replica_bl14 replica_blb14 wl vdd 0 replica_cell
 vreplica15 replica_bl15 0 {vdd}
-xreplica15_0 replica_bl15 replica_blb15 rwl vdd 0 replica_cell
-xreplica15_1 replica_bl15 replica_blb15 rwl vdd 0 replica_cell
-xreplica15_2 replica_bl15 replica_blb15 rwl vdd 0 replica_cell
+xreplica15_0 replica_bl15 replica_blb15 wl vdd 0 replica_cell
+xreplica15_1 replica_bl15 replica_blb15 wl vdd 0 replica_cell
+xreplica15_2 replica_bl15 replica_blb15 wl vdd 0 replica_cell
 vreplica16 replica_bl16 0 {vdd}
-xreplica16_0 replica_bl16 replica_blb16 rwl vdd 0 replica_cell
-xreplica16_1 replica_bl16 replica_blb16 rwl vdd 0 replica_cell
-xreplica16_2 replica_bl16 replica_blb16 rwl vdd 0 replica_cell
+xreplica16_0 replica_bl16 replica_blb16 wl vdd 0 replica_cell
+xreplica16_1 replica_bl16 replica_blb16 wl vdd 0 replica_cell
+xreplica16_2 replica_bl16 replica_blb16 wl vdd 0 replica_cell
 vreplica17 replica_bl17 0 {vdd}
-xreplica17_0 replica_bl17 replica_blb17 rwl vdd 0 replica_cell
-xreplica17_1 replica_bl17 replica_blb17 rwl vdd 0 replica_cell
-xreplica17_2 replica_bl17 replica_blb17 rwl vdd 0 replica_cell
+xreplica17_0 replica_bl17 replica_blb17 wl vdd 0 replica_cell
+xreplica17_1 replica_bl17 replica_blb17 wl vdd 0 replica_cell
+xreplica17_2 replica_bl17 replica_blb17 wl vdd 0 replica_cell
 vreplica18 replica_bl18 0 {vdd}
-xreplica18_0 replica_bl18 replica_blb18 rwl vdd 0 replica_cell
-xreplica18_1 replica_bl18 replica_blb18 rwl vdd 0 replica_cell
-xreplica18_2 replica_bl18 replica_blb18 rwl vdd 0 replica_cell
+xreplica18_0 replica_bl18 replica_blb18 wl vdd 0 replica_cell
+xreplica18_1 replica_bl18 replica_blb18 wl vdd 0 replica_cell
+xreplica18_2 replica_bl18 replica_blb18 wl vdd 0 replica_cell
 vreplica19 replica_bl19 0 {vdd}
-xreplica19_0 replica_bl19 replica_blb19 rwl vdd 0 replica_cell
-xreplica19_1 replica_bl19 replica_blb19 rwl vdd 0 replica_cell
-xreplica19_2 replica_bl19 replica_blb19 rwl vdd 0 replica_cell
+xreplica19_0 replica_bl19 replica_blb19 wl vdd 0 replica_cell
+xreplica19_1 replica_bl19 replica_blb19 wl vdd 0 replica_cell
+xreplica19_2 replica_bl19 replica_blb19 wl vdd 0 replica_cell
 vreplica20 replica_bl20 0 {vdd}
-xreplica20_0 replica_bl20 replica_blb20 rwl vdd 0 replica_cell
-xreplica20_1 replica_bl20 replica_blb20 rwl vdd 0 replica_cell
-xreplica20_2 replica_bl20 replica_blb20 rwl vdd 0 replica_cell
+xreplica20_0 replica_bl20 replica_blb20 wl vdd 0 replica_cell
+xreplica20_1 replica_bl20 replica_blb20 wl vdd 0 replica_cell
+xreplica20_2 replica_bl20 replica_blb20 wl vdd 0 replica_cell
 vreplica21 replica_bl21 0 {vdd}
-xreplica21_0 replica_bl21 replica_blb21 rwl vdd 0 replica_cell
-xreplica21_1 replica_bl21 replica_blb21 rwl vdd 0 replica_cell
-xreplica21_2 replica_bl21 replica_blb21 rwl vdd 0 replica_cell
+xreplica21_0 replica_bl21 replica_blb21 wl vdd 0 replica_cell
+xreplica21_1 replica_bl21 replica_blb21 wl vdd 0 replica_cell
+xreplica21_2 replica_bl21 replica_blb21 wl vdd 0 replica_cell
 vreplica22 replica_bl22 0 {vdd}
-xreplica22_0 replica_bl22 replica_blb22 rwl vdd 0 replica_cell
-xreplica22_1 replica_bl22 replica_blb22 rwl vdd 0 replica_cell
-xreplica22_2 replica_bl22 replica_blb22 rwl vdd 0 replica_cell
+xreplica22_0 replica_bl22 replica_blb22 wl vdd 0 replica_cell
+xreplica22_1 replica_bl22 replica_blb22 wl vdd 0 replica_cell
+xreplica22_2 replica_bl22 replica_blb22 wl vdd 0 replica_cell
 vreplica23 replica_bl23 0 {vdd}
-xreplica23_0 replica_bl23 replica_blb23 rwl vdd 0 replica_cell
-xreplica23_1 replica_bl23 replica_blb23 rwl vdd 0 replica_cell
-xreplica23_2 replica_bl23 replica_blb23 rwl vdd 0 replica_cell
+xreplica23_0 replica_bl23 replica_blb23 wl vdd 0 replica_cell
+xreplica23_1 replica_bl23 replica_blb23 wl vdd 0 replica_cell
+xreplica23_2 replica_bl23 replica_blb23 wl vdd 0 replica_cell
 vreplica24 replica_bl24 0 {vdd}
-xreplica24_0 replica_bl24 replica_blb24 rwl vdd 0 replica_cell
-xreplica24_1 replica_bl24 replica_blb24 rwl vdd 0 replica_cell
-xreplica24_2 replica_bl24 replica_blb24 rwl vdd 0 replica_cell
+xreplica24_0 replica_bl24 replica_blb24 wl vdd 0 replica_cell
+xreplica24_1 replica_bl24 replica_blb24 wl vdd 0 replica_cell
+xreplica24_2 replica_bl24 replica_blb24 wl vdd 0 replica_cell
 vreplica25 replica_bl25 0 {vdd}
-xreplica25_0 replica_bl25 replica_blb25 rwl vdd 0 replica_cell
-xreplica25_1 replica_bl25 replica_blb25 rwl vdd 0 replica_cell
-xreplica25_2 replica_bl25 replica_blb25 rwl vdd 0 replica_cell
+xreplica25_0 replica_bl25 replica_blb25 wl vdd 0 replica_cell
+xreplica25_1 replica_bl25 replica_blb25 wl vdd 0 replica_cell
+xreplica25_2 replica_bl25 replica_blb25 wl vdd 0 replica_cell
 vreplica26 replica_bl26 0 {vdd}
-xreplica26_0 replica_bl26 replica_blb26 rwl vdd 0 replica_cell
-xreplica26_1 replica_bl26 replica_blb26 rwl vdd 0 replica_cell
-xreplica26_2 replica_bl26 replica_blb26 rwl vdd 0 replica_cell
+xreplica26_0 replica_bl26 replica_blb26 wl vdd 0 replica_cell
+xreplica26_1 replica_bl26 replica_blb26 wl vdd 0 replica_cell
+xreplica26_2 replica_bl26 replica_blb26 wl vdd 0 replica_cell
 vreplica27 replica_bl27 0 {vdd}
-xreplica27_0 replica_bl27 replica_blb27 rwl vdd 0 replica_cell
-xreplica27_1 replica_bl27 replica_blb27 rwl vdd 0 replica_cell
-xreplica27_2 replica_bl27 replica_blb27 rwl vdd 0 replica_cell
+xreplica27_0 replica_bl27 replica_blb27 wl vdd 0 replica_cell
+xreplica27_1 replica_bl27 replica_blb27 wl vdd 0 replica_cell
+xreplica27_2 replica_bl27 replica_blb27 wl vdd 0 replica_cell
 vreplica28 replica_bl28 0 {vdd}
-xreplica28_0 replica_bl28 replica_blb28 rwl vdd 0 replica_cell
-xreplica28_1 replica_bl28 replica_blb28 rwl vdd 0 replica_cell
-xreplica28_2 replica_bl28 replica_blb28 rwl vdd 0 replica_cell
+xreplica28_0 replica_bl28 replica_blb28 wl vdd 0 replica_cell
+xreplica28_1 replica_bl28 replica_blb28 wl vdd 0 replica_cell
+xreplica28_2 replica_bl28 replica_blb28 wl vdd 0 replica_cell
 vreplica29 replica_bl29 0 {vdd}
-xreplica29_0 replica_bl29 replica_blb29 rwl vdd 0 replica_cell
-xreplica29_1 replica_bl29 replica_blb29 rwl vdd 0 replica_cell
-xreplica29_2 replica_bl29 replica_blb29 rwl vdd 0 replica_cell
+xreplica29_0 replica_bl29 replica_blb29 wl vdd 0 replica_cell
+xreplica29_1 replica_bl29 replica_blb29 wl vdd 0 replica_cell
+xreplica29_2 replica_bl29 replica_blb29 wl vdd 0 replica_cell
 vreplica30 replica_bl30 0 {vdd}
-xreplica30_0 replica_bl30 replica_blb30 rwl vdd 0 replica_cell
-xreplica30_1 replica_bl30 replica_blb30 rwl vdd 0 replica_cell
-xreplica30_2 replica_bl30 replica_blb30 rwl vdd 0 replica_cell
+xreplica30_0 replica_bl30 replica_blb30 wl vdd 0 replica_cell
+xreplica30_1 replica_bl30 replica_blb30 wl vdd 0 replica_cell
+xreplica30_2 replica_bl30 replica_blb30 wl vdd 0 replica_cell
 vreplica31 replica_bl31 0 {vdd}
-xreplica31_0 replica_bl31 replica_blb31 rwl vdd 0 replica_cell
-xreplica31_1 replica_bl31 replica_blb31 rwl vdd 0 replica_cell
-xreplica31_2 replica_bl31 replica_blb31 rwl vdd 0 replica_cell
+xreplica31_0 replica_bl31 replica_blb31 wl vdd 0 replica_cell
+xreplica31_1 replica_bl31 replica_blb31 wl vdd 0 replica_cell
+xreplica31_2 replica_bl31 replica_blb31 wl vdd 0 replica_cell
 vreplica32 replica_bl32 0 {vdd}
-xreplica32_0 replica_bl32 replica_blb32 rwl vdd 0 replica_cell
-xreplica32_1 replica_bl32 replica_blb32 rwl vdd 0 replica_cell
-xreplica32_2 replica_bl32 replica_blb32 rwl vdd 0 replica_cell
+xreplica32_0 replica_bl32 replica_blb32 wl vdd 0 replica_cell
+xreplica32_1 replica_bl32 replica_blb32 wl vdd 0 replica_cell
+xreplica32_2 replica_bl32 replica_blb32 wl vdd 0 replica_cell
 vreplica33 replica_bl33 0 {vdd}
-xreplica33_0 replica_bl33 replica_blb33 rwl vdd 0 replica_cell
-xreplica33_1 replica_bl33 replica_blb33 rwl vdd 0 replica_cell
-xreplica33_2 replica_bl33 replica_blb33 rwl vdd 0 replica_cell
+xreplica33_0 replica_bl33 replica_blb33 wl vdd 0 replica_cell
+xreplica33_1 replica_bl33 replica_blb33 wl vdd 0 replica_cell
+xreplica33_2 replica_bl33 replica_blb33 wl vdd 0 replica_cell
 vreplica34 replica_bl34 0 {vdd}
-xreplica34_0 replica_bl34 replica_blb34 rwl vdd 0 replica_cell
-xreplica34_1 replica_bl34 replica_blb34 rwl vdd 0 replica_cell
-xreplica34_2 replica_bl34 replica_blb34 rwl vdd 0 replica_cell
+xreplica34_0 replica_bl34 replica_blb34 wl vdd 0 replica_cell
+xreplica34_1 replica_bl34 replica_blb34 wl vdd 0 replica_cell
+xreplica34_2 replica_bl34 replica_blb34 wl vdd 0 replica_cell
 vreplica35 replica_bl35 0 {vdd}
-xreplica35_0 replica_bl35 replica_blb35 rwl vdd 0 replica_cell
-xreplica35_1 replica_bl35 replica_blb35 rwl vdd 0 replica_cell
-xreplica35_2 replica_bl35 replica_blb35 rwl vdd 0 replica_cell
+xreplica35_0 replica_bl35 replica_blb35 wl vdd 0 replica_cell
+xreplica35_1 replica_bl35 replica_blb35 wl vdd 0 replica_cell
+xreplica35_2 replica_bl35 replica_blb35 wl vdd 0 replica_cell
 vreplica36 replica_bl36 0 {vdd}
-xreplica36_0 replica_bl36 replica_blb36 rwl vdd 0 replica_cell
-xreplica36_1 replica_bl36 replica_blb36 rwl vdd 0 replica_cell
-xreplica36_2 replica_bl36 replica_blb36 rwl vdd 0 replica_cell
+xreplica36_0 replica_bl36 replica_blb36 wl vdd 0 replica_cell
+xreplica36_1 replica_bl36 replica_blb36 wl vdd 0 replica_cell
+xreplica36_2 replica_bl36 replica_blb36 wl vdd 0 replica_cell
 vreplica37 replica_bl37 0 {vdd}
-xreplica37_0 replica_bl37 replica_blb37 rwl vdd 0 replica_cell
-xreplica37_1 replica_bl37 replica_blb37 rwl vdd 0 replica_cell
-xreplica37_2 replica_bl37 replica_blb37 rwl vdd 0 replica_cell
+xreplica37_0 replica_bl37 replica_blb37 wl vdd 0 replica_cell
+xreplica37_1 replica_bl37 replica_blb37 wl vdd 0 replica_cell
+xreplica37_2 replica_bl37 replica_blb37 wl vdd 0 replica_cell
 vreplica38 replica_bl38 0 {vdd}
-xreplica38_0 replica_bl38 replica_blb38 rwl vdd 0 replica_cell
-xreplica38_1 replica_bl38 replica_blb38 rwl vdd 0 replica_cell
-xreplica38_2 replica_bl38 replica_blb38 rwl vdd 0 replica_cell
+xreplica38_0 replica_bl38 replica_blb38 wl vdd 0 replica_cell
+xreplica38_1 replica_bl38 replica_blb38 wl vdd 0 replica_cell
+xreplica38_2 replica_bl38 replica_blb38 wl vdd 0 replica_cell
 vreplica39 replica_bl39 0 {vdd}
-xreplica39_0 replica_bl39 replica_blb39 rwl vdd 0 replica_cell
-xreplica39_1 replica_bl39 replica_blb39 rwl vdd 0 replica_cell
-xreplica39_2 replica_bl39 replica_blb39 rwl vdd 0 replica_cell
+xreplica39_0 replica_bl39 replica_blb39 wl vdd 0 replica_cell
+xreplica39_1 replica_bl39 replica_blb39 wl vdd 0 replica_cell
+xreplica39_2 replica_bl39 replica_blb39 wl vdd 0 replica_cell
 
 * DETECT INVERTER
 vrbl rbl 0 {vdd}
@@ -341,109 +340,16 @@ xdetect39 rbl sae39 vdd 0 detect_inverter
 .nodeset v(xcell39.q)=0 v(xcell39.qb)={vdd}
 
 .control
-op
-
-* CURRENTS
-let cell0 = -i(vcell0)
-let replica0 = -i(vreplica0)
-let cell1 = -i(vcell1)
-let replica1 = -i(vreplica1)
-let cell2 = -i(vcell2)
-let replica2 = -i(vreplica2)
-let cell3 = -i(vcell3)
-let replica3 = -i(vreplica3)
-let cell4 = -i(vcell4)
-let replica4 = -i(vreplica4)
-let cell5 = -i(vcell5)
-let replica5 = -i(vreplica5)
-let cell6 = -i(vcell6)
-let replica6 = -i(vreplica6)
-let cell7 = -i(vcell7)
-let replica7 = -i(vreplica7)
-let cell8 = -i(vcell8)
-let replica8 = -i(vreplica8)
-let cell9 = -i(vcell9)
-let replica9 = -i(vreplica9)
-let cell10 = -i(vcell10)
-let replica10 = -i(vreplica10)
-let cell11 = -i(vcell11)
-let replica11 = -i(vreplica11)
-let cell12 = -i(vcell12)
-let replica12 = -i(vreplica12)
-let cell13 = -i(vcell13)
-let replica13 = -i(vreplica13)
-let cell14 = -i(vcell14)
-let replica14 = -i(vreplica14)
-let cell15 = -i(vcell15)
-let replica15 = -i(vreplica15)
-let cell16 = -i(vcell16)
-let replica16 = -i(vreplica16)
-let cell17 = -i(vcell17)
-let replica17 = -i(vreplica17)
-let cell18 = -i(vcell18)
-let replica18 = -i(vreplica18)
-let cell19 = -i(vcell19)
-let replica19 = -i(vreplica19)
-let cell20 = -i(vcell20)
-let replica20 = -i(vreplica20)
-let cell21 = -i(vcell21)
-let replica21 = -i(vreplica21)
-let cell22 = -i(vcell22)
-let replica22 = -i(vreplica22)
-let cell23 = -i(vcell23)
-let replica23 = -i(vreplica23)
-let cell24 = -i(vcell24)
-let replica24 = -i(vreplica24)
-let cell25 = -i(vcell25)
-let replica25 = -i(vreplica25)
-let cell26 = -i(vcell26)
-let replica26 = -i(vreplica26)
-let cell27 = -i(vcell27)
-let replica27 = -i(vreplica27)
-let cell28 = -i(vcell28)
-let replica28 = -i(vreplica28)
-let cell29 = -i(vcell29)
-let replica29 = -i(vreplica29)
-let cell30 = -i(vcell30)
-let replica30 = -i(vreplica30)
-let cell31 = -i(vcell31)
-let replica31 = -i(vreplica31)
-let cell32 = -i(vcell32)
-let replica32 = -i(vreplica32)
-let cell33 = -i(vcell33)
-let replica33 = -i(vreplica33)
-let cell34 = -i(vcell34)
-let replica34 = -i(vreplica34)
-let cell35 = -i(vcell35)
-let replica35 = -i(vreplica35)
-let cell36 = -i(vcell36)
-let replica36 = -i(vreplica36)
-let cell37 = -i(vcell37)
-let replica37 = -i(vreplica37)
-let cell38 = -i(vcell38)
-let replica38 = -i(vreplica38)
-let cell39 = -i(vcell39)
-let replica39 = -i(vreplica39)
-print cell0 replica0 cell1 replica1 cell2 replica2 cell3 replica3 cell4 replica4
-print cell5 replica5 cell6 replica6 cell7 replica7 cell8 replica8 cell9 replica9
-print cell10 replica10 cell11 replica11 cell12 replica12 cell13 replica13 cell14 replica14
-print cell15 replica15 cell16 replica16 cell17 replica17 cell18 replica18 cell19 replica19
-print cell20 replica20 cell21 replica21 cell22 replica22 cell23 replica23 cell24 replica24
-print cell25 replica25 cell26 replica26 cell27 replica27 cell28 replica28 cell29 replica29
-print cell30 replica30 cell31 replica31 cell32 replica32 cell33 replica33 cell34 replica34
-print cell35 replica35 cell36 replica36 cell37 replica37 cell38 replica38 cell39 replica39
-
-* THRESHOLDS
 set wr_singlescale
 set wr_vecnames
+
+* CURRENTS AGAINST THE WORDLINE
+* Past both rails, so that every level of the read's wordlines lies inside the sweep
+dc vwl -0.1 1.4 0.02
+wrdata cells.dat i(vcell0) i(vcell1) i(vcell2) i(vcell3) i(vcell4) i(vcell5) i(vcell6) i(vcell7) i(vcell8) i(vcell9) i(vcell10) i(vcell11) i(vcell12) i(vcell13) i(vcell14) i(vcell15) i(vcell16) i(vcell17) i(vcell18) i(vcell19) i(vcell20) i(vcell21) i(vcell22) i(vcell23) i(vcell24) i(vcell25) i(vcell26) i(vcell27) i(vcell28) i(vcell29) i(vcell30) i(vcell31) i(vcell32) i(vcell33) i(vcell34) i(vcell35) i(vcell36) i(vcell37) i(vcell38) i(vcell39) i(vreplica0) i(vreplica1) i(vreplica2) i(vreplica3) i(vreplica4) i(vreplica5) i(vreplica6) i(vreplica7) i(vreplica8) i(vreplica9) i(vreplica10) i(vreplica11) i(vreplica12) i(vreplica13) i(vreplica14) i(vreplica15) i(vreplica16) i(vreplica17) i(vreplica18) i(vreplica19) i(vreplica20) i(vreplica21) i(vreplica22) i(vreplica23) i(vreplica24) i(vreplica25) i(vreplica26) i(vreplica27) i(vreplica28) i(vreplica29) i(vreplica30) i(vreplica31) i(vreplica32) i(vreplica33) i(vreplica34) i(vreplica35) i(vreplica36) i(vreplica37) i(vreplica38) i(vreplica39)
+
+* THRESHOLDS
 dc vrbl 0.2 1.1 0.01
 wrdata detect.dat v(sae0) v(sae1) v(sae2) v(sae3) v(sae4) v(sae5) v(sae6) v(sae7) v(sae8) v(sae9) v(sae10) v(sae11) v(sae12) v(sae13) v(sae14) v(sae15) v(sae16) v(sae17) v(sae18) v(sae19) v(sae20) v(sae21) v(sae22) v(sae23) v(sae24) v(sae25) v(sae26) v(sae27) v(sae28) v(sae29) v(sae30) v(sae31) v(sae32) v(sae33) v(sae34) v(sae35) v(sae36) v(sae37) v(sae38) v(sae39)
-
-* CURRENTS AGAINST THE WORDLINES
-* Past both rails, so that every level of the read's wordline lies inside the sweep
-dc vwl -0.1 1.4 0.02
-wrdata cells.dat i(vcell0) i(vcell1) i(vcell2) i(vcell3) i(vcell4) i(vcell5) i(vcell6) i(vcell7) i(vcell8) i(vcell9) i(vcell10) i(vcell11) i(vcell12) i(vcell13) i(vcell14) i(vcell15) i(vcell16) i(vcell17) i(vcell18) i(vcell19) i(vcell20) i(vcell21) i(vcell22) i(vcell23) i(vcell24) i(vcell25) i(vcell26) i(vcell27) i(vcell28) i(vcell29) i(vcell30) i(vcell31) i(vcell32) i(vcell33) i(vcell34) i(vcell35) i(vcell36) i(vcell37) i(vcell38) i(vcell39)
-dc vrwl -0.1 1.4 0.02
-wrdata replica.dat i(vreplica0) i(vreplica1) i(vreplica2) i(vreplica3) i(vreplica4) i(vreplica5) i(vreplica6) i(vreplica7) i(vreplica8) i(vreplica9) i(vreplica10) i(vreplica11) i(vreplica12) i(vreplica13) i(vreplica14) i(vreplica15) i(vreplica16) i(vreplica17) i(vreplica18) i(vreplica19) i(vreplica20) i(vreplica21) i(vreplica22) i(vreplica23) i(vreplica24) i(vreplica25) i(vreplica26) i(vreplica27) i(vreplica28) i(vreplica29) i(vreplica30) i(vreplica31) i(vreplica32) i(vreplica33) i(vreplica34) i(vreplica35) i(vreplica36) i(vreplica37) i(vreplica38) i(vreplica39)
 .endc
 .end

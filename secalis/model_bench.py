@@ -280,10 +280,6 @@ def replica_slope(time, line, threshold):
 
 
 # MISMATCH DRAWS
-def currents(text, name, count=DRAWS):
-    return [command.printed(text, f"{name}{number}", "draws") for number in range(count)]
-
-
 def thresholds(waves, vdd, count=DRAWS):
     """RBL level at which each detect inverter's output falls through half the supply."""
     found = []
@@ -411,18 +407,18 @@ def main():
         # Mismatch draws at the least wordline level at SAE
         draws_folder = folder / "draws"
         draws_folder.mkdir(parents=True, exist_ok=True)
-        for name in ("detect.dat", "cells.dat", "replica.dat"):
+        for name in ("detect.dat", "cells.dat"):
             (draws_folder / name).unlink(missing_ok=True)
         (draws_folder / "header.spice").write_text(mismatch_header(Path(header).read_text()))
+        run("draws", (BENCHES / "model_draws.sp").read_text(), draws_folder, draws_folder / "header.spice",
+            netlist, [detect_inverter(Path(netlist).read_text())])
+        sweep = macro.read_waves(draws_folder / "cells.dat", scale="v-sweep")
+        levels, cell_sweep, replica_sweep = sweep["v-sweep"], swept_currents(sweep, "cell"), swept_currents(sweep, "replica")
         wordline = min(read["wordline_at_sense"] for read in read_list)
-        text = run("draws", (BENCHES / "model_draws.sp").read_text(), draws_folder, draws_folder / "header.spice",
-                   netlist, [f".param wl_read={wordline:.6g}", detect_inverter(Path(netlist).read_text())])
-        cells = macro.read_waves(draws_folder / "cells.dat", scale="v-sweep")
-        replicas = macro.read_waves(draws_folder / "replica.dat", scale="v-sweep")
-        draws = {"cell": currents(text, "cell"), "replica": currents(text, "replica"),
+        draws = {"cell": [np.interp(wordline, levels, row) for row in cell_sweep],
+                 "replica": [np.interp(vdd, levels, row) for row in replica_sweep],
                  "threshold": thresholds(macro.read_waves(draws_folder / "detect.dat", scale="v-sweep"), vdd),
-                 "levels": cells["v-sweep"], "cell_sweep": swept_currents(cells, "cell"),
-                 "replica_levels": replicas["v-sweep"], "replica_sweep": swept_currents(replicas, "replica")}
+                 "levels": levels, "cell_sweep": cell_sweep, "replica_levels": levels, "replica_sweep": replica_sweep}
 
         # Mismatch draws of the two drivers, on the first read's access edge
         drivers_folder = folder / "drivers"

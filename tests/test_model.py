@@ -509,13 +509,6 @@ def test_high_side_fall_from_its_peak():
         model_bench.high_fall(time, line, time < 0, 1e-9)
 
 
-def test_printed_currents_are_all_needed():
-    text = "cell0 = 5e-05\ncell1 = 6e-05\n"
-    assert model_bench.currents(text, "cell", count=2) == [5e-05, 6e-05]
-    with pytest.raises(model_bench.BenchFailed):
-        model_bench.currents(text, "cell", count=3)
-
-
 # DRIFT
 def test_drift_at_code_15_moves_only_by_the_reading_there():
     assert model.drift_residual(1e-3, 15, (0.4e-3, 2e-3), (0.4e-3, 3e-3)) == pytest.approx(1e-3)
