@@ -404,7 +404,7 @@ def main():
         waves = macro.read_waves(folder / "read" / "read.dat")
         read_list = reads(waves, vdd)
 
-        # Mismatch draws at the least wordline level at SAE
+        # Mismatch draws of the cells and the detect inverter
         draws_folder = folder / "draws"
         draws_folder.mkdir(parents=True, exist_ok=True)
         for name in ("detect.dat", "cells.dat"):

@@ -224,8 +224,12 @@ entry names a corner or a sample.
 - **wrdata wrote no currents file after the operating point.** A 40-element vector made with let cannot be written beside the operating point's one-point scale ("different lengths"). Each current is a scalar of its own and is printed.
 - **The failure probability came out three times its known answer in a new test (4.0e-3 against 1.35e-3).** With the split's sigma also in the term for offsets beyond the trim's reach, a negative split was counted there as well as in the residual term. That term keeps the offset's sigma alone.
 - **The first make read-variation sampled slow_cold only.** A sampled row without a corners list is sampled at one corner, and the table then stopped on no fs_hot samples. The row names slow_cold and fs_hot.
-- **The model's sigma of the data-line split is about half of the transistors' (8.6 against 15 to 17 mV at slow_cold, run read_variation).** The DC draws cover the read cell, the replica cells and the detect threshold, while the largest part is the mismatch of the row driver's and the replica wordline driver's paths (11 to 12 ps each at slow_cold). Not mended: a transient of those paths costs 30 CPU s a corner. The read-failure figure stays optimistic until it is.
+- **The model's sigma of the data-line split is about half of the transistors' (8.6 against 15 to 17 mV at slow_cold, run read_variation).** The DC draws cover the read cell, the replica cells and the detect threshold, while the largest part is the mismatch of the row driver's and the replica wordline driver's paths (11 to 12 ps each at slow_cold). Not mended: a transient of those paths costs 30 CPU s a corner. The read-failure figure stays optimistic until it is. Mended in part: the model bench now draws the two driver branches alone from ACCESS_B (about 8 CPU s) and weights the cell and replica spreads by charge, and its sigma is 13.6 to 13.7 mV at slow_cold, 8 to 20% below the samples' (doc/model.md, Split under mismatch).
 - **The model's data-line split was 21 to 26 mV above the transistors' (review F2).** The line on the cell's high side falls back after the precharge kick, 20 to 26 mV on the data line by SAE, and the model had it at VDD. The model now takes that fall from the transistor read; 1.7 to 5.6% against 10%.
+- **The first driver draws took 28 CPU s, and the model bench 79.5 s at slow_cold (run model2_first).** `.tran 1p` held every step to 1 ps, and ACCESS_B, copied from every time point of the read, put about 50 breakpoints into the run. ACCESS_B is now a PWL through the edge's crossings of every 5% of the supply, the step is 10 ps and the run stops 50 ps after the read's wordline 50% point, about 8 s. The DC draws then took 8.5 s with the read cells and the replica cells in sweeps of their own, because every sweep point solves all 1040 devices. Both kinds of cell now hang on one swept wordline, 4.9 s, and the bench takes 49 to 52 s a corner.
+- **With the two drivers drawn, the window's spread was still 20% below the samples' (11.8 against 16.0 ps at slow_cold).** The replica cells' spread was taken at full replica wordline, while the replica bitline starts to fall on the wordline's edge, where a threshold shift weighs most. The cell and replica currents are now swept against the wordline and their spreads weighted by the charge taken on the read's own edges (replica 5.7% against 4.2%, cell 8.7% against 6.7% at slow_cold), and the window comes to 12.6 ps. New samples at commit 132de0e (run read40_slow_cold) put the window at 12.5 ps.
+- **The high data line's 7.3 mV of spread at slow_cold is mostly the window's, not a term of its own.** It follows the window with a correlation of 0.87 to 0.93 in run read_variation, and adding it beside the window would have counted it twice. The model takes the high side's share of the low line's fall off the timing term instead; what the window leaves of it is 3.1 to 3.6 mV and stays out.
+- **The read samples at commit 132de0e differ from run read_variation's with the same seeds (window of sample 1: 181.5 against 188.8 ps).** The MOS capacitor on write_done, added to timing_control after commit e75e8db, is off the read path but moves the order of the kit's mismatch draws. Samples compare between commits only as statistics, never one by one.
 
 ## Datasheet and drift
 

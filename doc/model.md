@@ -110,36 +110,67 @@ outside CI.
 
 ## Spread of the split
 
-The cell's current and the SAE time both move with mismatch, so the data-line split is taken as
-Gaussian about the model's value with
+The cell's charge and the time from the wordline's rise to SAE both move with mismatch, so the
+data-line split is taken as Gaussian about the model's value with
 
-    sigma_s^2 = (F_DL e_cell)^2 + (dS/dt sigma_t)^2
+    sigma_s^2 = (F_DL e_cell)^2 + ((1 - k) dS/dt sigma_w)^2
+    sigma_w^2 = sigma_t^2 + sigma_WL^2 + sigma_RWL^2
     sigma_t^2 = (sigma_th^2 + (dV e_replica)^2) / slope^2
 
-F_DL is the model's fall of the low data line, which scales with the cell's current, and dS/dt
-is the model's growth of the data-line split at SAE. SAE fires when the replica bitline, falling at
-slope, crosses the detect inverter's threshold after a swing dV from its kicked level, so a
-threshold higher by x fires x / slope earlier and stronger replica cells fire e_replica dV / slope
-earlier. The slope and dV come from the transistor read's RBL, taken 20 mV either side of the
-threshold.
+F_DL is the model's fall of the low data line, which scales with the charge that the cell has
+drawn by SAE, and dS/dt is the model's growth of that fall at SAE. sigma_w is the spread of the
+window from the wordline's 50% point to SAE. SAE fires when the replica bitline, falling at slope,
+crosses the detect inverter's threshold after a swing dV from its kicked level, so a threshold
+higher by x fires x / slope earlier, and replica cells that have drawn a fraction e more charge
+by then fire e dV / slope earlier. The slope and dV come from the transistor read's RBL, taken
+20 mV either side of the threshold. sigma_WL and sigma_RWL are the spreads of the wordline's and
+the replica wordline's 50% points after ACCESS_B, the node of timing_control where the two paths
+part. What comes before ACCESS_B moves both and leaves the window alone.
+
+The high data line falls from the wordline's rise on as well, so a longer window gains less split
+than the low line's rate alone. k is the high line's fall over the model's low-line fall at SAE
+(0.21 to 0.25). In the 40 samples of run read_variation the split grew by 0.78 and 0.75 mV per ps
+of window at slow_cold (least-squares fit over the samples, rows 0 and 1), against (1 - k) dS/dt =
+0.80 mV/ps from the model, and by 0.99 and 0.92 against 0.97 at fs_hot. The high line's fall
+follows the window with a correlation of 0.87 to 0.93, so its spread is not added as a term of
+its own, which would count it twice.
+
+e_cell and e_replica are spreads of charge. Each draw's current, swept against its wordline, is
+integrated over the read's own wordline up to SAE (cell) or over its replica wordline up to the
+detect threshold's crossing (replica). A threshold shift weighs most on the low part of the edge,
+so the charge spreads come out 30 to 55% above the spreads of the current at one level (the
+wordline's level at SAE for the cell, 8.7% against 6.7% at slow_cold, and full wordline for the
+replica).
 
 | Draw | 40 instances, each with its own mismatch |
 |---|---|
-| e_cell, relative sigma of the read current | bitcell, Q at 0, BL and BLB at VDD, wordline at its least level at SAE in the read |
-| e_replica, relative sigma of the replica current | three replica cells on one bitline at VDD, replica wordline high |
+| e_cell | bitcell, Q at 0, BL and BLB at VDD, wordline swept from -0.1 to 1.4 V in 20 mV steps |
+| e_replica | three replica cells on one bitline at VDD, on the same swept wordline |
 | sigma_th, detect threshold | timing_control's devices driven by RBL (the inverter that makes SAE), RBL swept, SAE at VDD/2 |
+| sigma_WL | timing_control's devices from ACCESS_B to WLEN_N, a row driver with row address and phase low, the gates of 16 cells on its wordline and of the unselected row driver on WLEN_N |
+| sigma_RWL | timing_control's devices from ACCESS_B to RWL, the gates of three replica cells on RWL |
 
-The draws are one DC deck (`benches/model_draws.sp`): an operating point for the currents and a
-sweep of RBL in 10 mV steps for the thresholds, about 5 CPU s. The bench copies the corner's
-header with the kit's mismatch section of the corner's process (mos_tt_mismatch at typical, for
-example) and seed 1 at every corner. The inverter's two devices are taken from timing_control's
-netlist into a subcircuit of their own, because 40 copies of the whole block took gmin steps at
-every point of the sweep (148 CPU s).
+The DC draws are one deck (`benches/model_draws.sp`), a sweep of the wordline for the currents
+and of RBL for the thresholds, about 5 CPU s. The inverter's two devices are taken from
+timing_control's netlist into a subcircuit of their own, because 40 copies of the whole block took
+gmin steps at every point of the sweep (148 CPU s). The driver draws are one transient
+(`benches/model_drivers.sp`) of 40 copies of each branch, about 8 CPU s. Both decks take the
+corner's header with the kit's mismatch section of the corner's process (mos_tt_mismatch at
+typical, for example) and seed 1 at every corner.
 
-Left out: the mismatch of the read pass gate, the precharge and its kick, the row driver and
-timing_control's replica wordline driver, and the path from the detect inverter to the amplifier's
-tail. The read slice under mismatch shows that the two drivers matter most (Split under mismatch,
-below).
+The two branches are taken from timing_control's netlist by the nodes they drive, and the bench
+fails if a branch gains an input that the deck does not hold. Every copy is driven from ACCESS_B
+as the transistor read drew it, a PWL through its crossings of every 5% of the supply. The read
+saves ACCESS_B and RWL for this. Its other waveforms are the same to the last digit as without
+those two saves (slow_cold, nominal). The loads are the cells' access devices with m=16 (or 3) and
+mm_ok=0, their other terminals where a read holds them, and the cells' wordline capacitors. The
+kit passes m to its model and mm_ok=0 draws nothing, so the copies share no mismatch. The copies'
+wordline crosses 50% 449 ps after ACCESS_B at slow_cold, against 465 ps in the read.
+
+Left out: the mismatch of the read pass gate and of the precharge and its kick, the high data
+line's own spread beside the window (3.1 to 3.6 mV at slow_cold and 2.3 to 2.9 mV at fs_hot, the
+residual of the fit above), and the detect inverter's drive into SAE beyond its threshold (2.9 ps
+at slow_cold in the samples).
 
 ## Allowed drift
 
@@ -170,7 +201,7 @@ s is the least model data-line split of the reads, high side included, and sigma
 ## Results
 
 Each run is `signoff sim signoff/secalis.toml model --corner CORNER --out
-/work/exp/model/runs/CORNER` at commit e75e8db, two runs at a time, extracted column_mux and
+/work/exp/model2/runs/CORNER` at commit 132de0e, two runs at a time, extracted column_mux and
 sense_amp, nominal. CPU time is user time from `/usr/bin/time` of the whole call.
 
 | Figure | typical | slow_cold | fast_hot | sf_cold | fs_hot |
@@ -182,33 +213,42 @@ sense_amp, nominal. CPU time is user time from `/usr/bin/time` of the whole call
 | Wordline 50% to SAE 50%, longest (ns) | 0.098 | 0.184 | 0.065 | 0.138 | 0.122 |
 | Bitline split, model, least (mV) | 189.2 | 180.8 | 199.0 | 158.7 | 180.8 |
 | Bitline split, transistors, least (mV) | 187.7 | 181.8 | 196.3 | 157.6 | 182.7 |
-| split_error_pct, worst of 4 reads (limit 10) | 0.79 | 1.20 | 1.45 | 1.17 | 1.59 |
+| split_error_pct, worst of 4 reads (limit 10) | 0.79 | 1.19 | 1.45 | 1.17 | 1.59 |
 | High side's fall, bitline / data line, largest (mV) | 28.6 / 21.6 | 33.6 / 25.8 | 28.3 / 23.6 | 27.2 / 19.9 | 27.0 / 22.0 |
 | Data-line split, model, least (mV) | 72.2 | 81.7 | 70.8 | 74.8 | 64.2 |
 | Data-line split, transistors, least (mV) | 68.9 | 80.1 | 70.1 | 73.5 | 62.7 |
-| dl_split_error_pct, worst of 4 reads (limit 10) | 5.64 | 2.66 | 1.65 | 2.83 | 3.80 |
-| Read current spread, e_cell (%) | 4.78 | 6.70 | 3.62 | 6.31 | 5.19 |
-| Replica current spread, e_replica (%) | 3.01 | 4.20 | 2.36 | 3.94 | 3.18 |
+| dl_split_error_pct, worst of 4 reads (limit 10) | 5.64 | 2.66 | 1.65 | 2.82 | 3.76 |
+| Read current spread at the wordline's level at SAE (%) | 4.78 | 6.70 | 3.62 | 6.31 | 5.19 |
+| Read charge spread, e_cell (%) | 6.62 | 8.72 | 5.15 | 8.16 | 7.34 |
+| Replica current spread at full wordline (%) | 3.01 | 4.20 | 2.36 | 3.94 | 3.18 |
+| Replica charge spread, e_replica (%) | 4.44 | 5.74 | 3.48 | 5.29 | 4.87 |
 | Detect threshold, mean and sigma (mV) | 673, 5.46 | 573, 5.67 | 776, 5.44 | 624, 5.40 | 578, 5.55 |
-| SAE time sigma (ps) | 2.17 | 4.72 | 1.31 | 3.52 | 2.81 |
-| Data-line split rate at SAE (mV/ps) | 1.74 | 1.04 | 2.45 | 1.20 | 1.30 |
-| Data-line split sigma, sigma_s (mV) | 5.86 | 8.66 | 4.69 | 7.31 | 5.77 |
+| SAE time sigma from the replica, sigma_t (ps) | 3.11 | 6.37 | 1.86 | 4.63 | 4.19 |
+| Wordline delay sigma, sigma_WL (ps) | 3.52 | 7.25 | 2.14 | 5.65 | 4.71 |
+| Replica wordline delay sigma, sigma_RWL (ps) | 3.85 | 8.05 | 2.38 | 6.08 | 5.11 |
+| Window sigma, sigma_w (ps) | 6.07 | 12.56 | 3.70 | 9.51 | 8.12 |
+| Low data line's rate at SAE, dS/dt (mV/ps) | 1.74 | 1.04 | 2.45 | 1.20 | 1.30 |
+| High side's share, k | 0.230 | 0.232 | 0.250 | 0.210 | 0.253 |
+| Data-line split sigma, sigma_s (mV) | 10.24 | 13.67 | 8.37 | 11.86 | 10.10 |
 | Offset before trim, model sigma (mV) | 5.78 | 4.43 | 8.92 | 4.62 | 6.97 |
 | Drift sigma, sigma_d (mV) | 2.17 | 1.66 | 3.35 | 1.74 | 2.62 |
 | Trim step (mV) | 3.919 | 2.129 | 5.790 | 2.403 | 3.903 |
 | Residual half-width at 0.25 step of DNL (mV) | 2.94 | 1.60 | 4.34 | 1.80 | 2.93 |
 | Noise sigma, estimate (mV) | 0.41 | 0.41 | 0.45 | 0.39 | 0.53 |
-| read_fail_probability | 8.6e-30 | 1.6e-20 | 3.9e-32 | 3.2e-23 | 2.9e-23 |
-| CPU time (s) | 40.0 | 42.4 | 41.4 | 41.4 | 41.6 |
+| read_fail_probability | 4.7e-12 | 1.6e-09 | 1.2e-14 | 2.6e-10 | 6.3e-10 |
+| CPU time (s) | 49.1 | 52.1 | 51.2 | 49.1 | 50.5 |
 
-Of each call the transistor read takes about 21 s, the step searches 7 s, the block runs 5 s and
-the draws about 4 s (ngspice's elapsed time at typical). The model's offset sigma can be set beside the offset bench's
-40-sample figures on the extracted amplifier (run bal_off of the runs page gave 8.49 mV at
-fast_hot against 8.92 mV here).
+Of each call the transistor read takes about 21 s, the step searches 7.5 s, the driver draws 8 s,
+the block runs 6 s and the DC draws 5 s (ngspice's time at typical). The model's offset sigma can
+be set beside the offset bench's 40-sample figures on the extracted amplifier (run bal_off of the
+runs page gave 8.49 mV at fast_hot against 8.92 mV here).
 
 The read-failure probability at slow_cold went from 9.3e-217 (nominal split of 106 mV) to 1.6e-20
-(81.7 mV, 8.8 mV of sigma in all). The mean split sits about 9 sigma above the residual there, so
-the split's own tail, not the residual offset, sets the figure.
+with the DC draws alone (8.8 mV of sigma in all) and to 1.6e-9 with the driver draws and the charge
+spreads (81.7 mV, 13.8 mV of sigma in all). The mean split sits about 6 sigma above the residual
+there, so the split's own tail, not the residual offset, sets the figure. The stretch row
+read_failure_probability (at most 1e-6) is met at every corner, but the model is still optimistic
+against the samples (Split under mismatch, below).
 
 ## Split under mismatch
 
@@ -218,36 +258,44 @@ and sets each row's data-line split beside the model's. Run read_variation of th
 commit e75e8db, extracted column_mux and sense_amp. Its table step ran the next commit's
 `secalis/read_variation.py`, which adds the two probability columns.
 
-| Corner | Read | Transistors, mean / sigma (mV) | Least of 40 (mV) | Model, mean / sigma (mV) | P, model | P, samples' mean and sigma |
-|---|---|---|---|---|---|---|
-| slow_cold | row 0, stored 0 | 82.7 / 16.65 | 51.9 | 81.7 / 8.64 | 1.3e-20 | 4.1e-7 |
-| slow_cold | row 1, stored 1 | 82.1 / 14.96 | 55.0 | 82.2 / 8.66 | 9.6e-21 | 2.7e-8 |
-| fs_hot | row 0, stored 0 | 65.2 / 12.57 | 40.6 | 64.2 / 5.77 | 2.9e-23 | 2.4e-7 |
-| fs_hot | row 1, stored 1 | 63.8 / 11.45 | 42.8 | 65.1 / 5.87 | 3.3e-23 | 3.8e-8 |
+| Corner | Read | Transistors, mean / sigma (mV) | Least of 40 (mV) | Model, mean (mV) | Model sigma, DC draws / now (mV) | P, model, DC draws / now | P, samples' mean and sigma |
+|---|---|---|---|---|---|---|---|
+| slow_cold | row 0, stored 0 | 82.7 / 16.65 | 51.9 | 81.7 | 8.64 / 13.60 | 1.3e-20 / 1.3e-9 | 4.1e-7 |
+| slow_cold | row 1, stored 1 | 82.1 / 14.96 | 55.0 | 82.2 | 8.66 / 13.71 | 9.6e-21 / 1.5e-9 | 2.7e-8 |
+| fs_hot | row 0, stored 0 | 65.2 / 12.57 | 40.6 | 64.2 | 5.77 / 10.10 | 2.9e-23 / 6.3e-10 | 2.4e-7 |
+| fs_hot | row 1, stored 1 | 63.8 / 11.45 | 42.8 | 65.0 | 5.87 / 10.21 | 3.3e-23 / 5.7e-10 | 3.8e-8 |
 
-The model's mean is within 1.6% of the samples', but its sigma is about half of theirs, so its
-read-failure probability is far too optimistic. With the samples' own mean and sigma the same
-formula gives 4.1e-7 at slow_cold, below the 1e-6 of the stretch row but not by much. The least
-data-line split of the four reads fell below the 60 mV of the bitline_split row in 7 of 40
-samples at slow_cold and 20 of 40 at fs_hot (row read_dl_split, printed only).
+"Now" is the model bench with the driver draws and the charge spreads (runs model2_slow_cold and
+model2_fs_hot, commit 132de0e), set beside the same samples with `python3 -m secalis.read_variation
+table`. The model's mean is within 1.6% of the samples'. With the DC draws alone its sigma was
+about half of theirs. It is now within 20% at all four rows, but below them: 18% and 8% at
+slow_cold, 20% and 11% at fs_hot. The failure probability is still optimistic, 1.3e-9 against 4.1e-7
+at slow_cold, because the tail at 5 to 6 sigma moves fast with sigma. The least data-line split
+of the four reads fell below the 60 mV of the bitline_split row in 7 of 40 samples at slow_cold
+and 20 of 40 at fs_hot (row read_dl_split, printed only).
 
-The reads' own times show where the spread comes from (row 0, times from the clock's 50% point):
+The same read with ACCESS_B and RWL saved shows where the window's spread comes from (run
+read40_slow_cold, commit 132de0e, 40 samples, times from the 50% points):
 
-| Part | slow_cold, mean / sigma | fs_hot, mean / sigma | In the model |
-|---|---|---|---|
-| Clock to wordline 50% (ps) | 671 / 10.9 | 536 / 7.0 | no |
-| Clock to the replica bitline's fall (50 mV) (ps) | 635 / 11.7 | 486 / 7.4 | no |
-| Replica bitline's fall to the detect threshold (ps) | 109 / 3.4 | 88 / 1.9 | yes, e_replica |
-| Detect threshold to SAE 50% (ps) | 112 / 2.9 | 85 / 1.7 | threshold only |
-| Wordline 50% to SAE 50% (ps) | 185 / 16.0 | 123 / 10.0 | 4.7 and 2.8 ps |
-| High data line's fall (mV) | 26.5 / 7.3 | 23.5 / 6.2 | fixed at the nominal read's |
+| Part | Samples, mean / sigma (ps) | Model sigma (ps) |
+|---|---|---|
+| Clock to ACCESS_B | 206.5 / 6.57 | common to both paths, out of the window |
+| ACCESS_B to wordline | 465.4 / 6.47 | 7.25, sigma_WL |
+| ACCESS_B to replica wordline | 387.4 / 9.07 | 8.05, sigma_RWL |
+| Replica wordline to detect threshold (573 mV on RBL) | 151.8 / 5.15 | 6.37, sigma_t with the threshold |
+| Detect threshold to SAE | 112.6 / 2.69 | left out |
+| Wordline to SAE | 186.4 / 12.48 | 12.56, sigma_w |
 
-The largest part is the mismatch of the two driver paths, the row driver with timing_control's
-WLEN_N on one side and timing_control's replica wordline driver on the other, which the DC draws
-leave out, followed by the spread of the high side's fall. A transient of 40 copies of
-timing_control, each with two row drivers and a 16 fF wordline (run timing_try of the runs page),
-gave a sigma of 5.0 ps between the wordline's and the replica wordline's 50% points at typical,
-but took 30 CPU s, which the bench's budget cannot carry.
+The model's window spread matches these samples. Run read_variation gave 16.0 ps for the same
+window. Its samples were drawn at commit e75e8db, before the MOS capacitor on write_done was added
+to timing_control. That capacitor is off the read path, but it moves the order of the kit's
+mismatch draws, so the same seeds give other samples, and 40 samples leave about 11% of sampling
+error on a sigma (the older set holds one window at 240 ps, 3.4 sigma out). In the newer samples
+the data-line split's sigma is 15.81 mV (row 0) and 15.51 mV (row 1), 14% and 12% above the
+model's, and a fit gives 0.90 mV of split per ps of window (model 0.80). What the window leaves,
+11.3 mV, is above the model's cell term of 9.4 mV, because the read pass gate, the precharge kick
+and the high side's own spread are not drawn. With these samples' mean and sigma the failure
+formula gives 1.2e-7 at slow_cold, against the model's 1.6e-9.
 
 ## Planted fault
 
@@ -270,7 +318,9 @@ there.
 The typical row was made again at commit e75e8db (run fault_typical, 48.7 CPU s) and gave the
 same bitline figures. There the fault also fails model_dl_agreement (55.3%: model 24.4 mV against
 54.5 mV, because the measured high data line falls by 50.5 mV as the equalizer drags it along)
-and read_failure_probability (2.7e-6). The other rows come from runs made before the short step
+and read_failure_probability (2.7e-6). With the driver draws and the charge spreads (run
+model2_fault_typical, commit 132de0e, 53.2 CPU s) the fault reads 23.0% on split_error_pct,
+55.3% on dl_split_error_pct and 2.4e-5 on read_fail_probability. The other rows come from runs made before the short step
 measurement, with the same block runs and bitline model. At slow_cold and sf_cold those runs
 predate leaving column 0 out of the trim run, which the fault then moved as well (2.66 against
 2.13 mV at slow_cold); at fast_hot it pinned the trim search and stopped the bench. The step deck

@@ -26,6 +26,13 @@ machine, while other runs shared it, so they vary by about 10%.
 | model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model/runs/CORNER` at commit e75e8db (short step searches, DC mismatch draws), two at a time | extracted, 5 corners, nominal | 40.0 to 42.4 s a corner, about 21 s of it the read |
 | model (before) | the same at commit 324332d, with the trim run | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
 | fault_typical | the model bench at typical in a copy of commit e75e8db with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 48.7 s |
+| model2_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model2/runs/CORNER` at commit 132de0e (driver draws, charge spreads), two at a time | extracted, 5 corners, nominal | 49.1 to 52.1 s a corner, about 8 s of it the driver draws |
+| model2_fault_typical | the model bench at typical in a copy of commit 132de0e with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 53.2 s |
+| model2_first | the model bench at slow_cold with the first driver deck (1 ps steps, ACCESS_B through every time point of the read) | extracted, slow_cold, nominal | 79.5 s, 28 s of it the driver draws |
+| drivers_seeds | the slow_cold driver deck of model2_CORNER with seeds 2, 3 and 4, by ngspice | slow_cold, 3 x 40 draws of each driver | about 9 s each |
+| nosave_slow_cold | the slow_cold read deck of model2_CORNER without the ACCESS_B and RWL saves, by ngspice | extracted, slow_cold, nominal | 23 s; every waveform the same to the last digit |
+| read10_slow_cold | `signoff sim benches/read_variation.toml read --corner slow_cold --samples 10 -j 2` with the read deck of commit 0aedcb6 | extracted, slow_cold x 10 samples | 231 s |
+| read40_slow_cold | `signoff sim benches/read_variation.toml read --corner slow_cold --samples 40 -j 2` at commit 132de0e (ACCESS_B and RWL saved) | extracted, slow_cold x 40 samples | 924 s, 23 s a sample |
 | read_variation | `make read-variation` (`signoff sim benches/read_variation.toml read model -j 2`) at commit e75e8db, its table step from the next commit | extracted, slow_cold and fs_hot x 40 samples, and the model bench at both, nominal | 2012 s, about 24 s a sample |
 | read_variation_first | the same call before the sampled row named its corners, which sampled slow_cold alone | extracted, slow_cold x 40 samples | 1038 s |
 | timing_try | 40 copies of timing_control, each with two row drivers, a 16 fF wordline and 3 fF on the replica wordline, clock edge, mos_tt_mismatch, by ngspice | typical, 40 draws in one deck | 30.4 s, about 12 s of it reading the 3200 devices |
