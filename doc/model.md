@@ -164,8 +164,10 @@ as the transistor read drew it, a PWL through its crossings of every 5% of the s
 saves ACCESS_B and RWL for this. Its other waveforms are the same to the last digit as without
 those two saves (slow_cold, nominal). The loads are the cells' access devices with m=16 (or 3) and
 mm_ok=0, their other terminals where a read holds them, and the cells' wordline capacitors. The
-kit passes m to its model and mm_ok=0 draws nothing, so the copies share no mismatch. The copies'
-wordline crosses 50% 449 ps after ACCESS_B at slow_cold, against 465 ps in the read.
+kit passes m to its model and mm_ok=0 draws nothing, so the copies share no mismatch (with m=1
+the copies' wordline came 40 ps earlier, run m_check). After ACCESS_B's 50% point the copies'
+wordline crosses 50% at 454 ps and their replica wordline at 383 ps on average at slow_cold,
+against 465 and 384 ps in the read.
 
 Left out: the mismatch of the read pass gate and of the precharge and its kick, the high data
 line's own spread beside the window (3.1 to 3.6 mV at slow_cold and 2.3 to 2.9 mV at fs_hot, the

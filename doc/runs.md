@@ -32,6 +32,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | drivers_seeds | the slow_cold driver deck of model2_CORNER with seeds 2, 3 and 4, by ngspice | slow_cold, 3 x 40 draws of each driver | about 9 s each |
 | nosave_slow_cold | the slow_cold read deck of model2_CORNER without the ACCESS_B and RWL saves, by ngspice | extracted, slow_cold, nominal | 23 s; every waveform the same to the last digit |
 | read10_slow_cold | `signoff sim benches/read_variation.toml read --corner slow_cold --samples 10 -j 2` with the read deck of commit 0aedcb6 | extracted, slow_cold x 10 samples | 231 s |
+| m_check | the slow_cold driver deck of model2_CORNER with m=1 on the gate loads, by ngspice | slow_cold, 40 draws of each driver | 8.1 s; wordline 40 ps earlier |
 | read40_slow_cold | `signoff sim benches/read_variation.toml read --corner slow_cold --samples 40 -j 2` at commit 132de0e (ACCESS_B and RWL saved) | extracted, slow_cold x 40 samples | 924 s, 23 s a sample |
 | read_variation | `make read-variation` (`signoff sim benches/read_variation.toml read model -j 2`) at commit e75e8db, its table step from the next commit | extracted, slow_cold and fs_hot x 40 samples, and the model bench at both, nominal | 2012 s, about 24 s a sample |
 | read_variation_first | the same call before the sampled row named its corners, which sampled slow_cold alone | extracted, slow_cold x 40 samples | 1038 s |
