@@ -229,7 +229,7 @@ entry names a corner or a sample.
 - **The first driver draws took 28 CPU s, and the model bench 79.5 s at slow_cold (run model2_first).** `.tran 1p` held every step to 1 ps, and ACCESS_B, copied from every time point of the read, put about 50 breakpoints into the run. ACCESS_B is now a PWL through the edge's crossings of every 5% of the supply, the step is 10 ps and the run stops 50 ps after the read's wordline 50% point, about 8 s. The DC draws then took 8.5 s with the read cells and the replica cells in sweeps of their own, because every sweep point solves all 1040 devices. Both kinds of cell now hang on one swept wordline, 4.9 s, and the bench takes 49 to 52 s a corner.
 - **With the two drivers drawn, the window's spread was still 20% below the samples' (11.8 against 16.0 ps at slow_cold).** The replica cells' spread was taken at full replica wordline, while the replica bitline starts to fall on the wordline's edge, where a threshold shift weighs most. The cell and replica currents are now swept against the wordline and their spreads weighted by the charge taken on the read's own edges (replica 5.7% against 4.2%, cell 8.7% against 6.7% at slow_cold), and the window comes to 12.6 ps. New samples at commit 132de0e (run read40_slow_cold) put the window at 12.5 ps.
 - **The high data line's 7.3 mV of spread at slow_cold is mostly the window's, not a term of its own.** It follows the window with a correlation of 0.87 to 0.93 in run read_variation, and adding it beside the window would have counted it twice. The model takes the high side's share of the low line's fall off the timing term instead; what the window leaves of it is 3.1 to 3.6 mV and stays out.
-- **The read samples at commit 132de0e differ from run read_variation's with the same seeds (window of sample 1: 181.5 against 188.8 ps).** The MOS capacitor on write_done, added to timing_control after commit e75e8db, is off the read path but moves the order of the kit's mismatch draws. Samples compare between commits only as statistics, never one by one.
+- **The read samples at commit 132de0e differ from run read_variation's with the same seeds (window of sample 1: 181.5 against 188.8 ps).** The MOS capacitor on write_done that timing_control carried at commit 132de0e (withdrawn since) is off the read path but moved the order of the kit's mismatch draws. Samples compare between commits only as statistics, never one by one.
 
 ## Datasheet and drift
 

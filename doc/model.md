@@ -289,9 +289,9 @@ read40_slow_cold, commit 132de0e, 40 samples, times from the 50% points):
 | Wordline to SAE | 186.4 / 12.48 | 12.56, sigma_w |
 
 The model's window spread matches these samples. Run read_variation gave 16.0 ps for the same
-window. Its samples were drawn at commit e75e8db, before the MOS capacitor on write_done was added
-to timing_control. That capacitor is off the read path, but it moves the order of the kit's
-mismatch draws, so the same seeds give other samples, and 40 samples leave about 11% of sampling
+window. Its samples were drawn at commit e75e8db, and the newer ones at commit 132de0e, whose
+timing_control carried a MOS capacitor on write_done (withdrawn since). That capacitor is off the
+read path, but it moved the order of the kit's mismatch draws, so the same seeds gave other samples, and 40 samples leave about 11% of sampling
 error on a sigma (the older set holds one window at 240 ps, 3.4 sigma out). In the newer samples
 the data-line split's sigma is 15.81 mV (row 0) and 15.51 mV (row 1), 14% and 12% above the
 model's, and a fit gives 0.90 mV of split per ps of window (model 0.80). What the window leaves,
