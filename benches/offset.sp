@@ -59,33 +59,25 @@ xcal cal cal_a vdd 0 sg13g2_buf_2
 xcal_done cal_done cal_done_a vdd 0 sg13g2_buf_1
 
 * SLICE
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
+xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
 + dl dlb wd wdb vdd 0 column_mux
 xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* Columns 1 to 3 sit behind read pass gates that stay off, so only their precharge is kept,
-* which holds the far side of each gate. Their cells would double the run time.
-xcell_0_0 bl0 blb0 wl vdd 0 bitcell
-xcell_1_0 bl0 blb0 wl vdd 0 bitcell
-xcell_2_0 bl0 blb0 wl vdd 0 bitcell
-xcell_3_0 bl0 blb0 wl vdd 0 bitcell
-xcell_4_0 bl0 blb0 wl vdd 0 bitcell
-xcell_5_0 bl0 blb0 wl vdd 0 bitcell
-xcell_6_0 bl0 blb0 wl vdd 0 bitcell
-xcell_7_0 bl0 blb0 wl vdd 0 bitcell
-xcell_8_0 bl0 blb0 wl vdd 0 bitcell
-xcell_9_0 bl0 blb0 wl vdd 0 bitcell
-xcell_10_0 bl0 blb0 wl vdd 0 bitcell
-xcell_11_0 bl0 blb0 wl vdd 0 bitcell
-xcell_12_0 bl0 blb0 wl vdd 0 bitcell
-xcell_13_0 bl0 blb0 wl vdd 0 bitcell
-xcell_14_0 bl0 blb0 wl vdd 0 bitcell
-xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+* The 16 cells of column 0 (wordline low) stand as their access devices, eight cells a device
+* with a stored 0 and eight with a stored 1 on each bitline, with the cells' drain junctions and
+* wire capacitance. The cells were 96 of the deck's 308 transistors and a third of its run time.
+* One device a bitline for all 16 cells stopped fs_hot sample 36 on a time step too small in the
+* last decision. The load comes after the amplifier, so the slice's mismatch draw is unchanged.
+* Columns 1 to 3 sit behind read pass gates that stay off, and their bitlines are tied to the
+* supply, where their precharge held them.
+xload_bl0 bl0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_bl1 bl0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb0 blb0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb1 blb0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+cwire_bl bl0 0 4f
+cwire_blb blb0 0 4f
 xprecharge0 bl0 blb0 pre_n vdd precharge
-xprecharge1 bl1 blb1 pre_n vdd precharge
-xprecharge2 bl2 blb2 pre_n vdd precharge
-xprecharge3 bl3 blb3 pre_n vdd precharge
 
 * SEARCH
 * Six decisions before calibration and seven after. The search input drops between them, which
