@@ -21,7 +21,9 @@ xamp dl dlb sae 0 trim trim trim trim trim4 q dout vdd 0 sense_amp
 cdout dout 0 10f
 
 .save v(sae) v(q) v(dout)
-.tran 5p 7n
+* The run goes on to 8 ns, 3 ns after the second SAE edge, so that a decision just over the
+* 2 ns limit is still measured.
+.tran 5p 8n
 
 .meas tran fire when v(sae)={vdd/2} rise=2
 .meas tran out when v(dout)={vdd/2} rise=1 td=5n

@@ -29,25 +29,25 @@ C {lab_pin.sym} -220 200 0 0 {name=l5 lab=DL}
 C {lab_pin.sym} -180 170 2 0 {name=l6 lab=INT}
 C {lab_pin.sym} -180 230 2 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} -180 200 2 0 {name=l8 lab=VSS}
-T {input pair, 2.4 um2 for 6.5 mV offset sigma} -90 180 0 0 0.2 0.2 {}
+T {input pair, 2.4 um2: 3.4 mV of the offset sigma, the cross pair below most of the rest} -90 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l9 lab=DLB}
 C {lab_pin.sym} 220 170 2 0 {name=l10 lab=INTB}
 C {lab_pin.sym} 220 230 2 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 220 200 2 0 {name=l12 lab=VSS}
-T {input pair, 2.4 um2 for 6.5 mV offset sigma} 310 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M4 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 2.4 um2} 310 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M4 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l13 lab=LATB}
 C {lab_pin.sym} -180 -30 2 0 {name=l14 lab=LAT}
 C {lab_pin.sym} -180 30 2 0 {name=l15 lab=INT}
 C {lab_pin.sym} -180 0 2 0 {name=l16 lab=VSS}
-T {cross pair, area 0.5 um2} -90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M5 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross pair, area 1.25 um2: its threshold reaches the input almost 1:1} -90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M5 l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l17 lab=LAT}
 C {lab_pin.sym} 220 -30 2 0 {name=l18 lab=LATB}
 C {lab_pin.sym} 220 30 2 0 {name=l19 lab=INTB}
 C {lab_pin.sym} 220 0 2 0 {name=l20 lab=VSS}
-T {cross pair, area 0.5 um2} 310 -20 0 0 0.2 0.2 {}
+T {cross pair, area 1.25 um2} 310 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M6 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -200 0 0 {name=l21 lab=LATB}
 C {lab_pin.sym} -180 -230 2 0 {name=l22 lab=VDD}

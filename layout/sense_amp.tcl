@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] rows.tcl]
 set column_pitch 2.6                ;# bitcell width
 set tail {0.8 0.13}
 set input {2.4 0.5}                 ;# two fingers a side
-set cross {1.0 0.25}                ;# two fingers a side, N and P
+set cross_n {2.5 0.25}              ;# two fingers a side
+set cross_p {1.0 0.25}              ;# two fingers a side
 set reset_w 0.5
 set unit {0.6 0.2}                  ;# trim unit, also the rounding load
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
@@ -90,13 +91,14 @@ foreach {row gates contacts} {0 {DL DLB} {INT TAIL INTB} 1 {DLB DL} {INTB TAIL I
 
 # CROSS-COUPLED PAIRS AND RESET
 # Interdigitated ABAB, so each row maps onto itself when mirrored with the halves swapped
-lassign $cross w l
+lassign $cross_n w l
 rows::row n [list {tap VSS} [n xdcn0 $w $l 1 TIE {VSS VSS}] \
     [n xcn0 $w $l 1 LATB {INT LAT}] [n xcn1 $w $l 1 LAT {LATB INTB}] \
     [n xcn2 $w $l 1 LATB {INT LAT}] [n xcn3 $w $l 1 LAT {LATB INTB}] \
     [n xdcn1 $w $l 1 TIE {VSS VSS}] {tap VSS}]
 rows::row p [list {tap VDD} [p xrst0 $reset_w $logic_l 2 SAE {INT VDD LAT}] \
     [p xrst1 $reset_w $logic_l 2 SAE {LATB VDD INTB}] {tap VDD}]
+lassign $cross_p w l
 rows::row p [list {tap VDD} [p xdcp0 $w $l 1 TIE {VDD VDD}] \
     [p xcp0 $w $l 2 {LATB LAT} {LAT VDD LATB}] [p xcp1 $w $l 2 {LATB LAT} {LAT VDD LATB}] \
     [p xdcp1 $w $l 1 TIE {VDD VDD}] {tap VDD}]
