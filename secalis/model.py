@@ -17,8 +17,13 @@ LENGTH_SPREAD = 2e-9              # m
 # AMPLIFIER DEVICES
 # Width and length of one side, as drawn
 INPUT_PAIR = (4.8e-6, 0.5e-6)
-LATCH_NMOS = (2e-6, 0.25e-6)
-LATCH_PMOS = (2e-6, 0.25e-6)
+LATCH_NMOS = (5e-6, 0.25e-6)
+
+# Fitted to the offset shares of the extracted amplifier, each group drawn alone (0.88 at typical
+# and 0.94 at slow_cold). The NMOS cross pair carries the input device's current as the latch
+# starts, so its threshold reaches the input about as gm_n / gm_in, not divided by the pair's gain.
+LATCH_NMOS_REFERRAL = 0.9
+OTHER_OFFSET = 1.3e-3             # V, PMOS cross pair, reset, tail, trim and the rest of the slice
 
 TRIM_CODES = 32
 STEP_TIME = 0.1e-12               # s, integration step of the split
@@ -127,21 +132,18 @@ def pelgrom_sigma(width, length, vt_area, beta_area):
     return sigma_vt, sigma_beta
 
 
-def offset_sigma(overdrive, threshold):
+def offset_sigma(overdrive):
     """Input-referred offset sigma before trim, in V.
 
     The pair's threshold and current-factor mismatch appear at the input directly (the latter
-    times half the overdrive). The latch's thresholds are divided by the pair's gain before the
-    latch takes over, about 2 V_TH / V_ov for a StrongARM stage.
+    times half the overdrive), and the NMOS cross pair's threshold times LATCH_NMOS_REFERRAL.
     """
-    overdrive, threshold = _positive("overdrive", overdrive), _positive("threshold", threshold)
+    overdrive = _positive("overdrive", overdrive)
     pair_vt, pair_beta = pelgrom_sigma(*INPUT_PAIR, NMOS_VT_AREA, NMOS_BETA_AREA)
-    nmos_vt, _ = pelgrom_sigma(*LATCH_NMOS, NMOS_VT_AREA, NMOS_BETA_AREA)
-    pmos_vt, _ = pelgrom_sigma(*LATCH_PMOS, PMOS_VT_AREA, PMOS_BETA_AREA)
-    gain = 2 * threshold / overdrive
+    latch_vt, _ = pelgrom_sigma(*LATCH_NMOS, NMOS_VT_AREA, NMOS_BETA_AREA)
     # Each pair is a difference of two devices, hence the factor 2 on every variance
-    variance = 2 * (pair_vt ** 2 + (overdrive / 2 * pair_beta) ** 2 + (nmos_vt ** 2 + pmos_vt ** 2) / gain ** 2)
-    return math.sqrt(variance)
+    variance = 2 * (pair_vt ** 2 + (overdrive / 2 * pair_beta) ** 2 + (LATCH_NMOS_REFERRAL * latch_vt) ** 2)
+    return math.sqrt(variance + OTHER_OFFSET ** 2)
 
 
 # TRIM

@@ -118,7 +118,7 @@ def figures(block, read_list, noise, trim, vdd):
 
     step, dnl = trim["trim_step_mv"] * 1e-3, trim["trim_dnl"]
     overdrive = 2 * noise["ids"] / noise["gm"]
-    offset = model.offset_sigma(overdrive, noise["vth"])
+    offset = model.offset_sigma(overdrive)
     found = {
         "split_error_pct": max(errors),
         "read_fail_probability": model.read_fail_probability(min(model_data_splits), step, dnl,
