@@ -29,7 +29,7 @@ C {lab_pin.sym} -220 200 0 0 {name=l5 lab=DL}
 C {lab_pin.sym} -180 170 2 0 {name=l6 lab=INT}
 C {lab_pin.sym} -180 230 2 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} -180 200 2 0 {name=l8 lab=VSS}
-T {input pair, 2.4 um2: 3.4 mV of the offset sigma, the cross pair below most of the rest} -90 180 0 0 0.2 0.2 {}
+T {input pair, 2.4 um2: 3.4 mV of the 6.2 to 6.8 mV offset sigma, the NMOS cross pair most of the rest} -90 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M3 l=0.5u w=4.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l9 lab=DLB}
 C {lab_pin.sym} 220 170 2 0 {name=l10 lab=INTB}

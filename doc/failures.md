@@ -179,6 +179,19 @@ entry names a corner or a sample.
   redirection. The decks compare with `gt`, `lt` and `ge`.
 - **reltol 1e-3 moved a calibration code.** In the offset bench it ended nominal calibration on
   code 14 with 4.6 mV of residual, against code 15 and 1.4 mV at 1e-4, so the benches keep 1e-4.
+- **One access device for the column's 16 cells stopped an offset sample.** With the cells of
+  column 0 as one 3.2 um access device a bitline, fs_hot sample 36 stopped on a time step too small
+  at 127.8 ns, in the last decision, and `.option rshunt=1e12` did not help. Two devices a
+  bitline, for eight cells with a stored 0 and eight with a stored 1, ran it through with the
+  cells' figures, and the bench keeps them.
+- **A hand-made slow_cold deck ran at 1.2 V.** signoff's decks give `.param vdd` again after the
+  cells, so a typical deck with only its header swapped kept the typical supply. Hand runs now set
+  both lines.
+- **A group's share runs could not be paired with the whole draw.** `mm_ok=0` skips the device's
+  random number, so every later device takes another draw. The shares are compared with the whole
+  as sigmas over 40 samples, not sample by sample.
+- **An input-pair share sample stopped.** In the first-search deck with only the input pair drawn,
+  typical seed 11 stopped on a time step too small at 50.7 ns, and its entry has 39 samples.
 
 ## Controller
 
@@ -295,6 +308,13 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
 - **SAE to DOUT took 0.72 to 1.62 ns on the extracted amplifier, against the 400 ps first set for
   the row.** The 400 ps had no basis: the schematic itself takes 531 ps at typical. The row now
   allows 2 ns, half of the 4 ns read access, which the extracted amplifier meets at every corner.
+- **A longer NMOS cross pair was first read as too slow.** In a patched copy of the extracted
+  netlist, L 0.4u or 0.5u in place of 0.25u (to cut the pair's offset share) gave no DOUT edge
+  within the decide bench's window at slow_cold, so the pair was widened instead. With the window
+  fixed (below), L 0.4u decides in 1977 ps and L 0.5u in 2010 ps there.
+- **The decide bench could not read a decision between 1975 and 2000 ps.** Its transient ended at
+  7 ns, 1975 ps after the second SAE edge, so with the cross pair at W 5u DOUT rose at 1977 ps
+  and the measure found nothing. The bench now runs to 8 ns, and the limit is unchanged.
 
 ### Macro bench on the extracted core
 

@@ -47,9 +47,14 @@ The offset before trim follows Pelgrom's law with the kit's mismatch terms for o
 (IHP SG13G2 ngspice models, low-voltage MOS mismatch parameters): threshold 3.9 mV um (NMOS) and
 2.2 mV um (PMOS), current factor 0.5% um (NMOS) and 0.33% um (PMOS), and width and length spreads
 of 4 nm and 2 nm. For each pair of devices the variance doubles. The input pair (W 4.8 um, L 0.5
-um a side) enters directly, its current-factor term times half its overdrive. The latch devices
-(W 2 um, L 0.25 um) are divided by the pair's gain before the latch takes over, about
-2 V_TH / V_ov. V_ov (as 2 I_D / g_m) and V_TH come from one input device at the amplifier's bias.
+um a side) enters directly, its current-factor term times half its overdrive. V_ov (as 2 I_D /
+g_m) comes from one input device at the amplifier's bias. The NMOS cross pair (W 5 um, L 0.25 um a
+side) carries the input device's current as the latch starts, so its threshold term enters times
+0.9, about g_m of the cross device over that of the input device. The PMOS cross pair, reset, tail,
+trim and the rest of the slice add 1.3 mV in quadrature. Both numbers are fitted to the offset
+shares measured on the extracted amplifier with one device group drawn at a time (0.88 and 0.94
+for the cross pair, 1.5 and 0.9 mV for the rest, at typical and slow_cold), which showed that
+dividing the latch by the pair's gain, 2 V_TH / V_ov, left out most of the offset.
 
 The rounding search leaves a residual uniform over one trim step centred on zero, widened by the
 DNL to a half-width of step (0.5 + DNL). The model bench runs `benches/trim.sp` for the step and
@@ -113,8 +118,12 @@ call.
 | CPU time (s) | 137 | 137 | 136 | 138 | 135 |
 
 The trim run takes about 100 s of each call, the transistor read about 20 s and the block runs
-about 8 s. The model's offset sigma can be set beside the offset bench's 40-sample figures on the
-extracted amplifier (run bal_off of the runs page gave 8.49 mV at fast_hot against 8.92 mV here).
+about 8 s. The table's offset row predates the fitted offset terms. With them and the NMOS cross pair at W
+5u, `signoff sim signoff/secalis.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2`
+(run att3_model, 632 CPU s for the five corners) gives 5.97, 5.90, 6.09, 5.91 and 5.98 mV
+(typical, slow_cold, fast_hot, sf_cold, fs_hot) against the offset bench's 6.36, 6.83, 6.30, 6.66
+and 6.24 mV over 40 samples (run att3_offset of the sense amplifier notes), 3 to 14% low. The
+model's input overdrive there is 229 to 471 mV.
 
 Two effects that the model leaves out partly cancel in the bitline split. The end of the
 precharge kicks both bitlines about 45 mV above VDD (sf_cold), and the line on the cell's high

@@ -1,12 +1,14 @@
 # Sense amplifier: input pair, rounding search and trim range
 
-The StrongARM amplifier now has a larger input pair, a trim unit four times as wide, and a rounding
-load that is switched in only while CAL is high. The offset bench's searches were
+The StrongARM amplifier now has a larger input pair, an NMOS cross pair 2.5 times as wide, a trim
+unit four times as wide, and a rounding load that is switched in only while CAL is high. The offset bench's searches were
 shortened, and two project rows were added, offset_before_sigma and trim_range. Every figure below comes
 from `signoff sim` on the schematic netlists, with the fixed seeds 1 to 40 for mismatch, on one
 ngspice thread a run and three runs at a time. CPU times are user time from `/usr/bin/time -v` of
 the whole call, on the design machine while other work shared it. A run is named by its folder
-under build/sim, which is not committed.
+under build/sim, which is not committed. The runs named in the sections on offset groups, the cross
+pair and the bitline load used the extracted amplifier and column mux, two ngspice runs at a time,
+and their folders are not committed either.
 
 ## Design changes
 
@@ -14,6 +16,7 @@ under build/sim, which is not committed.
 |---|---|---|---|
 | M2, M3 (input pair) | W 3u L 0.4u ng 2 | W 4.8u L 0.5u ng 2 | offset sigma, area 1.2 to 2.4 um2 |
 | M100 to M161 (trim units) | W 0.15u L 0.13u | W 0.6u L 0.13u | range of +/-31 mV at slow_cold |
+| M4, M5 (NMOS cross pair) | W 2u L 0.25u | W 5u L 0.25u | offset share of 6.8 to 7.3 mV, area 0.5 to 1.25 um2 |
 | M162 (rounding load) | | W 0.6u L 0.13u on INTB, channel on CALB | half a code step while CAL is high |
 | M163 (dummy) | | W 0.6u L 0.13u on INT, channel at VDD | matches M162 when it is off |
 | M220, M221 (CAL inverter) | | as the bit 0 inverter | drives CALB |
@@ -47,33 +50,97 @@ The coupling of the tail's fall onto DL and DLB (design review finding V5) grows
 twice the charge per SAE edge. The macro bench figures of the dip are in the design review (V5), and the dip on the
 data lines is not measured again.
 
+## Offset before trim by device group
+
+The offset before trim was split by device group on the extracted amplifier before the cross pair
+was resized (NMOS cross pair W 2u L 0.25u a side). A copy of the extracted netlist put `mm_ok=0`
+on every transistor outside one group, which takes those devices out of the mismatch draw and
+leaves them otherwise as they are. The deck is the offset bench's first search, run to bit 0
+(0.15 mV) with the controller held in reset, so the trim stays at code 16 with CAL high as in the
+bench's own first search. Each entry is 40 samples (seeds 1 to 40) run by hand with ngspice, two
+at a time, about 4.4 CPU s a sample.
+
+| Group | Transistors | typical (mV) | slow_cold (mV) |
+|---|---|---|---|
+| Input pair | 4 | 3.38 | 3.42 |
+| Cross-coupled pairs | 8 | 6.76 | 7.14 |
+| NMOS cross pair alone | 4 | 6.83 | 7.29 |
+| PMOS cross pair alone | 4 | 0.38 | 0.21 |
+| Reset and tail | 8 | 0.32 | 0.23 |
+| Trim units, rounding load, trim and CAL inverters | 90 | 0.28 | 0.18 |
+| The rest: latch inverters, SR latch, DOUT driver, dummies, column mux, bitline load, precharge, kit buffers | 95 | 1.44 | 0.85 |
+| Root-sum-square of the five groups | | 7.71 | 7.97 |
+| Every device drawn | 205 | 8.20 | 8.61 |
+
+The input pair gives what the kit's terms predict (3.56 mV for 2.4 um2 a side), and the NMOS cross
+pair gives almost all of the rest. Its threshold spread, 7.8 mV between two sides of 0.5 um2,
+reaches the input scaled by 0.88 at typical and 0.94 at slow_cold. The NMOS cross pair carries the
+input device's current as the latch starts, so its threshold enters roughly as gm_n / gm_in and
+not divided by the pair's integration gain, as the model had it. One input-pair sample at typical
+(seed 11) stopped on a time step too small at 50.7 ns and is left out of its entry.
+
+Note that `mm_ok=0` also skips the device's random number, so the devices after it take other
+draws than in a run with every device drawn. The group runs are therefore not paired with the
+whole run sample by sample, and their root-sum-square agrees with the whole within the 11%
+standard error of a sigma from 40 samples.
+
+### NMOS cross pair attempts
+
+The cross pair was widened. In a patched copy of the extracted netlist (patched NMOS cross pair
+only, first-search deck, 40 samples), its share fell from 6.83 and 7.29 mV to 4.58 and 4.77 mV at
+typical and slow_cold with W 4u, as 1/sqrt(area) gives, and the decision at slow_cold took 1952 ps.
+L 0.4u in place of 0.25u was first read as too slow, because the decide bench's window ended 1975
+ps after SAE. With a longer window it decides in 1977 ps (L 0.5u in 2010 ps), and its share is
+5.33 and 5.06 mV (slow_cold seed 21 stopped on a time step too small at 51.3 ns), a little more
+per unit of area than widening gives. It was not drawn. Each attempt below was drawn in
+`layout/sense_amp.tcl` (two fingers a side, interdigitated, with the same dummies) and passed DRC
+and LVS in `signoff run signoff/sense_amp.toml`. The sigma is the offset bench's, 40 samples a
+corner on the extracted amplifier.
+
+| Attempt | NMOS cross pair a side | offset_before_sigma: typical, slow_cold, fast_hot, sf_cold, fs_hot (mV) | sae_to_dout at slow_cold | Run |
+|---|---|---|---|---|
+| before | W 2u L 0.25u | 8.24, 8.68, 8.60, 8.57, 8.28 | 1970 ps | off_all |
+| 1 | W 4u L 0.25u | 6.55, 6.85, 6.92, 6.81, 6.49 (39 samples) | 1970.7 ps | att1_offset |
+| 2 | W 6u L 0.25u | not run; 5.79 at fast_hot in the first-search deck on a patched netlist | 1999.6 ps | decide by hand, 8 ns window |
+| 3 | W 5u L 0.25u | 6.36, 6.83, 6.30, 6.66, 6.24 | 1977.2 ps | att3_offset |
+
+Attempt 3 is kept. offset_before_sigma (at most 8 mV) is now met at every corner, and leaves the
+pending list. The 6.5 mV aimed at is met at typical, fast_hot and fs_hot and missed at slow_cold
+(6.83 mV) and sf_cold (6.66 mV), where a wider pair would cost the last of sae_to_dout's margin.
+The worst residual after calibration in att3_offset is 2.625 mV (fast_hot sample 13).
+
+Attempt 2 holds the 2000 ps limit by less than a picosecond, so it was not kept. Attempts 2 and 3
+also showed that the decide bench stopped 1975 ps after SAE, before the limit, so DOUT's edge at
+1977 ps read as missing. The bench now runs to 8 ns. Attempt 1 ran with the one-device bitline
+load of the first bench change, which stopped fs_hot sample 36 (below).
+
 ## Results
 
-Run `final2` is `signoff sim signoff/secalis.toml offset trim_range -j 3` on the committed benches,
-5 corners x 40 samples and the ten trim_range runs. Run `final` is `signoff sim
-signoff/secalis.toml offset trim trim_range -j 3`, and its trim figures are used below (its offset
-and trim_range decks differed from the committed ones as told under the bench's cost).
+Run `att3_offset` is `signoff sim signoff/secalis.toml offset -j 2` and run `att3_trim` is
+`signoff sim signoff/secalis.toml trim trim_range -j 2`, both on the committed benches with the
+NMOS cross pair at W 5u (extracted amplifier and column mux). att3_trim took 802 CPU s for the
+five trim and ten trim_range runs.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
 |---|---|---|---|---|---|---|---|
-| offset_before_sigma | at most 8 mV | 6.62 | 5.79 | 7.65 | 6.11 | 6.73 | final2 |
-| residual_offset (worst of 40) | at most 5 mV | 1.88 | 0.97 | 3.23 | 1.27 | 2.02 | final2 |
-| trim_step | 2.0 to 3.0 mV | 3.66 | 2.07 | 5.33 | 2.30 | 3.53 | final |
-| trim_dnl | at most 0.25 | 0.075 | 0.026 | 0.019 | 0.076 | 0.025 | final |
-| trim_range (worst of +/-30 mV) | at most 5 mV | 1.16 | 1.03 | 2.72 | 0.91 | 1.16 | final2 |
+| offset_before_sigma | at most 8 mV | 6.36 | 6.83 | 6.30 | 6.66 | 6.24 | att3_offset |
+| residual_offset (worst of 40) | at most 5 mV | 1.88 | 1.13 | 2.63 | 1.43 | 2.03 | att3_offset |
+| trim_step | 2.0 to 3.0 mV | 3.76 | 2.03 | 5.51 | 2.32 | 3.73 | att3_trim |
+| trim_dnl | at most 0.25 | 0.014 | 0.047 | 0.070 | 0.032 | 0.045 | att3_trim |
+| trim_range (worst of +/-30 mV) | at most 5 mV | 0.97 | 1.28 | 1.66 | 0.78 | 1.22 | att3_trim |
 
-The trim span from code 0 to code 31 is -32.1 to +32.1 mV at slow_cold and -35.7 to +35.6 mV at
-sf_cold (trim bench, run `final`). With +30 mV and -30 mV injected, calibration ended on codes 28
-and 2 at slow_cold and 27 and 3 at sf_cold, so no slow corner reached the end of the trim.
-
-The sigma stays above the 6.5 mV aimed at, at fast_hot. If the pair set it alone, it would need
-about 40% more area there, about 9 fF more gate capacitance a side, and we stopped at twice the
-old area because of the data-line coupling above.
+The trim span from code 0 to code 31 is -29.8 to +33.2 mV at slow_cold and -34.4 to +37.7 mV at
+sf_cold. With +30 mV and -30 mV injected, calibration ended on codes 29 and 0 at slow_cold and 27
+and 2 at sf_cold. At slow_cold the -30 mV case now ends on the last code with 1.16 mV left, where
+the amplifier before the resize ended on code 2 (span -32.1 to +32.1 mV, run `final`). The row is
+met, but the trim has no code to spare there, and a larger trim unit is the retune if the range
+is to get its margin back.
 
 ### Trim step attempts
 
 The step follows I/gm of the input pair, which is set by its overdrive. The row stays pending
-with its best figure, 2.07 to 5.33 mV over the corners, against the 2.0 to 3.0 mV window.
+with 2.03 to 5.51 mV over the corners since the cross pair's resize (run att3_trim), against the
+2.0 to 3.0 mV window.
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
@@ -89,6 +156,43 @@ that is 2.77 mV against the 5 mV limit. The same overdrive spread makes the trim
 with the supply after calibration (finding V6), which this rework does not change.
 
 ## Offset bench cost
+
+### Bitline load
+
+At typical sample 1, 10.6 s of the 11.6 s of analysis went to loading the devices (ngspice
+`rusage`), so the run time follows the transistor count. The 16 cells of column 0 were 96 of the
+deck's 308 transistors. They now stand as four access devices, one for eight cells with a stored 0
+and one for eight with a stored 1 on each bitline, with the cells' drain junction area and
+perimeter and their 4 fF of wire a bitline. The bitlines of columns 1 to 3, behind pass gates that
+stay off, are tied to VDD, and their nine precharge transistors are gone. Both sit after the
+amplifier in the deck, so the mux and the amplifier keep their mismatch draw, and only the draw of
+the column's precharge changes.
+
+The first version used one access device a bitline for all 16 cells. Against the cells it gave the
+same offset bins and trim codes on 26 samples (six at each corner but fs_hot, two there, runs
+cmp_v0 and cmp_v4), and a residual one search step (0.15 mV) apart in three of them (slow_cold 4
+and 6, fast_hot 4). A tight reference (reltol 1e-5, trtol 1) gave the same residual with the cells
+and with the load in all three (0.825, -0.375 and 2.625 mV). At the bench's setting the cells
+missed it by up to 0.3 mV and the load by up to 0.45 mV, so both carry a solver error of two or
+three search steps on the residual, and the reference sees no difference between them. CPU time fell from 12.7 s to 8.3 s a sample on those runs. In the full set
+(run att1_offset) that load stopped fs_hot sample 36 on a time step too small at 127.8 ns, in the
+last decision, and the same sample ran through with the cells, with 16 access devices a bitline
+and with the split load above, each giving -0.6 mV and 0.825 mV. The split load is kept.
+
+The cycle was not shortened. At slow_cold the latch needed up to 2.2 ns from SAE to a full split
+for inputs of 0.07 mV, of the 2.9 ns that SAE is high, and INT and INTB came within 0.1 mV of each
+other only 3.0 to 3.9 ns after SAE fell, of the 4.1 ns before the next SAE. Neither phase can lose
+a nanosecond without a decision or a reset left unfinished. The deck already saves only the
+seven vectors that its readings use, and the print step stays at 1 ns (below).
+
+The temperature drift bench runs this deck too and takes the new load with it. It was not rerun.
+
+With the split load and the resized amplifier, the 200 samples took 1730 CPU s in run
+att3_offset (`signoff sim signoff/secalis.toml offset -j 2`), 8.7 s a sample, and attempt 1's run
+with the one-device load took 1708 CPU s (att1_offset). Both ran beside about six other ngspice
+runs. All 200 samples of att3_offset ran through.
+
+### Searches, buffers and earlier attempts
 
 Four changes were kept, the last two made after the CI run of commit c709fa4:
 
