@@ -190,8 +190,10 @@ entry names a corner or a sample.
 - **A group's share runs could not be paired with the whole draw.** `mm_ok=0` skips the device's
   random number, so every later device takes another draw. The shares are compared with the whole
   as sigmas over 40 samples, not sample by sample.
-- **An input-pair share sample stopped.** In the first-search deck with only the input pair drawn,
-  typical seed 11 stopped on a time step too small at 50.7 ns, and its entry has 39 samples.
+- **Two share samples stopped.** In the first-search deck (one access device a bitline), typical
+  seed 11 with only the input pair drawn stopped on a time step too small at 50.7 ns, and so did
+  slow_cold seed 21 with only an NMOS cross pair at L 0.4u drawn, at 51.3 ns. Their entries have
+  39 samples.
 
 ## Controller
 
