@@ -328,7 +328,7 @@ def figures(block, read_list, noise, step, draws, vdd):
     step = step * 1e-3
     dnl = model.TRIM_DNL_BOUND
     overdrive = 2 * noise["ids"] / noise["gm"]
-    offset = model.offset_sigma(overdrive, noise["vth"])
+    offset = model.offset_sigma(overdrive)
     drift = model.drift_sigma(offset, model.allowed_step_change())
     found = {
         "split_error_pct": max(errors),
@@ -390,7 +390,7 @@ def main():
                    [f".param noise_top={1 / (2 * NOISE_WINDOW)}"])
         noise = {name: command.printed(text, key, "noise") for name, key in
                  (("inoise_total", "inoise_total"), ("gm", "@n.xprobe.nsg13_lv_nmos[gm]"),
-                  ("ids", "@n.xprobe.nsg13_lv_nmos[ids]"), ("vth", "@n.xprobe.nsg13_lv_nmos[vth]"))}
+                  ("ids", "@n.xprobe.nsg13_lv_nmos[ids]"))}
 
         if not STEP_SEARCH.is_file():
             raise BenchFailed(f"no compiled search {STEP_SEARCH}; run make rtl")
