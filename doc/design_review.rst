@@ -282,6 +282,129 @@ their schematics.
        first stage's window was made.
      - ``make reset-test`` (row ``logic_reset``), logic bench, flow rows
 
+Review after the drawn core
+---------------------------
+
+The drawn core was read netlist by netlist, and the macro bench was run outside CI with mismatch
+samples and with a reset in operation (F1 to F8). One reviewer then read the revised plan (G1 to
+G5), and a second reading of it added H1 to H4. H1 and H4 belong to the drawn array, which is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The read-failure figure set the least nominal data-line split against the residual and the
+       noise, and left out the spread of the split from cell to cell (48.96 mV least split in a
+       sf_cold mismatch sample against 77.3 mV nominal).
+     - serious
+     - The model takes the split as a distribution. Its sigma comes from 40 mismatch draws at the
+       corner: the cell's read current and three replica cells, weighted over the read's own
+       wordline edge, the detect inverter's threshold (``benches/model_draws.sp``), and the
+       wordline and replica wordline drivers (``benches/model_drivers.sp``). The residual, the
+       drift allowed before a recalibration and the noise are set against it. Against
+       ``make read-variation`` (40 samples of the transistor read at slow_cold and fs_hot) the
+       model's sigma is 8 to 20% low, because the detect inverter's drive, the read pass gate and
+       the high line's own spread are not drawn, so the figure (1.6e-9 at slow_cold) is still
+       optimistic (``doc/model.md``).
+     - model bench, stretch row ``read_failure_probability``; ``make read-variation``
+       (``doc/runs.md``)
+   * - F2
+     - The model's data-line split sat 21 to 26 mV above the transistors' at every corner.
+     - serious
+     - The model takes in the high data line's fall after the precharge kick, read from the
+       transistor read.
+     - row ``model_dl_agreement`` (1.7 to 5.6%)
+   * - F3
+     - The amplifier's kick dips the bitline that stays high by up to 378 mV at fast_hot, and the
+       selected cell's high node by 83 mV, with the wordline open.
+     - serious until shown
+     - Shown harmless. ``secalis/kickback.py`` moves the selected cell of the model's transistor
+       read to the 1e-6 read-stability point (each device's threshold moved along the direction in
+       which the cell's margin falls fastest, 4.75 sigma in all, from the cell's own butterflies
+       at the corner) and reads it twice through the dip. The read pass gate is not cut, so G2 and
+       G3 do not arise.
+     - row ``kickback_flips`` at fast_hot and fs_hot (no flip; droop 81 and 58 mV)
+   * - F4
+     - Offset sigma before trim is 8.24 to 8.68 mV, and the main contributor is missing from the
+       sizing and the model.
+     - serious
+     - OFFSET_FIX
+     - row ``offset_before_sigma``
+   * - F5
+     - The trim step cannot meet 2.0 to 3.0 mV at every corner, because the supply range alone
+       spreads it by 1.7 against the window's 1.5.
+     - minor for the product
+     - ``trim_step`` carries ``out_of_reach`` with its four recorded attempts and stays printed as
+       unmet. The corner crossings missed only this row, so their pending row is gone.
+     - row ``trim_step`` (out of reach)
+   * - F6
+     - A sf_cold mismatch sample stopped the macro bench on a time step too small at the end of a
+       write, and the write itself may run with little margin there.
+     - serious
+     - F6_FIX
+     - row ``write_margin`` (40 samples, every corner); ``benches/macro_mismatch.toml``
+   * - F7
+     - Two reasons beside devices no longer held: the read pass gate's 50 mV drop and the input
+       pair's 6.5 mV of sigma.
+     - minor
+     - F7_FIX
+     - reading ``design/column_mux.sch`` and ``design/sense_amp.sch``
+   * - F8, G1, H3
+     - The whole CI took 233 CPU minutes, about 117 minutes on a 2-core machine, and the planned
+       new rows, draws and faults would bring it back to 225 to 230 minutes unless the macro gets
+       faster.
+     - serious
+     - F8_FIX
+     - CPU time of the whole CI in ``doc/runs.md``
+   * - G2
+     - Cutting the read pass gate before SAE would make the bitline split run away and the model
+       read 18 to 24% low.
+     - serious if the cut is chosen
+     - The cut was not chosen (F3 is shown harmless), so nothing changes.
+     - row ``model_agreement``
+   * - G3
+     - With a cut in reads only, calibration would decide on another data-line load.
+     - serious if the cut is chosen
+     - The cut was not chosen.
+     - rows ``residual_offset`` and ``trim_range``
+   * - G4
+     - The reviewer held that mm_ok=0 makes the kit's agauss divide by zero.
+     - not a fault
+     - None. A run gave the nominal device with mm_ok=0 at two seeds.
+     - the offset shares of ``doc/sense_amp.md`` use it
+   * - G5
+     - The wordline cannot close by SAE, because its path through WLEN_N and the row driver is
+       longer than wordline to SAE.
+     - serious if chosen
+     - The wordline option was dropped.
+     - none needed
+   * - H1
+     - A cell extracted alone loses the far column's wordline delay and the coupling between
+       adjacent bitlines.
+     - serious
+     - The drawn array is extracted whole, with a metal wordline strapped in every cell. Not built
+       yet; it is the next step of the plan.
+     - the array's own configuration, when drawn
+   * - H2
+     - A write-margin sweep that holds the other bitline at VDD cannot see F6.
+     - serious
+     - ``benches/write_margin.sp`` writes as the macro does: the side written high floats from VDD
+       through the column's own bitline, pass gate and write line, the low side is held at a swept
+       level through the write driver, and a draw that is never written fails the run.
+     - row ``write_margin``, and row ``write_edges`` for its fixed control edges
+   * - H4
+     - Swapped bitline contacts in the bitcell layout cannot fail lvs.
+     - minor
+     - The bitcell fault will be a missing contact on one access device. Not built yet.
+     - the array's lvs, when drawn
+
 Runs of the review cases
 ------------------------
 

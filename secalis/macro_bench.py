@@ -17,6 +17,12 @@ ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "macro.sp"
 LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice"]
 
+# Trapezoidal steps read the splits within 1.3% of a reference at reltol 1e-5 and Gear's within
+# 4.7%, at a quarter less CPU, but they stop on a time step too small in some parts (doc/runs.md).
+# Such a part is run again with Gear's steps, and the bench prints how many were.
+STEPS = ".option klu method=trap reltol=2e-4 noopiter"
+FALLBACK_STEPS = ".option klu method=gear reltol=2e-4 noopiter"
+
 PartFailed = command.RunFailed
 
 
@@ -31,28 +37,48 @@ def deck(part, header, netlist, stimulus=None, states=None):
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
 
 
-def run_part(part, folder, header, netlist, stimulus=None, states=None):
+def run_part(part, folder, header, netlist, stimulus=None, states=None, fallback=False):
     folder.mkdir(parents=True, exist_ok=True)
     command.controller_in(folder)
     (folder / macro.DATA_FILE).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck(part, header, netlist, stimulus, states))
+    text = deck(part, header, netlist, stimulus, states)
+    if text.count(STEPS) != 1:
+        raise PartFailed(f"{BODY} does not hold '{STEPS}' once")
+    (folder / "run.sp").write_text(text.replace(STEPS, FALLBACK_STEPS) if fallback else text)
     command.ngspice(f"part {part}", folder)
     if not (folder / macro.DATA_FILE).is_file():
         raise PartFailed(f"part {part} wrote no {macro.DATA_FILE}; see {folder / 'run.log'}")
+
+
+def run_part_or_fall_back(part, folder, header, netlist, stimulus=None, states=None):
+    """Run a part with trapezoidal steps, and once more with Gear's where those stop on a time step
+    too small; True where it fell back. The stopped run's log is kept beside the part's folder."""
+    try:
+        run_part(part, folder, header, netlist, stimulus, states)
+        return False
+    except PartFailed as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"macro bench: {error}; running part {part} again with Gear's steps", file=sys.stderr)
+        (folder / "run.log").replace(folder.with_name(f"{folder.name}_trapezoidal.log"))
+    run_part(part, folder, header, netlist, stimulus, states, fallback=True)
+    return True
 
 
 def main():
     try:
         folder, header, netlist, vdd = command.signoff_inputs()
         walk = pattern.walks_at(os.environ.get("SIGNOFF_CORNER"))
+        fell_back = 0
         for part in pattern.PARTS:
             stimulus = None
             if not walk:
                 stimulus = folder / f"stimulus_{part}.spice"
                 folder.mkdir(parents=True, exist_ok=True)
                 stimulus.write_text(pattern.stimulus(part, walk=False))
-            run_part(part, folder / part, header, netlist, stimulus)
+            fell_back += run_part_or_fall_back(part, folder / part, header, netlist, stimulus)
         found = macro.figures(macro.read_parts(folder), vdd, walk)
+        found["gear_parts"] = fell_back
     except (PartFailed, macro.BadData) as error:
         print(f"macro bench: {error}", file=sys.stderr)
         return 1

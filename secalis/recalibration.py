@@ -119,8 +119,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "stimulus.spice").write_text(stimulus())
         (folder / "states.spice").write_text(states())
-        macro_bench.run_part("recalibration", folder / "run", header, netlist,
-                             folder / "stimulus.spice", folder / "states.spice")
+        macro_bench.run_part_or_fall_back("recalibration", folder / "run", header, netlist,
+                                          folder / "stimulus.spice", folder / "states.spice")
         found = figures(macro.read_waves(folder / "run" / macro.DATA_FILE), vdd)
     except (command.RunFailed, macro.BadData) as error:
         print(f"recalibration bench: {error}", file=sys.stderr)

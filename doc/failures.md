@@ -8,6 +8,25 @@ entry names a corner or a sample.
 
 ## Macro bench
 
+- **A sf_cold mismatch sample stopped at the end of a write (F6).** Sample 290001 (seed 29) stopped
+  on a time step too small at 223.7 ns, Gear at 2e-4, checkerboard part. A rerun with every node
+  saved from 200 ns (run f6trace, 260 CPU s) showed the cells written at 220 ns flipped within 1.5 ns,
+  with the floating bitline at 0.42 to 0.58 V, so the write itself was done. The nodes that moved in
+  the last points were the end of the write delay chain in timing_control: write_delay7 falling
+  slowly through the last long-channel inverter (XM105 and XM106, L 1 um), whose output write_done
+  was kicked 0.14 V below ground by that inverter's own gate-drain capacitance, against the small
+  gate load of the NOR that makes done_b, and then rose into it. Two mends were tried. A
+  minimum-length last stage (0.6/0.3 um) moved the kick one stage up (write_delay7 to 1.40 V at
+  fast_hot). A 1 x 1 um PMOS capacitor on write_done cut its kick to 0.04 V and let sample 290001
+  run past 300 ns, but both seed-29 samples then stopped in the inverse part (184.6 and 284.6 ns,
+  run mm29), so it was withdrawn. Every stop met since falls 2.9 to 4.6 ns after a write's rising
+  edge and moves with any change of circuit or setting (`doc/runs.md`). Not mended; the
+  macro bench at the five nominal corners runs through, and the stop stays on the pending list.
+- **The bench's solver setting read the split 4.7% high.** Against the reference at reltol 1e-5,
+  Gear at 2e-4 gave 81.77 mV of least data-line split against 78.11 mV, past the 3% that a setting
+  may move a figure, and Gear at 1e-4 still 3.3%. Trapezoidal steps at 2e-4 gave 1.2%, and the
+  bench now takes them (`doc/runs.md`).
+
 - **Every checked read came back inverted.** In the macro netlist the latched write enable and data
   were named `we` and `din0` to `din3`, beside the pins `WE` and `DIN0` to `DIN3`. ngspice folds
   case, so each latch's output was shorted to its own pin, and the write driver saw each pin change

@@ -23,7 +23,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | column_mux | `signoff run signoff/column_mux.toml` | DRC, LVS, extraction, equalize bench at 3 corners | 15.6 s |
 | sense_amp | `signoff run signoff/sense_amp.toml` | DRC, LVS, extraction, decision bench at 3 corners, lvs fault | 27.8 s |
 | rules | `make rules` | both drawn cells | a few seconds |
-| model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model/runs/CORNER` at commit e75e8db (short step searches, DC mismatch draws), two at a time | extracted, 5 corners, nominal | 40.0 to 42.4 s a corner, about 21 s of it the read |
+| model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit e75e8db (short step searches, DC mismatch draws), two at a time | extracted, 5 corners, nominal | 40.0 to 42.4 s a corner, about 21 s of it the read |
 | model (before) | the same at commit 324332d, with the trim run | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
 | fault_typical | the model bench at typical in a copy of commit e75e8db with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 48.7 s |
 | model2_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model2/runs/CORNER` at commit 132de0e (driver draws, charge spreads), two at a time | extracted, 5 corners, nominal | 49.1 to 52.1 s a corner, about 8 s of it the driver draws |
@@ -215,6 +215,54 @@ codes. The splits are narrower than in the one-part bench (72 to 128 mV in CI of
 every read now sees the whole pattern around it. In the one-part bench the inverse pass read cells
 whose neighbours on the row still held the starting checkerboard, the same data as the read
 cell, and those reads gave the largest splits (`doc/failures.md`).
+## Macro bench against a reference
+
+The reference is the two-part macro bench at typical with Gear steps at reltol 1e-5 (run ref_1e5),
+the tightest setting that was tried, and every other setting is judged against it: bits, codes and
+cycles the same, access, splits and current within 3%. Each run below is both parts at typical,
+called directly through `secalis/macro_bench.py`'s `run_part` with signoff's typical header and
+cells, the deck's option line changed and nothing else. ref_1e5 simulated commit ffd229c,
+cand_g2 and cand_g1 a timing_control with a MOS capacitor on write_done (withdrawn since, and off
+the read path), and candb_t2 commit 985328e. cand_g2 gives the figures of the CI run of commit
+5156fdf to within 0.02%, so the circuits read alike. CPU times are per part, on eight cores
+shared with up to eleven other runs.
+
+| Figure | ref_1e5, Gear 1e-5 | cand_g2, Gear 2e-4 (the setting until now) | cand_g1, Gear 1e-4 | candb_t2, trapezoidal 2e-4 |
+|---|---|---|---|---|
+| bits, cycles, codes | 128, 7, 15 15 15 15 | the same | the same | the same |
+| access_ns | 1.6559 | 1.6658 (+0.60%) | 1.6604 (+0.28%) | 1.6606 (+0.29%) |
+| split_mv | 78.11 | 81.77 (+4.69%) | 80.67 (+3.27%) | 79.08 (+1.24%) |
+| split_max_mv | 87.54 | 91.55 (+4.58%) | 90.37 (+3.23%) | 88.66 (+1.28%) |
+| bl_split_mv | 179.90 | 184.80 (+2.73%) | 183.11 (+1.79%) | 181.42 (+0.85%) |
+| bl_split_max_mv | 208.30 | 213.81 (+2.64%) | 212.09 (+1.82%) | 209.95 (+0.79%) |
+| supply_ua | 73.64 | 73.60 (-0.06%) | 73.76 (+0.16%) | 73.87 (+0.31%) |
+| CPU time a part | 2228, 2253 s | 887, 917 s | 1111, 1131 s | 671, 662 s |
+
+Gear at 2e-4 and at 1e-4 both read the data-line split more than 3% high, and the error shrinks
+only slowly with reltol (4.7% at 2e-4, 3.3% at 1e-4). Trapezoidal steps at 2e-4 stay within 1.3% at a quarter less CPU,
+so the bench now takes them. Their cost is the stops below.
+
+Stops on a time step too small, each a part run directly as above:
+
+| Run | Setting, circuit | Corner, part | Stopped at |
+|---|---|---|---|
+| f6trace | Gear 2e-4, commit ffd229c, sf_cold sample 290001 (seed 29) | sf_cold, checkerboard | 223.7 ns |
+| mm29 | Gear 2e-4, MOS capacitor on write_done, seed 29 samples 290001 and 290002 | sf_cold, inverse | 184.6 and 284.6 ns |
+| trap2_typical | trapezoidal 2e-4, MOS capacitor | typical, inverse | 184.3 ns |
+| sh_trap_typ | the same with `rshunt=1e12` | typical, inverse | 284.3 ns |
+| cand_t1 | trapezoidal 1e-4, MOS capacitor | typical, both parts | 204.4 and 264.4 ns |
+| g5e4_fixA | Gear 5e-4, last write delay stage at L 0.13u | typical, fast_hot, checkerboard | 263.2 and 182.9 ns |
+| g5e4_fixB | Gear 5e-4, MOS capacitor | typical, fast_hot, checkerboard | 224.5 and 244.3 ns |
+| sh_g5e4_typ | Gear 5e-4, MOS capacitor, `rshunt=1e12` | typical, checkerboard | 204.5 ns |
+
+Every stop falls 2.9 to 4.6 ns after the rising edge of a write, where the write delay chain of
+timing_control ends the wordline pulse. Each moved to another write, or went away, with any
+change of circuit, setting or saved node, while the same deck stopped at the same time again. The
+runs that went through: candb_t2 (both parts, typical), trap2_fast_hot (both parts, fast_hot, MOS
+capacitor, 680 s a part), solv_g5klu and solv_g5sp (Gear 5e-4 with and without KLU, typical,
+checkerboard cut at 420 ns), and fixA and fixB_f6 (Gear 2e-4, sf_cold sample 290001, checkerboard
+cut at 300 ns, past the old stop).
+
 ## Review cases
 
 `make review-cases` runs the macro bench at typical on six copies of the project, each with one
