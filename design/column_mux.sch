@@ -34,7 +34,8 @@ C {lab_pin.sym} -20 -560 0 0 {name=l1 lab=RSEL_N0}
 C {lab_pin.sym} 20 -530 2 0 {name=l2 lab=DL}
 C {lab_pin.sym} 20 -590 2 0 {name=l3 lab=BL0}
 C {lab_pin.sym} 20 -560 2 0 {name=l4 lab=VDD}
-T {W 0.6u: passes the split with a 50 mV drop at most} 60 -580 0 0 0.2 0.2 {}
+T {W 0.6u, about 3.1 kohm: the data lines trail the bitlines,
+and carry 42 to 52% of their split at SAE over the corners} 60 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l5 lab=RSEL_N0}
 C {lab_pin.sym} 20 -410 2 0 {name=l6 lab=DLB}

@@ -133,6 +133,11 @@ No balancing device or dummy wire was needed, so the schematic changed only in t
 The cell grew from 127.3 to 142.5 um in height (1324.1 to 1482 um2), because the guarded bands
 hold two more tracks each.
 
+The NMOS cross pair was then widened from 2u to 5u a side (L 0.25u), because it set most of the
+offset before trim (`doc/sense_amp.md`). Its rows keep their interdigitated order and dummies, and
+the cell is now 10.4 x 144.0 um, 1497.6 um2 (`signoff run signoff/sense_amp.toml`, DRC and LVS
+clean).
+
 ### Extracted capacitance
 
 Totals to ground and to every other net, from the extracted netlist of `signoff run
