@@ -335,7 +335,12 @@ built yet.
      - Offset sigma before trim is 8.24 to 8.68 mV, and the main contributor is missing from the
        sizing and the model.
      - serious
-     - OFFSET_FIX
+     - The offset bench measured each group's share with mm_ok=0 on the others (40 samples at
+       typical and slow_cold): the NMOS cross pair 6.8 to 7.3 mV, the input pair 3.4 mV, the rest
+       under 1.5 mV. The NMOS cross pair went from 2u to 5u a side (L 0.25u) in the schematic and
+       the layout, which left 6.24 to 6.83 mV over the corners; 6u would leave the slowest
+       decision no margin (``doc/sense_amp.md``). The model's estimate takes in the cross pair and
+       comes within 3 to 14% of the bench.
      - row ``offset_before_sigma``
    * - F5
      - The trim step cannot meet 2.0 to 3.0 mV at every corner, because the supply range alone
@@ -354,7 +359,8 @@ built yet.
      - Two reasons beside devices no longer held: the read pass gate's 50 mV drop and the input
        pair's 6.5 mV of sigma.
      - minor
-     - F7_FIX
+     - The input pair's reason now gives its 3.4 mV share of the 6.2 to 6.8 mV sigma, and the read
+       pass gate's that the data lines carry 42 to 52% of the bitline split at SAE.
      - reading ``design/column_mux.sch`` and ``design/sense_amp.sch``
    * - F8, G1, H3
      - The whole CI took 233 CPU minutes, about 117 minutes on a 2-core machine, and the planned
@@ -444,7 +450,8 @@ code 15 on all four amplifiers.
      - ``function_typical``, ``function_corners``
 
 The S2 runs bear the case out: the checkerboard and its inverse read back without an error under
-each of the three bugs, and only the walk patterns fail them. The first two S1 runs did not bear the
+each of the three bugs, and only the walk patterns fail them. The walks now run at typical alone,
+to save CPU, so these bugs fail ``function_typical`` and no longer ``function_corners``. The first two S1 runs did not bear the
 case out in this circuit. PRE_N is released in the high phase of every calibration cycle since B1,
 so a replica precharge on PRE_N is released there too. With the precharge held on, SAE still fired
 in every calibration cycle, so the three replica cells on RWL pulled the replica bitline past the

@@ -57,7 +57,8 @@ def run_part_or_fall_back(part, folder, header, netlist, stimulus=None, states=N
         run_part(part, folder, header, netlist, stimulus, states)
         return False
     except PartFailed as error:
-        if "timestep too small" not in str(error).lower():
+        log = folder / "run.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
         print(f"macro bench: {error}; running part {part} again with Gear's steps", file=sys.stderr)
         (folder / "run.log").replace(folder.with_name(f"{folder.name}_trapezoidal.log"))

@@ -11,10 +11,11 @@ def fake(monkeypatch, tmp_path):
 
     def ngspice(name, folder):
         decks.append((folder / "run.sp").read_text())
-        (folder / "run.log").write_text(f"run {len(decks)}\n")
         outcome = outcomes.pop(0)
+        (folder / "run.log").write_text(f"run {len(decks)}\n{outcome or ''}\n")
         if outcome:
-            raise command.RunFailed(f"{name}: ngspice: {outcome}")
+            # ngspice exits with 1 after a stop, and the bench reports the exit code
+            raise command.RunFailed(f"{name}: ngspice: exit code 1")
         (folder / "macro.dat").write_text("time v(clk)\n0 0\n1 1\n")
 
     monkeypatch.setattr(command, "ngspice", ngspice)
@@ -35,16 +36,16 @@ def test_trapezoidal_part_that_runs(fake):
 
 def test_stopped_part_runs_again_with_gear(fake):
     outcomes, decks, folder = fake
-    outcomes += ["Timestep too small", None]
+    outcomes += ["doAnalyses: TRAN:  Timestep too small; time = 1.6e-07", None]
     assert run(folder) is True
     assert macro_bench.STEPS in decks[0] and macro_bench.STEPS not in decks[1]
     assert macro_bench.FALLBACK_STEPS in decks[1]
-    assert folder.with_name("checkerboard_trapezoidal.log").read_text() == "run 1\n"
+    assert folder.with_name("checkerboard_trapezoidal.log").read_text().startswith("run 1\n")
 
 
 def test_other_failures_do_not_fall_back(fake):
     outcomes, decks, folder = fake
-    outcomes += ["exit code 1"]
+    outcomes += ["Error: unknown subckt"]
     with pytest.raises(command.RunFailed):
         run(folder)
     assert len(decks) == 1

@@ -77,7 +77,16 @@ the falling CLK edges, and those two cycles are the first two of the seven; a re
 first stage's setup and hold window at a falling edge may add one cycle (`doc/controller.md`).
 
 A new RST_N pulse recalibrates all four amplifiers at any time. The array keeps its content,
-because no wordline rises during calibration.
+because no wordline rises during calibration, and writes asked for while CAL_DONE is low are
+blocked. A write in whose cycle RST_N falls may still complete. In `make recalibration`
+(`benches/recalibration.toml`, commit 985328e, typical and slow_cold, the macro bench's circuit
+with the extracted sense core) the checkerboard was written and read back, RST_N fell 1 ns into a
+write of the inverse word at address 5 and rose a cycle later, and writes of the inverse data were
+asked for at eight other addresses through the recalibration. At both corners calibration took 7
+cycles again, every other word read back unchanged, and address 5 read back the word written as
+RST_N fell, all four bits of it. Only a fall 1 ns after the rising edge was run, and a fall that
+cuts the wordline pulse short could leave that word undefined, so a write in the cycle where RST_N
+falls should be repeated after CAL_DONE.
 
 ## Characteristics
 

@@ -160,6 +160,13 @@ entry names a corner or a sample.
   bench measures. `scripts/gen_array.py --states` now writes a checkerboard of initial conditions,
   which the standby bench includes.
 
+## Kickback bench
+
+- **The first kickback run found no butterfly curves.** The bench wrote v(xleft0.q) and
+  v(xright0.qb) for each of its seven butterflies, and `read_waves` names a vector by its last part,
+  so all fourteen came out as q and qb. The deck now writes each curve under a name of its own
+  (left0_q, right0_qb) through `let`, and the run at fast_hot gave the lobes.
+
 ## Write margin bench
 
 - **Four slow_cold samples stopped on a time step too small.** With steps of up to 0.5 ns at reltol

@@ -57,6 +57,12 @@ machine, while other runs shared it, so they vary by about 10%.
 | wm_final | `signoff sim signoff/secalis.toml write_margin write_timing -j 2 --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40` at commit 2918465 | as wm_all2, and write_timing at 1.08 V nominal and with 40 samples at each corner's own supply | 996 s in all; every write_margin and 1.08 V write_timing figure the same as in wm_all2 and wt_all |
 | wm_nominal | the same with `--samples 0 --at vdd=1.08` | extracted column_mux, 5 corners, nominal | 9 s |
 | wt_all | `signoff sim signoff/secalis.toml write_timing -j 2 --corner typical,slow_cold,fast_hot,sf_cold,fs_hot` | extracted column_mux, 5 corners, nominal at 1.08 V | 16 s |
+| kick_CORNER | `signoff sim signoff/secalis.toml kickback --corner CORNER` at commit 2f05611, and at fast_hot again after the model bench's merge (commit 4202c48) with the same figures | extracted, fast_hot, fs_hot, typical, slow_cold, nominal | about 25 s a corner |
+| fault3_trim | `signoff sim signoff/secalis.toml trim --corner typical` in a copy of commit 2f05611 with `tests/cases/faults/trim_bit3_half_weight.patch` and `make netlists layout` | extracted, typical, nominal | about 130 s; trim_dnl 4.72 steps, trim_step 3.75 mV |
+| fault3_sa | `signoff run signoff/sense_amp.toml` in the same copy | DRC, LVS, extraction, decision bench | SIGNOFF PASS, so the planted bug leaves LVS matching |
+| recalibration | `make recalibration` (`signoff sim benches/recalibration.toml recalibration -j 2`) at commit 985328e, Gear at 2e-4 | extracted sense core, typical and slow_cold, nominal | 2341 s for both corners |
+| f6trace | the checkerboard part of sf_cold sample 290001 (seed 29) with every node saved from 200 ns, Gear at 2e-4, commit ffd229c, by ngspice | extracted sense core, sf_cold, mismatch | 260 s, stopped at 223.7 ns as before |
+| mm29 | `signoff sim benches/macro_mismatch.toml macro --seed 29 -j 2` with a MOS capacitor on write_done (withdrawn) | extracted sense core, sf_cold, samples 290001 and 290002 | both ran their checkerboard part and stopped in the inverse part |
 | chain_CORNER | benches/write_timing.sp with the write margin search and the driver's ground swept, by ngspice on the kit's corner files and the cell netlist of commit ffd229c | extracted column_mux, 5 corners, nominal at 1.08 V | 16 to 18 s a corner |
 
 ## Whole CI
