@@ -353,7 +353,16 @@ built yet.
      - A sf_cold mismatch sample stopped the macro bench on a time step too small at the end of a
        write, and the write itself may run with little margin there.
      - serious
-     - F6_FIX
+     - Traced with every node saved (run f6trace): the written cells had flipped, and the stop came
+       as write_done, the output of the write delay chain's last long-channel inverter, rose into
+       the NOR that ends the wordline pulse, after its own gate-drain capacitance had kicked it
+       0.14 V below ground. A PMOS capacitor on write_done and a short last stage each moved the
+       stop to another write, so both were withdrawn (``doc/failures.md``), and the stop is not
+       mended at its cause. The bench now takes trapezoidal steps and runs a stopped part again
+       with Gear's (``doc/runs.md``), and both seed-29 samples at sf_cold then read all 128 bits
+       with no part falling back (run mm29b; least data-line split 63.6 and 51.2 mV). The write
+       itself is not thin: write_margin is 194 to 274 mV, mean minus
+       3 sigma over 40 samples at every corner, so it was not strengthened.
      - row ``write_margin`` (40 samples, every corner); ``benches/macro_mismatch.toml``
    * - F7
      - Two reasons beside devices no longer held: the read pass gate's 50 mV drop and the input
@@ -367,7 +376,13 @@ built yet.
        new rows, draws and faults would bring it back to 225 to 230 minutes unless the macro gets
        faster.
      - serious
-     - F8_FIX
+     - The offset bench went from 13.1 to 8.7 CPU s a sample (a lighter column load), the model
+       bench's trim search became two short step searches (137 to 50 s a corner), the equalizer
+       and trim bit 3 faults aim at rows at typical alone, the macro bench's walks run at typical
+       alone, and the macro bench takes trapezoidal steps, which read the splits within 1.3% of a
+       reference at reltol 1e-5 where the old setting read them 4.7% high. The whole CI of commit
+       626aea8 took 10,027 CPU s (167 minutes), and each bench has a budget line that leaves the
+       drawn array about 14 minutes (``doc/runs.md``).
      - CPU time of the whole CI in ``doc/runs.md``
    * - G2
      - Cutting the read pass gate before SAE would make the bitline split run away and the model

@@ -43,51 +43,57 @@ valid.
 The sense core is drawn (column_mux and sense_amp, `layout/`), and every bench simulates their
 extracted netlists in place of their schematics. Mismatch runs use the fixed seeds 1 to 40, and
 their figure is the worst of the 40 samples, the standard deviation, or the mean minus 3 sigma for
-the SNM, as the row asks.
+the SNM and the write margin, as the row asks.
 
 | Figure | Limit | Typical | Worst over the five corners | Netlist | Samples | Status |
 |---|---|---|---|---|---|---|
 | Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted sense core | nominal | met |
 | Calibration cycles | at most 40 | 7 | 7 | extracted sense core | nominal | met |
-| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted sense core | nominal | met |
-| Average supply current, read and write pattern | at most 300 uA at typical | 73.3 uA | | extracted sense core | nominal | met |
-| Data-line split at SAE, least (project row) | at least 60 mV | 81.8 mV | 76.9 mV (fs_hot) | extracted sense core | nominal | met |
-| Data-line split at SAE, most (project row) | at most 200 mV | 91.5 mV | 100.4 mV (slow_cold) | extracted sense core | nominal | met |
-| Selected bitline split at SAE, least (printed) | | 184.8 mV | 147.8 mV (sf_cold) | extracted sense core | nominal | printed |
-| Bitline dip after SAE, and the selected cell's high node | | 310 mV, 53 mV | 378 mV, 83 mV (fast_hot) | extracted sense core | nominal | printed |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.75 ns (slow_cold) | extracted sense core | nominal | met |
+| Average supply current, read and write pattern | at most 300 uA at typical | 75.6 uA | | extracted sense core | nominal | met |
+| Energy a cycle, read and write pattern (printed) | | 1.82 pJ | 2.32 pJ (fast_hot) | extracted sense core | nominal | printed |
+| Data-line split at SAE, least (project row) | at least 60 mV | 80.3 mV | 78.6 mV (fs_hot) | extracted sense core | nominal | met |
+| Data-line split at SAE, most (project row) | at most 200 mV | 90.0 mV | 101.4 mV (slow_cold) | extracted sense core | nominal | met |
+| Selected bitline split at SAE, least (printed) | | 183.1 mV | 148.4 mV (sf_cold) | extracted sense core | nominal | printed |
+| Bitline dip after SAE, and the selected cell's high node | | 306 mV, 51 mV | 372 mV, 79 mV (fast_hot) | extracted sense core | nominal | printed |
 | Calibration cycles without SAE (project row) | 0 | 0 | 0 | extracted sense core | nominal | met |
-| Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold) | extracted sense core | nominal | met |
-| Residual offset after calibration | at most 5 mV | 2.03 mV | 2.78 mV (fast_hot) | extracted sense core | 40 a corner | met |
-| Offset before trim, standard deviation (project row) | at most 8 mV | 8.24 mV | 8.68 mV (slow_cold) | extracted sense core | 40 a corner | missed at every corner, pending |
-| Trim range, +/-30 mV injected (project row) | at most 5 mV left | 1.41 mV | 1.41 mV (typical) | extracted sense amplifier | nominal | met |
-| Trim step (project row) | 2.0 to 3.0 mV | 3.91 mV | 2.13 mV (slow_cold), 5.79 mV (fast_hot) | extracted sense amplifier | nominal | missed, pending |
-| Trim DNL (project row) | at most 0.25 step | 0.022 | 0.089 (slow_cold) | extracted sense amplifier | nominal | met |
+| Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold, sf_cold) | extracted sense core | nominal | met |
+| Residual offset after calibration | at most 5 mV | 1.88 mV | 2.63 mV (fast_hot) | extracted sense core | 40 a corner | met |
+| Offset before trim, standard deviation (project row) | at most 8 mV | 6.36 mV | 6.83 mV (slow_cold) | extracted sense core | 40 a corner | met |
+| Trim range, +/-30 mV injected (project row) | at most 5 mV left | 0.97 mV | 1.66 mV (fast_hot) | extracted sense amplifier | nominal | met |
+| Trim step (project row) | 2.0 to 3.0 mV | 3.76 mV | 2.03 mV (slow_cold), 5.51 mV (fast_hot) | extracted sense amplifier | nominal | out of reach, printed unmet |
+| Trim DNL (project row, and at typical alone) | at most 0.25 step | 0.014 | 0.070 (fast_hot) | extracted sense amplifier | nominal | met |
 | Read SNM, mean minus 3 sigma, at 1.08 V | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic bitcell | 40 a corner | met |
+| Write margin, mean minus 3 sigma, at 1.08 V (project row) | at least 100 mV | 237.1 mV | 193.8 mV (sf_cold) | schematic bitcell, extracted column_mux | 40 a corner | met |
+| Write margin bench's edges against the macro's (project row) | at least 0 ps | 42.4 ps | 16.2 ps (fast_hot) | schematic timing chain | nominal | met |
+| Flips of a cell at the 1e-6 read-stability point through the amplifier's dip (project row) | 0 | | 0 at fast_hot and fs_hot | extracted sense core | shifted cell | met |
 | Array standby current at fast_hot | at most 0.5 uA | | 0.397 uA | schematic array | nominal | met |
 | Controller testbench failures | 0 | 0 | | RTL | | met |
-| Controller outputs unknown from the first reset on | 0 | 0 of 88,572 bit samples | | RTL | | met; the polarity fault is caught by the logic bench |
+| Controller outputs unknown from the first reset on | 0 | 0 | | RTL | | met; the polarity fault is caught by the logic bench |
 | Controller through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast with 5% derate | 0 violations, no negative slack | | 0; setup 3.26 and 3.59 ns, hold 0.365 and 0.126 ns (slow, fast) | routed netlist | | met |
 | column_mux and sense_amp: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the trim bit 4 fault is caught by lvs |
-| Model against transistors, selected bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer phase fault is caught |
-| Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 9.3e-217 (slow_cold) | extracted sense core, model | nominal | met, printed |
+| Model against transistors, selected bitline split at SAE | at most 10% | 0.80% | 1.59% (fs_hot) | extracted sense core, model | nominal | met; the equalizer fault is caught at typical |
+| Model against transistors, data-line split at SAE (project row) | at most 10% | 5.63% | 5.63% (typical) | extracted sense core, model | nominal | met |
+| Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 1.8e-9 (slow_cold) | extracted sense core, model | nominal, with 40 mismatch draws | met, printed |
 
-All rows come from the whole CI run of commit 5156fdf (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 626aea8 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
 means the drawn column_mux and sense_amp extracted by Magic with every other block from its
-schematic. The planted cell with both pull-downs at the access width still meets read_snm, so that
-fault is a listed miss; the equalizer and controller faults were caught. The offset bench draws
-its mismatch samples anew since its unused controller buffers went (commit 652595a): the spread
-before trim came out 8.24 to 8.68 mV in the CI run of commit 5156fdf (extracted sense core),
-against 7.78 to 8.49 mV in the earlier draw (CI run of commit c709fa4)
-(`doc/sense_amp.md`, Offset bench cost). The datasheet (`doc/datasheet.md`) is generated from
-the same run and the drift run.
+schematic. The trim step is out of reach with its four recorded attempts
+(`doc/attempts/`), because the supply range alone spreads it past the window. The planted cell
+with both pull-downs at the access width still meets read_snm, so that fault is a listed miss; the
+equalizer, trim bit 3 and controller faults were caught. The model's spread of the split is 8 to
+20% below 40 transistor samples (`make read-variation`, `doc/model.md`), so its read-failure
+figure is optimistic. With two mismatch samples at sf_cold (`benches/macro_mismatch.toml`, seed
+29) the least data-line split was 63.6 and 51.2 mV, and all 128 bits read back. The datasheet
+(`doc/datasheet.md`) is generated from the same run, the drift run and the recalibration run.
 
-Every figure still missed is listed in
-`signoff/pending`, which CI prints. The design review (`doc/design_review.rst`) gives each
-finding with its fix and the run that covers it, `doc/failures.md` the failures met on the way,
-and `doc/runs.md` the CPU time of every bench.
+Every figure still missed is listed in `signoff/pending`, which CI prints. The design review
+(`doc/design_review.rst`) gives each finding with its fix and the run that covers it,
+`doc/failures.md` the failures met on the way, and `doc/runs.md` the CPU time of every bench and
+its budget line.
 
 ## Building and testing
 
@@ -102,8 +108,18 @@ samples, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGN
 everything that failed stands in `signoff/pending`, which `make test` prints at the end.
 
 The macro bench (`make macro`) runs in two parts, each a simulation of its own from power-up with
-calibration: one writes and reads the checkerboard, the other its inverse, and each carries half of
-the walk. `secalis/macro_bench.py` runs both and prints their figures together.
+calibration: one writes and reads the checkerboard, the other its inverse, and at typical each
+carries half of the walk, which checks the address and data wiring. `secalis/macro_bench.py` runs
+both on trapezoidal steps, runs a part again on Gear's steps where it stops on a time step too
+small (`gear_parts` counts them), and prints their figures together, with the supply current of
+each group of blocks and the energy a cycle. Outside CI, `signoff sim benches/macro_mismatch.toml
+macro --seed 29 -j 2` runs it with two mismatch samples at sf_cold, and `make recalibration` runs
+the macro through a RST_N pulse that falls inside a write at typical and slow_cold (about 20 CPU
+minutes a corner).
+
+The kickback bench (`secalis/kickback.py`) reads a cell moved to the 1e-6 read-stability point
+through the amplifier's dip, and the write margin bench (`benches/write_margin.sp`) writes a
+column slice as the macro does with its low side held at a swept level (`doc/write.md`).
 
 `make layout` draws the two sense-core cells with Magic into `build/layout/`, and `make rules`
 measures LU.b and the wide-metal spacing on them with our own script (`secalis/rules.py`). `make -j2
@@ -146,4 +162,4 @@ results are in `doc/design_review.rst`.
 | signoff/ | the sign-off configurations (the macro, and one for each drawn cell), the locked limits and the pending list |
 | tests/ | tests of the measurement code and of the reset test; deliberate test bugs in tests/cases/ |
 | scripts/ | the array generator and the runner of the review cases |
-| doc/ | design review, design failures, run times, layout, amplifier, controller, rule-script and crossing notes, layout plots |
+| doc/ | design review, design failures, run times, layout, amplifier, write, controller, model, rule-script and crossing notes, layout plots; doc/attempts/ holds the records of trim_step's attempts |

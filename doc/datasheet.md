@@ -7,7 +7,7 @@ amplifier trims its own offset with a 5-bit capacitive trim, which a small contr
 power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
 come from transistor-level benches.
 
-Unless a caption says otherwise, figures come from the whole CI run of commit 5156fdf (`signoff
+Unless a caption says otherwise, figures come from the whole CI run of commit 626aea8 (`signoff
 run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
 that the drawn column_mux and sense_amp are simulated from their Magic extraction and every other
 block from its schematic.
@@ -59,7 +59,7 @@ DOUT       ==previous read=====X=========== new data =================
 | Setup of ADDR, WE, DIN before the CLK rise | | 1.0 | ns |
 | Hold of ADDR, WE, DIN after the CLK rise | | 0.5 | ns |
 | CLK rise to SAE | 0.55 | 0.90 (slow_cold) | ns |
-| Read access, CLK rise to DOUT | 1.67 | 2.70 (slow_cold) | ns |
+| Read access, CLK rise to DOUT | 1.67 | 2.75 (slow_cold) | ns |
 
 SAE is internal and is given as a guide. The SAE times are read from the first read after
 calibration in the macro bench at typical and slow_cold, and the access is the longest over every checked read bit.
@@ -97,18 +97,39 @@ by `scripts/datasheet.py` (`make datasheet`). The main figures from it:
 | Figure | Limit | Typical | Worst (corner) | Netlist |
 |---|---|---|---|---|
 | Bits read back, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted |
-| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.70 ns (slow_cold) | extracted |
-| Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 73.3 uA | | extracted |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.67 ns | 2.75 ns (slow_cold) | extracted |
+| Average supply current, read and write pattern at 50 MHz | at most 300 uA at typical | 75.6 uA | | extracted |
 | Array standby current | at most 0.5 uA at fast_hot | | 0.397 uA (fast_hot) | schematic |
-| Residual offset after calibration, worst of 40 samples | at most 5 mV | 2.03 mV | 2.78 mV (fast_hot) | extracted |
+| Residual offset after calibration, worst of 40 samples | at most 5 mV | 1.88 mV | 2.63 mV (fast_hot) | extracted |
+| Offset before trim, sigma of 40 samples | at most 8 mV | 6.36 mV | 6.83 mV (slow_cold) | extracted |
 | Read SNM at 1.08 V, mean minus 3 sigma of 40 samples | at least 50 mV | 176.5 mV | 120.8 mV (fast_hot) | schematic |
-| Data-line split at SAE, least | at least 60 mV | 81.8 mV | 76.9 mV (fs_hot) | extracted |
-| Data-line split at SAE, most | at most 200 mV | 91.5 mV | 100.4 mV (slow_cold) | extracted |
-| Model against transistors, bitline split at SAE | at most 10% | 0.79% | 1.59% (fs_hot) | model |
+| Write margin at 1.08 V, mean minus 3 sigma of 40 samples | at least 100 mV | 237.1 mV | 193.8 mV (sf_cold) | extracted column_mux |
+| Data-line split at SAE, least | at least 60 mV | 80.3 mV | 78.6 mV (fs_hot) | extracted |
+| Data-line split at SAE, most | at most 200 mV | 90.0 mV | 101.4 mV (slow_cold) | extracted |
+| Model against transistors, bitline split at SAE | at most 10% | 0.80% | 1.59% (fs_hot) | model |
+| Model against transistors, data-line split at SAE | at most 10% | 5.63% | 5.63% (typical) | model |
 
-Two project rows are missed and stand on the pending list. The trim step is 2.13 to 5.79 mV over
-the corners against 2.0 to 3.0 mV, and the offset sigma before trim is 8.24 to 8.68 mV over the
-corners (slow_cold the largest) against 8 mV. Neither moves the residual offset past its limit at a fixed supply.
+One project row is missed. The trim step is 2.03 to 5.51 mV over the corners against 2.0 to 3.0
+mV, and it is out of reach in this architecture, because the supply range alone spreads it past
+the window. It does not move the residual offset past its limit at a fixed supply.
+
+## Energy
+
+The hand-written macro gives each group of blocks its own supply branch, and the macro bench
+averages each over the read and write pattern at 50 MHz. Macro bench of the CI run of commit
+626aea8, extracted sense core, nominal, energy a cycle:
+
+| Branch | Blocks | typical | fast_hot |
+|---|---|---|---|
+| array | cells, replica column, bitline precharge | 0.305 pJ | 0.374 pJ |
+| column | column mux, write drivers, column decoder | 0.146 pJ | 0.187 pJ |
+| amplifiers | four sense amplifiers with their output latches and DOUT drivers | 0.665 pJ | 0.852 pJ |
+| periphery | input latches, predecoders, row drivers, timing control | 0.688 pJ | 0.885 pJ |
+| controller | the controller's output buffers | under 0.01 pJ | under 0.01 pJ |
+| whole macro with its pin loads | | 1.815 pJ | 2.315 pJ |
+
+The amplifiers and the periphery take three quarters of it. The controller draws only leakage
+once CAL_DONE has risen. The other corners are in the generated table.
 
 ## Plots
 
@@ -116,27 +137,27 @@ corners (slow_cold the largest) against 8 mV. Neither moves the residual offset 
 
 Split of the selected bitline pair and of the data lines (bit 0) against time through the first
 read after calibration, at typical (solid) and slow_cold (dashed). Grey lines mark SAE, where the
-bitline pair carries 185 and 177 mV and the data lines 84 and 91 mV. Macro
-bench of the CI run of commit 5156fdf (its checkerboard part, the read of row 14 that comes before
+bitline pair carries 181 and 177 mV and the data lines 81 and 91 mV. Macro
+bench of the CI run of commit 626aea8 (its checkerboard part, the read of row 14 that comes before
 the checked reads), extracted sense core, nominal. The model's curve is not drawn: the model bench
 computes its split for its own one-column read (`doc/model.md`), not for this read.
 
 ![Offset](datasheet_offset.png)
 
 Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
-of the five corners. Offset bench of the CI run of commit 5156fdf, extracted sense core. Before
+of the five corners. Offset bench of the CI run of commit 626aea8, extracted sense core. Before
 calibration the search reads the offset to the centre of a bin of 1.2 mV, after it to 0.15 mV. The red
 lines are the 5 mV limit on the residual.
 
 ![Read butterfly](datasheet_snm.png)
 
 Read butterfly of the bitcell at typical and 1.08 V, mismatch sample 1, with its SNM. Snm bench
-of the CI run of commit 5156fdf, schematic bitcell.
+of the CI run of commit 626aea8, schematic bitcell.
 
 ![Read access](datasheet_access.png)
 
 Read access at the five corners, the longest over the checked reads. Macro bench of the CI run
-of commit 5156fdf, extracted sense core, nominal. The limit applies at slow_cold.
+of commit 626aea8, extracted sense core, nominal. The limit applies at slow_cold.
 
 The drawn sense core is shown in [layout_sense_amp.png](layout_sense_amp.png) (sense amplifier)
 and [layout_column_mux.png](layout_column_mux.png) (column mux), one slice each at the pitch of
@@ -156,35 +177,36 @@ one point for reference.
 
 | Calibrated at | Read at | Worst residual | Mean | Sigma | Samples over 5 mV | Model, worst |
 |---|---|---|---|---|---|---|
-| 1.08 V | 1.32 V | 5.63 mV | 1.49 mV | 3.70 mV | 3 of 10 | 6.09 mV |
-| 1.32 V | 1.08 V | 3.98 mV | -1.04 mV | 1.93 mV | 0 of 10 | 5.34 mV |
-| 1.08 V | 1.08 V | 1.43 mV | 0.20 mV | 0.80 mV | 0 of 10 | |
-| 1.32 V | 1.32 V | 1.73 mV | -0.39 mV | 0.82 mV | 0 of 10 | |
-| -20 C | 85 C | 6.08 mV | -1.10 mV | 2.90 mV | 1 of 10 | 5.16 mV |
-| 85 C | -20 C | 2.78 mV | 0.11 mV | 2.02 mV | 0 of 10 | 2.56 mV |
-| -20 C | -20 C | 2.03 mV | -0.24 mV | 1.03 mV | 0 of 10 | |
-| 85 C | 85 C | 1.88 mV | -0.63 mV | 1.27 mV | 0 of 10 | |
+| 1.08 V | 1.32 V | 6.98 mV | 1.61 mV | 3.02 mV | 2 of 10 | 7.35 mV |
+| 1.32 V | 1.08 V | 4.43 mV | -0.18 mV | 2.54 mV | 0 of 10 | 4.97 mV |
+| 1.08 V | 1.08 V | 1.58 mV | 0.71 mV | 0.92 mV | 0 of 10 | |
+| 1.32 V | 1.32 V | 2.03 mV | 0.30 mV | 1.29 mV | 0 of 10 | |
+| -20 C | 85 C | 4.73 mV | -0.26 mV | 2.45 mV | 0 of 10 | 3.96 mV |
+| 85 C | -20 C | 2.93 mV | 0.18 mV | 1.81 mV | 0 of 10 | 2.48 mV |
+| -20 C | -20 C | 0.98 mV | 0.17 mV | 0.74 mV | 0 of 10 | |
+| 85 C | 85 C | 1.88 mV | -0.23 mV | 1.24 mV | 0 of 10 | |
 
-Run drift: `make drift` (benches/drift.toml: benches/drift.sp, the temperature bench and the trim
-bench) at commit c8ddbac, typical process, the supply rows at 27 C and the temperature rows at
-1.2 V, seeds 1 to 10, extracted sense core, 1833 CPU s for its 64 runs (84 simulations). The temperature bench's
-two runs carry `.option rshunt=1e12`, without which one sample calibrated at 85 C stopped on a
-time step too small (`doc/failures.md`).
+Run drift: `make drift DRIFT_CORES=3` (benches/drift.toml: benches/drift.sp, the temperature bench
+and the trim bench) at commit 1218d13, with the NMOS cross pair at W 5u and the offset bench's
+lighter column load, typical process, the supply rows at 27 C and the temperature rows at 1.2 V,
+seeds 1 to 10, extracted sense core, 1683 CPU s. The temperature bench's two runs carry
+`.option rshunt=1e12`, without which one sample calibrated at 85 C once stopped on a time step too
+small (`doc/failures.md`). The amplifier and the deck changed since the earlier drift run, so its
+samples are other draws, and only the statistics compare.
 
 The model column is the Python model's prediction (`secalis/model.py`, drift_residual): each
 sample's residual at the calibration point, with only the trim's correction at its code moved
 from the nominal amplifier's trim at that point to the one at the read point (trim bench of the
-same run: step 3.12 mV at 1.08 V, 4.70 mV at 1.32 V, 3.55 mV at -20 C and 4.38 mV at 85 C). It
-keeps the amplifier's own offset fixed, and comes within 1.44 mV of each supply sample and 1.63 mV
+same run: step 3.00 mV at 1.08 V, 4.50 mV at 1.32 V, 3.41 mV at -20 C and 4.19 mV at 85 C). It
+keeps the amplifier's own offset fixed, and comes within 1.11 mV of each supply sample and 1.30 mV
 of each temperature sample. The rest is the amplifier's own offset moving with the supply or the
 temperature, which the model leaves out.
 
-A supply move of 0.24 V shifted a sample's residual by up to 5.9 mV, and a temperature move of
-105 C by up to 5.1 mV, roughly in proportion to the sample's code's distance from mid code.
-Taking the shift as proportional to the move, and leaving room for the worst residual at a fixed
-point (2.78 mV at fast_hot in the offset bench of the CI run), the residual stays under 5 mV for
-a supply move of up to about 90 mV and a temperature move of up to about 45 C. We therefore
-recommend:
+A supply move of 0.24 V shifted a sample's residual by up to 5.7 mV, and a temperature move of
+105 C by up to 3.8 mV. Taking the shift as proportional to the move, and leaving room for the
+worst residual at a fixed point (2.63 mV over 200 samples in the offset bench, run att3_offset of
+`doc/sense_amp.md`), the residual stays under 5 mV for a supply move of up to about 100 mV and a
+temperature move of up to about 65 C. We keep the earlier, tighter rule, and recommend:
 
 - a RST_N pulse after every power-up,
 - a RST_N pulse once the supply has moved by more than 80 mV, or the temperature by more than
@@ -196,18 +218,23 @@ on the shift being linear in between and on the other corners shifting alike.
 ## Read-failure probability and model agreement
 
 The Python model of the read path (`doc/model.md`) takes its parameters from block runs of the
-model bench at each corner and compares its split of the selected bitline pair at SAE with a
-transistor read of one column with the replica. In the CI run of commit 5156fdf it agreed within
-0.79% at typical and 1.59% at worst (fs_hot), against 10%. It predicts a read-failure probability
-of 9.3e-217 at slow_cold, from the data-line split at SAE against the residual offset, uniform over
-one trim step, and the amplifier's noise. The noise is an estimate from an ngspice .noise run at
-the integration bias point, since ngspice has no periodic noise analysis, and the model leaves out
-the kick of the precharge's release on the data lines, which makes its data-line split 21 to 26 mV
-larger than the transistors', so the probability is optimistic by that margin.
+model bench at each corner and compares its split at SAE with a transistor read of one column with
+the replica. In the CI run of commit 626aea8 it agreed on the selected bitline pair within 0.80%
+at typical and 1.59% at worst (fs_hot), and on the data lines within 5.63% at worst (typical),
+against 10%. It takes the data-line split as a distribution, whose spread comes from 40 mismatch
+draws at the corner of the cell, the replica cells, the detect inverter and the wordline and
+replica wordline drivers, and sets it against the residual offset, uniform over one trim step, the
+drift allowed before a recalibration and the amplifier's noise. It predicts a read-failure
+probability of 1.8e-9 at slow_cold. The noise is an estimate from an ngspice .noise run at the
+integration bias point, since ngspice has no periodic noise analysis. The model's spread is 8 to
+20% below that of 40 transistor samples (`make read-variation`), because the detect inverter's
+drive, the read pass gate and the high data line's own spread are not drawn, so the probability
+is optimistic. With the samples' own mean and sigma at slow_cold the same formula gives 1.2e-7 to
+4.1e-7, still under the stretch goal of 1e-6.
 
 ## Regenerating
 
 `make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
 datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
 It fails when an input is missing. The table and plots in this folder come from the CI run of
-commit 5156fdf.
+commit 626aea8 and the drift run of commit 1218d13.
