@@ -377,6 +377,13 @@ def figures(block, read_list, noise, step, draws, vdd):
     return found
 
 
+def transistor_read(folder, header, netlist):
+    """The waveforms of benches/model_read.sp, run in folder/read."""
+    (folder / "read" / "read.dat").unlink(missing_ok=True)
+    run("read", (BENCHES / "model_read.sp").read_text(), folder / "read", header, netlist)
+    return macro.read_waves(folder / "read" / "read.dat")
+
+
 def main():
     try:
         folder, header, netlist, vdd = command.signoff_inputs()
@@ -399,9 +406,7 @@ def main():
         step = command.printed(run("step", step_body(), folder / "step", header, netlist), "trim_step_mv", "step")
 
         # Transistor read
-        (folder / "read" / "read.dat").unlink(missing_ok=True)
-        run("read", (BENCHES / "model_read.sp").read_text(), folder / "read", header, netlist)
-        waves = macro.read_waves(folder / "read" / "read.dat")
+        waves = transistor_read(folder, header, netlist)
         read_list = reads(waves, vdd)
 
         # Mismatch draws of the cells and the detect inverter

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import command, macro, model
-from .model_bench import BENCHES, BenchFailed, reads, run
+from .model_bench import BenchFailed, reads, transistor_read
 
 CORNERS = ("slow_cold", "fs_hot")
 READS = (0, 1)                # the first read of row 0 (a stored 0) and of row 1 (a stored 1)
@@ -26,9 +26,7 @@ def figures(read_list):
 def bench():
     try:
         folder, header, netlist, vdd = command.signoff_inputs()
-        (folder / "read" / "read.dat").unlink(missing_ok=True)
-        run("read", (BENCHES / "model_read.sp").read_text(), folder / "read", header, netlist)
-        found = figures(reads(macro.read_waves(folder / "read" / "read.dat"), vdd))
+        found = figures(reads(transistor_read(folder, header, netlist), vdd))
     except (BenchFailed, macro.BadData) as error:
         print(f"read bench: {error}", file=sys.stderr)
         return 1
