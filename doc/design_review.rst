@@ -381,7 +381,7 @@ built yet.
        and trim bit 3 faults aim at rows at typical alone, the macro bench's walks run at typical
        alone, and the macro bench takes trapezoidal steps, which read the splits within 1.3% of a
        reference at reltol 1e-5 where the old setting read them 4.7% high. The whole CI of commit
-       626aea8 took 10,027 CPU s (167 minutes), and each bench has a budget line that leaves the
+       b0706de took 9,708 CPU s (162 minutes), and each bench has a budget line that leaves the
        drawn array about 14 minutes (``doc/runs.md``).
      - CPU time of the whole CI in ``doc/runs.md``
    * - G2

@@ -77,7 +77,7 @@ the SNM and the write margin, as the row asks.
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 1.8e-9 (slow_cold) | extracted sense core, model | nominal, with 40 mismatch draws | met, printed |
 
 All rows come from the whole CI run of commit 626aea8 (`.ci/run` in a clean clone with an empty
-HOME): `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
+HOME), and the run of commit b0706de gave every figure again: `signoff run` on `signoff/secalis.toml`, `signoff/column_mux.toml` and
 `signoff/sense_amp.toml`, and `make rules`. It ended SIGNOFF OPEN for the macro, every failure
 standing in `signoff/pending`, and SIGNOFF PASS for the two drawn cells. "Extracted sense core"
 means the drawn column_mux and sense_amp extracted by Magic with every other block from its

@@ -160,6 +160,13 @@ entry names a corner or a sample.
   bench measures. `scripts/gen_array.py --states` now writes a checkerboard of initial conditions,
   which the standby bench includes.
 
+## Sign-off configuration
+
+- **trim_step's out_of_reach named its attempts in words.** signoff reads each entry as the path
+  of a record of one attempt, and the CI run of commit 626aea8 reported "there is no file" on the
+  pending row. Each attempt now has its own short record in `doc/attempts/`, and the next run
+  printed the row as unmet and recorded as out of reach.
+
 ## Kickback bench
 
 - **The first kickback run found no butterfly curves.** The bench wrote v(xleft0.q) and

@@ -71,8 +71,16 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
-`CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder, in a clean
-clone of commit 626aea8 beside the project (`git clone . ../ci-clean`), on eight cores with two
+The last run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
+in a clean clone of commit b0706de beside the project, on eight cores with nothing else running:
+9,618 CPU s of user time and 90 s of system time (9,708 CPU s, 162 CPU minutes), 27:26 of wall
+time, exit 0. Every figure and verdict was the same as in the run of commit 626aea8 below (the
+datasheet table made from it is the same to the last digit), and trim_step now stands as out of
+reach with its four records. The macro parts took 516 to 720 s each by ngspice's own count, 6102
+s for the ten with the slow_cold inverse part's stopped trapezoidal run (138 s).
+
+The run of commit 626aea8: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an
+empty folder, in a clean clone of commit 626aea8 beside the project (`git clone . ../ci-clean`), on eight cores with two
 other ngspice runs of ours (val_sc and mm29b) sharing the machine for its first 25 minutes:
 9,939 CPU s of user time and 88 s of system time (10,027 CPU s, 167 CPU minutes), 30:32 of wall
 time, exit 0. It ended SIGNOFF PASS for column_mux and sense_amp and SIGNOFF OPEN for the macro
@@ -93,8 +101,9 @@ with Gear's (821 s); every other part ran on trapezoidal steps.
 | the four faults | about 350 s |
 
 The figures other than the macro's come from the run folders' file times and carry about 10%.
-Figures of this run are those of the README and the datasheet. The last commits change only the
-documents and the records of trim_step's attempts (CI_FINAL).
+Figures of this run are those of the README and the datasheet. Its spec check read the first
+form of trim_step's out_of_reach, which named attempts in words where signoff wants a record file
+for each, as an error on a pending row; the records are in `doc/attempts/` since.
 
 The run of commit 5156fdf, the same way on an idle machine: 13,907 CPU s of user time and 90 s of
 system time (13,997 CPU s, 233 CPU minutes), 38:11 of wall time, exit 0. From the run folders, each a single-threaded run:
@@ -334,7 +343,7 @@ The last column is the CI run of commit 626aea8.
 | column_mux and sense_amp | DRC, LVS, extraction, their benches, the lvs fault | 50 s | about 40 s |
 | builds, rules, Python tests | once | 100 s | about 90 s |
 | drawn array, next step | | 855 s | |
-| whole CI | | 12,000 s | 10,027 s |
+| whole CI | | 12,000 s | 10,027 s (9,708 s in the run of commit b0706de) |
 
 A part that stops on trapezoidal steps costs its stopped share again (147 s in the slow_cold part
 of this run), so the macro's line keeps some room for one. The offset bench gained its 8.7 s a
