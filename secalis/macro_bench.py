@@ -17,9 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "macro.sp"
 LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice"]
 
-# Trapezoidal steps read the splits within 1.3% of a reference at reltol 1e-5 and Gear's within
-# 4.7%, at a quarter less CPU, but they stop on a time step too small in some parts (doc/runs.md).
-# Such a part is run again with Gear's steps, and the bench prints how many were.
+# Trapezoidal steps read the splits within 1.3% of a reference at reltol 1e-5, where Gear's at
+# the same reltol read them 4.7% high, and take a quarter less CPU, but they stop on a time step
+# too small in some parts (doc/runs.md). Such a part is run again with Gear's steps, and the
+# bench prints how many were.
 STEPS = ".option klu method=trap reltol=2e-4 noopiter"
 FALLBACK_STEPS = ".option klu method=gear reltol=2e-4 noopiter"
 
@@ -61,7 +62,7 @@ def run_part_or_fall_back(part, folder, header, netlist, stimulus=None, states=N
         if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
         print(f"macro bench: {error}; running part {part} again with Gear's steps", file=sys.stderr)
-        (folder / "run.log").replace(folder.with_name(f"{folder.name}_trapezoidal.log"))
+        log.replace(folder.with_name(f"{folder.name}_trapezoidal.log"))
     run_part(part, folder, header, netlist, stimulus, states, fallback=True)
     return True
 

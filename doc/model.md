@@ -207,8 +207,7 @@ s is the least model data-line split of the reads, high side included, and sigma
 
 ## Results
 
-Each run is `signoff sim signoff/secalis.toml model --corner CORNER --out
-/work/exp/model2/runs/CORNER` at commit 132de0e, two runs at a time, extracted column_mux and
+Each run is `signoff sim signoff/secalis.toml model --corner CORNER` at commit 132de0e, two runs at a time, extracted column_mux and
 sense_amp, nominal. CPU time is user time from `/usr/bin/time` of the whole call.
 
 | Figure | typical | slow_cold | fast_hot | sf_cold | fs_hot |

@@ -26,7 +26,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | model_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit e75e8db (short step searches, DC mismatch draws), two at a time | extracted, 5 corners, nominal | 40.0 to 42.4 s a corner, about 21 s of it the read |
 | model (before) | the same at commit 324332d, with the trim run | extracted, 5 corners, nominal | 135 to 138 s a corner, about 100 s of it the trim run |
 | fault_typical | the model bench at typical in a copy of commit e75e8db with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 48.7 s |
-| model2_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER --out /work/exp/model2/runs/CORNER` at commit 132de0e (driver draws, charge spreads), two at a time | extracted, 5 corners, nominal | 49.1 to 52.1 s a corner, about 8 s of it the driver draws |
+| model2_CORNER | `signoff sim signoff/secalis.toml model --corner CORNER` at commit 132de0e (driver draws, charge spreads), two at a time | extracted, 5 corners, nominal | 49.1 to 52.1 s a corner, about 8 s of it the driver draws |
 | model2_fault_typical | the model bench at typical in a copy of commit 132de0e with `tests/cases/faults/equalizer_phase.patch` and `make -s netlists` | extracted, typical, nominal | 53.2 s |
 | model2_first | the model bench at slow_cold with the first driver deck (1 ps steps, ACCESS_B through every time point of the read) | extracted, slow_cold, nominal | 79.5 s, 28 s of it the driver draws |
 | drivers_seeds | the slow_cold driver deck of model2_CORNER with seeds 2, 3 and 4, by ngspice | slow_cold, 3 x 40 draws of each driver | about 9 s each |
