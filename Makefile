@@ -31,7 +31,7 @@ build/.xschem:
 # DRAWN CELLS
 # Magic writes the GDS into build/layout. The GDS is never committed.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := column_mux sense_amp
+DRAWN := column_mux sense_amp write_driver
 DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(DRAWN_GDS)
@@ -42,7 +42,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@grep -q "^Error\|can't\|no spine\|has no wire" build/layout/$*.log && { cat build/layout/$*.log; rm -f $@; exit 1; } || true
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-layout-png: doc/layout_column_mux.png doc/layout_sense_amp.png
+layout-png: $(addprefix doc/layout_,$(addsuffix .png,$(DRAWN)))
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@

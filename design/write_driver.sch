@@ -63,11 +63,3 @@ C {lab_pin.sym} 1060 -410 2 0 {name=l30 lab=WDB}
 C {lab_pin.sym} 1060 -470 2 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1060 -440 2 0 {name=l32 lab=VDD}
 T {as M7} 1100 -460 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=C1 value=2f m=1}
-C {lab_pin.sym} -400 570 0 0 {name=lc1 lab=DIN}
-C {lab_pin.sym} -400 630 0 0 {name=lv1 lab=VSS}
-C {capa.sym} -300 600 0 0 {name=C2 value=1f m=1}
-C {lab_pin.sym} -300 570 0 0 {name=lc2 lab=WEN}
-C {lab_pin.sym} -300 630 0 0 {name=lv2 lab=VSS}
-T {C1 2f: 10 um from the data latch at 0.2 fF/um
-C2 1f: tap of the WEN line} -440 660 0 0 0.2 0.2 {}
