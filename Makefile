@@ -11,7 +11,7 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated layout layout-png macro test signoff pytest pending review-cases crossings rules clean \
+.PHONY: all netlists rtl generated layout layout-png floorplan macro test signoff pytest pending review-cases crossings rules clean \
         logic-bench reset-test flow controller-png drift datasheet recalibration read-variation
 
 all: netlists rtl generated layout macro
@@ -46,6 +46,13 @@ layout-png: $(addprefix doc/layout_,$(addsuffix .png,$(DRAWN)))
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
+
+# FLOORPLAN
+# The drawn blocks placed by abutment, an outline for each block not yet drawn, and the LEF
+# abstract checked against the GDS and the top level's ports. It stops while
+# build/layout/array.gds is missing.
+floorplan: netlists $(DRAWN_GDS)
+	$${PYTHON_EXE:-$(PYTHON)} scripts/floorplan.py --out build/layout --png doc/floorplan.png
 
 # GENERATED LEVELS
 # The macro bench runs in two parts (secalis/pattern.py), each with its stimulus and its array's

@@ -19,11 +19,11 @@ LAYERS = [
 ]
 
 
-def render(gds, png, size, layers=LAYERS, margin=0.5):
+def render(gds, png, size, layers=LAYERS, margin=0.5, texts=False):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view.set_config("text-visible", "true" if texts else "false")
     view.load_layout(str(gds), False)
     view.clear_layers()
     for (layer, datatype), colour, dither in layers:

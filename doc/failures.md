@@ -442,3 +442,13 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
 - The standby run at slow_fast_passives printed 0.0004 uA and was not judged, because signoff took
   the figure for one missing its prefix. The figure is right for ss at -20 C, and the standby bench
   of the crossings configuration now lists it in as_printed.
+
+## Drawn periphery
+
+- **The first write driver drawing failed DRC on M1.b.** Each pull-down stack was one two-finger
+  device with DIN (or din_b) and WEN on its two gates, as one diffusion. At L 0.13u the two gate
+  contact pads came out 0.08 um apart against the 0.18 um Metal1 space, once on each side
+  (`signoff run signoff/write_driver.toml`). The two devices of each stack now stand on their
+  own diffusions, joined by a Metal3 track. The cell kept its 10.4 x 9.32 um.
+- **The first floorplan plot came out black.** The macro outline on prBoundary was drawn with a
+  solid fill, which covered every block. The outline and the marker layer are now drawn hollow.

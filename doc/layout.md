@@ -1,18 +1,19 @@
 # Drawn sense core: notes
 
-column_mux and sense_amp are drawn by Magic Tcl scripts at the pitch of four bitcell columns,
-10.4 um (the bitcell is 2.6 um wide). Both scripts share a row generator. Devices stand in rows
+column_mux, write_driver and sense_amp are drawn by Magic Tcl scripts at the pitch of four bitcell
+columns, 10.4 um (the bitcell is 2.6 um wide). The scripts share a row generator. Devices stand in rows
 from the kit's Magic generators, gate contacts below and source and drain contacts above. Gates
 drop on Metal2 and contacts rise on Metal1 and Metal2 to Metal3 tracks in the channel between
 rows, and a net in more than one channel gets a Metal4 spine. Pairs of nets (DL/DLB, INT/INTB,
 LAT/LATB, the trim lines of one bit) get spines mirrored about the slice centre and tracks of
 mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell.
 
-`make layout` runs both scripts headless with the kit's magicrc and writes
-`build/layout/column_mux.gds` and `build/layout/sense_amp.gds`. `make layout-png` draws
-`doc/layout_column_mux.png` and `doc/layout_sense_amp.png` with `scripts/layout_png.py` in
-KLayout's batch mode, through $PYTHON_EXE. `make test` now
-builds the layout first and loops over the two new configurations with the others.
+`make layout` runs the scripts headless with the kit's magicrc and writes
+`build/layout/column_mux.gds`, `build/layout/write_driver.gds` and `build/layout/sense_amp.gds`.
+`make layout-png` draws `doc/layout_column_mux.png`, `doc/layout_write_driver.png` and
+`doc/layout_sense_amp.png` with `scripts/layout_png.py` in KLayout's batch mode, through
+$PYTHON_EXE. `make test` builds the layout first and loops over every configuration, the drawn
+blocks' own among them.
 
 ## Files
 
@@ -21,9 +22,13 @@ builds the layout first and loops over the two new configurations with the other
 | `layout/rows.tcl` | row placement, track packing, spines, wells, taps and port labels |
 | `layout/column_mux.tcl` | column mux slice, sizes at the top |
 | `layout/sense_amp.tcl` | sense amplifier, sizes at the top |
-| `signoff/column_mux.toml`, `signoff/sense_amp.toml` | kind analog, kit ihp-sg13g2, one row each |
+| `layout/write_driver.tcl` | write driver, sizes at the top |
+| `signoff/column_mux.toml`, `signoff/sense_amp.toml`, `signoff/write_driver.toml` | kind analog, kit ihp-sg13g2, one row each |
 | `benches/column_mux.sp` | DL/DLB equalization after PRE_N falls, from a full-swing split |
 | `benches/sense_amp.sp` | SAE to DOUT at a 60 mV split, trim at mid code |
+| `benches/write_driver.sp` | WD, then WDB, falling into a column's write pass gate and bitline |
+| `scripts/floorplan.py` | macro floorplan, GDS and LEF abstract |
+| `secalis/lef.py`, `tests/test_lef.py` | LEF reader and check, with its small case in `tests/cases/floorplan` |
 | `tests/cases/faults/trim_bit4_opposite_node.patch` | planted fault, caught by lvs |
 | `scripts/layout_png.py` | layout plots |
 
@@ -224,3 +229,91 @@ time.
 | trim_range, slow_cold, L 0.2u | met | 40.7 s |
 | trim_range, the other four corners, L 0.2u | met | 184.1 s (185 s wall, one core) |
 | slow_cold trim deck cut to 13 cycles, with the internal nodes saved | see below | 20.7 s |
+
+## Write driver
+
+The write driver (`design/write_driver.sch`, one for each output bit) is drawn in two rows at the
+slice pitch. The NMOS row holds the two pull-down stacks, the WDB stack left of the centre and the
+WD stack mirrored on the right, with the data inverter's NMOS between them. Above it, the PMOS row
+holds the write line precharge devices, mirrored the same way, around the inverter's PMOS. WD and
+WDB run as a mirrored pair. The two devices of a stack stand on separate diffusions, joined by a
+Metal3 track, because at L 0.13u two gates on one diffusion put their gate contacts 0.08 um apart,
+under the Metal1 space (M1.b). The drawn cell lost its wire loads C1 and C2 from the schematic.
+
+| Cell | Size | Wiring capacitance (pex) | WD | WDB |
+| --- | --- | --- | --- | --- |
+| write_driver | 10.4 x 9.32 um, 96.9 um2 | 12.76 fF | 2.13 fF | 2.08 fF |
+
+WD and WDB are totals to ground and to every other net in the extracted netlist. WD carries
+0.22 fF more coupling to din_b, which drives its stack, and WDB 0.16 fF more to DIN.
+
+Row write_line_fall times WEN rising at 50% of VDD to WD at 10% of VDD, and then, after a
+precharge and with DIN set, the same for WDB, and takes the later of the two. Each line drives
+the selected column's write pass gate (kit NMOS 1u/0.13u, WSEL high) into a 12 fF bitline (the
+model's C_BL is 11.4 to 11.7 fF), the drains of the three unselected pass gates and 4.3 fF for
+the write line's wiring in the extracted column_mux. The limit, 400 ps, is about a tenth of the
+shortest write wordline pulse (3.82 ns at sf_cold), so most of the pulse is left for the cell.
+
+| Row | Limit | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| write_line_fall (write_driver, extracted) | at most 400 ps | 122.1 ps | 169.9 ps | 98.7 ps |
+
+| Run | Result | CPU time |
+| --- | --- | --- |
+| `signoff run signoff/write_driver.toml` | SIGNOFF PASS: DRC no violation, LVS 8 devices and 7 ports match, pex 12.76 fF of wiring, write_line_fall met | 15.0 s (6.0 s wall) |
+| `make rules` | no violation; LU.b worst 2.93 um on write_driver | seconds |
+
+The write driver has no `layout` key in `signoff/secalis.toml` yet, so the macro's benches still
+simulate its schematic, which no longer carries C1 (2 fF on DIN) and C2 (1 fF on WEN).
+
+## Macro floorplan
+
+`make floorplan` runs `scripts/floorplan.py`, which places the drawn blocks by abutment and writes
+`build/layout/secalis.gds`, the LEF abstract `build/layout/secalis.lef` and `doc/floorplan.png`.
+It reads every block's size from its GDS in `build/layout`, and stops while `array.gds` is missing.
+
+- The array with its replica column and precharge row stands at the top. Below each group of four
+  columns stand its column_mux, write_driver and sense_amp, in that order. The groups follow the
+  array's BL and BLB labels, so they sit under their columns on either side of the replica column.
+- The row drivers stand left of the array at its height. Below them, the decoders (the two
+  predecoders and the column decoder) and the input latches fill a strip of the same width.
+- The trim controller stands right of the column slices, level with their bottom, at the die
+  area of its flow run (124.8 x 120.96 um, `flow/config.mk`), with the timing control on top of it.
+- A 3 um ring holds the pins. The signal pins are on Metal3 on the bottom edge: CLK, WE and ADDR
+  under the left strip, DIN and DOUT of bit b under group b, RST_N and CAL_DONE under the
+  controller. VDD and VSS are Metal5 straps along the left and right edges.
+- Each block not yet drawn is a marked area, an outline with its name on the TEXT layer (63/0).
+  Its area is its device count times the density of the drawn slices (area over devices of
+  column_mux, write_driver and sense_amp, 13.07 um2 a device). The macro outline is on prBoundary
+  (189/4).
+
+The LEF abstract has `MACRO secalis`, `CLASS BLOCK`, the outline as `SIZE`, a pin for every port
+of `design/secalis.spice` and one obstruction over the inside on Metal1 to TopMetal1. The script
+checks its own output with `secalis/lef.py` (every port has a pin, every pin lies on an edge,
+SIZE equals the GDS outline) and fails on any finding. `tests/test_lef.py` holds that check to a
+small case and to broken copies of it.
+
+### Area
+
+The array is not drawn yet. The table and `doc/floorplan.png` come from a development run with
+the script's labelled stand-in for the array (`--stand-in-array`, 44.2 x 51.4 um: 17 columns of
+2.6 um, 16 rows of 2.9 um and 5 um of precharge row, replica column on the right). `make
+floorplan` never takes it. The sense_amp is the present drawing, 144 um tall, before its redraw.
+
+| Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| array (stand-in) | 1 | 44.20 | 51.40 | 2272 | 2272 | stand-in box |
+| column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn |
+| write_driver | 4 | 10.40 | 9.32 | 97 | 388 | drawn |
+| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn |
+| row drivers | 1 | 40.69 | 51.40 | 2091 | 2091 | estimate, 160 devices |
+| decoders | 1 | 40.69 | 36.62 | 1490 | 1490 | estimate, 114 devices |
+| input latches | 1 | 40.69 | 63.61 | 2588 | 2588 | estimate, 198 devices |
+| timing control | 1 | 124.80 | 10.05 | 1255 | 1255 | estimate, 96 devices |
+| trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area |
+| macro | 1 | 215.69 | 233.36 | 50333 | 50333 | |
+
+The array takes 4.5% of the macro. The trim controller's die takes 30%, and the four sense
+amplifiers 12%. The column stack sets the height. With the redrawn amplifier at most 60 um tall,
+the left strip would set it instead, and the same placement gives about 215.7 x 157.6 um
+(34,000 um2), with the array at 6.7% (worked out from the table, not run).
