@@ -317,3 +317,21 @@ The array takes 4.5% of the macro. The trim controller's die takes 30%, and the 
 amplifiers 12%. The column stack sets the height. With the redrawn amplifier at most 60 um tall,
 the left strip would set it instead, and the same placement gives about 215.7 x 157.6 um
 (34,000 um2), with the array at 6.7% (worked out from the table, not run).
+
+### Seams between abutted blocks
+
+The blocks were drawn to stand alone, and their geometry reaches the edge of their GDS extent,
+so abutment on those extents leaves spacing errors at the seams. The kit's KLayout deck on the
+stand-in floorplan (front end deep and back end flat, as signoff runs them, one thread, 3.2 s and
+6.0 s of CPU) found these, and nothing inside the blocks:
+
+| Seam | Violations |
+| --- | --- |
+| sense_amp beside sense_amp | 126: Act.b, M2.b, M3.b, V1.b and V2.b, 21 each, at the row-end taps and the edge supply spines |
+| sense_amp under write_driver | 32: M2.b 8, M3.b 8, V2.b 16 |
+| write_driver under column_mux | 41: M2.b 12, M3.b 4, V2.b 24, and NW.b1 once between the two NWell rows |
+
+The column_mux and write_driver slices abut side by side without error. The seams need a cell
+boundary that the row generator draws with half a spacing of clearance inside it, and NWell rows
+that meet across a seam drawn through it, so that the floorplan abuts on that boundary. This is
+not done, because it changes rows.tcl under every drawn cell while the sense_amp is redrawn.
