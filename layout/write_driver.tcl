@@ -38,5 +38,12 @@ rows::row p [list {tap VDD} \
 
 rows::pair WD WDB
 rows::ports {DIN WEN PRE_N WD WDB VDD VSS}
-rows::build
+lassign [rows::build] width height
+
+# The abutment box goes out as prBoundary, so that the floorplan abuts on the generator's frame
+# with its clearance, not on the geometry
+box 0 0 $width $height
+units internal
+property FIXED_BBOX [box values]
+units microns
 rows::finish

@@ -116,16 +116,24 @@ class Floorplan:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("secalis")
         self.rows = []               # block, count, width, height, source
+        self.frames = {}
         self.stand_in = stand_in
         self.array_area = None
 
     def layer(self, spec):
         return self.layout.layer(*spec)
 
+    # A block abuts on its own prBoundary where it has one, else on its geometry
     def import_block(self, name):
         layout, cell, box = read_block(ROOT / "build" / "layout" / f"{name}.gds")
         target = self.layout.create_cell(name)
         target.copy_tree(cell)
+        frames = [shape.dbbox() for shape in target.shapes(self.layer(BOUNDARY)).each()]
+        if len(frames) > 1:
+            raise FloorplanError(f"{name}.gds has {len(frames)} prBoundary shapes in its top cell")
+        if frames:
+            box = frames[0]
+        self.frames[name] = "prBoundary" if frames else "extent"
         return target, box
 
     def place(self, cell, box, x, y):
@@ -150,7 +158,7 @@ class Floorplan:
             box = slices[name][1]
             if abs(box.width() - SLICE) > 0.01:
                 raise FloorplanError(f"{name} is {box.width()} um wide, not the {SLICE} um slice")
-            self.rows.append((name, GROUPS, box.width(), box.height(), "drawn, build/layout"))
+            self.rows.append((name, GROUPS, box.width(), box.height(), f"drawn, {self.frames[name]}"))
 
         if self.stand_in:
             array_cell, array_box = None, db.DBox(0, 0, *STAND_IN_ARRAY)
@@ -160,7 +168,7 @@ class Floorplan:
             array_cell, array_box = self.import_block("array")
             offset = column_offset(self.layout, array_cell, array_box)
             self.rows.insert(0, ("array with replica column", 1, array_box.width(), array_box.height(),
-                                 "drawn, build/layout"))
+                                 f"drawn, {self.frames['array']}"))
         self.array_area = array_box.width() * array_box.height()
 
         # devices per um2 of the drawn slices, for the blocks not yet drawn

@@ -29,7 +29,7 @@ Bit b sits on columns 4b to 4b+3.
 
 ## Outline and pin positions
 
-The macro is a block of 215.69 x 233.36 um (50,333 um2), origin at the lower left, with its LEF
+The macro is a block of 215.90 x 234.27 um (50,579 um2), origin at the lower left, with its LEF
 abstract in `build/layout/secalis.lef` (`make floorplan`). These figures are provisional. They
 come from a floorplan run with a labelled stand-in for the array, which is not drawn yet, and
 with the sense amplifier before its redraw, and every position below moves once both are in.
@@ -43,12 +43,12 @@ of the outline is obstructed on Metal1 to TopMetal1, apart from the 3 um ring th
 | CLK | Metal3 | 4.00 | 4.40 |
 | WE | Metal3 | 6.00 | 6.40 |
 | ADDRk (k = 0 to 5) | Metal3 | 8.00 + 2k | 8.40 + 2k |
-| DINb (b = 0 to 3) | Metal3 | 45.69 + 10.4b | 46.09 + 10.4b |
-| DOUTb (b = 0 to 3) | Metal3 | 51.69 + 10.4b | 52.09 + 10.4b |
-| RST_N | Metal3 | 91.89 | 92.29 |
-| CAL_DONE | Metal3 | 93.89 | 94.29 |
+| DINb (b = 0 to 3) | Metal3 | 45.90 + 10.4b | 46.30 + 10.4b |
+| DOUTb (b = 0 to 3) | Metal3 | 51.90 + 10.4b | 52.30 + 10.4b |
+| RST_N | Metal3 | 92.10 | 92.50 |
+| CAL_DONE | Metal3 | 94.10 | 94.50 |
 | VDD | Metal5 | 0 | 2.00 |
-| VSS | Metal5 | 213.69 | 215.69 |
+| VSS | Metal5 | 213.90 | 215.90 |
 
 ## Operating conditions
 

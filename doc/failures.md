@@ -449,6 +449,12 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   device with DIN (or din_b) and WEN on its two gates, as one diffusion. At L 0.13u the two gate
   contact pads came out 0.08 um apart against the 0.18 um Metal1 space, once on each side
   (`signoff run signoff/write_driver.toml`). The two devices of each stack now stand on their
-  own diffusions, joined by a Metal3 track. The cell kept its 10.4 x 9.32 um.
+  own diffusions, joined by a Metal3 track. The cell kept its 10.4 x 9.32 um of geometry.
 - **The first floorplan plot came out black.** The macro outline on prBoundary was drawn with a
   solid fill, which covered every block. The outline and the marker layer are now drawn hollow.
+- **The abutted floorplan had spacing errors at its seams.** Abutted on their geometry, the blocks
+  put metal and vias of one cell within 0.1 um of the next: 32 errors between sense_amp and
+  write_driver, 41 between write_driver and column_mux, and 105 between neighbouring sense
+  amplifiers (kit KLayout deck on the stand-in floorplan). The write driver now carries the row
+  generator's frame as its prBoundary and the floorplan abuts on it, which cleared both of its
+  seams. The sense amplifiers' side seams are open, for the sense_amp's redraw.

@@ -240,9 +240,13 @@ WDB run as a mirrored pair. The two devices of a stack stand on separate diffusi
 Metal3 track, because at L 0.13u two gates on one diffusion put their gate contacts 0.08 um apart,
 under the Metal1 space (M1.b). The drawn cell lost its wire loads C1 and C2 from the schematic.
 
+The script writes the row generator's frame as the cell's prBoundary (Magic's FIXED_BBOX). The
+frame keeps 0.255 um below the geometry and 0.655 um above it, so the cells above and below can
+abut on it without a spacing error. The geometry alone is 9.32 um tall.
+
 | Cell | Size | Wiring capacitance (pex) | WD | WDB |
 | --- | --- | --- | --- | --- |
-| write_driver | 10.4 x 9.32 um, 96.9 um2 | 12.76 fF | 2.13 fF | 2.08 fF |
+| write_driver | 10.4 x 10.23 um, 106.4 um2 | 12.76 fF | 2.13 fF | 2.08 fF |
 
 WD and WDB are totals to ground and to every other net in the extracted netlist. WD carries
 0.22 fF more coupling to din_b, which drives its stack, and WDB 0.16 fF more to DIN.
@@ -260,7 +264,7 @@ shortest write wordline pulse (3.82 ns at sf_cold), so most of the pulse is left
 
 | Run | Result | CPU time |
 | --- | --- | --- |
-| `signoff run signoff/write_driver.toml` | SIGNOFF PASS: DRC no violation, LVS 8 devices and 7 ports match, pex 12.76 fF of wiring, write_line_fall met | 15.0 s (6.0 s wall) |
+| `signoff run signoff/write_driver.toml` | SIGNOFF PASS: DRC no violation, LVS 8 devices and 7 ports match, pex 12.76 fF of wiring, write_line_fall met | 15.6 s (6.8 s wall) |
 | `make rules` | no violation; LU.b worst 2.93 um on write_driver | seconds |
 
 The write driver has no `layout` key in `signoff/secalis.toml` yet, so the macro's benches still
@@ -270,7 +274,8 @@ simulate its schematic, which no longer carries C1 (2 fF on DIN) and C2 (1 fF on
 
 `make floorplan` runs `scripts/floorplan.py`, which places the drawn blocks by abutment and writes
 `build/layout/secalis.gds`, the LEF abstract `build/layout/secalis.lef` and `doc/floorplan.png`.
-It reads every block's size from its GDS in `build/layout`, and stops while `array.gds` is missing.
+It reads every block's size from its GDS in `build/layout`, from the prBoundary of its top cell
+where it has one and from its geometry otherwise, and stops while `array.gds` is missing.
 
 - The array with its replica column and precharge row stands at the top. Below each group of four
   columns stand its column_mux, write_driver and sense_amp, in that order. The groups follow the
@@ -284,8 +289,7 @@ It reads every block's size from its GDS in `build/layout`, and stops while `arr
   controller. VDD and VSS are Metal5 straps along the left and right edges.
 - Each block not yet drawn is a marked area, an outline with its name on the TEXT layer (63/0).
   Its area is its device count times the density of the drawn slices (area over devices of
-  column_mux, write_driver and sense_amp, 13.07 um2 a device). The macro outline is on prBoundary
-  (189/4).
+  column_mux, write_driver and sense_amp). The macro outline is on prBoundary (189/4).
 
 The LEF abstract has `MACRO secalis`, `CLASS BLOCK`, the outline as `SIZE`, a pin for every port
 of `design/secalis.spice` and one obstruction over the inside on Metal1 to TopMetal1. The script
@@ -303,35 +307,39 @@ floorplan` never takes it. The sense_amp is the present drawing, 144 um tall, be
 | Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | array (stand-in) | 1 | 44.20 | 51.40 | 2272 | 2272 | stand-in box |
-| column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn |
-| write_driver | 4 | 10.40 | 9.32 | 97 | 388 | drawn |
-| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn |
-| row drivers | 1 | 40.69 | 51.40 | 2091 | 2091 | estimate, 160 devices |
-| decoders | 1 | 40.69 | 36.62 | 1490 | 1490 | estimate, 114 devices |
-| input latches | 1 | 40.69 | 63.61 | 2588 | 2588 | estimate, 198 devices |
-| timing control | 1 | 124.80 | 10.05 | 1255 | 1255 | estimate, 96 devices |
+| column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn, geometry |
+| write_driver | 4 | 10.40 | 10.23 | 106 | 426 | drawn, prBoundary |
+| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn, geometry |
+| row drivers | 1 | 40.90 | 51.40 | 2102 | 2102 | estimate, 160 devices |
+| decoders | 1 | 40.90 | 36.62 | 1498 | 1498 | estimate, 114 devices |
+| input latches | 1 | 40.90 | 63.61 | 2601 | 2601 | estimate, 198 devices |
+| timing control | 1 | 124.80 | 10.11 | 1261 | 1261 | estimate, 96 devices |
 | trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area |
-| macro | 1 | 215.69 | 233.36 | 50333 | 50333 | |
+| macro | 1 | 215.90 | 234.27 | 50579 | 50579 | |
 
 The array takes 4.5% of the macro. The trim controller's die takes 30%, and the four sense
 amplifiers 12%. The column stack sets the height. With the redrawn amplifier at most 60 um tall,
-the left strip would set it instead, and the same placement gives about 215.7 x 157.6 um
-(34,000 um2), with the array at 6.7% (worked out from the table, not run).
+the left strip would set it instead, and the same placement gives about 215.9 x 157.6 um
+(34,000 um2), with the array at 6.7% (worked out from the table, not run). The density used for
+the estimates is 13.14 um2 a device.
 
 ### Seams between abutted blocks
 
-The blocks were drawn to stand alone, and their geometry reaches the edge of their GDS extent,
-so abutment on those extents leaves spacing errors at the seams. The kit's KLayout deck on the
-stand-in floorplan (front end deep and back end flat, as signoff runs them, one thread, 3.2 s and
-6.0 s of CPU) found these, and nothing inside the blocks:
+The column_mux and sense_amp were drawn to stand alone, and their geometry reaches the edge of
+their GDS extent. The kit's KLayout deck on the stand-in floorplan (front end deep and back end
+flat, as signoff runs them, one thread, 3.1 s and 6.7 s of CPU) found errors at one kind of seam
+only, and nothing inside the blocks:
 
 | Seam | Violations |
 | --- | --- |
-| sense_amp beside sense_amp | 126: Act.b, M2.b, M3.b, V1.b and V2.b, 21 each, at the row-end taps and the edge supply spines |
-| sense_amp under write_driver | 32: M2.b 8, M3.b 8, V2.b 16 |
-| write_driver under column_mux | 41: M2.b 12, M3.b 4, V2.b 24, and NW.b1 once between the two NWell rows |
+| sense_amp beside sense_amp | 105: Act.b, M2.b, M3.b, V1.b and V2.b, 21 each, at the row-end taps and the edge supply spines |
+| sense_amp under write_driver | none |
+| write_driver under column_mux | none |
+| column_mux beside column_mux, write_driver beside write_driver | none |
 
-The column_mux and write_driver slices abut side by side without error. The seams need a cell
-boundary that the row generator draws with half a spacing of clearance inside it, and NWell rows
-that meet across a seam drawn through it, so that the floorplan abuts on that boundary. This is
-not done, because it changes rows.tcl under every drawn cell while the sense_amp is redrawn.
+Before the write driver had its prBoundary, the floorplan abutted it on its geometry, and the
+same deck found 32 errors under it (M2.b, M3.b and V2.b) and 41 above it (the same rules, and
+NW.b1 once between the two NWell rows, which are not joined in the unrouted floorplan). The
+sense_amp needs clearance at its left and right edges, or a frame of its own. The row generator
+could write the frame for every drawn cell, as the write driver's script now does for itself.
+This is left to the sense_amp's redraw, because it changes that cell's GDS.
