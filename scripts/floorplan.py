@@ -32,8 +32,8 @@ PIN_PITCH = 2.0
 STAND_IN_ARRAY = (17 * COLUMN_PITCH, 16 * 2.9 + 5.0)
 
 SLICE_BLOCKS = ["column_mux", "write_driver", "sense_amp"]     # top to bottom under the array
-# The first of the strip stands beside the array's wordlines. Timing control stands on the
-# controller, beside the array's side of the column slices.
+# The row drivers stand beside the array's wordlines and the rest of the strip below them. Timing
+# control stands on the controller, next to the column slices.
 UNDRAWN = [
     ("row drivers", {"row_driver": 16}, "strip"),
     ("decoders", {"predecoder": 2, "column_decoder": 1}, "strip"),
