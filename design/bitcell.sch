@@ -52,15 +52,3 @@ C {lab_pin.sym} 180 60 0 0 {name=l22 lab=Q}
 C {lab_pin.sym} 220 90 2 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 60 2 0 {name=l24 lab=VSS}
 T {as M1} 200 110 0 0 0.2 0.2 {}
-T {WIRE LOADS} -440 180 0 0 0.3 0.3 {}
-C {capa.sym} -400 250 0 0 {name=C1 value=0.25f m=1}
-C {lab_pin.sym} -400 220 0 0 {name=l25 lab=BL}
-C {lab_pin.sym} -400 280 0 0 {name=l26 lab=VSS}
-C {capa.sym} -300 250 0 0 {name=C2 value=0.25f m=1}
-C {lab_pin.sym} -300 220 0 0 {name=l27 lab=BLB}
-C {lab_pin.sym} -300 280 0 0 {name=l28 lab=VSS}
-C {capa.sym} -200 250 0 0 {name=C3 value=0.4f m=1}
-C {lab_pin.sym} -200 220 0 0 {name=l29 lab=WL}
-C {lab_pin.sym} -200 280 0 0 {name=l30 lab=VSS}
-T {C1, C2 0.25f: Metal2 bitline over the 1.6 um cell height at 0.15 fF/um
-C3 0.4f: Metal3 wordline over the 2.6 um cell width at 0.15 fF/um} -440 310 0 0 0.2 0.2 {}

@@ -31,7 +31,3 @@ C {lab_pin.sym} 20 190 2 0 {name=l11 lab=BLB}
 C {lab_pin.sym} 20 160 2 0 {name=l12 lab=VDD}
 T {W 0.3u: shares charge between the pair,
 the precharge devices set the level} -20 210 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=C1 value=0.4f m=1}
-C {lab_pin.sym} -400 570 0 0 {name=lc1 lab=PRE_N}
-C {lab_pin.sym} -400 630 0 0 {name=lv1 lab=VDD}
-T {C1 0.4f: 2 um of PRE_N across the column, taken to VDD because the cell has no VSS pin} -440 660 0 0 0.2 0.2 {}
