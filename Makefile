@@ -31,14 +31,16 @@ build/.xschem:
 # DRAWN CELLS
 # Magic writes the GDS into build/layout. The GDS is never committed.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := column_mux sense_amp bitcell replica_cell precharge
+DRAWN := column_mux sense_amp bitcell replica_cell precharge array
 DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(DRAWN_GDS)
 
-# The bitcell script writes the replica cell too
+# The bitcell script writes the replica cell too, and the array tiles the drawn cells
 build/layout/replica_cell.gds: build/layout/bitcell.gds
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/layout/array.gds: build/layout/bitcell.gds build/layout/replica_cell.gds build/layout/precharge.gds
 
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	mkdir -p $(@D)

@@ -28,8 +28,8 @@ proc draw {name tie} {
     rect nwell -0.46 1.93 [expr {$width + 0.46}] [expr {$height + 0.39}]
 
     # TAPS
-    rect psd 0 -0.15 $width 0.15
-    rect nsd 0 [expr {$height - 0.15}] $width [expr {$height + 0.15}]
+    rect psd -0.15 -0.15 [expr {$width + 0.15}] 0.15
+    rect nsd -0.15 [expr {$height - 0.15}] [expr {$width + 0.15}] [expr {$height + 0.15}]
     foreach x {0.5 1.3 2.1} {
         rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
         rect nsc [expr {$x - 0.08}] [expr {$height - 0.08}] [expr {$x + 0.08}] [expr {$height + 0.08}]
@@ -98,6 +98,12 @@ proc draw {name tie} {
     rect metal1 -0.13 [expr {$height - 0.15}] [expr {$width + 0.13}] [expr {$height + 0.15}]
     pair metal2 -0.1 -0.15 0.1 $height
     pair metal2 0.41 -0.15 0.61 $height
+
+    # VDD LINE
+    # A Metal2 line between BL and BLB joins the VDD rails down the column and shields the
+    # pair from each other, as the VSS lines at the edges shield it from the next columns.
+    rect metal2 1.2 -0.15 1.4 [expr {$height + 0.15}]
+    rect via1 1.2 [expr {$height - 0.1}] 1.4 [expr {$height + 0.1}]
 
     # PORTS
     set index 1

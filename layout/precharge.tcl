@@ -24,7 +24,7 @@ erase *
 
 # WELL AND TAP
 rect nwell -0.46 0 [expr {$width + 0.46}] [expr {$height + 0.39}]
-rect nsd 0 [expr {$height - 0.15}] $width [expr {$height + 0.15}]
+rect nsd -0.15 [expr {$height - 0.15}] [expr {$width + 0.15}] [expr {$height + 0.15}]
 foreach x {0.5 1.3 2.1} {
     rect nsc [expr {$x - 0.08}] [expr {$height - 0.08}] [expr {$x + 0.08}] [expr {$height + 0.08}]
 }
