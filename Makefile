@@ -48,7 +48,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@grep -q "^Error\|can't\|no spine\|has no wire" build/layout/$*.log && { cat build/layout/$*.log; rm -f $@; exit 1; } || true
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-layout-png: doc/layout_column_mux.png doc/layout_sense_amp.png
+layout-png: doc/layout_column_mux.png doc/layout_sense_amp.png doc/layout_bitcell.png
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@

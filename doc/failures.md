@@ -442,3 +442,41 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
 - The standby run at slow_fast_passives printed 0.0004 uA and was not judged, because signoff took
   the figure for one missing its prefix. The figure is right for ss at -20 C, and the standby bench
   of the crossings configuration now lists it in as_printed.
+
+## Drawn array
+
+The DRC, LVS and extraction results below come from `signoff run` on signoff/bitcell.toml,
+signoff/precharge.toml and signoff/array.toml on the layout of that moment.
+
+- **Magic wrote no Via1 cuts and reported six problems on GDS output.** Via1 was painted in
+  0.19 um squares, the cut size. Magic's Via1 output keeps a 5 nm border inside the painted
+  square, so no cut fitted. Via1 is now painted 0.2 um square, which gives a 0.19 um cut.
+- **LVS found a pnpMPA and no PMOS in the bitcell.** The taps were painted as ptap and ntap,
+  which Magic writes with the layers of an isolated well, so on reading the GDS back the pull-ups'
+  well became a PNP's. Taps are now painted as psd/psc and nsd/nsc, the types the kit's device
+  generators use.
+- **Corner taps under the minimum Activ and pSD areas (Act.d, pSD.k) and within 0.3 um of the
+  access gates (pSD.j).** The first cell, 2.4 um high, had a 0.3 um tap at each corner, shared by
+  four cells, and shared its bitline contacts between mirrored rows. The substrate and well taps
+  are now strips along the row edges, and the bitline contact moved above the substrate strip.
+  The cell grew to 2.9 um.
+- **GatPoly width 0.1 um at the pull-up gate (Gat.a).** The 0.13 um gate line met the 0.3 um
+  pull-up gate with a 0.03 um step on one side and a 0.2 um step on the other at the same height.
+  The two parts now overlap by 0.09 um, so the steps are 0.09 um apart.
+- **Precharge pSD too narrow and too close to the PMOS gates (pSD.a, pSD.i).** In a 1.2 um cell
+  the gates ended 0.25 um from the well tap strip, inside the 0.3 um of pSD that a PMOS gate needs.
+  The cell is now 1.3 um high.
+- **Contacts, Via1 and Metal1 0.04 um apart at the replica column (Cnt.b, V1.b, M1.b).** A 0.2 um
+  gap cut the wordlines, but the edge contacts and vias of column 15 and the replica column,
+  which are shared when cells abut, then stood side by side. The gap is now 0.6 um, with the tap
+  strips and rails painted across it.
+- **LVS found 510 PMOS bodies off VDD in the array.** Each VDD rail serves one pair of rows, and
+  only the rail at the precharge carried the VDD label, so the other rails floated. Metal2 straps
+  at both ends of the rows mended it first. The bitcell now has a VDD line in Metal2 between BL
+  and BLB, which also cut the coupling between BL and BLB of a column from 1.59 to 0.17 fF.
+- **pSD slivers 0.15 um wide at both ends of the array (pSD.a).** The P+ implants of two mirrored
+  rows closed around the end of the shared well tap strip. Extending the strip 0.5 um past the
+  rows put N+ outside the well (NW.d, NW.e, pSD.d), so the array script now widens the well there
+  as well.
+- **The precharge bench measured nothing.** The deck compared v(bl) with {0.95*vdd} inside
+  .control, where parameters are not defined. The bench now takes the level from v(vdd).

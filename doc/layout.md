@@ -224,3 +224,114 @@ time.
 | trim_range, slow_cold, L 0.2u | met | 40.7 s |
 | trim_range, the other four corners, L 0.2u | met | 184.1 s (185 s wall, one core) |
 | slow_cold trim deck cut to 13 cycles, with the internal nodes saved | see below | 20.7 s |
+
+## Bitcell, precharge and array
+
+The bitcell is drawn by `layout/bitcell.tcl` in raw layers, in the tall form at the 2.6 um column
+pitch. The pull-down sources sit at the left and right edges and the storage nodes inside, so each
+inverter's gate reaches the opposite node on a poly branch of its own, the lower branch for QB and
+the upper one for Q, and the branches never cross. The access devices hang below the storage nodes
+on 0.2 um diffusion and take one poly wordline with a contact to the Metal1 wordline in the middle
+of every cell. The pull-ups stand in the well at the top, with 0.15 um at the gate and 0.07 um of
+narrow diffusion on either side before the contacts.
+
+Rows mirror about their edges. The substrate tap strip and VSS rail lie on the bottom edge, and the
+well tap strip and VDD rail on the top edge, each shared by two rows. Metal2 carries BL and BLB,
+the VSS lines on the side edges, which neighbouring columns share, and a VDD line between BL and
+BLB that joins the VDD rails down the column. Each bitline therefore has a supply line on both
+sides. The same script writes the replica cell, whose QB wire is tied to the VDD rail.
+
+`layout/precharge.tcl` draws the three PMOS devices on one strip (VDD, BL, BLB, VDD) under a PRE_N
+gate bar that is strapped to a Metal1 PRE_N wire. Its top edge takes the well tap and VDD rail of
+a mirrored bitcell row.
+
+`layout/array.tcl` reads the three GDS files and places the precharge row at the foot, then 16
+rows of 16 bitcells with row 0 mirrored onto the precharge's well tap, and the replica column
+0.6 um to the right of column 15. The gap cuts the wordline and PRE_N wires from RWL and RPRE_N,
+and the tap strips and rails are painted across it. The first three replica cells have their
+wordlines on a Metal2 RWL line beyond the column. The other replica wordlines drop on the VSS line
+at the column's right edge. The well tap strips run 0.5 um past both ends of the rows in a wider
+well, because the P+ implants of two mirrored rows otherwise close around a strip's end in a
+0.15 um sliver (pSD.a). Instances carry the schematic's names (`xcell_R_C`, `xreplica_R`,
+`xprecharge_C`), and Q and QB are labelled in the bitcell, so a bench reaches
+`v(xarray.xcell_0_15.q)` on the extracted array as on the schematic.
+
+| Cell | Pitch (um) | Pitch area (um2) | GDS box (um) | Wiring (pex) |
+| --- | --- | --- | --- | --- |
+| bitcell | 2.6 x 2.9 | 7.54 | 3.52 x 3.47 | 3.71 fF |
+| replica_cell | 2.6 x 2.9 | 7.54 | 3.52 x 3.47 | 3.49 fF |
+| precharge | 2.6 x 1.3 | 3.38 | 3.52 x 1.69 | 1.29 fF |
+| array | 44.8 x 47.7 | 2137 | 46.4 x 48.67 | 916.7 fF |
+
+The GDS boxes are larger than the pitch because the wells, tap strips and rails overhang the
+edges that neighbours share.
+
+### Array ports
+
+| Port | Layer | Place |
+| --- | --- | --- |
+| WL0 to WL15 | Metal1 | across each row, labelled at the left end |
+| RWL | Metal2 | line right of the replica column, over replica rows 0 to 2 |
+| PRE_N, RPRE_N | Metal1 | across the precharge row, cut at the replica gap |
+| BL0 to BL15, BLB0 to BLB15, RBL | Metal2 | down each column, labelled at the foot |
+| VDD | Metal2 and Metal1 | line in every column, rails on the well tap edges |
+| VSS | Metal2 and Metal1 | lines on the column edges, rails on the substrate tap edges |
+
+The port order is that of `design/array.spice`. RBLB is an inner net.
+
+### Extracted capacitance
+
+Totals to ground and to every other net, in fF, from the extracted netlist of `signoff run
+signoff/array.toml` (Magic, capacitance only, no junctions).
+
+| Net | fF | Coupling | fF |
+| --- | --- | --- | --- |
+| BL0, BLB0 | 14.19, 14.27 | BL15 to BLB14 (next column) | 0.28 |
+| BL15, BLB15 | 14.30, 14.19 | BL15 to BLB15 (own column) | 0.17 |
+| RBL, RBLB | 14.22, 14.21 | BL15 to BL14 | 0.00 |
+| WL0 to WL15 | 11.44 each | BL15 to VSS, to VDD | 8.16, 3.79 |
+| RWL | 4.08 | WL0 to WL1 | 0.21 |
+| PRE_N | 11.82 | BLB15 to RBL | 0.15 |
+
+Before the VDD line went in, BL15 and BLB15 coupled by 1.59 fF and each bitline carried 12.6 fF.
+The line adds about 1.6 fF to each bitline and cuts the pair's own coupling to 0.17 fF, and the
+array row (far_split) moved from 293.3 to 290.3 mV. The bitline now carries 14.3 fF
+of wiring, where the schematic's wire loads put 4 fF (0.25 fF a cell).
+
+### Results
+
+Every figure comes from the extracted layout at typical. CPU times are user plus system seconds
+from `/usr/bin/time` of the whole `signoff run`.
+
+| Run | Result | CPU time |
+| --- | --- | --- |
+| `signoff run signoff/bitcell.toml` | SIGNOFF PASS: DRC clean, LVS match (bitcell and replica_cell), read_current 60.03 uA, replica_current 60.03 uA (both at least 54), fault caught by lvs | 16.3 s (7.8 s wall) |
+| `signoff run signoff/precharge.toml` | SIGNOFF PASS: DRC clean, LVS match, bitline_restore 197.1 ps (at most 500) | 12.2 s (5.3 s wall) |
+| `signoff run signoff/array.toml` | SIGNOFF PASS: DRC clean, LVS match (1683 devices), far_split 290.3 mV (at least 150) | 34.0 s (15.6 s wall) |
+| `make rules` | LU.b worst 1.47 um on bitcell, replica_cell and array; no metal wider than the wide-metal thresholds | seconds |
+| `make layout` from an empty build/layout | all six drawn cells | 4.3 s |
+
+On the schematics, at typical, the cell read 60.03 uA as well. The precharge restored BL in
+197.5 ps at typical and 286.9 ps at slow_cold (286.4 ps extracted), both outside CI.
+
+The planted fault leaves out the bitline contact of the BLB access device. lvs then finds one
+more net in the layout, and BLB lacks one source or drain.
+
+### Neighbour coupling
+
+The array row reads column 15 with Q high in every cell of row 0, so BLB14 falls beside BL15 across
+the shared VSS line. A copy of the deck with column 14's Q low, where BL14 falls and BLB14 stays
+high, read 294.8 mV (12.8 CPU s, outside CI). A falling neighbour therefore costs 4.5 mV of split
+at 100 ps, where 20 to 42 mV were feared for unshielded lines 0.3 um apart (H1). The schematic
+array, with no wire loads left, reads 1213 mV at the same time, so it is no reference for the
+drawn one.
+
+### Not done
+
+- The macro configuration still simulates the bitcell, replica cell and precharge from their
+  schematics. Their wire loads are gone, so the macro's bitlines now carry only junctions until
+  the array gets its `layout` key.
+- The array has no LEF, and the precharge row leaves the bitlines on Metal2 at its foot for the
+  column mux, which is not yet placed against it.
+- The rows run at typical only. Slow and fast corners were not run on the drawn cells, except the
+  precharge at slow_cold.
