@@ -322,7 +322,7 @@ more net in the layout, and BLB lacks one source or drain.
 The array row reads column 15 with Q high in every cell of row 0, so BLB14 falls beside BL15 across
 the shared VSS line. A copy of the deck with column 14's Q low, where BL14 falls and BLB14 stays
 high, read 294.8 mV (12.8 CPU s, outside CI). A falling neighbour therefore costs 4.5 mV of split
-at 100 ps, where 20 to 42 mV were feared for unshielded lines 0.3 um apart (H1). The schematic
+at 100 ps, where 20 to 42 mV were feared for unshielded lines 0.3 um apart (design review, H1). The schematic
 array, with no wire loads left, reads 1213 mV at the same time, so it is no reference for the
 drawn one.
 
