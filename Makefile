@@ -31,10 +31,16 @@ build/.xschem:
 # DRAWN CELLS
 # Magic writes the GDS into build/layout. The GDS is never committed.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := column_mux sense_amp write_driver
+DRAWN := column_mux sense_amp write_driver bitcell replica_cell precharge array
 DRAWN_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(DRAWN_GDS)
+
+# The bitcell script writes the replica cell too, and the array tiles the drawn cells
+build/layout/replica_cell.gds: build/layout/bitcell.gds
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/layout/array.gds: build/layout/bitcell.gds build/layout/replica_cell.gds build/layout/precharge.gds
 
 build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	mkdir -p $(@D)
@@ -42,7 +48,7 @@ build/layout/%.gds: layout/%.tcl layout/rows.tcl
 	@grep -q "^Error\|can't\|no spine\|has no wire" build/layout/$*.log && { cat build/layout/$*.log; rm -f $@; exit 1; } || true
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-layout-png: $(addprefix doc/layout_,$(addsuffix .png,$(DRAWN)))
+layout-png: $(addprefix doc/layout_,$(addsuffix .png,column_mux sense_amp write_driver bitcell))
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py $< $@
