@@ -1,5 +1,4 @@
 Secalis array standby current, every wordline low
-.include ../design/array.spice
 .include array_states.spice
 
 * SUPPLY

@@ -24,7 +24,7 @@ def states(instance):
         entries = []
         for c in range(COLUMNS):
             high, low = ("q", "qb") if (r + c) % 2 else ("qb", "q")
-            entries.append(f"v({instance}.xcell_{r}_{c}.{high})={{vdd}} v({instance}.xcell_{r}_{c}.{low})=0")
+            entries.append(f"v({instance}.xcell_{r}_{c}_{high})={{vdd}} v({instance}.xcell_{r}_{c}_{low})=0")
         for first in range(0, COLUMNS, 4):
             lines.append(".ic " + " ".join(entries[first:first + 4]))
     return "\n".join(lines)

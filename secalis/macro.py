@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,7 +55,7 @@ def read_waves(path, scale="time"):
 def _plain(name):
     """v(xmacro.xcore.dl0) and xmacro.xcore.dl0 are both dl0; vdd#branch is i(vdd).
 
-    A storage node keeps its cell, so xmacro.xarray.xcell_5_2.q is cell_5_2.q.
+    A storage node keeps its cell, so xmacro.xarray.xcell_5_2_q of the extracted array is cell_5_2.q.
     """
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):
@@ -65,10 +66,11 @@ def _plain(name):
         return f"i({name[:-1].split('.')[-1]})"
     if name.startswith("i("):
         return name
-    parts = name.split(".")
-    if len(parts) >= 2 and parts[-2].startswith("xcell_"):
-        return f"{parts[-2][1:]}.{parts[-1]}"
-    return parts[-1]
+    last = name.split(".")[-1]
+    storage = re.fullmatch(r"x(cell_\d+_\d+)_(qb?)", last)
+    if storage:
+        return f"{storage[1]}.{storage[2]}"
+    return last
 
 
 def need(waves, name):

@@ -15,7 +15,7 @@ from . import command, macro, pattern
 
 ROOT = Path(__file__).resolve().parents[1]
 BODY = ROOT / "benches" / "macro.sp"
-LEVELS = ["design/array.spice", "design/sense_core.spice", "design/secalis.spice"]
+LEVELS = ["design/sense_core.spice", "design/secalis.spice"]
 
 # Trapezoidal steps read the splits within 1.3% of a reference at reltol 1e-5, where Gear's at
 # the same reltol read them 4.7% high, and take a quarter less CPU, but they stop on a time step
@@ -33,7 +33,7 @@ def deck(part, header, netlist, stimulus=None, states=None):
     title, *rest = BODY.read_text().split("\n")
     stimulus = stimulus or ROOT / "benches" / f"macro_stimulus_{part}.spice"
     states = states or ROOT / "benches" / f"macro_states_{part}.spice"
-    includes = [header, netlist, *(ROOT / level for level in LEVELS[:2]), "calibrator.spice", ROOT / LEVELS[2],
+    includes = [header, netlist, ROOT / LEVELS[0], "calibrator.spice", ROOT / LEVELS[1],
                 stimulus, states]
     return "\n".join([title, *(f'.include "{path}"' for path in includes), *rest])
 

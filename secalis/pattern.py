@@ -202,7 +202,7 @@ def states_text(value, generator, instance="xmacro.xarray"):
         entries = []
         for column in range(COLUMNS):
             high, low = ("q", "qb") if value(row, column) else ("qb", "q")
-            entries.append(f"v({instance}.xcell_{row}_{column}.{high})={{vdd}} v({instance}.xcell_{row}_{column}.{low})=0")
+            entries.append(f"v({instance}.xcell_{row}_{column}_{high})={{vdd}} v({instance}.xcell_{row}_{column}_{low})=0")
         lines += [".ic " + " ".join(entries[first:first + 4]) for first in range(0, len(entries), 4)]
     return "\n".join(lines) + "\n"
 
