@@ -11,7 +11,7 @@ LEAVES := bitcell replica_cell precharge input_latch predecoder row_driver colum
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl generated layout layout-png floorplan macro test signoff pytest pending review-cases crossings rules clean \
+.PHONY: all netlists rtl generated layout layout-png floorplan floorplan-png macro test signoff pytest pending review-cases crossings rules clean \
         logic-bench reset-test flow controller-png drift datasheet recalibration read-variation
 
 all: netlists rtl generated layout macro
@@ -58,6 +58,9 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 # abstract checked against the GDS and the top level's ports. It stops while
 # build/layout/array.gds is missing.
 floorplan: netlists $(DRAWN_GDS)
+	$${PYTHON_EXE:-$(PYTHON)} scripts/floorplan.py --out build/layout
+
+floorplan-png: netlists $(DRAWN_GDS)
 	$${PYTHON_EXE:-$(PYTHON)} scripts/floorplan.py --out build/layout --png doc/floorplan.png
 
 # GENERATED LEVELS
@@ -190,6 +193,7 @@ test: netlists rtl generated layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory floorplan || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory pending; \

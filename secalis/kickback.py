@@ -33,7 +33,7 @@ CELL_LINE = "xcell_0_0 bl0 blb0 wl0 vdd 0 bitcell"
 READS = [10e-9, 50e-9]        # clock edges of the reads of row 0
 CYCLE = 20e-9
 
-DEVICE = re.compile(r"(?i)^(xm\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+DEVICE = re.compile(r"(?i)^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
 SIZE = re.compile(r"(?i)\b([wl])\s*=\s*([\d.]+)u\b")
 
 RunFailed = command.RunFailed
@@ -44,7 +44,8 @@ def cell_netlist(text):
     """(ports, devices, other lines) of the bitcell subcircuit in a cells file.
 
     Each device is a dict with name, drain, gate, source, bulk, model, w and l (in m), and the
-    rest of its line.
+    rest of its line. A device is named by its place in the cell (access_q, pulldown_qb, ...),
+    because the schematic and the extracted cell name their instances differently.
     """
     found = re.search(r"(?ims)^\.subckt\s+bitcell\s+([^\n]*)\n(.*?)^\.ends", text)
     if not found:
@@ -64,7 +65,26 @@ def cell_netlist(text):
             others.append(line)
     if len(devices) != 6:
         raise RunFailed(f"the bitcell holds {len(devices)} MOS devices, not 6")
+    for device in devices:
+        device["name"] = role(device)
+    if sorted(device["name"] for device in devices) != sorted(ROLES):
+        raise RunFailed("the bitcell's devices are not two access, two pull-down and two pull-up devices "
+                        f"on Q and QB: {', '.join(device['name'] for device in devices)}")
     return ports, devices, others
+
+
+ROLES = [f"{kind}_{side}" for kind in ("access", "pulldown", "pullup") for side in ("q", "qb")]
+
+
+def role(device):
+    """access, pulldown or pullup, and the storage node that the device drives."""
+    sides = [node.lower() for node in (device["drain"], device["source"]) if node.lower() in ("q", "qb")]
+    side = sides[0] if len(sides) == 1 else "unknown"
+    if device["gate"].lower() == "wl":
+        kind = "access"
+    else:
+        kind = "pulldown" if device["model"] == "sg13_lv_nmos" else "pullup"
+    return f"{kind}_{side}"
 
 
 def threshold_sigma(device):
@@ -87,7 +107,7 @@ def shifted_cell(ports, devices, others, name="shifted_bitcell"):
             lines.append(f"v{device['name']} {device['gate']} {inner} {{shift_{device['name']}}}")
         else:
             lines.append(f"v{device['name']} {inner} {device['gate']} {{shift_{device['name']}}}")
-        lines.append(f"{device['name']} {device['drain']} {inner} {device['source']} {device['bulk']} "
+        lines.append(f"x{device['name']} {device['drain']} {inner} {device['source']} {device['bulk']} "
                      f"{device['model']} {device['rest']}")
     return "\n".join(lines + others + [f".ends {name}"])
 

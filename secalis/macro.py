@@ -55,7 +55,8 @@ def read_waves(path, scale="time"):
 def _plain(name):
     """v(xmacro.xcore.dl0) and xmacro.xcore.dl0 are both dl0; vdd#branch is i(vdd).
 
-    A storage node keeps its cell, so xmacro.xarray.xcell_5_2_q of the extracted array is cell_5_2.q.
+    A storage node keeps its cell, so xmacro.xarray.xcell_5_2_q of the extracted array, like
+    xcell_5_2.q of a cell instance in a bench, is cell_5_2.q.
     """
     name = name.lower()
     if name.startswith("v(") and name.endswith(")"):
@@ -66,11 +67,13 @@ def _plain(name):
         return f"i({name[:-1].split('.')[-1]})"
     if name.startswith("i("):
         return name
-    last = name.split(".")[-1]
-    storage = re.fullmatch(r"x(cell_\d+_\d+)_(qb?)", last)
+    parts = name.split(".")
+    if len(parts) >= 2 and parts[-2].startswith("xcell_"):
+        return f"{parts[-2][1:]}.{parts[-1]}"
+    storage = re.fullmatch(r"x(cell_\d+_\d+)_(qb?)", parts[-1])
     if storage:
         return f"{storage[1]}.{storage[2]}"
-    return last
+    return parts[-1]
 
 
 def need(waves, name):

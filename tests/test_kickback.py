@@ -25,9 +25,35 @@ C1 BL VSS 0.25f m=1
 def test_cell_devices_and_sizes():
     ports, devices, others = kickback.cell_netlist(CELLS)
     assert ports == ["BL", "BLB", "WL", "VDD", "VSS"]
-    assert [device["name"] for device in devices] == ["xm5", "xm6", "xm3", "xm1", "xm4", "xm2"]
+    assert [device["name"] for device in devices] == ["access_q", "access_qb", "pullup_q", "pulldown_q", "pullup_qb", "pulldown_qb"]
     assert devices[3]["w"] == pytest.approx(0.4e-6) and devices[3]["l"] == pytest.approx(0.13e-6)
     assert others == ["C1 BL VSS 0.25f m=1"]
+
+
+EXTRACTED = """.subckt bitcell BL BLB WL VDD VSS
+X0 q qb VDD VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=0.1005p ps=1.34u w=0.15u l=0.3u pre_layout=0
+X1 q qb VSS VSS sg13_lv_nmos ad=0.104p pd=1.1u as=0.136p ps=1.48u w=0.4u l=0.13u pre_layout=0
+X2 VDD q qb VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=0.1005p ps=1.34u w=0.15u l=0.3u pre_layout=0
+X3 q WL BL VSS sg13_lv_nmos ad=0.104p pd=1.1u as=0.104p ps=1.34u w=0.2u l=0.13u pre_layout=0
+X4 qb WL BLB VSS sg13_lv_nmos ad=0.104p pd=1.1u as=0.104p ps=1.34u w=0.2u l=0.13u pre_layout=0
+X5 VSS q qb VSS sg13_lv_nmos ad=0.136p pd=1.48u as=0.104p ps=1.1u w=0.4u l=0.13u pre_layout=0
+C0 q VSS 0.41f
+.ends
+"""
+
+
+def test_extracted_cell_devices_by_place():
+    _, devices, others = kickback.cell_netlist(EXTRACTED)
+    names = {device["name"]: (device["drain"], device["gate"], device["source"]) for device in devices}
+    assert names == {"pullup_q": ("q", "qb", "VDD"), "pulldown_q": ("q", "qb", "VSS"),
+                     "pullup_qb": ("VDD", "q", "qb"), "access_q": ("q", "WL", "BL"),
+                     "access_qb": ("qb", "WL", "BLB"), "pulldown_qb": ("VSS", "q", "qb")}
+    assert others == ["C0 q VSS 0.41f"]
+
+
+def test_cell_with_two_devices_in_one_place_fails():
+    with pytest.raises(kickback.RunFailed):
+        kickback.cell_netlist(EXTRACTED.replace("X2 VDD q qb VDD", "X2 VDD qb q VDD"))
 
 
 @pytest.mark.parametrize("text", ["", CELLS.replace("XM2 QB Q VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1\n", ""),
@@ -40,17 +66,17 @@ def test_missing_or_garbled_cell_fails(text):
 def test_threshold_sigma_from_the_area_term():
     _, devices, _ = kickback.cell_netlist(CELLS)
     sigma = {device["name"]: kickback.threshold_sigma(device) for device in devices}
-    assert sigma["xm5"] == pytest.approx(3.9e-3 / math.sqrt(0.2 * 0.13), rel=1e-6)
-    assert sigma["xm3"] == pytest.approx(2.2e-3 / math.sqrt(0.15 * 0.3), rel=1e-6)
+    assert sigma["access_q"] == pytest.approx(3.9e-3 / math.sqrt(0.2 * 0.13), rel=1e-6)
+    assert sigma["pullup_q"] == pytest.approx(2.2e-3 / math.sqrt(0.15 * 0.3), rel=1e-6)
 
 
 def test_a_positive_shift_weakens_nmos_and_pmos():
     cell = kickback.shifted_cell(*kickback.cell_netlist(CELLS)).split("\n")
     # NMOS gate sits the shift below its node, PMOS gate the shift above it
-    assert "vxm1 QB gate_xm1 {shift_xm1}" in cell
-    assert "vxm3 gate_xm3 QB {shift_xm3}" in cell
-    assert "xm1 Q gate_xm1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1" in cell
-    assert cell[0].startswith(".subckt shifted_bitcell BL BLB WL VDD VSS shift_xm5=0")
+    assert "vpulldown_q QB gate_pulldown_q {shift_pulldown_q}" in cell
+    assert "vpullup_q gate_pullup_q QB {shift_pullup_q}" in cell
+    assert "xpulldown_q Q gate_pulldown_q VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1" in cell
+    assert cell[0].startswith(".subckt shifted_bitcell BL BLB WL VDD VSS shift_access_q=0")
 
 
 def test_failure_point_follows_the_sensitivities():
@@ -106,8 +132,8 @@ def test_missing_sae_or_node_fails():
 
 def test_read_deck_swaps_the_cell_and_saves_its_nodes():
     body = kickback.READ_DECK.read_text()
-    text = kickback.read_deck(body, {"xm5": -0.05, "xm1": 0.03})
-    assert "xcell_0_0 bl0 blb0 wl0 vdd 0 shifted_bitcell shift_xm5=-0.05 shift_xm1=0.03" in text
+    text = kickback.read_deck(body, {"access_q": -0.05, "pulldown_q": 0.03})
+    assert "xcell_0_0 bl0 blb0 wl0 vdd 0 shifted_bitcell shift_access_q=-0.05 shift_pulldown_q=0.03" in text
     lines = [line for line in text.split("\n") if line.startswith((".save", "wrdata read.dat"))]
     assert len(lines) == 2 and all(line.endswith(" v(xcell_0_0.q) v(xcell_0_0.qb)") for line in lines)
     with pytest.raises(kickback.RunFailed):

@@ -276,6 +276,7 @@ def test_parts_write_the_checkerboard_then_its_inverse_over_the_other():
 def test_storage_node_names_keep_their_cell():
     assert macro._plain("v(xmacro.xarray.xcell_5_2_q)") == "cell_5_2.q"
     assert macro._plain("xmacro.xarray.xcell_5_12_qb") == "cell_5_12.qb"
+    assert macro._plain("v(xcell_0_0.q)") == "cell_0_0.q"
     assert macro._plain("xmacro.xcore.dl0") == "dl0"
 
 
