@@ -8,7 +8,7 @@ set input {1.2 0.5}                 ;# four fingers a side over two rows
 set cross_n {1.25 0.25}             ;# four fingers a side
 set cross_p {1.0 0.25}              ;# two fingers a side
 set reset_w 0.5
-set unit {0.3 0.2}                  ;# trim unit, also the rounding load
+set unit {0.35 0.2}                 ;# trim unit, also the rounding load
 set trim_p {{0.3 1} {0.6 1} {1.2 1} {1.2 2} {1.2 4}}   ;# width and fingers, bits 0 to 4
 set trim_n {{0.15 1} {0.3 1} {0.6 1} {0.6 2} {0.6 4}}
 set cal {0.3 0.15}                  ;# CAL inverter, P and N
