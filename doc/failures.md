@@ -416,6 +416,38 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   copy took the worktree's build folder, whose GDS was newer than the first drawing's scripts, so `make
   layout` kept the balanced GDS. The GDS was removed and rebuilt, and the run repeated.
 
+### Compact drawing
+
+- **Rows moved sideways to clear each other put the amplifier 16 mV off centre.** In a channel
+  shared by two mirrored rows, a net under one net of the other row on the left and over it on the
+  right crosses itself, and the row generator moved the upper row by up to 0.45 um until the
+  crossing went away (the input pair's upper row and the reset row). The trim bench then read
+  -17.75 and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), where the schematic read
+  -3.4 and +2.3 mV (run trim_tt_sch). The trim deck cut to one search at code 16 read -14.06 mV as
+  drawn, +2.1 mV with every wiring capacitor of the amplifier removed, +0.4 mV with those on LAT
+  and LATB removed and -5.4 mV with those on the latch logic removed (17 CPU s each): the moved
+  rows and the latch logic loaded LAT, LATB, INT and INTB unevenly (INT to LAT 1.87 fF against
+  INTB to LATB 1.41 fF, LATB to DRIVE 1.23 fF against LAT to DRIVE 0.04 fF). The rows now stay
+  centred (`rows::keep_centred`) and such a channel goes back to two bands, LAT and LATB are
+  guarded again, and the latch logic's gates meet in a shared channel in place of tracks over the
+  rows. Code 16 then read -2.1 mV.
+- **VSS and VDD spines at both edges were joined only through the wells.** Each supply took a left
+  and a right track to its nearer spine, and nothing joined the two spines but the substrate and
+  well ties, which extraction counts as a connection. LVS failed only on SAE, which took the same
+  split and lost two reset gates. SAE now has tracks to both of its spines, and each supply's lowest
+  band that holds both halves gets one track joining its spines.
+- **Gate vias of the trim units broke Metal1, Metal2 and via rules.** The units take one via at a
+  chosen finger in place of the generator's via strip, which saves 0.06 fF a finger. The first
+  Metal1 pad (0.26 um square) stood 0.16 um from the contacts, and the Metal2 pad and short risers
+  fell under the Metal2 minimum area of 0.144 um2. The pad now sits on the outer edge of the gate
+  strip (0.3 x 0.21 um), the Metal2 pad is 0.3 um wide and reaches 0.48 um over the device body,
+  and a track stands at least 0.45 um from a via row. A Metal2 drop a few nm beside a rising drop of
+  the same net left notches, so it takes that drop's line, and two vias of one supply 0.29 um apart
+  in a shared channel now go to separate tracks.
+- **The trim step at slow_cold fell to 1.88 mV with a unit of 0.3u/0.2u** (run trim_slow_cold_v1,
+  typical 3.52 mV). The unit is now 0.35u/0.2u: 2.05 mV at slow_cold and 3.83 mV at typical
+  (runs trim_slow_cold_v2 and trim_typical_v2).
+
 ## Own rule script
 
 - A Metal1 line 0.301 um wide was not taken as wide (found with a new case, `m1_just_wide_0p301`,

@@ -6,7 +6,9 @@ from the kit's Magic generators, gate contacts below and source and drain contac
 drop on Metal2 and contacts rise on Metal1 and Metal2 to Metal3 tracks in the channel between
 rows, and a net in more than one channel gets a Metal4 spine. Pairs of nets (DL/DLB, INT/INTB,
 LAT/LATB, the trim lines of one bit) get spines mirrored about the slice centre and tracks of
-mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell.
+mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell. The compact
+sense_amp also flips every other row, so that two rows share one channel, and runs gate tracks
+over the rows themselves (section Compact drawing).
 
 `make layout` runs both scripts headless with the kit's magicrc and writes
 `build/layout/column_mux.gds` and `build/layout/sense_amp.gds`. `make layout-png` draws
@@ -25,6 +27,7 @@ builds the layout first and loops over the two new configurations with the other
 | `benches/column_mux.sp` | DL/DLB equalization after PRE_N falls, from a full-swing split |
 | `benches/sense_amp.sp` | SAE to DOUT at a 60 mV split, trim at mid code |
 | `tests/cases/faults/trim_bit4_opposite_node.patch` | planted fault, caught by lvs |
+| `tests/cases/faults/trim_bit3_half_weight.patch` | planted fault in the schematic and the layout, caught by trim_dnl_typical |
 | `scripts/layout_png.py` | layout plots |
 
 The wire capacitors that stood in for routing are gone from `design/column_mux.sch` and
@@ -36,26 +39,30 @@ bench of that configuration now simulates their extracted netlists.
 - **column_mux**: one row of precharge and equalizer, two rows of read pass gates and two rows of
   write pass gates, two columns a row. The bitline devices stand left of the centre and the
   bitline-bar devices mirror them.
-- **sense_amp**, bottom to top: trim inverters (three PMOS and three NMOS rows), the trim bank in
-  eight rows, the input pair, the NMOS cross pair, the reset devices, the PMOS cross pair, then the
-  latch input inverters, the SR latch and the DOUT driver.
-- The input pair is a cross quad over two rows (DL, DLB in the lower row and DLB, DL in the upper),
-  on one diffusion a row between shorted dummies. The tail is split into four quarters at the row
-  ends.
-- The cross pairs are interdigitated ABAB, two fingers a side, with dummies at the row ends.
-- Bit k of the trim has 2^k units a side in two-unit devices. A bank row holds A(j) B(k) A(k) B(j)
-  between shorted dummies, A on INT and B on INTB, so each row mirrors onto itself with the halves
-  swapped and both sides load the same rows.
-- Dummy gates are tied to their drains on Metal1, so no supply track runs beside INT and INTB. The
-  supply spines run at the cell edges and SAE on the centre line.
+- **sense_amp** (compact drawing, below), bottom to top: the trim inverters in two NMOS and two
+  PMOS rows, the trim bank in eight rows, the input pair in two rows, the NMOS cross pair, the
+  reset devices, the PMOS cross pair, then the latch input inverters and DOUT driver and the SR
+  latch. The cell is 10.4 x 76.5 um.
+- The input pair is a cross quad over two rows, DL DLB DLB DL in the lower row and DLB DL DL DLB in
+  the upper, on one diffusion a row between shorted dummies. The tail is split into four quarters
+  at the row ends.
+- The cross pairs are interdigitated ABAB with dummies at the row ends. Each NMOS cross device has
+  two fingers with INT or INTB on its middle contact alone.
+- Every trim bank row holds INT units (A) left of the centre and INTB units (B) mirrored on the
+  right, between shorted dummies, so each row mirrors onto itself with the halves swapped and both
+  sides load the same rows. Bits 4 and 3 stand as one four-unit device a side in six rows, and
+  bits 2, 1 and 0 and the rounding load share two rows.
+- Dummy gates are tied to their drains on Metal1. VSS and VDD have spines at both cell edges,
+  SAE and TAIL two spines mirrored about the centre, and INT and INTB one each.
 
 The schematic drawn is the reworked amplifier (CAL input, rounding load on INTB and its held-off
-twin on INT, input pair 4.8u/0.5u, trim unit 0.6u) without its wire loads. The rounding load sits
-in a row of its own between the trim bank and the input pair, and the CAL inverter in the bit 4
+twin on INT, input pair 4.8u/0.5u, NMOS cross pair 5u/0.25u, trim unit 0.35u/0.2u) without its
+wire loads. The rounding load sits in the lowest bank row, and the CAL inverter in the bit 0 to 2
 inverter rows.
 
 ## Results
 
+This section and the two after it cover the first drawing of the amplifier (10.4 x 144.0 um).
 Every figure names its run. The analog configurations simulate the extracted netlists (Magic,
 capacitance only). CPU times are user plus system seconds from `/usr/bin/time`, each run pinned
 to one core.
@@ -224,3 +231,89 @@ time.
 | trim_range, slow_cold, L 0.2u | met | 40.7 s |
 | trim_range, the other four corners, L 0.2u | met | 184.1 s (185 s wall, one core) |
 | slow_cold trim deck cut to 13 cycles, with the internal nodes saved | see below | 20.7 s |
+
+## Compact drawing
+
+The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 76.5 um (795.5 um2,
+signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.2 and 16.9 fF of wiring, from
+35.0 and 34.7 fF. Neither target of the drawn macro is met yet: at most 60 um of height and at most
+10 fF on INT and INTB, equal on both sides. The sections below give where the height and the
+capacitance still go.
+
+### Row generator
+
+`layout/rows.tcl` gained these options. Each is off unless a cell script asks for it, and
+column_mux comes out the same (its GDS equals the one before by KLayout's layout comparison, and
+`signoff run signoff/column_mux.toml` passes as before).
+
+| Option | Effect |
+| --- | --- |
+| `flip` on a row | gate contacts on top and contacts dropping to a via row below, so that two rows share one channel for their contacts, and two rows meet gate to gate without a channel |
+| `over` on a row | the row's gate tracks run on Metal3 over the row itself, stepping in from the gate contacts |
+| `inner`, `outer` on a device | tied gates reached by one via at the finger nearest the centre or the edge, in place of the generator's via strip along all fingers |
+| `rows::spine_over NET` | the net's spine stands over the place most of its gate vias share, its partner's on the mirror, and such gates reach the spine by a via stack without a track |
+| `rows::edges NETS` | a supply with spines at both cell edges takes a left and a right track in each band, and one track in its lowest band joins the two spines |
+| `rows::keep_centred` | no row moves sideways to clear the row that shares its channel |
+| `track_pitch`, `spine_pitch`, `via_gap`, `clear`, `pad_clear` | per-cell spacings; sense_amp takes 0.42, 0.5, 0.45, 0.3 and 0.4 um |
+
+In a shared channel a net rising from the lower row must take a lower track than a net dropping
+from the upper row near the same x, one track lower from 0.365 um apart and two tracks lower when
+closer, so that the Metal2 ends keep their space. A supply gets a track of its own for the flipped
+row where one track would cross other nets or where the two rows' vias would stand too close. A
+channel whose rows still cross each other's nets goes back to two bands. Guarded pairs (INT and
+INTB, LAT and LATB) keep the tracks below, between and above their halves empty.
+
+### Matching
+
+The input pair, the cross pairs and the mirrored pairs keep the rules of the first drawing. The
+input pair now has four fingers a side of 1.2 um in place of two of 2.4 um, in the same cross quad
+over two rows. The NMOS cross pair has two-finger devices of 1.25 um (W 5 um a side, as before).
+
+The trim bank changed. Every row still holds both sides with dummies at its ends and mirrors onto
+itself with the halves swapped, but the four-unit devices of bits 4 and 3 stand A then B in every
+row, where the first drawing interleaved A(j) B(k) A(k) B(j) within a row. The outer gate of every
+four-unit A device lies under the INT spine and reaches it by a via stack, INTB mirrors it, and
+the two spines stand 4.65 um apart. An ABAB order would need an INT track across each bank row,
+about 0.3 fF a row more on INT and INTB. The step and DNL measured below come from this bank.
+
+### Extracted capacitance
+
+Totals to ground and to every other net, in fF, from the extracted netlist of `signoff run
+signoff/sense_amp.toml` (Magic, capacitance only).
+
+| Net | first drawing (144.0 um) | compact (76.5 um) |
+| --- | --- | --- |
+| INT | 34.96 | 16.24 |
+| INTB | 34.70 | 16.89 |
+| LAT | 12.91 | 13.45 |
+| LATB | 12.58 | 14.19 |
+| DL (amplifier) | 3.19 | 5.28 |
+| DLB (amplifier) | 3.08 | 5.51 |
+| all wiring | 253.0 | 227.9 |
+
+Of INT's 16.24 fF, 4.5 fF is to VSS, 4.5 fF to the trim lines and 1.8 fF to LAT. The trim units
+alone account for about 5 fF a side: an extracted test device of 0.3u/0.2u costs about 0.16 fF a
+finger in the generator's poly and gate contact without its via strip (0.21 fF with it), and each
+side has 32 fingers. On an earlier state of this drawing (unit 0.3u), a cut of the layout to the
+inverters and trim bank gave 8.2 fF on INT, and a cut to the rows from the input pair up gave
+7.8 fF, so each half must lose about a third to reach 10 fF. INTB carries 0.65 fF more than INT,
+mostly to LATB (2.15 against 1.78 fF to LAT) in the channel that the NMOS cross pair and the reset
+devices share.
+
+### Height
+
+The 21 rows take 27.7 um and their channels the rest. The channels with most tracks are the
+one shared by the P and N trim inverters of bits 0 to 2 (11 tracks, because the mirrored trim line
+pairs span the row), the input pair's and the cross pair's (INT and INTB with their empty guard
+tracks, and split into two bands where the rows' nets cross), and the latch logic's (8 to 9).
+
+### Runs
+
+| Run | Result | CPU time |
+| --- | --- | --- |
+| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 113 devices and 13 ports match, pex 227.9 fF of wiring, sae_to_dout 1007 ps typical, 1692 ps slow_cold, 730 ps fast_hot, fault caught by lvs | 30.1 s (10.3 s wall) |
+| `signoff run signoff/column_mux.toml` | SIGNOFF PASS, 235.46 um2, dl_equalize 21.4, 34.9 and 9.2 ps as before | 15.1 s (5.9 s wall) |
+| `make rules` | no violation; LU.b worst 12.68 um (sense_amp), 2.22 um (column_mux) | 2.2 s |
+| `signoff sim signoff/secalis.toml trim --corner slow_cold`, `typical`, `fast_hot` | trim_step 2.05, 3.83 and 5.62 mV, trim_dnl 0.084, 0.027 and 0.032 steps (`doc/sense_amp.md`) | 407.2 s |
+| `signoff sim signoff/secalis.toml trim_range --corner slow_cold` | 0.22 mV (+30 mV, code 30) and 0.03 mV (-30 mV, code 3) | 35.4 s |
+| trim bench at typical on a scratch copy with `trim_bit3_half_weight.patch` applied | trim_dnl_typical 4.71 steps (at most 0.25), caught; codes 4 and 8 both read -43.1 mV; LVS of the patched copy matches | 139.7 s |
