@@ -193,7 +193,7 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l125 lab=INT}
 C {lab_pin.sym} 1320 -430 2 0 {name=l126 lab=TRIMB0}
 C {lab_pin.sym} 1320 -370 2 0 {name=l127 lab=TRIMB0}
 C {lab_pin.sym} 1320 -400 2 0 {name=l128 lab=VSS}
-T {W 0.6u L 0.2u: trim unit, L raised from 0.13u to reach +/-31 mV at slow_cold on the drawn INT/INTB} 1410 -420 0 0 0.2 0.2 {}
+T {W 0.35u L 0.2u: trim unit, a step just over 2 mV at slow_cold on the compact drawing's INT/INTB} 1410 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -290 0 0 {name=M101 l=0.2u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -290 0 0 {name=l129 lab=INTB}
 C {lab_pin.sym} 1320 -320 2 0 {name=l130 lab=TRIMD0}

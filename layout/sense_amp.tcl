@@ -37,22 +37,27 @@ set rows::clear 0.3
 rows::begin sense_amp [expr {4 * $column_pitch}]
 
 # TRIM INVERTERS
-# TRIMBk drives the INT units and TRIMDk, one inverter later, the INTB units. An N row and a
-# P row of the same bits face each other across their gate channel, each N device under its P
-# device, so that every gate net takes a short piece of one track.
+# TRIMBk drives the INT units and TRIMDk, one inverter later, the INTB units. The TRIMBk
+# inverters stand left of the centre and the TRIMDk inverters mirror them, so that the two trim
+# lines of a bit start from mirrored places. An N row and a P row of the same bits share their
+# output channel, each N device under its P device.
 proc inverters {kind bits} {
     global trim_p trim_n logic_l cal
     set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
-    set devices {}
+    set left {}
+    set right {}
     foreach k $bits {
         lassign [lindex [expr {$kind eq "p" ? $trim_p : $trim_n}] $k] w nf
-        lappend devices [$kind xtb$kind$k $w $logic_l $nf TRIM$k [fingers TRIMB$k $supply $nf]] \
-            [$kind xtd$kind$k $w $logic_l $nf TRIMB$k [fingers TRIMD$k $supply $nf]]
+        lappend left [$kind xtb$kind$k $w $logic_l $nf TRIM$k [fingers TRIMB$k $supply $nf]]
+        set right [linsert $right 0 \
+            [$kind xtd$kind$k $w $logic_l $nf TRIMB$k [fingers TRIMD$k $supply $nf]]]
     }
+    set devices $left
     if {0 in $bits} {
         set w [lindex $cal [expr {$kind eq "p" ? 0 : 1}]]
         lappend devices [$kind xcal$kind $w $logic_l 1 CAL [list CALB $supply]]
     }
+    lappend devices {*}$right
     # PMOS cells carry their own well margin, so they stand 0.55 um closer than the item
     # space, and the NMOS cells keep the same pitch. The rows of bits 3 and 4 fill the slice
     # without taps.

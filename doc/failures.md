@@ -445,8 +445,8 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   the same net left notches, so it takes that drop's line, and two vias of one supply 0.29 um apart
   in a shared channel now go to separate tracks.
 - **The trim step at slow_cold fell to 1.88 mV with a unit of 0.3u/0.2u** (run trim_slow_cold_v1,
-  typical 3.52 mV). The unit is now 0.35u/0.2u: 2.05 mV at slow_cold and 3.83 mV at typical
-  (runs trim_slow_cold_v2 and trim_typical_v2).
+  typical 3.52 mV). The unit is now 0.35u/0.2u: 2.07 mV at slow_cold and 3.84 mV at typical
+  (runs trim_slow_cold_v3 and trim_typical_v3).
 
 ## Own rule script
 

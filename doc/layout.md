@@ -42,7 +42,7 @@ bench of that configuration now simulates their extracted netlists.
 - **sense_amp** (compact drawing, below), bottom to top: the trim inverters in two NMOS and two
   PMOS rows, the trim bank in eight rows, the input pair in two rows, the NMOS cross pair, the
   reset devices, the PMOS cross pair, then the latch input inverters and DOUT driver and the SR
-  latch. The cell is 10.4 x 76.5 um.
+  latch. The cell is 10.4 x 74.0 um.
 - The input pair is a cross quad over two rows, DL DLB DLB DL in the lower row and DLB DL DL DLB in
   the upper, on one diffusion a row between shorted dummies. The tail is split into four quarters
   at the row ends.
@@ -234,8 +234,8 @@ time.
 
 ## Compact drawing
 
-The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 76.5 um (795.5 um2,
-signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.2 and 16.9 fF of wiring, from
+The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 74.0 um (769.3 um2,
+signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.1 and 16.8 fF of wiring, from
 35.0 and 34.7 fF. Neither target of the drawn macro is met yet: at most 60 um of height and at most
 10 fF on INT and INTB, equal on both sides. The sections below give where the height and the
 capacitance still go.
@@ -281,39 +281,41 @@ about 0.3 fF a row more on INT and INTB. The step and DNL measured below come fr
 Totals to ground and to every other net, in fF, from the extracted netlist of `signoff run
 signoff/sense_amp.toml` (Magic, capacitance only).
 
-| Net | first drawing (144.0 um) | compact (76.5 um) |
+| Net | first drawing (144.0 um) | compact (74.0 um) |
 | --- | --- | --- |
-| INT | 34.96 | 16.24 |
-| INTB | 34.70 | 16.89 |
+| INT | 34.96 | 16.14 |
+| INTB | 34.70 | 16.82 |
 | LAT | 12.91 | 13.45 |
 | LATB | 12.58 | 14.19 |
 | DL (amplifier) | 3.19 | 5.28 |
 | DLB (amplifier) | 3.08 | 5.51 |
-| all wiring | 253.0 | 227.9 |
+| all wiring | 253.0 | 212.8 |
 
-Of INT's 16.24 fF, 4.5 fF is to VSS, 4.5 fF to the trim lines and 1.8 fF to LAT. The trim units
+Of INT's 16.14 fF, 4.5 fF is to VSS, 4.4 fF to the trim lines and 1.8 fF to LAT. The trim units
 alone account for about 5 fF a side: an extracted test device of 0.3u/0.2u costs about 0.16 fF a
 finger in the generator's poly and gate contact without its via strip (0.21 fF with it), and each
 side has 32 fingers. On an earlier state of this drawing (unit 0.3u), a cut of the layout to the
 inverters and trim bank gave 8.2 fF on INT, and a cut to the rows from the input pair up gave
-7.8 fF, so each half must lose about a third to reach 10 fF. INTB carries 0.65 fF more than INT,
+7.8 fF, so each half must lose about a third to reach 10 fF. INTB carries 0.68 fF more than INT,
 mostly to LATB (2.15 against 1.78 fF to LAT) in the channel that the NMOS cross pair and the reset
 devices share.
 
 ### Height
 
-The 21 rows take 27.7 um and their channels the rest. The channels with most tracks are the
-one shared by the P and N trim inverters of bits 0 to 2 (11 tracks, because the mirrored trim line
-pairs span the row), the input pair's and the cross pair's (INT and INTB with their empty guard
-tracks, and split into two bands where the rows' nets cross), and the latch logic's (8 to 9).
+The 21 rows take 27.7 um and the channels between them the other 46.3 um. The channels with most tracks
+are the input pair's (12, split into two bands because the rows' INT and INTB cross), the one the
+NMOS cross pair shares with the reset devices (12, split the same way), and the two of the latch
+logic (8 and 9). INT and INTB take five tracks in each band they enter, with the empty guard tracks
+below, between and above them. Mirroring the trim inverters, TRIMBk left and TRIMDk right, cut the
+channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 to 74.0 um.
 
 ### Runs
 
 | Run | Result | CPU time |
 | --- | --- | --- |
-| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 113 devices and 13 ports match, pex 227.9 fF of wiring, sae_to_dout 1007 ps typical, 1692 ps slow_cold, 730 ps fast_hot, fault caught by lvs | 30.1 s (10.3 s wall) |
+| `signoff run signoff/sense_amp.toml` | SIGNOFF PASS: DRC no violation, LVS 113 devices and 13 ports match, pex 212.8 fF of wiring, sae_to_dout 1006 ps typical, 1691 ps slow_cold, 730 ps fast_hot, fault caught by lvs (37 NMOS classes in the layout against 36) | 34.1 s (10.7 s wall) |
 | `signoff run signoff/column_mux.toml` | SIGNOFF PASS, 235.46 um2, dl_equalize 21.4, 34.9 and 9.2 ps as before | 15.1 s (5.9 s wall) |
 | `make rules` | no violation; LU.b worst 12.68 um (sense_amp), 2.22 um (column_mux) | 2.2 s |
-| `signoff sim signoff/secalis.toml trim --corner slow_cold`, `typical`, `fast_hot` | trim_step 2.05, 3.83 and 5.62 mV, trim_dnl 0.084, 0.027 and 0.032 steps (`doc/sense_amp.md`) | 407.2 s |
-| `signoff sim signoff/secalis.toml trim_range --corner slow_cold` | 0.22 mV (+30 mV, code 30) and 0.03 mV (-30 mV, code 3) | 35.4 s |
-| trim bench at typical on a scratch copy with `trim_bit3_half_weight.patch` applied | trim_dnl_typical 4.71 steps (at most 0.25), caught; codes 4 and 8 both read -43.1 mV; LVS of the patched copy matches | 139.7 s |
+| `signoff sim signoff/secalis.toml trim --corner slow_cold`, `typical`, `fast_hot` | trim_step 2.07, 3.84 and 5.63 mV, trim_dnl 0.184, 0.057 and 0.022 steps (`doc/sense_amp.md`) | 446.4 s |
+| `signoff sim signoff/secalis.toml trim_range --corner slow_cold` | 0.22 mV (+30 mV, code 30) and 0.09 mV (-30 mV, code 3) | 49.7 s |
+| trim bench at typical on a scratch copy with `trim_bit3_half_weight.patch` applied | trim_dnl_typical 4.71 steps (at most 0.25), caught; codes 4 and 8 read -43.31 and -43.25 mV; LVS of the patched copy matches | 151.4 s |

@@ -157,10 +157,10 @@ with the supply after calibration (finding V6), which this rework does not chang
 
 ## Trim on the compact drawing
 
-The compact drawing (`doc/layout.md`) cut INT's and INTB's wiring from about 35 fF to 16.2 and
-16.9 fF, so each trim unit moves the balance further. The unit went from 0.6u/0.2u to
-0.35u/0.2u (M100 to M163, and the unit size in `layout/sense_amp.tcl`), which holds the step at
-slow_cold at 2.0 mV. The trim inverters keep their sizes and are drawn with fingers of at most
+The compact drawing (`doc/layout.md`) cut INT's and INTB's wiring from about 35 fF to 16.1 and
+16.8 fF, so each trim unit moves the balance further. The unit went from 0.6u/0.2u to
+0.35u/0.2u (M100 to M163, and the unit size in `layout/sense_amp.tcl`), which keeps the step at
+slow_cold just over 2.0 mV. The trim inverters keep their sizes and are drawn with fingers of at most
 1.2 um. Every figure below comes from `signoff sim signoff/secalis.toml BENCH --corner C` on the
 extracted amplifier and column mux, one ngspice run at a time or two, with CPU times as user plus
 system seconds of the whole call. The run folders lay outside the worktree and are not committed.
@@ -169,15 +169,19 @@ system seconds of the whole call. The run folders lay outside the worktree and a
 |---|---|---|---|---|---|---|---|---|---|
 | 0.3u/0.2u | slow_cold | -31.3 | -3.19 | -1.31 | +27.0 | 1.88 | 0.103 | trim_slow_cold_v1 | 140.6 s |
 | 0.3u/0.2u | typical | -58.4 | -5.63 | -2.13 | +50.8 | 3.52 | 0.060 | trim_typical_v1 | 133.5 s |
-| 0.35u/0.2u | slow_cold | -34.0 | -3.19 | -1.13 | +29.4 | 2.05 | 0.084 | trim_slow_cold_v2 | 136.5 s |
-| 0.35u/0.2u | typical | -63.1 | -5.63 | -1.75 | +55.8 | 3.83 | 0.027 | trim_typical_v2 | 132.7 s |
-| 0.35u/0.2u | fast_hot | -92.0 | -7.69 | -2.19 | +82.1 | 5.62 | 0.032 | trim_fast_hot_v2 | 138.0 s |
+| 0.35u/0.2u | slow_cold | -34.4 | -3.25 | -1.19 | +29.8 | 2.07 | 0.184 | trim_slow_cold_v3 | 162.9 s |
+| 0.35u/0.2u | typical | -63.4 | -5.69 | -1.88 | +55.8 | 3.84 | 0.057 | trim_typical_v3 | 138.1 s |
+| 0.35u/0.2u | fast_hot | -92.3 | -7.81 | -2.31 | +82.1 | 5.63 | 0.022 | trim_fast_hot_v3 | 145.4 s |
 
-Offsets are in mV at the forced codes. trim_step stays out of reach as before (2.0 to 3.0 mV),
-now 2.05 mV at slow_cold and 5.62 mV at fast_hot, and trim_dnl (at most 0.25 step) is met at the
-three corners run. `trim_range --corner slow_cold` (run trim_range_slow_cold_v2, 35.4 CPU s) left
-0.22 mV with +30 mV injected (code 30) and 0.03 mV with -30 mV injected (code 3), against at most
-5 mV. sf_cold and fs_hot were not run on this drawing.
+Offsets are in mV at the forced codes. The 0.3u rows ran on a state of the drawing 76.5 um tall,
+the 0.35u rows on the committed one (74.0 um, trim inverters mirrored). trim_step stays out of
+reach as before (2.0 to 3.0 mV), now 2.07 mV at slow_cold and 5.63 mV at fast_hot, and trim_dnl
+(at most 0.25 step) is met at the three corners run. On the 76.5 um state the same unit gave 2.05,
+3.83 and 5.62 mV with DNL 0.084, 0.027 and 0.032 (runs trim_slow_cold_v2, trim_typical_v2 and
+trim_fast_hot_v2), so the slow_cold DNL of 0.184 moved with the trim lines' wiring or with the
+solver, and was not looked into further. `trim_range --corner slow_cold` (run
+trim_range_slow_cold_v3, 49.7 CPU s) left 0.22 mV with +30 mV injected (code 30) and 0.09 mV with
+-30 mV injected (code 3), against at most 5 mV. sf_cold and fs_hot were not run on this drawing.
 
 An earlier state of the drawing, with rows moved sideways and a unit of 0.3u/0.2u, read -17.75
 and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), and the schematic at the same unit
