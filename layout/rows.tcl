@@ -499,22 +499,16 @@ proc rows::build {} {
     }
     foreach key $state(split) {
         lassign [split $key ,] c part
-        set keep {}
-        set moved {}
-        foreach t [dict get $bands $key] {
-            set rising [expr {[lindex $t 3] in {up gup}}]
-            if {$rising == ($part eq "lo")} {lappend keep $t} else {lappend moved $t}
-        }
         set other [expr {$part eq "lo" ? "$c,hi" : "$c,lo"}]
         set state(hat) [lsearch -all -inline -exact -not $state(hat) $key]
-        foreach {part list} [list $key $keep $other $moved] {
-            foreach t $list {
-                lset t 0 [track_name [real [lindex $t 0]] [lindex $t 3] [lindex $t 1] $part]
-                if {$part eq $key} {lappend renamed_keep $t} else {dict lappend bands $other $t}
-            }
+        set keep {}
+        foreach t [dict get $bands $key] {
+            set rising [expr {[lindex $t 3] in {up gup}}]
+            set home [expr {$rising == ($part eq "lo") ? $key : $other}]
+            lset t 0 [track_name [real [lindex $t 0]] [lindex $t 3] [lindex $t 1] $home]
+            if {$home eq $key} {lappend keep $t} else {dict lappend bands $other $t}
         }
-        dict set bands $key [expr {[info exists renamed_keep] ? $renamed_keep : {}}]
-        unset -nocomplain renamed_keep
+        dict set bands $key $keep
     }
 
     # order of bands from bottom to top

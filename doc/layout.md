@@ -274,7 +274,8 @@ itself with the halves swapped, but the four-unit devices of bits 4 and 3 stand 
 row, where the first drawing interleaved A(j) B(k) A(k) B(j) within a row. The outer gate of every
 four-unit A device lies under the INT spine and reaches it by a via stack, INTB mirrors it, and
 the two spines stand 4.65 um apart. An ABAB order would need an INT track across each bank row,
-about 0.3 fF a row more on INT and INTB. The step and DNL measured below come from this bank.
+which we estimate at 0.3 fF a row on INT and on INTB. The step and DNL in `doc/sense_amp.md` come
+from this bank.
 
 ### Extracted capacitance
 
@@ -302,10 +303,10 @@ devices share.
 
 ### Height
 
-The 21 rows take 27.7 um and the channels between them the other 46.3 um. The channels with most tracks
-are the input pair's (12, split into two bands because the rows' INT and INTB cross), the one the
-NMOS cross pair shares with the reset devices (12, split the same way), and the two of the latch
-logic (8 and 9). INT and INTB take five tracks in each band they enter, with the empty guard tracks
+The 21 rows take 27.7 um and the channels between them the other 46.3 um. The channels with most
+tracks are the input pair's (12, split into two bands because the rows' INT and INTB cross), the
+one the NMOS cross pair shares with the reset devices (12, split the same way), and the two of the
+latch logic (8 and 9). INT and INTB take five tracks in each band they enter, with the empty guard tracks
 below, between and above them. Mirroring the trim inverters, TRIMBk left and TRIMDk right, cut the
 channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 to 74.0 um.
 
