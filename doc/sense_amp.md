@@ -183,6 +183,17 @@ solver, and was not looked into further. `trim_range --corner slow_cold` (run
 trim_range_slow_cold_v3, 49.7 CPU s) left 0.22 mV with +30 mV injected (code 30) and 0.09 mV with
 -30 mV injected (code 3), against at most 5 mV. sf_cold and fs_hot were not run on this drawing.
 
+`offset --corner typical` with 40 samples (run offset_typical_v3, 440.2 CPU s, 11 s a sample,
+one ngspice run beside one or two others) gave a residual of 0.075 to 2.925 mV (residual_offset,
+at most 5 mV, met), trim codes 11 to 22, and an offset before trim of -24.6 to +16.2 mV with a
+sigma of 8.69 mV, over the 8 mV of offset_before_sigma. The state of the drawing 76.5 um tall, with
+the same devices and the same unit, gave 6.13 mV (run offset_typical_v2, 402.7 CPU s, residual
+0.075 to 2.025 mV, codes 12 to 20). Its samples and those of the committed drawing are not
+correlated (sample 3 read -7.8 and +4.2 mV), because mirroring the trim inverters changed the
+order of the extracted devices and with it every mismatch draw. The two sigmas lie 35% apart,
+against a standard error of about 11% for a sigma from 40 samples, so the row sits near its
+limit at typical, and the other corners were not run on this drawing.
+
 An earlier state of the drawing, with rows moved sideways and a unit of 0.3u/0.2u, read -17.75
 and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), and the schematic at the same unit
 read -3.4 and +2.3 mV with a step of 5.74 mV (run trim_tt_sch, from a scratch copy of the
