@@ -320,4 +320,5 @@ channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 t
 | `signoff sim signoff/secalis.toml trim --corner slow_cold`, `typical`, `fast_hot` | trim_step 2.07, 3.84 and 5.63 mV, trim_dnl 0.184, 0.057 and 0.022 steps (`doc/sense_amp.md`) | 446.4 s |
 | `signoff sim signoff/secalis.toml trim_range --corner slow_cold` | 0.22 mV (+30 mV, code 30) and 0.09 mV (-30 mV, code 3) | 49.7 s |
 | `signoff sim signoff/secalis.toml offset --corner typical --samples 40 -j 1` | residual_offset worst 2.925 mV (met), offset_before_sigma 8.69 mV (missed, at most 8; `doc/sense_amp.md`) | 440.2 s |
+| `signoff sim signoff/secalis.toml offset --corner slow_cold --samples 40 -j 2` | residual_offset worst 0.975 mV (met), offset_before_sigma 9.12 mV (missed) | 393.1 s |
 | trim bench at typical on a scratch copy with `trim_bit3_half_weight.patch` applied | trim_dnl_typical 4.71 steps (at most 0.25), caught; codes 4 and 8 read -43.31 and -43.25 mV; LVS of the patched copy matches | 151.4 s |

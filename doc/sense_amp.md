@@ -192,7 +192,9 @@ the same devices and the same unit, gave 6.13 mV (run offset_typical_v2, 402.7 C
 correlated (sample 3 read -7.8 and +4.2 mV), because mirroring the trim inverters changed the
 order of the extracted devices and with it every mismatch draw. The two sigmas lie 35% apart,
 against a standard error of about 11% for a sigma from 40 samples, so the row sits near its
-limit at typical, and the other corners were not run on this drawing.
+limit. At slow_cold the committed drawing gave 9.12 mV before trim and a residual of 0.075 to
+0.975 mV, codes 6 to 28 (run offset_slow_cold_v3, `-j 2`, 393.1 CPU s). Both corners share one
+draw, so the two figures do not count as independent. fast_hot, sf_cold and fs_hot were not run.
 
 An earlier state of the drawing, with rows moved sideways and a unit of 0.3u/0.2u, read -17.75
 and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), and the schematic at the same unit
