@@ -444,6 +444,12 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   and a track stands at least 0.45 um from a via row. A Metal2 drop a few nm beside a rising drop of
   the same net left notches, so it takes that drop's line, and two vias of one supply 0.29 um apart
   in a shared channel now go to separate tracks.
+- **The offset before trim rose over its row after the trim inverters were mirrored.** With the
+  same devices, the offset bench at typical read a sigma of 6.13 mV before the change (run
+  offset_typical_v2) and 8.69 mV after it (run offset_typical_v3), and 9.12 mV at slow_cold. The
+  samples of the two runs are not correlated, because the change reordered the extracted devices
+  and so every mismatch draw. Not mended; offset_before_sigma stands in the pending list, and the
+  row needs more draws or more margin before it can leave it.
 - **The trim step at slow_cold fell to 1.88 mV with a unit of 0.3u/0.2u** (run trim_slow_cold_v1,
   typical 3.52 mV). The unit is now 0.35u/0.2u: 2.07 mV at slow_cold and 3.84 mV at typical
   (runs trim_slow_cold_v3 and trim_typical_v3).
