@@ -155,6 +155,52 @@ the rounding load keeps the residual at half a step plus DNL where the step is l
 that is 2.77 mV against the 5 mV limit. The same overdrive spread makes the trim's effect drift
 with the supply after calibration (finding V6), which this rework does not change.
 
+## Trim on the compact drawing
+
+The compact drawing (`doc/layout.md`) cut INT's and INTB's wiring from about 35 fF to 16.1 and
+16.8 fF, so each trim unit moves the balance further. The unit went from 0.6u/0.2u to
+0.35u/0.2u (M100 to M163, and the unit size in `layout/sense_amp.tcl`), which keeps the step at
+slow_cold just over 2.0 mV. The trim inverters keep their sizes and are drawn with fingers of at most
+1.2 um. Every figure below comes from `signoff sim signoff/secalis.toml BENCH --corner C` on the
+extracted amplifier and column mux, one ngspice run at a time or two, with CPU times as user plus
+system seconds of the whole call. The run folders lay outside the worktree and are not committed.
+
+| Unit | Corner | Code 0 | Code 15 | Code 16 | Code 31 | trim_step (mV) | trim_dnl | Run | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.3u/0.2u | slow_cold | -31.3 | -3.19 | -1.31 | +27.0 | 1.88 | 0.103 | trim_slow_cold_v1 | 140.6 s |
+| 0.3u/0.2u | typical | -58.4 | -5.63 | -2.13 | +50.8 | 3.52 | 0.060 | trim_typical_v1 | 133.5 s |
+| 0.35u/0.2u | slow_cold | -34.4 | -3.25 | -1.19 | +29.8 | 2.07 | 0.184 | trim_slow_cold_v3 | 162.9 s |
+| 0.35u/0.2u | typical | -63.4 | -5.69 | -1.88 | +55.8 | 3.84 | 0.057 | trim_typical_v3 | 138.1 s |
+| 0.35u/0.2u | fast_hot | -92.3 | -7.81 | -2.31 | +82.1 | 5.63 | 0.022 | trim_fast_hot_v3 | 145.4 s |
+
+Offsets are in mV at the forced codes. The 0.3u rows ran on a state of the drawing 76.5 um tall,
+the 0.35u rows on the committed one (74.0 um, trim inverters mirrored). trim_step stays out of
+reach as before (2.0 to 3.0 mV), now 2.07 mV at slow_cold and 5.63 mV at fast_hot, and trim_dnl
+(at most 0.25 step) is met at the three corners run. On the 76.5 um state the same unit gave 2.05,
+3.83 and 5.62 mV with DNL 0.084, 0.027 and 0.032 (runs trim_slow_cold_v2, trim_typical_v2 and
+trim_fast_hot_v2), so the slow_cold DNL of 0.184 moved with the trim lines' wiring or with the
+solver, and was not looked into further. `trim_range --corner slow_cold` (run
+trim_range_slow_cold_v3, 49.7 CPU s) left 0.22 mV with +30 mV injected (code 30) and 0.09 mV with
+-30 mV injected (code 3), against at most 5 mV. sf_cold and fs_hot were not run on this drawing.
+
+`offset --corner typical` with 40 samples (run offset_typical_v3, 440.2 CPU s, 11 s a sample,
+one ngspice run beside one or two others) gave a residual of 0.075 to 2.925 mV (residual_offset,
+at most 5 mV, met), trim codes 11 to 22, and an offset before trim of -24.6 to +16.2 mV with a
+sigma of 8.69 mV, over the 8 mV of offset_before_sigma. The state of the drawing 76.5 um tall, with
+the same devices and the same unit, gave 6.13 mV (run offset_typical_v2, 402.7 CPU s, residual
+0.075 to 2.025 mV, codes 12 to 20). Its samples and those of the committed drawing are not
+correlated (sample 3 read -7.8 and +4.2 mV), because mirroring the trim inverters changed the
+order of the extracted devices and with it every mismatch draw. The two sigmas lie 35% apart,
+against a standard error of about 11% for a sigma from 40 samples, so the row sits near its
+limit. At slow_cold the committed drawing gave 9.12 mV before trim and a residual of 0.075 to
+0.975 mV, codes 6 to 28 (run offset_slow_cold_v3, `-j 2`, 393.1 CPU s). Both corners share one
+draw, so the two figures do not count as independent. fast_hot, sf_cold and fs_hot were not run.
+
+An earlier state of the drawing, with rows moved sideways and a unit of 0.3u/0.2u, read -17.75
+and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), and the schematic at the same unit
+read -3.4 and +2.3 mV with a step of 5.74 mV (run trim_tt_sch, from a scratch copy of the
+worktree without the amplifier's layout key). `doc/failures.md` has the cause.
+
 ## Offset bench cost
 
 ### Bitline load
