@@ -27,10 +27,6 @@ STRAP = 2.0                          # VDD and VSS on Metal5 at the left and rig
 PIN_SIZE = (0.4, 1.0)
 PIN_PITCH = 2.0
 
-# Only for work on the floorplan before the array is drawn: 17 columns of 2.6 um, 16 rows of
-# 2.9 um and 5 um of precharge row, with the replica column on the right
-STAND_IN_ARRAY = (17 * COLUMN_PITCH, 16 * 2.9 + 5.0)
-
 SLICE_BLOCKS = ["column_mux", "write_driver", "sense_amp"]     # top to bottom under the array
 # The row drivers stand beside the array's wordlines and the rest of the strip below them. Timing
 # control stands on the controller, next to the column slices.
@@ -111,13 +107,12 @@ def column_offset(layout, cell, box):
 
 # PLACEMENT
 class Floorplan:
-    def __init__(self, stand_in):
+    def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("secalis")
         self.rows = []               # block, count, width, height, source
         self.frames = {}
-        self.stand_in = stand_in
         self.array_area = None
 
     def layer(self, spec):
@@ -160,15 +155,10 @@ class Floorplan:
                 raise FloorplanError(f"{name} is {box.width()} um wide, not the {SLICE} um slice")
             self.rows.append((name, GROUPS, box.width(), box.height(), f"drawn, {self.frames[name]}"))
 
-        if self.stand_in:
-            array_cell, array_box = None, db.DBox(0, 0, *STAND_IN_ARRAY)
-            offset = 0.0
-            self.rows.insert(0, ("array (STAND-IN)", 1, *STAND_IN_ARRAY, "stand-in box, not drawn"))
-        else:
-            array_cell, array_box = self.import_block("array")
-            offset = column_offset(self.layout, array_cell, array_box)
-            self.rows.insert(0, ("array with replica column", 1, array_box.width(), array_box.height(),
-                                 f"drawn, {self.frames['array']}"))
+        array_cell, array_box = self.import_block("array")
+        offset = column_offset(self.layout, array_cell, array_box)
+        self.rows.insert(0, ("array with replica column", 1, array_box.width(), array_box.height(),
+                             f"drawn, {self.frames['array']}"))
         self.array_area = array_box.width() * array_box.height()
 
         # devices per um2 of the drawn slices, for the blocks not yet drawn
@@ -188,10 +178,7 @@ class Floorplan:
         stack_x = MARGIN + strip_width
         top = 0.0
         array_bottom = top - array_height
-        if array_cell is None:
-            self.mark("array STAND-IN", stack_x, array_bottom, *STAND_IN_ARRAY)
-        else:
-            self.place(array_cell, array_box, stack_x, array_bottom)
+        self.place(array_cell, array_box, stack_x, array_bottom)
 
         y = array_bottom
         slice_x = [grid(stack_x + offset + group * SLICE) for group in range(GROUPS)]
@@ -311,8 +298,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Place the drawn blocks of the macro and write its GDS and LEF")
     parser.add_argument("--out", default="build/layout")
     parser.add_argument("--png")
-    parser.add_argument("--stand-in-array", action="store_true",
-                        help="a labelled box in place of array.gds, only while the array is not drawn")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -320,7 +305,7 @@ def main(argv=None):
     lef_path = out / "secalis.lef"
     spice = ROOT / "design" / "secalis.spice"
     try:
-        plan = Floorplan(args.stand_in_array)
+        plan = Floorplan()
         plan.build()
         shapes = plan.pins()
         ports = lef.subckt_ports(spice, "secalis")
@@ -330,8 +315,6 @@ def main(argv=None):
     except (FloorplanError, lef.LefError, OSError) as error:
         print(f"floorplan failed: {error}")
         return 1
-    if args.stand_in_array:
-        print("STAND-IN: the array is a labelled box, not build/layout/array.gds")
     print(plan.table())
     for problem in problems:
         print(f"lef: {problem}")
