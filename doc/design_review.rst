@@ -287,8 +287,8 @@ Review after the drawn core
 
 The drawn core was read netlist by netlist, and the macro bench was run outside CI with mismatch
 samples and with a reset in operation (F1 to F8). One reviewer then read the revised plan (G1 to
-G5), and a second reading of it added H1 to H4. H1 and H4 belong to the drawn array, which is not
-built yet.
+G5), and a second reading of it added H1 to H4. H1 and H4 were closed with the drawn array, whose
+own findings follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -410,9 +410,11 @@ built yet.
      - A cell extracted alone loses the far column's wordline delay and the coupling between
        adjacent bitlines.
      - serious
-     - The drawn array is extracted whole, with a metal wordline strapped in every cell. Not built
-       yet; it is the next step of the plan.
-     - the array's own configuration, when drawn
+     - The drawn array is extracted whole, and its wordline runs in Metal1 with a poly contact in
+       every cell. A VSS line on every column edge lies between neighbouring columns, so a falling
+       neighbour costs 4.5 mV of a 290 mV split at 100 ps (0.28 fF of coupling), where 20 to 42 mV
+       were feared (J2).
+     - row ``far_split`` of ``signoff/array.toml``; the macro bench reads the extracted array
    * - H2
      - A write-margin sweep that holds the other bitline at VDD cannot see F6.
      - serious
@@ -423,8 +425,9 @@ built yet.
    * - H4
      - Swapped bitline contacts in the bitcell layout cannot fail lvs.
      - minor
-     - The bitcell fault will be a missing contact on one access device. Not built yet.
-     - the array's lvs, when drawn
+     - The bitcell fault leaves out the bitline contact of one access device
+       (``tests/cases/faults/bitcell_access_contact.patch``). lvs finds one more net in the layout.
+     - lvs of ``signoff/bitcell.toml``
 
 Runs of the review cases
 ------------------------
