@@ -328,13 +328,14 @@ parts, at all seven crossings in 13,322 CPU s and 63 minutes on four cores (the 
 The macro bench at typical, both parts with their walks, by `signoff sim signoff/secalis.toml macro
 --corner typical`, before and after the extracted array took the place of the generated one. Both
 runs had the first drawing of the sense amplifier (10.4 x 144 um), so they differ in the array
-alone. CPU times are user plus system seconds of the whole command from `/usr/bin/time`.
+alone. The slow_cold run came later, with the first compact drawing of the amplifier (10.4 x 74 um,
+trim unit 0.35u/0.2u). CPU times are user plus system seconds of the whole command from `/usr/bin/time`.
 
 | Run | Array | CPU time | Figures at typical |
 |---|---|---|---|
 | macro_before, commit c0937d4 | schematic, 0.25 fF of wire load a cell on each bitline | 1369 s (643 and 644 s of transient in the two parts) | 128 bits, access 1.674 ns, split 80.3 mV, bitline split 183.1 mV, supply 75.6 uA, 1.82 pJ a cycle |
 | macro_after, commit 2486abf | extracted whole, 4841 capacitors, 14.2 to 14.3 fF of wiring on each bitline | 1406 s (659 s of transient in the checkerboard part) | 128 bits, access 1.715 ns, split 137.0 mV, bitline split 231.0 mV, supply 87.0 uA, 2.09 pJ a cycle |
-| macro_sc, the same at slow_cold | extracted whole | 1425 s, no part fell back to Gear's steps | 128 bits, access 2.615 ns, split 140.5 mV, split at most 151.0 mV, supply 70.2 uA |
+| macro_sc, commit cc6ab92, slow_cold | extracted whole | 1425 s, no part fell back to Gear's steps | 128 bits, access 2.615 ns, split 140.5 mV, split at most 151.0 mV, supply 70.2 uA |
 
 The extracted array costs 2.7% more CPU at typical. The bitlines carry about three times the
 wiring that the schematic's wire loads put on them, and the replica bitline carries the same, so
