@@ -4,11 +4,11 @@ source [file join [file dirname [info script]] rows.tcl]
 # Widths are per finger, as the generator takes them.
 set column_pitch 2.6                ;# bitcell width
 set tail {0.8 0.13}
-set input {1.2 0.5}                 ;# four fingers a side over two rows
-set cross_n {1.25 0.25}             ;# four fingers a side
+set input {1.6 0.5}                 ;# four fingers a side over two rows
+set cross_n {1.875 0.25}            ;# four fingers a side
 set cross_p {1.0 0.25}              ;# two fingers a side
 set reset_w 0.5
-set unit {0.35 0.2}                 ;# trim unit, also the rounding load
+set unit {0.48 0.2}                 ;# trim unit, also the rounding load
 set trim_p {{0.3 1} {0.6 1} {1.2 1} {1.2 2} {1.2 4}}   ;# width and fingers, bits 0 to 4
 set trim_n {{0.15 1} {0.3 1} {0.6 1} {0.6 2} {0.6 4}}
 set cal {0.3 0.15}                  ;# CAL inverter, P and N
