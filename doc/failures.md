@@ -448,11 +448,24 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   same devices, the offset bench at typical read a sigma of 6.13 mV before the change (run
   offset_typical_v2) and 8.69 mV after it (run offset_typical_v3), and 9.12 mV at slow_cold. The
   samples of the two runs are not correlated, because the change reordered the extracted devices
-  and so every mismatch draw. Not mended; offset_before_sigma stands in the pending list, and the
-  row needs more draws or more margin before it can leave it.
+  and so every mismatch draw. The netlists hold the same devices at the same finger sizes, and the
+  group shares (input pair 3.73 mV, NMOS cross pair 4.95 mV, the rest 1.8 mV, 40 samples each with
+  `mm_ok=0` elsewhere) add up to 6.46 mV, so the drawing sat near 6.5 mV and single draws scattered
+  around it. Mended by margin, not by a fix of the draw: the input pair went to W 6.4u and the NMOS
+  cross pair to W 7.5u a side, with wider fingers, and the row now reads 6.53 mV at typical and
+  7.33 mV at slow_cold (runs offset_typical_w1 and offset_slow_cold_w1).
 - **The trim step at slow_cold fell to 1.88 mV with a unit of 0.3u/0.2u** (run trim_slow_cold_v1,
   typical 3.52 mV). The unit is now 0.35u/0.2u: 2.07 mV at slow_cold and 3.84 mV at typical
   (runs trim_slow_cold_v3 and trim_typical_v3).
+- **The wider pairs took the trim step at slow_cold down to 1.72 mV** with the 0.35u unit (run
+  trim_slow_cold_w1_u035), because their junctions add capacitance on INT and INTB. A unit of 0.46u
+  gave 2.02 mV but a DNL of 0.268 step on the step from code 0 to code 1 (run trim_slow_cold_w1_u046).
+  The unit is now 0.48u/0.2u: 2.07 mV and 0.058 step.
+- **Merging the trim units into fewer, wider fingers moved the drawn offset by about 3.4 mV.** The
+  merged bank cut INT and INTB to 13.08 and 13.82 fF and the cell to 72.5 um, but the trim span at
+  slow_cold moved its centre from -2.6 to -6.0 mV (runs trim_slow_cold_w1_u048 and
+  trim_slow_cold_m3_u048), which would cost trim_range one of its +/-30 mV cases once the unit is
+  shrunk back to a 2.0 mV step. Not kept, and the cause was not traced.
 
 ## Own rule script
 

@@ -234,9 +234,10 @@ time.
 
 ## Compact drawing
 
-The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 74.0 um (769.3 um2,
-signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.1 and 16.8 fF of wiring, from
-35.0 and 34.7 fF. Neither target of the drawn macro is met yet: at most 60 um of height and at most
+The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 76.4 um (794.98 um2,
+signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.97 and 17.66 fF of wiring, from
+35.0 and 34.7 fF. The wider input and cross pair fingers of the offset fix (`doc/sense_amp.md`)
+took 2.4 um of the height and 0.8 fF a side over the 74.0 um state. Neither target of the drawn macro is met yet: at most 60 um of height and at most
 10 fF on INT and INTB, equal on both sides. The sections below give where the height and the
 capacitance still go.
 
@@ -266,8 +267,8 @@ INTB, LAT and LATB) keep the tracks below, between and above their halves empty.
 ### Matching
 
 The input pair, the cross pairs and the mirrored pairs keep the rules of the first drawing. The
-input pair now has four fingers a side of 1.2 um in place of two of 2.4 um, in the same cross quad
-over two rows. The NMOS cross pair has two-finger devices of 1.25 um (W 5 um a side, as before).
+input pair now has four fingers a side of 1.6 um (W 6.4 um), in the same cross quad over two rows.
+The NMOS cross pair has two-finger devices of 1.875 um (W 7.5 um a side).
 
 The trim bank changed. Every row still holds both sides with dummies at its ends and mirrors onto
 itself with the halves swapped, but the four-unit devices of bits 4 and 3 stand A then B in every
@@ -282,15 +283,15 @@ from this bank.
 Totals to ground and to every other net, in fF, from the extracted netlist of `signoff run
 signoff/sense_amp.toml` (Magic, capacitance only).
 
-| Net | first drawing (144.0 um) | compact (74.0 um) |
-| --- | --- | --- |
-| INT | 34.96 | 16.14 |
-| INTB | 34.70 | 16.82 |
-| LAT | 12.91 | 13.45 |
-| LATB | 12.58 | 14.19 |
-| DL (amplifier) | 3.19 | 5.28 |
-| DLB (amplifier) | 3.08 | 5.51 |
-| all wiring | 253.0 | 212.8 |
+| Net | first drawing (144.0 um) | compact (74.0 um) | committed (76.4 um) | merged trim fingers (72.5 um) |
+| --- | --- | --- | --- | --- |
+| INT | 34.96 | 16.14 | 16.97 | 13.08 |
+| INTB | 34.70 | 16.82 | 17.66 | 13.82 |
+| LAT | 12.91 | 13.45 | 14.15 | 13.95 |
+| LATB | 12.58 | 14.19 | 14.89 | 14.86 |
+| DL (amplifier) | 3.19 | 5.28 | 5.50 | 5.64 |
+| DLB (amplifier) | 3.08 | 5.51 | 5.74 | 5.85 |
+| all wiring | 253.0 | 212.8 | 217.7 | 206.2 |
 
 Of INT's 16.14 fF, 4.5 fF is to VSS, 4.4 fF to the trim lines and 1.8 fF to LAT. The trim units
 alone account for about 5 fF a side: an extracted test device of 0.3u/0.2u costs about 0.16 fF a
@@ -308,7 +309,26 @@ tracks are the input pair's (12, split into two bands because the rows' INT and 
 one the NMOS cross pair shares with the reset devices (12, split the same way), and the two of the
 latch logic (8 and 9). INT and INTB take five tracks in each band they enter, with the empty guard tracks
 below, between and above them. Mirroring the trim inverters, TRIMBk left and TRIMDk right, cut the
-channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 to 74.0 um.
+channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 to 74.0 um. The wider pair fingers of the offset fix then added 2.4 um (0.4 um in each of the two input pair rows and 0.625 um in the NMOS cross pair row, and 0.13 um in each of the eight trim bank rows for the larger unit).
+
+### Merged trim fingers (not kept)
+
+The units of one bit share all four terminals, and LVS merges parallel devices of one length, so
+a bit can be drawn as fewer and wider fingers. On a scratch copy of the committed drawing, bit 4
+was drawn as four fingers of four units (1.92 um) a side in one row, bit 3 as two such fingers
+beside bit 1 as one finger of two units, and bit 2 as two fingers of two units beside bit 0 and
+the rounding load, with dummies as wide as their neighbours. The bank went from eight rows to
+three, and `signoff run signoff/sense_amp.toml --only lvs,drc,pex` passed (DRC no violation, LVS
+match). The cell came to 10.4 x 72.5 um and INT and INTB to 13.08 and 13.82 fF, with 2.73 fF
+between INT and INTB, the largest single part of either.
+
+The trim bench at slow_cold (runs trim_slow_cold_m3_u044 and trim_slow_cold_m3_u048, 140.4 and
+139.3 CPU s) gave a step of 2.31 and 2.42 mV with units of 0.44u and 0.48u and a DNL of 0.083 and
+0.084 step, so about 0.35u would give 2.05 mV. The whole span moved, though: codes 0 and 31 read
+-43.5 and +31.6 mV at 0.48u, centred on -6.0 mV, where the committed bank reads -34.6 and
++29.5 mV, centred on -2.6 mV. At the unit that keeps the step near 2.0 mV the span would reach
+only about +24 mV, and one of trim_range's +/-30 mV cases would run out of codes at slow_cold. The drawn offset of the
+merged bank was not traced, and the bank was not kept.
 
 ### Runs
 
@@ -322,3 +342,13 @@ channel of the bit 0 to 2 inverters from 11 tracks to 6 and the cell from 76.5 t
 | `signoff sim signoff/secalis.toml offset --corner typical --samples 40 -j 1` | residual_offset worst 2.925 mV (met), offset_before_sigma 8.69 mV (missed, at most 8; `doc/sense_amp.md`) | 440.2 s |
 | `signoff sim signoff/secalis.toml offset --corner slow_cold --samples 40 -j 2` | residual_offset worst 0.975 mV (met), offset_before_sigma 9.12 mV (missed) | 393.1 s |
 | trim bench at typical on a scratch copy with `trim_bit3_half_weight.patch` applied | trim_dnl_typical 4.71 steps (at most 0.25), caught; codes 4 and 8 read -43.31 and -43.25 mV; LVS of the patched copy matches | 151.4 s |
+| `signoff run signoff/sense_amp.toml`, pairs widened, unit 0.35u | SIGNOFF PASS, 784.16 um2, sae_to_dout 1054, 1800 and 759 ps (typical, slow_cold, fast_hot) | 36.7 s (15.3 s wall) |
+| `signoff run signoff/sense_amp.toml`, committed (unit 0.48u) | SIGNOFF PASS: DRC no violation, LVS match, 794.98 um2, sae_to_dout 1093 ps typical, 1861 ps slow_cold, 786 ps fast_hot, fault caught by lvs | 31.4 s (10.4 s wall) |
+| `make rules`, committed | no violation; LU.b worst 14.04 um (sense_amp), 2.22 um (column_mux) | 3.6 s |
+| `signoff run signoff/sense_amp.toml --only lvs,drc,pex`, merged trim fingers | LVS match, DRC no violation, 754.31 um2, INT 13.08 fF, INTB 13.82 fF | 13.7 s |
+| `signoff sim signoff/secalis.toml trim --corner slow_cold`, units 0.35u, 0.40u, 0.46u, 0.48u | trim_step 1.72, 1.88, 2.02 and 2.07 mV (`doc/sense_amp.md`) | 725.0 s |
+| the same, merged trim fingers, units 0.44u and 0.48u | trim_step 2.31 and 2.42 mV, span centred on -6.0 mV | 279.7 s |
+| `signoff sim signoff/secalis.toml trim --corner typical`, committed | trim_step 3.90 mV, trim_dnl 0.010 step | 161.6 s |
+| `signoff sim signoff/secalis.toml offset --corner typical --samples 40 -j 1`, committed | offset_before_sigma 6.53 mV, residual_offset worst 2.325 mV | 432.1 s |
+| `signoff sim signoff/secalis.toml offset --corner slow_cold --samples 40 -j 1`, committed | offset_before_sigma 7.33 mV, residual_offset worst 1.275 mV | 422.9 s |
+| trim bench at typical on a scratch copy with the regenerated `trim_bit3_half_weight.patch` | trim_dnl_typical 4.70 steps, caught; LVS of the patched copy matches | 155.2 s |

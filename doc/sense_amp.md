@@ -201,6 +201,81 @@ and -14.06 mV at codes 15 and 16 at typical (run trim_tt_w03), and the schematic
 read -3.4 and +2.3 mV with a step of 5.74 mV (run trim_tt_sch, from a scratch copy of the
 worktree without the amplifier's layout key). `doc/failures.md` has the cause.
 
+## Offset before trim on the compact drawing
+
+The rise of offset_before_sigma to 8.69 and 9.12 mV (runs offset_typical_v3 and
+offset_slow_cold_v3) was not a change of the devices. The extracted netlists before and after the
+trim inverters were mirrored hold the same 171 transistors with the same per-finger sizes (the
+input pair as eight fingers of 1.2u/0.5u, the NMOS cross pair as eight of 1.25u/0.25u, the trim
+units as 64 of 0.35u/0.2u). The mean offset before trim stayed put (-2.85 mV in
+offset_typical_v2, -3.30 mV in offset_typical_v3), and only the spread moved, from 6.13 to
+8.69 mV, so the two runs differ by their mismatch draw alone. The mean is a drawn offset of about
+-3 to -4 mV that every device group shows on its own (table below). It costs trim codes and does
+not enter the row, which takes the standard deviation of the 40 samples.
+
+The group shares were measured on the extracted netlist of offset_typical_v3 as for the first
+drawing, with `mm_ok=0` on every transistor outside one group. The deck is the offset bench's own
+deck cut after its first search (6.7 clock periods, the bench's figure at 6.65), run with
+ngspice by hand, seeds 1 to 40 at typical, one run at a time a group and two groups at a time,
+about 4.5 CPU s a sample. Seed 3 of the whole netlist read +4.2 mV, as in the bench.
+
+| Group | Transistors | sigma (mV) | mean (mV) | CPU time |
+|---|---|---|---|---|
+| Input pair | 8 | 3.73 | -3.51 | 177.5 s |
+| NMOS cross pair | 8 | 4.95 | -4.35 | 174.5 s |
+| PMOS cross pair | 4 | 0.61 | -3.63 | 191.5 s |
+| The rest: latch logic, DOUT driver, dummies, column mux, precharge, kit buffers | 71 | 1.73 | -3.93 | 185.9 s |
+| Root-sum-square of the four groups | | 6.46 | | |
+
+The trim group and the reset and tail group were not run this time (0.28 and 0.32 mV on the
+first drawing). The shares follow the kit's area terms: 3.56 mV for the input pair's 2.4 um2 a
+side and 4.4 mV for the NMOS cross pair's 1.25 um2 scaled by about 0.9, each within the 11%
+standard error of a sigma from 40 samples. Splitting the pairs into narrower fingers did not add
+spread, because each finger draws its width and length spreads of its own and the parallel
+fingers average them. The drawing therefore sits near 6.5 mV, and a
+single draw of 40 samples lands anywhere from about 5 to 8 mV. That is too close to the 8 mV
+limit, so both pairs were made larger, within the slice and the decision time.
+
+| Device | Before | After |
+|---|---|---|
+| M2, M3 (input pair) | W 4.8u L 0.5u, drawn as four fingers of 1.2 um a side | W 6.4u L 0.5u, four fingers of 1.6 um |
+| M4, M5 (NMOS cross pair) | W 5u L 0.25u, four fingers of 1.25 um | W 7.5u L 0.25u, four fingers of 1.875 um |
+| M100 to M163 (trim units, rounding load) | W 0.35u L 0.2u | W 0.48u L 0.2u |
+
+The area terms predict 3.23 mV for the input pair and 4.04 mV for the NMOS cross pair, about
+5.5 mV in all. The model (`secalis/model.py`) and the noise bench's pair probe take the new sizes.
+The wider pairs add device capacitance on INT and INTB, so the trim unit was retuned to keep
+trim_step at slow_cold just over 2.0 mV.
+
+| Unit | Corner | Code 0 | Code 15 | Code 16 | Code 31 | trim_step (mV) | trim_dnl | Run | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.35u/0.2u | slow_cold | -29.5 | -3.75 | -2.06 | +23.8 | 1.72 | 0.164 | trim_slow_cold_w1_u035 | 189.6 s |
+| 0.40u/0.2u | slow_cold | -31.9 | -3.69 | -1.81 | +26.3 | 1.88 | 0.034 | trim_slow_cold_w1_u040 | 185.8 s |
+| 0.46u/0.2u | slow_cold | -34.1 | -3.69 | -1.63 | +28.6 | 2.02 | 0.268 | trim_slow_cold_w1_u046 | 178.7 s |
+| 0.48u/0.2u | slow_cold | -34.6 | -3.63 | -1.50 | +29.5 | 2.07 | 0.058 | trim_slow_cold_w1_u048 | 170.9 s |
+| 0.48u/0.2u | typical | -64.4 | -5.88 | -2.00 | +56.5 | 3.90 | 0.010 | trim_typical_w1_u048 | 161.6 s |
+
+The 0.46u unit missed trim_dnl (0.268 step, at most 0.25) on the step from code 0 to code 1 (2.56 mV against a step of 2.02 mV), and 0.48u was kept.
+The typical step, 3.90 mV, is where it was on the 74.0 um state (3.84 mV), and trim_step stays out
+of reach at typical and above as before. fast_hot, sf_cold and fs_hot were not run on the trim
+bench. The bit 3 fault patch was regenerated for the 0.48u unit, and on a scratch copy with it
+applied (LVS matches) the trim bench at typical read a DNL of 4.70 steps, codes 4 and 8 at -44.13
+and -44.06 mV (run fault_bit3_typical_w1, 155.2 CPU s), so trim_dnl_typical still catches it.
+
+`offset --corner typical` and `--corner slow_cold`, 40 samples each and one ngspice run each, two
+at a time, on the committed drawing:
+
+| Corner | offset_before_sigma (mV) | mean before trim (mV) | residual_offset, worst (mV) | trim codes | Run | CPU time |
+|---|---|---|---|---|---|---|
+| typical | 6.53 | -4.92 | 2.325 | 14 to 21 | offset_typical_w1 | 432.1 s |
+| slow_cold | 7.33 | -3.57 | 1.275 | 11 to 27 | offset_slow_cold_w1 | 422.9 s |
+OFFSET_MORE
+The row (at most 8 mV) is met again, with 1.5 and 0.7 mV to spare. The 7 mV aimed at is met at
+typical and missed by 0.33 mV at slow_cold. Both corners share one draw, whose largest sample
+(seed 8, -21.0 mV at typical and -23.4 mV at slow_cold) lies 2.5 and 2.7 sigma from the mean, and
+the figures sit above the 5.5 mV that the area terms predict. A larger NMOS cross pair is the next
+lever, at the cost of sae_to_dout, which now reads 1861 ps at slow_cold against 2000 ps.
+
 ## Offset bench cost
 
 ### Bitline load
