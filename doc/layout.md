@@ -352,3 +352,4 @@ merged bank was not traced, and the bank was not kept.
 | `signoff sim signoff/secalis.toml offset --corner typical --samples 40 -j 1`, committed | offset_before_sigma 6.53 mV, residual_offset worst 2.325 mV | 432.1 s |
 | `signoff sim signoff/secalis.toml offset --corner slow_cold --samples 40 -j 1`, committed | offset_before_sigma 7.33 mV, residual_offset worst 1.275 mV | 422.9 s |
 | trim bench at typical on a scratch copy with the regenerated `trim_bit3_half_weight.patch` | trim_dnl_typical 4.70 steps, caught; LVS of the patched copy matches | 155.2 s |
+| `signoff sim signoff/secalis.toml trim_range --corner slow_cold`, committed | 0.28 mV (+30 mV, code 30) and 0.59 mV (-30 mV, code 3) | 44.6 s |

@@ -261,6 +261,8 @@ of reach at typical and above as before. fast_hot, sf_cold and fs_hot were not r
 bench. The bit 3 fault patch was regenerated for the 0.48u unit, and on a scratch copy with it
 applied (LVS matches) the trim bench at typical read a DNL of 4.70 steps, codes 4 and 8 at -44.13
 and -44.06 mV (run fault_bit3_typical_w1, 155.2 CPU s), so trim_dnl_typical still catches it.
+`trim_range --corner slow_cold` (run trim_range_slow_cold_w1, 44.6 CPU s) left 0.28 mV with
++30 mV injected (code 30) and 0.59 mV with -30 mV injected (code 3), against at most 5 mV.
 
 `offset --corner typical` and `--corner slow_cold`, 40 samples each and one ngspice run each, two
 at a time, on the committed drawing:
