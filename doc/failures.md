@@ -452,8 +452,8 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   group shares (input pair 3.73 mV, NMOS cross pair 4.95 mV, the rest 1.8 mV, 40 samples each with
   `mm_ok=0` elsewhere) add up to 6.46 mV, so the drawing sat near 6.5 mV and single draws scattered
   around it. Mended by margin, not by a fix of the draw: the input pair went to W 6.4u and the NMOS
-  cross pair to W 7.5u a side, with wider fingers, and the row now reads 6.53 mV at typical and
-  7.33 mV at slow_cold (runs offset_typical_w1 and offset_slow_cold_w1).
+  cross pair to W 7.5u a side, with wider fingers, and the row now reads 6.42 to 7.33 mV over the
+  five corners (runs offset_typical_w1, offset_slow_cold_w1 and the others of that set).
 - **The trim step at slow_cold fell to 1.88 mV with a unit of 0.3u/0.2u** (run trim_slow_cold_v1,
   typical 3.52 mV). The unit is now 0.35u/0.2u: 2.07 mV at slow_cold and 3.84 mV at typical
   (runs trim_slow_cold_v3 and trim_typical_v3).
