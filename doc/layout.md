@@ -352,6 +352,6 @@ merged bank was not traced, and the bank was not kept.
 | `signoff sim signoff/secalis.toml offset --corner typical --samples 40 -j 1`, committed | offset_before_sigma 6.53 mV, residual_offset worst 2.325 mV | 432.1 s |
 | `signoff sim signoff/secalis.toml offset --corner slow_cold --samples 40 -j 1`, committed | offset_before_sigma 7.33 mV, residual_offset worst 1.275 mV | 422.9 s |
 | the same at fast_hot, sf_cold and fs_hot, committed | offset_before_sigma 6.84, 7.31 and 6.42 mV, residual_offset worst 2.775, 1.425 and 2.025 mV | 1245.2 s |
-| `signoff sim signoff/secalis.toml trim --corner fast_hot`, `sf_cold`, committed | trim_step 5.67 and 2.39 mV, trim_dnl 0.042 and 0.046 step | 308.0 s |
+| `signoff sim signoff/secalis.toml trim --corner fast_hot`, `sf_cold`, `fs_hot`, committed | trim_step 5.67, 2.39 and 3.87 mV, trim_dnl 0.042, 0.046 and 0.017 step | 445.5 s |
 | trim bench at typical on a scratch copy with the regenerated `trim_bit3_half_weight.patch` | trim_dnl_typical 4.70 steps, caught; LVS of the patched copy matches | 155.2 s |
 | `signoff sim signoff/secalis.toml trim_range --corner slow_cold`, committed | 0.28 mV (+30 mV, code 30) and 0.59 mV (-30 mV, code 3) | 44.6 s |

@@ -256,7 +256,7 @@ trim_step at slow_cold just over 2.0 mV.
 | 0.48u/0.2u | typical | -64.4 | -5.88 | -2.00 | +56.5 | 3.90 | 0.010 | trim_typical_w1_u048 | 161.6 s |
 | 0.48u/0.2u | fast_hot | -93.1 | -7.88 | -2.31 | +82.8 | 5.67 | 0.042 | trim_fast_hot_w1_u048 | 159.5 s |
 | 0.48u/0.2u | sf_cold | -39.7 | -3.81 | -1.44 | +34.4 | 2.39 | 0.046 | trim_sf_cold_w1_u048 | 148.5 s |
-FS_TRIM_ROW
+| 0.48u/0.2u | fs_hot | -64.1 | -6.00 | -2.19 | +55.9 | 3.87 | 0.017 | trim_fs_hot_w1_u048 | 137.5 s |
 
 The 0.46u unit missed trim_dnl (0.268 step, at most 0.25) on the step from code 0 to code 1 (2.56 mV against a step of 2.02 mV), and 0.48u was kept.
 The typical step, 3.90 mV, is where it was on the 74.0 um state (3.84 mV), and trim_step stays out
