@@ -466,6 +466,12 @@ The DRC, LVS and extraction results below come from `signoff run signoff/column_
   slow_cold moved its centre from -2.6 to -6.0 mV (runs trim_slow_cold_w1_u048 and
   trim_slow_cold_m3_u048), which would cost trim_range one of its +/-30 mV cases once the unit is
   shrunk back to a 2.0 mV step. Not kept, and the cause was not traced.
+- **The bit 4 fault could not be placed in a bank with bits 4 and 3 merged.** With the bit 4 and
+  bit 3 fingers two units wide (10.4 x 72.8 um, INT 14.64 fF), `make layout` of the faulted script
+  stopped with "row 1 has no room for its gate tracks" for every form tried: an INT device's gate
+  on INTB in either bit 4 row or the bit 3 row, both devices of a row swapped, or the INT device on
+  the INTB side's trim line. Not mended; that bank stays uncommitted until a fault that builds is
+  found or the generator's track search is looked into.
 
 ## Own rule script
 

@@ -330,6 +330,25 @@ The trim bench at slow_cold (runs trim_slow_cold_m3_u044 and trim_slow_cold_m3_u
 only about +24 mV, and one of trim_range's +/-30 mV cases would run out of codes at slow_cold. The drawn offset of the
 merged bank was not traced, and the bank was not kept.
 
+A smaller step merged bits 4 and 3 alone, as four fingers of two units (0.88 um at a unit of
+0.44u) a side in one row for bit 3 and two rows for bit 4, and left bits 2 to 0 as drawn. The
+bank went from eight rows to five, and `signoff run signoff/sense_amp.toml` passed DRC, LVS and
+sae_to_dout (1075, 1831 and 774 ps at typical, slow_cold and fast_hot) at 10.4 x 72.8 um
+(757.02 um2), with INT and INTB at 14.64 and 15.29 fF. The span's centre moved by only 0.5 to
+0.7 mV (-3.1 mV at 0.48u, run trim_slow_cold_m1_u048, and -3.25 mV at 0.44u). At 0.44u the trim
+bench at slow_cold gave a step of 2.07 mV and a DNL of 0.094 step (run trim_slow_cold_m1_u044,
+175.3 CPU s; 0.45u gave 2.09 mV and 0.106 step, run trim_slow_cold_m1_u045, 153.3 CPU s).
+`offset --corner typical` and `--corner slow_cold` (40 samples, runs offset_typical_m1 and
+offset_slow_cold_m1, 412.6 and 423.6 CPU s) read offset_before_sigma 4.63 and 5.30 mV, means -4.41
+and -2.52 mV, residual_offset worst 1.875 and 0.975 mV. The pairs are those of the committed
+drawing, so the gap to its 6.53 and 7.33 mV is the scatter between two mismatch draws.
+Its fault run failed, though: with the bit 4 fault of `tests/cases/faults/trim_bit4_opposite_node.patch`
+moved to the merged rows, `make layout` stopped with "row 1 has no room for its gate tracks",
+whichever bit 4 or bit 3 row took the fault and whether its gate, its trim line or both halves
+were swapped, while the merged bank itself builds. The cause in the row generator was not traced.
+With no fault for LVS to catch, and the offset row run at two corners only, this state was not
+committed.
+
 ### Runs
 
 | Run | Result | CPU time |
@@ -355,3 +374,7 @@ merged bank was not traced, and the bank was not kept.
 | `signoff sim signoff/secalis.toml trim --corner fast_hot`, `sf_cold`, `fs_hot`, committed | trim_step 5.67, 2.39 and 3.87 mV, trim_dnl 0.042, 0.046 and 0.017 step | 445.5 s |
 | trim bench at typical on a scratch copy with the regenerated `trim_bit3_half_weight.patch` | trim_dnl_typical 4.70 steps, caught; LVS of the patched copy matches | 155.2 s |
 | `signoff sim signoff/secalis.toml trim_range --corner slow_cold`, committed | 0.28 mV (+30 mV, code 30) and 0.59 mV (-30 mV, code 3) | 44.6 s |
+| `signoff run signoff/sense_amp.toml`, bits 4 and 3 merged, unit 0.44u | DRC, LVS, pex and spec pass, 757.02 um2, INT 14.64 fF, INTB 15.29 fF; faults failed, the bit 4 patch no longer applies | 36.5 s (9.1 s wall) |
+| `signoff sim signoff/secalis.toml trim --corner slow_cold`, bits 4 and 3 merged, units 0.48u, 0.44u and 0.45u | trim_step 2.17, 2.07 and 2.09 mV, trim_dnl 0.076, 0.094 and 0.106 step | 466.9 s |
+| `signoff sim signoff/secalis.toml offset --corner typical`, `slow_cold`, 40 samples, bits 4 and 3 merged | offset_before_sigma 4.63 and 5.30 mV | 836.2 s |
+| `signoff run signoff/sense_amp.toml`, committed, last run | SIGNOFF PASS, 794.98 um2, sae_to_dout 1093, 1861 and 786 ps, fault caught by lvs | 33.2 s (12.4 s wall) |

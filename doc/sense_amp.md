@@ -284,6 +284,10 @@ All corners share one draw, whose largest sample
 (seed 8, -21.0 mV at typical and -23.4 mV at slow_cold) lies 2.5 and 2.7 sigma from the mean, and
 the figures sit above the 5.5 mV that the area terms predict. A larger NMOS cross pair is the next
 lever, at the cost of sae_to_dout, which now reads 1861 ps at slow_cold against 2000 ps.
+A drawing with the same pairs and bits 4 and 3 of the trim bank merged into wider fingers, which
+reorders the extracted devices and so the draw, read 4.63 and 5.30 mV at typical and slow_cold
+(runs offset_typical_m1 and offset_slow_cold_m1, `doc/layout.md`), which brackets the area terms'
+5.5 mV from below as the committed draw does from above.
 
 ## Offset bench cost
 
