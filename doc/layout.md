@@ -375,6 +375,6 @@ committed.
 | trim bench at typical on a scratch copy with the regenerated `trim_bit3_half_weight.patch` | trim_dnl_typical 4.70 steps, caught; LVS of the patched copy matches | 155.2 s |
 | `signoff sim signoff/secalis.toml trim_range --corner slow_cold`, committed | 0.28 mV (+30 mV, code 30) and 0.59 mV (-30 mV, code 3) | 44.6 s |
 | `signoff run signoff/sense_amp.toml`, bits 4 and 3 merged, unit 0.44u | DRC, LVS, pex and spec pass, 757.02 um2, INT 14.64 fF, INTB 15.29 fF; faults failed, the bit 4 patch no longer applies | 36.5 s (9.1 s wall) |
-| `signoff sim signoff/secalis.toml trim --corner slow_cold`, bits 4 and 3 merged, units 0.48u, 0.44u and 0.45u | trim_step 2.17, 2.07 and 2.09 mV, trim_dnl 0.076, 0.094 and 0.106 step | 466.9 s |
+| `signoff sim signoff/secalis.toml trim --corner slow_cold`, bits 4 and 3 merged, units 0.48u, 0.44u and 0.45u | trim_step 2.17, 2.07 and 2.09 mV, trim_dnl 0.076, 0.094 and 0.106 step | 466.6 s |
 | `signoff sim signoff/secalis.toml offset --corner typical`, `slow_cold`, 40 samples, bits 4 and 3 merged | offset_before_sigma 4.63 and 5.30 mV | 836.2 s |
 | `signoff run signoff/sense_amp.toml`, committed, last run | SIGNOFF PASS, 794.98 um2, sae_to_dout 1093, 1861 and 786 ps, fault caught by lvs | 33.2 s (12.4 s wall) |
