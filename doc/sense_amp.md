@@ -232,8 +232,8 @@ first drawing). The shares follow the kit's area terms: 3.56 mV for the input pa
 side and 4.4 mV for the NMOS cross pair's 1.25 um2 scaled by about 0.9, each within the 11%
 standard error of a sigma from 40 samples. Splitting the pairs into narrower fingers did not add
 spread, because each finger draws its width and length spreads of its own and the parallel
-fingers average them. The drawing therefore sits near 6.5 mV, and a
-single draw of 40 samples lands anywhere from about 5 to 8 mV. That is too close to the 8 mV
+fingers average them. The drawing therefore sits near 6.5 mV, and a single draw of 40 samples
+lands anywhere from about 5 to 8 mV. That is too close to the 8 mV
 limit, so both pairs were made larger, within the slice and the decision time.
 
 | Device | Before | After |
@@ -258,9 +258,10 @@ trim_step at slow_cold just over 2.0 mV.
 | 0.48u/0.2u | sf_cold | -39.7 | -3.81 | -1.44 | +34.4 | 2.39 | 0.046 | trim_sf_cold_w1_u048 | 148.5 s |
 | 0.48u/0.2u | fs_hot | -64.1 | -6.00 | -2.19 | +55.9 | 3.87 | 0.017 | trim_fs_hot_w1_u048 | 137.5 s |
 
-The 0.46u unit missed trim_dnl (0.268 step, at most 0.25) on the step from code 0 to code 1 (2.56 mV against a step of 2.02 mV), and 0.48u was kept.
-The typical step, 3.90 mV, is where it was on the 74.0 um state (3.84 mV), and trim_step stays out
-of reach at typical and above as before, and trim_dnl is met at every corner run. The bit 3 fault patch was regenerated for the 0.48u unit, and on a scratch copy with it
+The 0.46u unit missed trim_dnl (0.268 step, at most 0.25) on the step from code 0 to code 1
+(2.56 mV against a step of 2.02 mV), and 0.48u was kept. The typical step, 3.90 mV, is where it
+was on the 74.0 um state (3.84 mV). trim_step stays out of reach at typical and above as before,
+and trim_dnl is met at every corner. The bit 3 fault patch was regenerated for the 0.48u unit, and on a scratch copy with it
 applied (LVS matches) the trim bench at typical read a DNL of 4.70 steps, codes 4 and 8 at -44.13
 and -44.06 mV (run fault_bit3_typical_w1, 155.2 CPU s), so trim_dnl_typical still catches it.
 `trim_range --corner slow_cold` (run trim_range_slow_cold_w1, 44.6 CPU s) left 0.28 mV with
