@@ -29,10 +29,12 @@ Bit b sits on columns 4b to 4b+3.
 
 ## Outline and pin positions
 
-The macro is a block of 215.90 x 234.27 um (50,579 um2), origin at the lower left, with its LEF
-abstract in `build/layout/secalis.lef` (`make floorplan`). These figures are provisional. They
-come from a floorplan run with a labelled stand-in for the array, which is not drawn yet, and
-with the sense amplifier before its redraw, and every position below moves once both are in.
+The macro is a block of 203.90 x 163.98 um (33,435 um2), origin at the lower left, with its LEF
+abstract in `build/layout/secalis.lef` (`make floorplan`, commit 3006bfb). The drawn blocks
+(array, column_mux, write_driver, sense_amp) stand at their drawn size. The blocks not yet drawn
+(row drivers, decoders, input latches, timing control and the trim controller) are outlines whose
+area is estimated (`doc/layout.md`), so the outline and the pin positions will move once they are
+drawn.
 
 The signal pins are 0.4 x 1.0 um rectangles on Metal3 at the bottom edge (y from 0 to 1 um). VDD
 and VSS are Metal5 straps, 2 um wide, over the whole height of the left and right edges. The rest
@@ -43,12 +45,12 @@ of the outline is obstructed on Metal1 to TopMetal1, apart from the 3 um ring th
 | CLK | Metal3 | 4.00 | 4.40 |
 | WE | Metal3 | 6.00 | 6.40 |
 | ADDRk (k = 0 to 5) | Metal3 | 8.00 + 2k | 8.40 + 2k |
-| DINb (b = 0 to 3) | Metal3 | 45.90 + 10.4b | 46.30 + 10.4b |
-| DOUTb (b = 0 to 3) | Metal3 | 51.90 + 10.4b | 52.30 + 10.4b |
-| RST_N | Metal3 | 92.10 | 92.50 |
-| CAL_DONE | Metal3 | 94.10 | 94.50 |
+| DINb (b = 0 to 3) | Metal3 | 32.495 + 10.4b | 32.895 + 10.4b |
+| DOUTb (b = 0 to 3) | Metal3 | 38.495 + 10.4b | 38.895 + 10.4b |
+| RST_N | Metal3 | 80.095 | 80.495 |
+| CAL_DONE | Metal3 | 82.095 | 82.495 |
 | VDD | Metal5 | 0 | 2.00 |
-| VSS | Metal5 | 213.90 | 215.90 |
+| VSS | Metal5 | 201.895 | 203.895 |
 
 ## Operating conditions
 
