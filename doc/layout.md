@@ -1,4 +1,28 @@
-# Drawn sense core: notes
+# Layout notes
+
+Every block of the column is drawn: the bitcell and the replica cell, the precharge, the array
+tiled from them, and the column_mux, write_driver and sense_amp of each output bit. Each has its
+own configuration of kind analog (DRC, LVS, extraction and one or more short rows), and every
+bench of `signoff/secalis.toml` simulates the extracted netlists in place of the schematics, the
+array extracted whole (Magic, capacitance only). A short script places the drawn blocks by
+abutment as the macro's floorplan and writes its GDS and LEF abstract.
+
+| Cell | Size (um) | Area, signoff (um2) | Wiring, pex (fF) | Own rows | Run, CPU |
+| --- | --- | --- | --- | --- | --- |
+| bitcell, replica_cell | 2.6 x 2.9 pitch, 3.52 x 3.47 GDS box | 12.21 | 3.71, 3.49 | read_current and replica_current 60.03 uA (at least 54) | `signoff run signoff/bitcell.toml`, with the contact fault, 28.9 s |
+| precharge | 2.6 x 1.3 pitch | 5.95 | 1.29 | bitline_restore 197.1 ps (at most 500) | `signoff run signoff/precharge.toml`, 17.6 s |
+| array | 46.4 x 48.67 | 2258 | 916.7; 14.2 to 14.3 on each bitline, 11.44 on each wordline | far_split 290.3 mV (at least 150) | `signoff run signoff/array.toml`, 38.6 s |
+| column_mux | 10.4 x 22.64 | 235.5 | 39.3 | dl_equalize 21.4, 34.9, 9.2 ps | `signoff run signoff/column_mux.toml`, 15.2 s |
+| write_driver | 10.4 x 10.23 (prBoundary) | 106.4 | 12.76 | write_line_fall 122.1, 169.9, 98.7 ps (at most 400) | `signoff run signoff/write_driver.toml`, 15.9 s |
+| sense_amp | 10.4 x 76.44 | 795.0 | 217.7; INT 16.97, INTB 17.66 | sae_to_dout 1093, 1861, 786 ps; int_wiring, intb_wiring and height not met | `signoff run signoff/sense_amp.toml`, with the trim bit 4 fault, 35.8 s |
+
+The figures come from the extracted layouts, from `signoff run` on each configuration at commit
+cc6ab92, and at commit 3006bfb for sense_amp (the other cells did not change between the two). CPU
+times are user plus system seconds from `/usr/bin/time`. Three corners are typical,
+slow_cold and fast_hot. The rows of the bitcell, precharge and array run at typical alone, because
+the drawn cell must match its schematic, whose corners the macro configuration covers.
+
+## Sense core cells
 
 column_mux, write_driver and sense_amp are drawn by Magic Tcl scripts at the pitch of four bitcell
 columns, 10.4 um (the bitcell is 2.6 um wide). The scripts share a row generator. Devices stand in rows
@@ -10,8 +34,8 @@ mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the
 sense_amp also flips every other row, so that two rows share one channel, and runs gate tracks
 over the rows themselves (section Compact drawing).
 
-`make layout` runs the scripts headless with the kit's magicrc and writes
-`build/layout/column_mux.gds`, `build/layout/write_driver.gds` and `build/layout/sense_amp.gds`.
+`make layout` runs every script headless with the kit's magicrc and writes the GDS of each drawn
+cell into `build/layout/`.
 `make layout-png` draws `doc/layout_column_mux.png`, `doc/layout_write_driver.png` and
 `doc/layout_sense_amp.png` with `scripts/layout_png.py` in KLayout's batch mode, through
 $PYTHON_EXE. `make test` builds the layout first and loops over every configuration, the drawn
@@ -274,8 +298,8 @@ shortest write wordline pulse (3.82 ns at sf_cold), so most of the pulse is left
 | `signoff run signoff/write_driver.toml` | SIGNOFF PASS: DRC no violation, LVS 8 devices and 7 ports match, pex 12.76 fF of wiring, write_line_fall met | 15.6 s (6.8 s wall) |
 | `make rules` | no violation; LU.b worst 2.93 um on write_driver | seconds |
 
-The write driver has no `layout` key in `signoff/secalis.toml` yet, so the macro's benches still
-simulate its schematic, which no longer carries C1 (2 fF on DIN) and C2 (1 fF on WEN).
+The write driver has its `layout` key in `signoff/secalis.toml`, so the macro's benches simulate
+its extracted netlist.
 
 ## Macro floorplan
 
@@ -306,50 +330,46 @@ small case and to broken copies of it.
 
 ### Area
 
-The array is not drawn yet. The table and `doc/floorplan.png` come from a development run with
-the script's labelled stand-in for the array (`--stand-in-array`, 44.2 x 51.4 um: 17 columns of
-2.6 um, 16 rows of 2.9 um and 5 um of precharge row, replica column on the right). `make
-floorplan` never takes it. The sense_amp is the present drawing, 144 um tall, before its redraw.
+`make floorplan` at commit 3006bfb, with the compact sense amplifier:
 
 | Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| array (stand-in) | 1 | 44.20 | 51.40 | 2272 | 2272 | stand-in box |
-| column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn, geometry |
+| array with replica column | 1 | 46.40 | 48.67 | 2258 | 2258 | drawn, extent |
+| column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn, extent |
 | write_driver | 4 | 10.40 | 10.23 | 106 | 426 | drawn, prBoundary |
-| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn, geometry |
-| row drivers | 1 | 40.90 | 51.40 | 2102 | 2102 | estimate, 160 devices |
-| decoders | 1 | 40.90 | 36.62 | 1498 | 1498 | estimate, 114 devices |
-| input latches | 1 | 40.90 | 63.61 | 2601 | 2601 | estimate, 198 devices |
-| timing control | 1 | 124.80 | 10.11 | 1261 | 1261 | estimate, 96 devices |
-| trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area |
-| macro | 1 | 215.90 | 234.27 | 50579 | 50579 | |
+| sense_amp | 4 | 10.40 | 76.44 | 795 | 3180 | drawn, extent |
+| row drivers | 1 | 26.70 | 48.67 | 1299 | 1299 | estimate, 160 devices (16 row_driver) |
+| decoders | 1 | 26.70 | 34.68 | 926 | 926 | estimate, 114 devices (2 predecoder, 1 column_decoder) |
+| input latches | 1 | 26.70 | 60.23 | 1608 | 1608 | estimate, 198 devices (11 input_latch) |
+| timing control | 1 | 124.80 | 6.25 | 779 | 779 | estimate, 96 devices (1 timing_control) |
+| trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area, `flow/config.mk` |
+| macro | 1 | 203.90 | 163.98 | 33435 | 33435 | |
 
-The array takes 4.5% of the macro. The trim controller's die takes 30%, and the four sense
-amplifiers 12%. The column stack sets the height. With the redrawn amplifier at most 60 um tall,
-the left strip would set it instead, and the same placement gives about 215.9 x 157.6 um
-(34,000 um2), with the array at 6.7% (worked out from the table, not run). The density used for
-the estimates is 13.14 um2 a device.
+The array takes 6.8% of the macro and the trim controller's die 45%. The density used for the
+estimates is 8.12 um2 a device, the drawn slices' area over their devices. The column slices set
+the height, 163.98 um with the ring, and the controller with the timing control sets the width.
+With the first drawing of the amplifier (144 um) the same script gave 220.4 x 231.5 um with the
+array at 4.4%.
 
 ### Seams between abutted blocks
 
 The column_mux and sense_amp were drawn to stand alone, and their geometry reaches the edge of
-their GDS extent. The kit's KLayout deck on the stand-in floorplan (front end deep and back end
-flat, as signoff runs them, one thread, 3.1 s and 6.7 s of CPU) found errors at one kind of seam
-only, and nothing inside the blocks:
+their GDS extent. We ran the kit's KLayout deck by hand on the floorplan, outside CI (front end
+deep and back end flat, as signoff runs them, one thread). With the stand-in array and the first
+drawing of the amplifier it found 105 errors, all between neighbouring sense amplifiers. With the
+drawn array and the compact amplifier (commit 3006bfb, 8.4 s and about 9 s of CPU) it finds 36:
 
 | Seam | Violations |
 | --- | --- |
-| sense_amp beside sense_amp | 105: Act.b, M2.b, M3.b, V1.b and V2.b, 21 each, at the row-end taps and the edge supply spines |
-| sense_amp under write_driver | none |
-| write_driver under column_mux | none |
+| sense_amp beside sense_amp | 36: Act.b, M1.b, M2.b, M3.b, V1.b and V2.b, six at each of the three seams, in one band 19 to 24 um above the amplifier's foot |
+| array over column_mux, column_mux over write_driver, write_driver over sense_amp | none |
 | column_mux beside column_mux, write_driver beside write_driver | none |
 
 Before the write driver had its prBoundary, the floorplan abutted it on its geometry, and the
 same deck found 32 errors under it (M2.b, M3.b and V2.b) and 41 above it (the same rules, and
 NW.b1 once between the two NWell rows, which are not joined in the unrouted floorplan). The
-sense_amp needs clearance at its left and right edges, or a frame of its own. The row generator
-could write the frame for every drawn cell, as the write driver's script now does for itself.
-This is left to the sense_amp's redraw, because it changes that cell's GDS.
+sense_amp still needs clearance at its left and right edges in that band, and the errors stand in
+`signoff/pending` (floorplan_seams).
 
 ## Bitcell, precharge and array
 
@@ -380,7 +400,8 @@ at the column's right edge. The well tap strips run 0.5 um past both ends of the
 well, because the P+ implants of two mirrored rows otherwise close around a strip's end in a
 0.15 um sliver (pSD.a). Instances carry the schematic's names (`xcell_R_C`, `xreplica_R`,
 `xprecharge_C`), and Q and QB are labelled in the bitcell, so a bench reaches
-`v(xarray.xcell_0_15.q)` on the extracted array as on the schematic.
+`v(xarray.xcell_0_15_q)` on the flat extracted array, where a cell instance of a bench reaches
+`v(xcell_0_15.q)`.
 
 | Cell | Pitch (um) | Pitch area (um2) | GDS box (um) | Wiring (pex) |
 | --- | --- | --- | --- | --- |
@@ -452,15 +473,13 @@ at 100 ps, where 20 to 42 mV were feared for unshielded lines 0.3 um apart (desi
 array, with no wire loads left, reads 1213 mV at the same time, so it is no reference for the
 drawn one.
 
-### Not done
+### Array in the macro
 
-- The macro configuration still simulates the bitcell, replica cell and precharge from their
-  schematics. Their wire loads are gone, so the macro's bitlines now carry only junctions until
-  the array gets its `layout` key.
-- The array has no LEF, and the precharge row leaves the bitlines on Metal2 at its foot for the
-  column mux, which is not yet placed against it.
-- The rows run at typical only. Slow and fast corners were not run on the drawn cells, except the
-  precharge at slow_cold.
+The array has its `layout` key in `signoff/secalis.toml` and the benches that read or write it
+(macro, standby) simulate its extracted netlist, so the bench reads a cell whose neighbour's
+bitline falls beside its high line. The other benches build their small columns from the
+extracted bitcell and precharge. The array has no LEF of its own. The floorplan places the column
+slices under its columns, but no wire joins the precharge row's bitlines to the column mux yet.
 
 ## Compact drawing
 
