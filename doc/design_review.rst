@@ -429,6 +429,80 @@ own findings follow in the next section.
        (``tests/cases/faults/bitcell_access_contact.patch``). lvs finds one more net in the layout.
      - lvs of ``signoff/bitcell.toml``
 
+Review of the drawn column
+--------------------------
+
+The column was drawn and the sense amplifier redrawn compactly, and each step was read against
+the runs that it changed (J1 to J7). Figures name their run in ``doc/layout.md`` and
+``doc/runs.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The schematic's wire loads put 4 fF on a bitline (0.25 fF a cell). The drawn array carries
+       14.2 to 14.3 fF of wiring on each bitline and on the replica bitline.
+     - minor
+     - None needed in the circuit. The replica bitline carries the same load, so the sense enable
+       comes later by about as much as the bitlines slow down, and the data lines trail the
+       bitlines by less. The data-line split at typical rose from 80.3 to 137.0 mV, the supply
+       from 75.6 to 87.0 uA, and the macro bench's CPU time by 2.7% (runs macro_before and
+       macro_after).
+     - every macro row on the extracted array
+   * - J2
+     - H1 feared 20 to 42 mV off the split from a falling neighbour.
+     - minor
+     - A VSS line on each column edge shields the neighbours, and a VDD line between BL and BLB
+       cut their own coupling from 1.59 to 0.17 fF. A falling neighbour costs 4.5 mV of a 290 mV
+       split at 100 ps (0.28 fF of coupling).
+     - row ``far_split`` of ``signoff/array.toml``
+   * - J3
+     - The equalizer fault patched the precharge schematic alone. Once the precharge was drawn,
+       the patch no longer applied, and the drawn precharge has no ground for the fault's inverter.
+     - serious for the fault
+     - The fault moved to the data-line equalizer of the drawn column mux, in its schematic and its
+       layout. It is caught because the model bench stops: with DL and DLB joined during the
+       access the step search ends out of range, so ``model_agreement_typical`` is not measured,
+       where the bitline equalizer's fault read 23%.
+     - fault ``equalizer_phase``
+   * - J4
+     - The beta-ratio fault patched the bitcell schematic alone, so the drawn cell no longer
+       matched it.
+     - serious for the fault
+     - The patch draws the narrow pull-downs in the layout too. read_snm at fast_hot still reads
+       79.95 mV (at least 50), so the fault stays a listed miss.
+     - fault ``cell_beta_ratio``
+   * - J5
+     - The kickback bench found the cell's devices by their schematic names, which the extracted
+       cell does not keep.
+     - serious for the bench
+     - Devices are named by their place in the cell (access, pull-down, pull-up, on Q or QB).
+     - row ``kickback_flips``; ``tests/test_kickback.py``
+   * - J6
+     - The compact amplifier first read 8.69 mV of offset before trim at typical and 9.12 mV at
+       slow_cold (row at most 8 mV), on the same devices that read 6.13 mV in another draw.
+     - serious
+     - Group shares put the drawing near 6.5 mV, so the rise was the draw, and the row had no
+       margin. The input pair was widened to 6.4 um and the NMOS cross pair to 7.5 um a side, and
+       the trim unit retuned to 0.48u/0.2u. The row reads 6.42 to 7.33 mV over the corners.
+     - row ``offset_before_sigma``
+   * - J7
+     - The compact amplifier misses its own targets: 76.4 um tall against 60, and 16.97 and
+       17.66 fF on INT and INTB against 10.
+     - open
+     - Not mended. The input-pair and cross-pair channels hold 12 tracks each, and a merged trim
+       bank that reached 13.08 fF moved the trim span. The bank's order is now A then B in each
+       row, mirrored, where the first drawing interleaved A(j) B(k) A(k) B(j), so that the INT
+       spine sits over every A gate. The abutted amplifiers also break six spacing rules at each
+       side seam in the floorplan.
+     - rows ``int_wiring``, ``intb_wiring`` and ``height`` of ``signoff/sense_amp.toml``, pending
+
 Runs of the review cases
 ------------------------
 
