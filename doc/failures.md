@@ -553,3 +553,19 @@ signoff/precharge.toml and signoff/array.toml on the layout of that moment.
   as well.
 - **The precharge bench measured nothing.** The deck compared v(bl) with {0.95*vdd} inside
   .control, where parameters are not defined. The bench now takes the level from v(vdd).
+
+## Drawn column in the macro
+
+- **Storage nodes lost their names.** The extracted array is flat, so a cell's Q is
+  `xarray.xcell_5_2_q` where the generated array gave `xarray.xcell_5_2.q`, and the macro's
+  initial states and saved nodes pointed at nothing. The stimulus generator, the array generator's
+  states and the macro deck now write the flat names, and the waveform reader takes both forms.
+- **The kickback bench stopped on the extracted bitcell.** It looked for devices named XM1 to XM6,
+  which extraction renames to X0 to X5. It now names each device by its place in the cell.
+- **The equalizer fault no longer applied.** Its patch edited the precharge schematic, whose wire
+  load had gone when the cell was drawn, and the drawn cell has no ground for the fault's inverter.
+  The fault now sits on the column mux's data-line equalizer, schematic and layout together, where
+  the row generator draws the inverter.
+- **The beta-ratio fault changed the schematic alone.** With the drawn bitcell in every bench, the
+  fault's copy would have failed on an unmatched layout instead of on read_snm. Its patch now
+  narrows the pull-downs in the layout too.
