@@ -26,7 +26,7 @@ lhold_intb hold xamp.intb 1
 * PAIR PROBE
 * One input device of the pair's size at the pair's bias, for its overdrive and threshold
 eprobe probe_source 0 xamp.tail 0 1
-xprobe hold common probe_source 0 sg13_lv_nmos w=6.4u l=0.5u ng=2
+xprobe hold common probe_source 0 sg13_lv_nmos w=4.8u l=0.5u ng=2
 
 * AMPLIFIER
 xamp dl dlb sae cal trim_high trim_high trim_high trim_high trim_low q dout vdd 0 sense_amp

@@ -16,8 +16,8 @@ LENGTH_SPREAD = 2e-9              # m
 
 # AMPLIFIER DEVICES
 # Width and length of one side, as drawn
-INPUT_PAIR = (6.4e-6, 0.5e-6)
-LATCH_NMOS = (7.5e-6, 0.25e-6)
+INPUT_PAIR = (4.8e-6, 0.5e-6)
+LATCH_NMOS = (5e-6, 0.25e-6)
 
 # Fitted to the offset shares of the extracted amplifier, each group drawn alone (0.88 at typical
 # and 0.94 at slow_cold). The NMOS cross pair carries the input device's current as the latch

@@ -96,19 +96,19 @@ def test_offset_grows_with_overdrive():
 
 
 def test_offset_known_answer_at_small_overdrive():
-    # Pair 3.2 um2 a side: 2.180 mV; NMOS cross pair 1.875 um2 a side: 2.848 mV times 0.9
-    pair = 3.9e-3 / math.sqrt(3.2)
-    latch = 0.9 * 3.9e-3 / math.sqrt(1.875)
+    # Pair 2.4 um2 a side: 2.517 mV; NMOS cross pair 1.25 um2 a side: 3.488 mV times 0.9
+    pair = 3.9e-3 / math.sqrt(2.4)
+    latch = 0.9 * 3.9e-3 / math.sqrt(1.25)
     expected = math.sqrt(2 * pair ** 2 + 2 * latch ** 2 + 1.3e-3 ** 2)
     assert model.offset_sigma(1e-6) == pytest.approx(expected, rel=1e-3)
-    assert model.offset_sigma(1e-6) == pytest.approx(4.93e-3, rel=0.01)
+    assert model.offset_sigma(1e-6) == pytest.approx(5.86e-3, rel=0.01)
 
 
 def test_offset_latch_term_halves_with_twice_the_area(monkeypatch):
     base = model.offset_sigma(1e-6) ** 2
-    monkeypatch.setattr(model, "LATCH_NMOS", (15e-6, 0.25e-6))
+    monkeypatch.setattr(model, "LATCH_NMOS", (10e-6, 0.25e-6))
     wider = model.offset_sigma(1e-6) ** 2
-    assert base - wider == pytest.approx((0.9 * 3.9e-3) ** 2 / 1.875, rel=1e-3)
+    assert base - wider == pytest.approx((0.9 * 3.9e-3) ** 2 / 1.25, rel=1e-3)
 
 
 @pytest.mark.parametrize("overdrive", [0.0, -0.2, float("nan"), None])

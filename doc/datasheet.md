@@ -29,9 +29,10 @@ Bit b sits on columns 4b to 4b+3.
 
 ## Outline and pin positions
 
-The macro is a block of 203.90 x 163.98 um (33,435 um2), origin at the lower left, with its LEF
-abstract in `build/layout/secalis.lef` (`make floorplan`, commit 3006bfb). The drawn blocks
-(array, column_mux, write_driver, sense_amp) stand at their drawn size. The blocks not yet drawn
+The macro is a block of 220.40 x 231.54 um (51,030 um2), origin at the lower left, with its LEF
+abstract in `build/layout/secalis.lef` (`make floorplan`). The drawn blocks
+(array, column_mux, write_driver, sense_amp) stand at their drawn size, the sense amplifier in its
+first drawing, 144 um tall. The blocks not yet drawn
 (row drivers, decoders, input latches, timing control and the trim controller) are outlines whose
 area is estimated (`doc/layout.md`), so the outline and the pin positions will move once they are
 drawn.
@@ -45,12 +46,12 @@ of the outline is obstructed on Metal1 to TopMetal1, apart from the 3 um ring th
 | CLK | Metal3 | 4.00 | 4.40 |
 | WE | Metal3 | 6.00 | 6.40 |
 | ADDRk (k = 0 to 5) | Metal3 | 8.00 + 2k | 8.40 + 2k |
-| DINb (b = 0 to 3) | Metal3 | 32.495 + 10.4b | 32.895 + 10.4b |
-| DOUTb (b = 0 to 3) | Metal3 | 38.495 + 10.4b | 38.895 + 10.4b |
-| RST_N | Metal3 | 80.095 | 80.495 |
-| CAL_DONE | Metal3 | 82.095 | 82.495 |
+| DINb (b = 0 to 3) | Metal3 | 48.995 + 10.4b | 49.395 + 10.4b |
+| DOUTb (b = 0 to 3) | Metal3 | 54.995 + 10.4b | 55.395 + 10.4b |
+| RST_N | Metal3 | 96.595 | 96.995 |
+| CAL_DONE | Metal3 | 98.595 | 98.995 |
 | VDD | Metal5 | 0 | 2.00 |
-| VSS | Metal5 | 201.895 | 203.895 |
+| VSS | Metal5 | 218.395 | 220.395 |
 
 ## Operating conditions
 

@@ -14,10 +14,12 @@ abutment as the macro's floorplan and writes its GDS and LEF abstract.
 | array | 46.4 x 48.67 | 2258 | 916.7; 14.2 to 14.3 on each bitline, 11.44 on each wordline | far_split 290.3 mV (at least 150) | `signoff run signoff/array.toml`, 38.6 s |
 | column_mux | 10.4 x 22.64 | 235.5 | 39.3 | dl_equalize 21.4, 34.9, 9.2 ps | `signoff run signoff/column_mux.toml`, 15.2 s |
 | write_driver | 10.4 x 10.23 (prBoundary) | 106.4 | 12.76 | write_line_fall 122.1, 169.9, 98.7 ps (at most 400) | `signoff run signoff/write_driver.toml`, 15.9 s |
-| sense_amp | 10.4 x 76.44 | 795.0 | 217.7; INT 16.97, INTB 17.66 | sae_to_dout 1093, 1861, 786 ps; int_wiring, intb_wiring and height not met | `signoff run signoff/sense_amp.toml`, with the trim bit 4 fault, 35.8 s |
+| sense_amp | 10.4 x 144.0 | 1497.6 | 255.35; INT 35.91, INTB 35.65 | sae_to_dout 1977 ps at slow_cold (at most 2000); int_wiring, intb_wiring and height not met | `signoff run signoff/sense_amp.toml`, with the trim bit 4 fault, about 36 s |
 
 The figures come from the extracted layouts, from `signoff run` on each configuration at commit
-cc6ab92, and at commit 3006bfb for sense_amp (the other cells did not change between the two). CPU
+cc6ab92, and for sense_amp on its first drawing, which the macro keeps (the other cells did not
+change since). The compact drawing of the amplifier was made and not kept (section Compact
+drawing). CPU
 times are user plus system seconds from `/usr/bin/time`. Three corners are typical,
 slow_cold and fast_hot. The rows of the bitcell, precharge and array run at typical alone, because
 the drawn cell must match its schematic, whose corners the macro configuration covers.
@@ -30,9 +32,7 @@ from the kit's Magic generators, gate contacts below and source and drain contac
 drop on Metal2 and contacts rise on Metal1 and Metal2 to Metal3 tracks in the channel between
 rows, and a net in more than one channel gets a Metal4 spine. Pairs of nets (DL/DLB, INT/INTB,
 LAT/LATB, the trim lines of one bit) get spines mirrored about the slice centre and tracks of
-mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell. The compact
-sense_amp also flips every other row, so that two rows share one channel, and runs gate tracks
-over the rows themselves (section Compact drawing).
+mirrored span. Every port is labelled on its Metal4 spine or Metal3 track in the top cell.
 
 `make layout` runs every script headless with the kit's magicrc and writes the GDS of each drawn
 cell into `build/layout/`.
@@ -68,30 +68,26 @@ bench of that configuration now simulates their extracted netlists.
 - **column_mux**: one row of precharge and equalizer, two rows of read pass gates and two rows of
   write pass gates, two columns a row. The bitline devices stand left of the centre and the
   bitline-bar devices mirror them.
-- **sense_amp** (compact drawing, below), bottom to top: the trim inverters in two NMOS and two
-  PMOS rows, the trim bank in eight rows, the input pair in two rows, the NMOS cross pair, the
-  reset devices, the PMOS cross pair, then the latch input inverters and DOUT driver and the SR
-  latch. The cell is 10.4 x 74.0 um.
-- The input pair is a cross quad over two rows, DL DLB DLB DL in the lower row and DLB DL DL DLB in
-  the upper, on one diffusion a row between shorted dummies. The tail is split into four quarters
-  at the row ends.
-- The cross pairs are interdigitated ABAB with dummies at the row ends. Each NMOS cross device has
-  two fingers with INT or INTB on its middle contact alone.
-- Every trim bank row holds INT units (A) left of the centre and INTB units (B) mirrored on the
-  right, between shorted dummies, so each row mirrors onto itself with the halves swapped and both
-  sides load the same rows. Bits 4 and 3 stand as one four-unit device a side in six rows, and
-  bits 2, 1 and 0 and the rounding load share two rows.
-- Dummy gates are tied to their drains on Metal1. VSS and VDD have spines at both cell edges,
-  SAE and TAIL two spines mirrored about the centre, and INT and INTB one each.
+- **sense_amp**, bottom to top: trim inverters (three PMOS and three NMOS rows), the trim bank in
+  eight rows, the input pair, the NMOS cross pair, the reset devices, the PMOS cross pair, then the
+  latch input inverters, the SR latch and the DOUT driver.
+- The input pair is a cross quad over two rows (DL, DLB in the lower row and DLB, DL in the upper),
+  on one diffusion a row between shorted dummies. The tail is split into four quarters at the row
+  ends.
+- The cross pairs are interdigitated ABAB, two fingers a side, with dummies at the row ends.
+- Bit k of the trim has 2^k units a side in two-unit devices. A bank row holds A(j) B(k) A(k) B(j)
+  between shorted dummies, A on INT and B on INTB, so each row mirrors onto itself with the halves
+  swapped and both sides load the same rows.
+- Dummy gates are tied to their drains on Metal1, so no supply track runs beside INT and INTB. The
+  supply spines run at the cell edges and SAE on the centre line.
 
 The schematic drawn is the reworked amplifier (CAL input, rounding load on INTB and its held-off
-twin on INT, input pair 4.8u/0.5u, NMOS cross pair 5u/0.25u, trim unit 0.35u/0.2u) without its
-wire loads. The rounding load sits in the lowest bank row, and the CAL inverter in the bit 0 to 2
+twin on INT, input pair 4.8u/0.5u, NMOS cross pair 5u/0.25u, trim unit 0.6u/0.2u) without its wire loads. The rounding load sits
+in a row of its own between the trim bank and the input pair, and the CAL inverter in the bit 4
 inverter rows.
 
 ## Results
 
-This section and the two after it cover the first drawing of the amplifier (10.4 x 144.0 um).
 Every figure names its run. The analog configurations simulate the extracted netlists (Magic,
 capacitance only). CPU times are user plus system seconds from `/usr/bin/time`, each run pinned
 to one core.
@@ -330,46 +326,46 @@ small case and to broken copies of it.
 
 ### Area
 
-`make floorplan` at commit 3006bfb, with the compact sense amplifier:
+`make floorplan` with the drawn array and the first drawing of the sense amplifier, which the
+macro keeps:
 
 | Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | array with replica column | 1 | 46.40 | 48.67 | 2258 | 2258 | drawn, extent |
 | column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn, extent |
 | write_driver | 4 | 10.40 | 10.23 | 106 | 426 | drawn, prBoundary |
-| sense_amp | 4 | 10.40 | 76.44 | 795 | 3180 | drawn, extent |
-| row drivers | 1 | 26.70 | 48.67 | 1299 | 1299 | estimate, 160 devices (16 row_driver) |
-| decoders | 1 | 26.70 | 34.68 | 926 | 926 | estimate, 114 devices (2 predecoder, 1 column_decoder) |
-| input latches | 1 | 26.70 | 60.23 | 1608 | 1608 | estimate, 198 devices (11 input_latch) |
-| timing control | 1 | 124.80 | 6.25 | 779 | 779 | estimate, 96 devices (1 timing_control) |
+| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn, extent |
+| row drivers | 1 | 43.20 | 48.67 | 2102 | 2102 | estimate, 160 devices (16 row_driver) |
+| decoders | 1 | 43.20 | 34.68 | 1498 | 1498 | estimate, 114 devices (2 predecoder, 1 column_decoder) |
+| input latches | 1 | 43.20 | 60.23 | 2601 | 2601 | estimate, 198 devices (11 input_latch) |
+| timing control | 1 | 124.80 | 10.11 | 1261 | 1261 | estimate, 96 devices (1 timing_control) |
 | trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area, `flow/config.mk` |
-| macro | 1 | 203.90 | 163.98 | 33435 | 33435 | |
+| macro | 1 | 220.40 | 231.54 | 51030 | 51030 | |
 
-The array takes 6.8% of the macro and the trim controller's die 45%. The density used for the
-estimates is 8.12 um2 a device, the drawn slices' area over their devices. The column slices set
-the height, 163.98 um with the ring, and the controller with the timing control sets the width.
-With the first drawing of the amplifier (144 um) the same script gave 220.4 x 231.5 um with the
-array at 4.4%.
+The array takes 4.4% of the macro, the trim controller's die 30% and the four sense amplifiers
+12%. The column stack sets the height. The density used for the estimates is 13.14 um2 a device,
+the drawn slices' area over their devices. With the compact amplifier (76.4 um) the same script
+gave 203.9 x 164.0 um (33,435 um2), with the array at 6.8%.
 
 ### Seams between abutted blocks
 
 The column_mux and sense_amp were drawn to stand alone, and their geometry reaches the edge of
 their GDS extent. We ran the kit's KLayout deck by hand on the floorplan, outside CI (front end
-deep and back end flat, as signoff runs them, one thread). With the stand-in array and the first
-drawing of the amplifier it found 105 errors, all between neighbouring sense amplifiers. With the
-drawn array and the compact amplifier (commit 3006bfb, 8.4 s and about 9 s of CPU) it finds 36:
+deep and back end flat, as signoff runs them, one thread, about 9 s of CPU each). With the drawn
+array and the first drawing of the amplifier it finds 105 errors, all between neighbouring sense
+amplifiers. The compact amplifier left 36.
 
 | Seam | Violations |
 | --- | --- |
-| sense_amp beside sense_amp | 36: Act.b, M1.b, M2.b, M3.b, V1.b and V2.b, six at each of the three seams, in one band 19 to 24 um above the amplifier's foot |
+| sense_amp beside sense_amp | 105: Act.b, M2.b, M3.b, V1.b and V2.b, 21 each, at the row-end taps and the edge supply spines |
 | array over column_mux, column_mux over write_driver, write_driver over sense_amp | none |
 | column_mux beside column_mux, write_driver beside write_driver | none |
 
 Before the write driver had its prBoundary, the floorplan abutted it on its geometry, and the
 same deck found 32 errors under it (M2.b, M3.b and V2.b) and 41 above it (the same rules, and
 NW.b1 once between the two NWell rows, which are not joined in the unrouted floorplan). The
-sense_amp still needs clearance at its left and right edges in that band, and the errors stand in
-`signoff/pending` (floorplan_seams).
+sense_amp needs clearance at its left and right edges, or a frame of its own, and the errors
+stand in `signoff/pending` (floorplan_seams).
 
 ## Bitcell, precharge and array
 
@@ -483,6 +479,16 @@ slices under its columns, but no wire joins the precharge row's bitlines to the 
 
 ## Compact drawing
 
+This drawing was made and not kept. The macro keeps the first drawing (10.4 x 144.0 um). With the
+compact drawing in place, the whole CI run of commit 3006bfb (`.ci/run` in a clean clone, HOME
+empty) failed on three counts. trim_dnl read 0.359 step at slow_cold (at most 0.25), because bit 2
+came out 0.64 step short once the trim bench's columns held the drawn bitcell and precharge (the
+runs below, on schematic columns, read 0.094). model_dl_agreement read 11.9% at fast_hot (at most
+10), with the model's constants not refitted to the widened pairs. And the whole CI took 12,817
+CPU s (213.6 minutes, 37:13 wall), over the 200-minute budget, with the macro's parts at 678 to
+927 s. The script and schematic of this drawing are in the history at commit 96723ac.
+
+
 The amplifier was redrawn to stand in the macro's floorplan. It is now 10.4 x 76.4 um (794.98 um2,
 signoff's figure), from 10.4 x 144.0 um, and INT and INTB carry 16.97 and 17.66 fF of wiring, from
 35.0 and 34.7 fF. The wider input and cross pair fingers of the offset fix (`doc/sense_amp.md`)
@@ -532,7 +538,7 @@ from this bank.
 Totals to ground and to every other net, in fF, from the extracted netlist of `signoff run
 signoff/sense_amp.toml` (Magic, capacitance only).
 
-| Net | first drawing (144.0 um) | compact (74.0 um) | committed (76.4 um) | merged trim fingers (72.5 um) |
+| Net | first drawing (144.0 um) | compact (74.0 um) | compact, widened pairs (76.4 um) | merged trim fingers (72.5 um) |
 | --- | --- | --- | --- | --- |
 | INT | 34.96 | 16.14 | 16.97 | 13.08 |
 | INTB | 34.70 | 16.82 | 17.66 | 13.82 |

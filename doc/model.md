@@ -72,10 +72,10 @@ effects that the model leaves out:
 The offset before trim follows Pelgrom's law with the kit's mismatch terms for one sg13_lv device
 (IHP SG13G2 ngspice models, low-voltage MOS mismatch parameters): threshold 3.9 mV um (NMOS) and
 2.2 mV um (PMOS), current factor 0.5% um (NMOS) and 0.33% um (PMOS), and width and length spreads
-of 4 nm and 2 nm. For each pair of devices the variance doubles. The input pair (W 6.4 um, L 0.5
+of 4 nm and 2 nm. For each pair of devices the variance doubles. The input pair (W 4.8 um, L 0.5
 um a side) enters directly, its current-factor term times half its overdrive. V_ov (as 2 I_D /
-g_m) comes from one input device at the amplifier's bias. The NMOS cross pair (W 7.5 um, L 0.25 um
-a side) carries the input device's current as the latch starts, so its threshold term enters times
+g_m) comes from one input device at the amplifier's bias. The NMOS cross pair (W 5 um, L 0.25 um a
+side) carries the input device's current as the latch starts, so its threshold term enters times
 0.9, about g_m of the cross device over that of the input device. The PMOS cross pair, reset, tail,
 trim and the rest of the slice add 1.3 mV in quadrature. Both numbers are fitted to the offset
 shares measured on the extracted amplifier with one device group drawn at a time (0.88 and 0.94
@@ -251,13 +251,7 @@ predates the fitted offset terms and the NMOS cross pair at W 5u. With both,
 (run att3_model, 632 CPU s for the five corners, before the step searches and draws) gives 5.97,
 5.90, 6.09, 5.91 and 5.98 mV (typical, slow_cold, fast_hot, sf_cold, fs_hot) against the offset
 bench's 6.36, 6.83, 6.30, 6.66 and 6.24 mV over 40 samples (run att3_offset of the sense amplifier
-notes), 3 to 14% low. The model's input overdrive there is 229 to 471 mV. The pairs have since been widened to W 6.4u and W 7.5u a side, and the model bench has not been
-run on them. The model's terms give about 4.9 mV at small overdrive, and the offset bench reads
-6.53 and 7.33 mV at typical and slow_cold (runs offset_typical_w1 and offset_slow_cold_w1 of the
-sense amplifier notes). The group shares measured on the compact drawing at typical (NMOS cross
-pair 4.95 mV, PMOS cross pair and the rest 1.83 mV in quadrature) would fit a factor of about 1.0
-and 1.8 mV in place of 0.9 and 1.3 mV. The constants were not refitted, because slow_cold's shares
-were not measured on that drawing, so the model's offset is low by about a quarter for now.
+notes), 3 to 14% low. The model's input overdrive there is 229 to 471 mV.
 
 The read-failure probability at slow_cold went from 9.3e-217 (nominal split of 106 mV) to 1.6e-20
 with the DC draws alone (8.8 mV of sigma in all) and to 1.6e-9 with the driver draws and the charge

@@ -157,6 +157,10 @@ with the supply after calibration (finding V6), which this rework does not chang
 
 ## Trim on the compact drawing
 
+The compact drawing was not kept (layout notes, section Compact drawing), and the macro keeps the
+first drawing. The runs below were made in a copy whose columns still held the schematic bitcell
+and precharge.
+
 The compact drawing (`doc/layout.md`) cut INT's and INTB's wiring from about 35 fF to 16.1 and
 16.8 fF, so each trim unit moves the balance further. The unit went from 0.6u/0.2u to
 0.35u/0.2u (M100 to M163, and the unit size in `layout/sense_amp.tcl`), which keeps the step at
@@ -202,6 +206,8 @@ read -3.4 and +2.3 mV with a step of 5.74 mV (run trim_tt_sch, from a scratch co
 worktree without the amplifier's layout key). `doc/failures.md` has the cause.
 
 ## Offset before trim on the compact drawing
+
+These runs, too, belong to the compact drawing that was not kept.
 
 The rise of offset_before_sigma to 8.69 and 9.12 mV (runs offset_typical_v3 and
 offset_slow_cold_v3) was not a change of the devices. The extracted netlists before and after the
