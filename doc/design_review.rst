@@ -467,10 +467,11 @@ the runs that it changed (J1 to J7). Figures name their run in ``doc/layout.md``
        the patch no longer applied, and the drawn precharge has no ground for the fault's inverter.
      - serious for the fault
      - The fault moved to the data-line equalizer of the drawn column mux, in its schematic and its
-       layout. It is caught because the model bench stops: with DL and DLB joined during the
-       access the step search ends out of range, so ``model_agreement_typical`` is not measured,
-       where the bitline equalizer's fault read 23%.
-     - fault ``equalizer_phase``
+       layout. It is not caught: with DL and DLB joined during the access the model bench's step
+       search ends out of range, so ``model_agreement_typical`` is not measured, and signoff counts
+       only a row that goes from pass to fail (whole CI run of commit 3006bfb). It stays as a listed
+       miss, and no circuit fault now moves a figure of the model.
+     - fault ``equalizer_phase``, pending
    * - J4
      - The beta-ratio fault patched the bitcell schematic alone, so the drawn cell no longer
        matched it.
@@ -488,19 +489,18 @@ the runs that it changed (J1 to J7). Figures name their run in ``doc/layout.md``
      - The compact amplifier first read 8.69 mV of offset before trim at typical and 9.12 mV at
        slow_cold (row at most 8 mV), on the same devices that read 6.13 mV in another draw.
      - serious
-     - Group shares put the drawing near 6.5 mV, so the rise was the draw, and the row had no
-       margin. The input pair was widened to 6.4 um and the NMOS cross pair to 7.5 um a side, and
-       the trim unit retuned to 0.48u/0.2u. The row reads 6.42 to 7.33 mV over the corners.
+     - Group shares put that drawing near 6.5 mV, so the rise was the draw, and the row had no
+       margin. Widening the input pair to 6.4 um and the NMOS cross pair to 7.5 um a side brought
+       it to 6.42 to 7.33 mV over the corners.
      - row ``offset_before_sigma``
    * - J7
-     - The compact amplifier misses its own targets: 76.4 um tall against 60, and 16.97 and
-       17.66 fF on INT and INTB against 10.
+     - The compact amplifier (76.4 um tall, 16.97 and 17.66 fF on INT and INTB) failed the whole
+       CI run of commit 3006bfb: trim_dnl 0.359 step at slow_cold once the trim bench's columns held
+       the drawn cells, model_dl_agreement 11.9% at fast_hot, and 213.6 CPU minutes.
      - open
-     - Not mended. The input-pair and cross-pair channels hold 12 tracks each, and a merged trim
-       bank that reached 13.08 fF moved the trim span. The bank's order is now A then B in each
-       row, mirrored, where the first drawing interleaved A(j) B(k) A(k) B(j), so that the INT
-       spine sits over every A gate. The abutted amplifiers also break six spacing rules at each
-       side seam in the floorplan.
+     - The compact drawing was not kept, and the macro keeps the first drawing (144 um, 35.9 and
+       35.7 fF). The targets of at most 60 um and 10 fF stay open. The abutted amplifiers also break
+       spacing rules at each side seam in the floorplan.
      - rows ``int_wiring``, ``intb_wiring`` and ``height`` of ``signoff/sense_amp.toml``, pending
 
 Runs of the review cases
