@@ -39,3 +39,19 @@ We ran the script on two of the kit's own layouts to see it on real geometry.
 
 The SRAM macro has Metal1 exactly at the 0.22 um limit beside a wide line, which the script passes.
 Most of its time goes to the LU.b bisection over the whole macro, so our two cells should take seconds.
+
+## Drawn column
+
+`make rules` now measures every GDS in `build/layout`: the bitcell, replica cell, precharge and
+array, column_mux, write_driver and sense_amp, and the floorplan `secalis.gds` that `make test`
+writes before it. On the drawn cells and the floorplan with the first drawing of the amplifier it
+reports no violation in any of the 96 rule lines (8 layouts, 12 rules each).
+
+| Layout | LU.b worst | Wide metal |
+| --- | --- | --- |
+| bitcell, replica_cell, array | 1.470 um | no line wider than a threshold |
+| precharge | no N+ outside a well (all PMOS) | no line wider than a threshold |
+| column_mux | 2.220 um | no line wider than a threshold |
+| write_driver | 2.925 um | no line wider than a threshold |
+| sense_amp | 4.700 um | no line wider than a threshold |
+| secalis (floorplan) | 4.700 um | the Metal5 supply straps (2 um) are wide, and no line faces them within 0.48 um |
