@@ -54,4 +54,4 @@ reports no violation in any of the 96 rule lines (8 layouts, 12 rules each).
 | column_mux | 2.220 um | no line wider than a threshold |
 | write_driver | 2.925 um | no line wider than a threshold |
 | sense_amp | 4.700 um | no line wider than a threshold |
-| secalis (floorplan) | 4.700 um | the Metal5 supply straps (2 um) are wide, and no line faces them within 0.48 um |
+| secalis (floorplan) | 4.700 um | the Metal3 pins (0.4 um) and the Metal5 supply straps (2 um) are wide, and no line faces them within 0.48 um |
