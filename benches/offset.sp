@@ -8,6 +8,10 @@ Secalis sense amplifier offset before and after calibration, one column slice
 .param search_lsb=0.15m
 .param tstop={18.7*tclk}
 
+* A current tolerance of 0.1 pA in place of 1 pA: with the drawn precharge in the column, sample 30
+* at slow_cold stopped on a time step too small at 128 ns. Six other samples read the same either way.
+.option abstol=1e-13
+
 * SUPPLY
 * The supply ramps up before the first clock. Started from an operating point at full supply,
 * the output latch can sit metastable, and two fast_hot samples then stopped on a time step too
