@@ -569,3 +569,13 @@ signoff/precharge.toml and signoff/array.toml on the layout of that moment.
 - **The beta-ratio fault changed the schematic alone.** With the drawn bitcell in every bench, the
   fault's copy would have failed on an unmatched layout instead of on read_snm. Its patch now
   narrows the pull-downs in the layout too.
+- **An offset sample stopped with the drawn precharge.** In the whole CI run of commit e367675,
+  sample 30 at slow_cold stopped on a time step too small at 128 ns, and ran through with the
+  schematic precharge in its column. At a current tolerance of 0.1 pA in place of 1 pA it runs
+  through, and six other samples over the corners read the same offsets before and after
+  calibration at the same CPU time, so the offset bench now sets abstol=1e-13.
+- **The compact sense amplifier failed in the whole CI.** Its trim and offset runs had been made
+  with the schematic bitcell and precharge in the benches' columns. With the drawn cells there,
+  bit 2 of the trim came out 0.64 step short at slow_cold (trim_dnl 0.359), the model's data-line
+  split was 11.9% off at fast_hot, and the whole CI took 213.6 CPU minutes. The drawing was
+  withdrawn, and the macro keeps the first one.

@@ -71,6 +71,21 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
+Two whole CI runs of the drawn column failed before the last one below. Both ran
+`CI=true bash .ci/run` under `/usr/bin/time -v`, with HOME set to an empty folder, in a clean
+clone beside the project, on eight cores with nothing else running.
+
+- Commit 3006bfb, with the compact sense amplifier: 12,687 s of user time and 130 s of system time
+  (12,817 CPU s, 213.6 CPU minutes), 37:13 of wall time, exit 2. trim_dnl read 0.359 step at
+  slow_cold, model_dl_agreement 11.9% at fast_hot, and the equalizer fault was not caught (its
+  row was not measured). The macro parts took 678 to 927 s each, 7,809 s for the ten with the
+  fast_hot inverse part's stopped trapezoidal run. The compact drawing was then withdrawn.
+- Commit e367675, with the first drawing of the amplifier: 11,217 s of user time and 118 s of
+  system time (11,335 CPU s, 188.9 CPU minutes), 31:05 of wall time, exit 2. Offset sample 30 at
+  slow_cold stopped on a time step too small at 128 ns, so residual_offset and offset_before_sigma
+  were not measured. The offset bench now runs at a current tolerance of 0.1 pA (`doc/failures.md`).
+
+
 The last run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
 in a clean clone of commit b0706de beside the project, on eight cores with nothing else running:
 9,618 CPU s of user time and 90 s of system time (9,708 CPU s, 162 CPU minutes), 27:26 of wall
