@@ -148,7 +148,11 @@ def table_rows(run, rows):
         bench = row["figure"].split(".")[0]
         netlist = ""
         if entries:
-            netlist = "RTL" if entries[0][3] == "configured" else bench_netlist(run, bench) or entries[0][3]
+            # signoff calls a run with no schematic left "configured": a bench of drawn cells alone,
+            # or one that simulates RTL
+            netlist = bench_netlist(run, bench) or entries[0][3]
+            if entries[0][3] == "configured" and netlist in ("schematic", "configured"):
+                netlist = "RTL"
         lines.append("| " + " | ".join([
             name, about, limit,
             number(typical[1]) if typical else "",
