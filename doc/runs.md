@@ -71,6 +71,16 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
+The last run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
+in a clean clone of commit 356756c beside the project, on eight cores with nothing else running:
+11,200 s of user time and 122 s of system time (11,322 CPU s, 188.7 CPU minutes), 31:27 of wall
+time, exit 0. It ended SIGNOFF PASS for array, bitcell, column_mux, precharge and write_driver,
+SIGNOFF OPEN for sense_amp (int_wiring, intb_wiring and height pending) and for the macro (spec 29
+of 30, trim_step out of reach; faults 2 of 4, the beta-ratio and equalizer faults listed misses),
+with the floorplan and its LEF check, `make rules` clean and 307 Python tests passed. The macro
+parts took 649 to 781 s each by ngspice's own count, 6,936 s for the ten, and no part fell back to
+Gear's steps. The 200 offset samples all ran through.
+
 Two whole CI runs of the drawn column failed before the last one below. Both ran
 `CI=true bash .ci/run` under `/usr/bin/time -v`, with HOME set to an empty folder, in a clean
 clone beside the project, on eight cores with nothing else running.
@@ -362,12 +372,14 @@ steps.
 ## Budgets
 
 The whole CI may take 200 CPU minutes (12,000 s), and no simulation more than 20. Each bench has
-a budget line below, and the lines leave the drawn array of the next step about 14 CPU minutes.
-The last column is the CI run of commit 626aea8.
+a budget line below. In the last column the macro's figure (ngspice's own count) and the whole come
+from the CI run of commit 356756c, whose time was not split further by bench. The other figures
+are those of the CI run of commit 626aea8 for the benches that did not change, and the `signoff
+run` times of `doc/layout.md` for the drawn cells.
 
-| Bench or step | What CI runs | Budget | CI of 626aea8 |
+| Bench or step | What CI runs | Budget | CI of 356756c |
 |---|---|---|---|
-| macro | two parts at each of five corners, the walks at typical alone | 7000 s, 800 s a part | 6937 s, 604 to 821 s a part |
+| macro | two parts at each of five corners, the walks at typical alone | 7000 s, 800 s a part | 6936 s, 649 to 781 s a part |
 | offset | 40 samples at each of five corners | 1800 s, 9 s a sample | about 1800 s |
 | trim and trim_range | five corners, and ten runs | 950 s | about 940 s |
 | model | five corners | 280 s | about 270 s |
@@ -375,11 +387,12 @@ The last column is the CI run of commit 626aea8.
 | snm | 40 samples at each of five corners | 150 s | about 140 s |
 | standby, kickback | fast_hot; fast_hot and fs_hot | 75 s | about 65 s |
 | flow, logic, reset | once | 90 s | about 85 s |
-| faults | cell beta ratio (snm, five corners), equalizer (model, typical), trim bit 3 (trim, typical), controller polarity | 350 s | about 350 s |
-| column_mux and sense_amp | DRC, LVS, extraction, their benches, the lvs fault | 50 s | about 40 s |
-| builds, rules, Python tests | once | 100 s | about 90 s |
-| drawn array, next step | | 855 s | |
-| whole CI | | 12,000 s | 10,027 s (9,708 s in the run of commit b0706de) |
+| faults | cell beta ratio (snm, five corners, with the layout built), equalizer (model, typical, stops at its step search), trim bit 3 (trim, typical), controller polarity | 350 s | not split |
+| column_mux, sense_amp, write_driver | DRC, LVS, extraction, their benches, the lvs fault | 80 s | about 67 s |
+| bitcell, precharge, array | DRC, LVS, extraction, their rows, the contact fault | 100 s | about 85 s |
+| builds, floorplan, rules, Python tests | once | 130 s | not split |
+| margin | | 775 s | |
+| whole CI | | 12,000 s | 11,322 s |
 
 A part that stops on trapezoidal steps costs its stopped share again (147 s in the slow_cold part
 of this run), so the macro's line keeps some room for one. The offset bench gained its 8.7 s a
