@@ -19,10 +19,10 @@ abutment as the macro's floorplan and writes its GDS and LEF abstract.
 The figures come from the extracted layouts, from `signoff run` on each configuration at commit
 cc6ab92, and for sense_amp on its first drawing, which the macro keeps (the other cells did not
 change since). The compact drawing of the amplifier was made and not kept (section Compact
-drawing). CPU
-times are user plus system seconds from `/usr/bin/time`. Three corners are typical,
-slow_cold and fast_hot. The rows of the bitcell, precharge and array run at typical alone, because
-the drawn cell must match its schematic, whose corners the macro configuration covers.
+drawing). CPU times are user plus system seconds from `/usr/bin/time`. The rows of the sense-core
+cells run at typical, slow_cold and fast_hot, and those of the bitcell, precharge and array at
+typical alone, because the drawn cell must match its schematic, whose corners the macro
+configuration covers.
 
 ## Sense core cells
 
