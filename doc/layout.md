@@ -300,7 +300,8 @@ its extracted netlist.
 ## Macro floorplan
 
 `make floorplan` runs `scripts/floorplan.py`, which places the drawn blocks by abutment and writes
-`build/layout/secalis.gds`, the LEF abstract `build/layout/secalis.lef` and `doc/floorplan.png`.
+`build/layout/secalis.gds` and the LEF abstract `build/layout/secalis.lef`; `make test` runs it
+before the rule script. `make floorplan-png` also draws `doc/floorplan.png`.
 It reads every block's size from its GDS in `build/layout`, from the prBoundary of its top cell
 where it has one and from its geometry otherwise, and stops while `array.gds` is missing.
 
