@@ -94,14 +94,18 @@ def read_shapes(tokens, owner):
             raise LefError(f"{owner}: unexpected '{keyword}'")
 
 
+def read_end(tokens, kind, name):
+    closing = tokens.next(f"the name after END in {kind} {name}")
+    if closing != name:
+        raise LefError(f"{kind} {name} ends with END {closing}")
+
+
 def read_pin(tokens, name):
     pin = Pin(name)
     while True:
         keyword = tokens.next(f"END {name}")
         if keyword == "END":
-            closing = tokens.next(f"the name after END in PIN {name}")
-            if closing != name:
-                raise LefError(f"PIN {name} ends with END {closing}")
+            read_end(tokens, "PIN", name)
             return pin
         if keyword == "PORT":
             pin.shapes += read_shapes(tokens, f"PORT of {name}")
@@ -119,9 +123,7 @@ def read_macro(tokens, name):
     while True:
         keyword = tokens.next(f"END {name}")
         if keyword == "END":
-            closing = tokens.next(f"the name after END in MACRO {name}")
-            if closing != name:
-                raise LefError(f"MACRO {name} ends with END {closing}")
+            read_end(tokens, "MACRO", name)
             return macro
         if keyword == "PIN":
             pin_name = tokens.next("a pin name")
