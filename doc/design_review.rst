@@ -382,7 +382,9 @@ own findings follow in the next section.
        alone, and the macro bench takes trapezoidal steps, which read the splits within 1.3% of a
        reference at reltol 1e-5 where the old setting read them 4.7% high. The whole CI of commit
        b0706de took 9,708 CPU s (162 minutes), and each bench has a budget line that leaves the
-       drawn array about 14 minutes (``doc/runs.md``).
+       drawn array about 14 minutes (``doc/runs.md``). With the drawn column, the whole CI of
+       commit 356756c took 11,322 CPU s (188.7 minutes); the compact amplifier, which took it to
+       213.6 minutes, was withdrawn (J7).
      - CPU time of the whole CI in ``doc/runs.md``
    * - G2
      - Cutting the read pass gate before SAE would make the bitline split run away and the model

@@ -30,7 +30,7 @@ Bit b sits on columns 4b to 4b+3.
 ## Outline and pin positions
 
 The macro is a block of 220.40 x 231.54 um (51,030 um2), origin at the lower left, with its LEF
-abstract in `build/layout/secalis.lef` (`make floorplan`). The drawn blocks
+abstract in `build/layout/secalis.lef` (`make floorplan` at commit 356756c, drawn layouts). The drawn blocks
 (array, column_mux, write_driver, sense_amp) stand at their drawn size, the sense amplifier in its
 first drawing, 144 um tall. The blocks not yet drawn
 (row drivers, decoders, input latches, timing control and the trim controller) are outlines whose
