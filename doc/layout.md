@@ -327,7 +327,7 @@ small case and to broken copies of it.
 
 ### Area
 
-`make floorplan` with the drawn array and the first drawing of the sense amplifier, which the
+`make floorplan` at commit 356756c (drawn layouts) with the drawn array and the first drawing of the sense amplifier, which the
 macro keeps:
 
 | Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
