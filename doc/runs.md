@@ -71,6 +71,10 @@ machine, while other runs shared it, so they vary by about 10%.
 
 ## Whole CI
 
+The final run on main, in the same way, in a clean clone of commit 185385e: 11,078 s of user time
+and 116 s of system time (11,194 CPU s, 186.6 CPU minutes), 31:31 of wall time, exit 0, with
+the same verdicts as the run of commit 356756c below.
+
 The last run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
 in a clean clone of commit 356756c beside the project, on eight cores with nothing else running:
 11,200 s of user time and 122 s of system time (11,322 CPU s, 188.7 CPU minutes), 31:27 of wall
