@@ -30,15 +30,8 @@ rsae sae_source sae 300
 csae sae 0 4f
 rpre clk_source pre_n 300
 
-* COLUMN SELECT AND WRITE PATH
-* Column 0 is the one that CAL selects. The write pass gates stay off, with WD and WDB held
-* at the supply as the write driver's precharge leaves them.
-vselect select_on 0 0
-rselect0 select_on rsel_n0 500
-rselect1 vdd rsel_n1 500
-rselect2 vdd rsel_n2 500
-rselect3 vdd rsel_n3 500
-rwsel wsel 0 500
+* WRITE PATH
+* The write driver's precharge holds WD and WDB at the supply.
 rwd vdd wd 2k
 rwdb vdd wdb 2k
 rwl wl 0 200
@@ -63,29 +56,43 @@ xcal cal cal_a vdd 0 sg13g2_buf_2
 xcal_done cal_done cal_done_a vdd 0 sg13g2_buf_1
 
 * SLICE
-xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
+xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n
 + dl dlb wd wdb vdd 0 column_mux
 xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
 * The 16 cells of column 0 (wordline low) stand as their access devices, eight cells a device
 * with a stored 0 and eight with a stored 1 on each bitline, with the cells' drain junctions and
-* wire capacitance. The cells were 96 of the deck's 308 transistors and a third of its run time.
+* drawn array's wiring. The cells were 96 of the deck's 308 transistors and a third of its run time.
 * One device a bitline for all 16 cells stopped fs_hot sample 36 on a time step too small in the
-* last decision. The load comes after the amplifier, so the slice's mismatch draw is unchanged.
+* last decision. The load, the column decoder and the input switches come after the amplifier, so
+* the slice's mismatch draw is that of the bench without them.
 * Columns 1 to 3 sit behind read pass gates that stay off, and their bitlines are tied to the
 * supply, where their precharge held them.
 xload_bl0 bl0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
 xload_bl1 bl0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
 xload_blb0 blb0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
 xload_blb1 blb0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
-cwire_bl bl0 0 4f
-cwire_blb blb0 0 4f
+cwire_bl bl0 0 14.3f
+cwire_blb blb0 0 14.3f
 xprecharge0 bl0 blb0 pre_n vdd precharge
+
+* COLUMN SELECT
+* Address 0 and WE low, so the decoder selects column 0 as in a read, and as CAL forces it during
+* calibration. The other three slices' select gates and wiring sit on RSEL_N0.
+ra0 a0 0 500
+ra0b vdd a0b 500
+ra1 a1 0 500
+ra1b vdd a1b 500
+rwe we 0 500
+rwen wen 0 500
+xcolumn a0 a0b a1 a1b we cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 vdd 0
++ column_decoder
+cselect_others rsel_n0 0 12f
 
 * SEARCH
 * Six decisions before calibration and seven after. The search input drops between them, which
-* sets the code back to mid-scale, so the bitlines see no difference while the trim is set. The
+* sets the code back to mid-scale while the input switches are off. The
 * searches start at bit 8 and bit 6 of the 10-bit code (offset_search's FIRST_TOP and LATER_TOP),
 * which cover 38.4 mV and 9.6 mV each side. The one after calibration ends on the code that a
 * full search gives there. The one before it stops after bit 3 (FIRST_BOTTOM), at the centre of
@@ -105,15 +112,24 @@ acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9]
 + [bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9] code_out
 
 * INPUT DAC
-* The bitlines of column 0 are driven around a common mode at the supply. That is the level
-* at which the equalized bitlines give the amplifier its calibration decisions, so the searches
-* see the input that the trim was set at, and the source never fights the precharge devices.
+* The bitlines of column 0 are driven around the supply. A read whose split is as small as the
+* offset leaves its high bitline at the precharge level and its low one a few millivolts below,
+* so that is the common level at which the offset matters.
 bdiff diff 0 v = {search_lsb}*(v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*v(bit4) + 32*v(bit5)
 + + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) - 512)
 bbl bl_source 0 v = {vdd} + v(diff)/2
 bblb blb_source 0 v = {vdd} - v(diff)/2
-rbl bl_source bl0 1k
-rblb blb_source blb0 1k
+rbl bl_source bl_drive 1.5k
+rblb blb_source blb_drive 1.5k
+
+* INPUT SWITCHES
+* A kit PMOS on each side is off from the end of the first search to the end of calibration, so
+* that the controller calibrates the amplifier on floating bitlines after the precharge, as in
+* the macro. The search after calibration is a run of reads.
+vfloat float_source 0 pwl(0 0 {6.7*tclk} 0 {6.7*tclk+tedge} {vdd} {11.7*tclk} {vdd} {11.7*tclk+tedge} 0)
+rfloat float_source float 500
+xswitch_bl bl_drive float bl0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xswitch_blb blb_drive float blb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .tran 1n {tstop}
