@@ -52,13 +52,13 @@ C {lab_pin.sym} -20 480 0 0 {name=l17 lab=CAL}
 C {lab_pin.sym} 20 450 2 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 20 510 2 0 {name=l19 lab=cal_b}
 C {lab_pin.sym} 20 480 2 0 {name=l20 lab=VDD}
-T {W 0.3u: 2x n for mobility} 150 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.3u: no force outside calibration} 150 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l21 lab=CAL}
 C {lab_pin.sym} 20 570 2 0 {name=l22 lab=cal_b}
-C {lab_pin.sym} 20 630 2 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 630 2 0 {name=l23 lab=cal_b_n1}
 C {lab_pin.sym} 20 600 2 0 {name=l24 lab=VSS}
-T {W 0.15u: one NAND2 input} 150 590 0 0 0.2 0.2 {}
+T {W 0.3u: 2-stack, forces column 0 while SAE is low} 150 590 0 0 0.2 0.2 {}
 T {READ SELECT 0} 480 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l25 lab=read}
@@ -556,3 +556,28 @@ C {lab_pin.sym} 20 850 2 0 {name=l406 lab=read}
 C {lab_pin.sym} 20 910 2 0 {name=l407 lab=VSS}
 C {lab_pin.sym} 20 880 2 0 {name=l408 lab=VSS}
 T {W 0.3u: closes the read pass gates at SAE, so the latch kick stays off the bitlines} 150 870 0 0 0.2 0.2 {}
+T {SAE ENDS THE CALIBRATION SELECT} -40 1020 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M83 l=0.15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1120 0 0 {name=l409 lab=sae_b}
+C {lab_pin.sym} 20 1090 2 0 {name=l410 lab=VDD}
+C {lab_pin.sym} 20 1150 2 0 {name=l411 lab=cal_b}
+C {lab_pin.sym} 20 1120 2 0 {name=l412 lab=VDD}
+T {W 0.3u L 0.15u: releases column 0 at SAE, timed to a read's release} 150 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1240 0 0 {name=l413 lab=sae_b}
+C {lab_pin.sym} 20 1210 2 0 {name=l414 lab=cal_b_n1}
+C {lab_pin.sym} 20 1270 2 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 20 1240 2 0 {name=l416 lab=VSS}
+T {W 0.3u: 2-stack, forces column 0 while SAE is low} 150 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=M85 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1360 0 0 {name=l417 lab=SAE}
+C {lab_pin.sym} 20 1330 2 0 {name=l418 lab=VDD}
+C {lab_pin.sym} 20 1390 2 0 {name=l419 lab=sae_b}
+C {lab_pin.sym} 20 1360 2 0 {name=l420 lab=VDD}
+T {W 0.3u: idle edge} 150 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=M86 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1480 0 0 {name=l421 lab=SAE}
+C {lab_pin.sym} 20 1450 2 0 {name=l422 lab=sae_b}
+C {lab_pin.sym} 20 1510 2 0 {name=l423 lab=VSS}
+C {lab_pin.sym} 20 1480 2 0 {name=l424 lab=VSS}
+T {W 0.15u L 0.8u: slow, so that the release trails SAE as in a read} 150 1470 0 0 0.2 0.2 {}

@@ -69,6 +69,7 @@ machine, while other runs shared it, so they vary by about 10%.
 | drift | `make drift DRIFT_CORES=3` at commit 1218d13 | extracted, typical, seeds 1 to 10 | 1683 s (`doc/datasheet.md`) |
 | chain_CORNER | benches/write_timing.sp with the write margin search and the driver's ground swept, by ngspice on the kit's corner files and the cell netlist of commit ffd229c | extracted column_mux, 5 corners, nominal at 1.08 V | 16 to 18 s a corner |
 | read_a | `signoff sim signoff/secalis.toml offset --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40 -j 7`, the offset bench calibrating on floating bitlines and searching in reads through the column decoder, on the circuit of commit 3eed49f | extracted, 5 corners x 40 samples | 2888 s, 14.4 s a sample with seven runs at once |
+| read_b | the same with the column decoder that releases column 0 at SAE in calibration | extracted, 5 corners x 40 samples | 3474 s, 17.4 s a sample with seven runs at once |
 
 ## Whole CI
 
