@@ -89,11 +89,11 @@ build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.
 # BENCH STIMULUS
 # ngspice runs one Icarus simulation a process, which the controller takes, so the benches'
 # own search runs through Verilator. vlnggen names its library after a .v source.
-# The offset bench searches from bit 8 to bit 3 before calibration, which gives the offset to
-# 8 steps (1.2 mV), and from bit 6 to bit 0 after it. The drift bench, whose runs predate the
+# The offset bench searches from bit 8 to bit 4 before calibration, which gives the offset to
+# 16 steps (2.4 mV), and from bit 6 to bit 0 after it. The drift bench, whose runs predate the
 # shorter first search, searches from bit 8 to bit 0 before calibration. The model bench measures
 # the trim step with two searches of nine decisions.
-SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=3 -GLATER_TOP=6
+SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=4 -GLATER_TOP=6
 SEARCH_PARAMETERS_drift := -GFIRST_TOP=8 -GLATER_TOP=6
 SEARCH_PARAMETERS_trim := -GBITS=12
 SEARCH_PARAMETERS_step := -GBITS=9

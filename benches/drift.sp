@@ -24,15 +24,8 @@ rsae sae_source sae 300
 csae sae 0 4f
 rpre clk_source pre_n 300
 
-* COLUMN SELECT AND WRITE PATH
-* Column 0 is the one that CAL selects. The write pass gates stay off, with WD and WDB held
-* at the supply as the write driver's precharge leaves them.
-vselect select_on 0 0
-rselect0 select_on rsel_n0 500
-rselect1 vdd rsel_n1 500
-rselect2 vdd rsel_n2 500
-rselect3 vdd rsel_n3 500
-rwsel wsel 0 500
+* WRITE PATH
+* The write driver's precharge holds WD and WDB at the supply.
 rwd vdd wd 2k
 rwdb vdd wdb 2k
 rwl wl 0 200
@@ -47,33 +40,31 @@ xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 t
 + trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 cal cal_done vdd 0 calibrator
 
 * SLICE
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
+xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n
 + dl dlb wd wdb vdd 0 column_mux
 xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* Columns 1 to 3 sit behind read pass gates that stay off, so only their precharge is kept,
-* which holds the far side of each gate. Their cells would double the run time.
-xcell_0_0 bl0 blb0 wl vdd 0 bitcell
-xcell_1_0 bl0 blb0 wl vdd 0 bitcell
-xcell_2_0 bl0 blb0 wl vdd 0 bitcell
-xcell_3_0 bl0 blb0 wl vdd 0 bitcell
-xcell_4_0 bl0 blb0 wl vdd 0 bitcell
-xcell_5_0 bl0 blb0 wl vdd 0 bitcell
-xcell_6_0 bl0 blb0 wl vdd 0 bitcell
-xcell_7_0 bl0 blb0 wl vdd 0 bitcell
-xcell_8_0 bl0 blb0 wl vdd 0 bitcell
-xcell_9_0 bl0 blb0 wl vdd 0 bitcell
-xcell_10_0 bl0 blb0 wl vdd 0 bitcell
-xcell_11_0 bl0 blb0 wl vdd 0 bitcell
-xcell_12_0 bl0 blb0 wl vdd 0 bitcell
-xcell_13_0 bl0 blb0 wl vdd 0 bitcell
-xcell_14_0 bl0 blb0 wl vdd 0 bitcell
-xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+* As in the offset bench
+xload_bl0 bl0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_bl1 bl0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb0 blb0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb1 blb0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+cwire_bl bl0 0 14.3f
+cwire_blb blb0 0 14.3f
 xprecharge0 bl0 blb0 pre_n vdd precharge
-xprecharge1 bl1 blb1 pre_n vdd precharge
-xprecharge2 bl2 blb2 pre_n vdd precharge
-xprecharge3 bl3 blb3 pre_n vdd precharge
+
+* COLUMN SELECT
+* As in the offset bench
+ra0 a0 0 500
+ra0b vdd a0b 500
+ra1 a1 0 500
+ra1b vdd a1b 500
+rwe we 0 500
+rwen wen 0 500
+xcolumn a0 a0b a1 a1b we cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 vdd 0
++ column_decoder
+cselect_others rsel_n0 0 12f
 
 * SEARCH
 * As in the offset bench, with the search input held low three cycles longer while the supply
@@ -95,8 +86,16 @@ bdiff diff 0 v = {search_lsb}*(v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*
 + + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) - 512)
 bbl bl_source 0 v = v(vdd) + v(diff)/2
 bblb blb_source 0 v = v(vdd) - v(diff)/2
-rbl bl_source bl0 1k
-rblb blb_source blb0 1k
+rbl bl_source bl_drive 1.5k
+rblb blb_source blb_drive 1.5k
+
+* INPUT SWITCHES
+* As in the offset bench, off while the search input is low, through calibration and the move
+vfloat float_unit 0 pwl(0 0 {9.7*tclk} 0 {9.7*tclk+tedge} 1 {17.7*tclk} 1 {17.7*tclk+tedge} 0)
+bfloat float_source 0 v = v(vdd)*v(float_unit)
+rfloat float_source float 500
+xswitch_bl bl_drive float bl0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xswitch_blb blb_drive float blb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .tran 1n {tstop}

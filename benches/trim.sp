@@ -21,6 +21,8 @@ csae sae 0 4f
 rpre clk_source pre_n 300
 
 * COLUMN SELECT AND WRITE PATH
+* Column 0 stays selected through SAE. Through the column decoder, which releases it at SAE as
+* in a read, the step read 3% lower at typical and the run took twice as long (doc/runs.md).
 vselect select_on 0 0
 rselect0 select_on rsel_n0 500
 rselect1 vdd rsel_n1 500
@@ -62,85 +64,23 @@ vtrim4 trim4_source 0 pwl(0 0 {12.7*tclk} 0 {12.7*tclk+tedge} 0 {24.7*tclk} 0 {2
 rtrim4 trim4_source trim4 1k
 
 * SLICE
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
+xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
 + dl dlb wd wdb vdd 0 column_mux
 xamp dl dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 cwire dout 0 10f
 xload next dout vdd 0 sg13g2_buf_1
 
 * BITLINE LOAD
-* column 0
-xcell_0_0 bl0 blb0 wl vdd 0 bitcell
-xcell_1_0 bl0 blb0 wl vdd 0 bitcell
-xcell_2_0 bl0 blb0 wl vdd 0 bitcell
-xcell_3_0 bl0 blb0 wl vdd 0 bitcell
-xcell_4_0 bl0 blb0 wl vdd 0 bitcell
-xcell_5_0 bl0 blb0 wl vdd 0 bitcell
-xcell_6_0 bl0 blb0 wl vdd 0 bitcell
-xcell_7_0 bl0 blb0 wl vdd 0 bitcell
-xcell_8_0 bl0 blb0 wl vdd 0 bitcell
-xcell_9_0 bl0 blb0 wl vdd 0 bitcell
-xcell_10_0 bl0 blb0 wl vdd 0 bitcell
-xcell_11_0 bl0 blb0 wl vdd 0 bitcell
-xcell_12_0 bl0 blb0 wl vdd 0 bitcell
-xcell_13_0 bl0 blb0 wl vdd 0 bitcell
-xcell_14_0 bl0 blb0 wl vdd 0 bitcell
-xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+* As in the offset bench: column 0's cells as their access devices with the drawn array's wiring,
+* and columns 1 to 3 tied to the supply behind their read pass gates, which stay off. The 64
+* cells were three quarters of the deck's transistors and two thirds of its run time.
+xload_bl0 bl0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_bl1 bl0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb0 blb0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb1 blb0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+cwire_bl bl0 0 14.3f
+cwire_blb blb0 0 14.3f
 xprecharge0 bl0 blb0 pre_n vdd precharge
-* column 1
-xcell_0_1 bl1 blb1 wl vdd 0 bitcell
-xcell_1_1 bl1 blb1 wl vdd 0 bitcell
-xcell_2_1 bl1 blb1 wl vdd 0 bitcell
-xcell_3_1 bl1 blb1 wl vdd 0 bitcell
-xcell_4_1 bl1 blb1 wl vdd 0 bitcell
-xcell_5_1 bl1 blb1 wl vdd 0 bitcell
-xcell_6_1 bl1 blb1 wl vdd 0 bitcell
-xcell_7_1 bl1 blb1 wl vdd 0 bitcell
-xcell_8_1 bl1 blb1 wl vdd 0 bitcell
-xcell_9_1 bl1 blb1 wl vdd 0 bitcell
-xcell_10_1 bl1 blb1 wl vdd 0 bitcell
-xcell_11_1 bl1 blb1 wl vdd 0 bitcell
-xcell_12_1 bl1 blb1 wl vdd 0 bitcell
-xcell_13_1 bl1 blb1 wl vdd 0 bitcell
-xcell_14_1 bl1 blb1 wl vdd 0 bitcell
-xcell_15_1 bl1 blb1 wl vdd 0 bitcell
-xprecharge1 bl1 blb1 pre_n vdd precharge
-* column 2
-xcell_0_2 bl2 blb2 wl vdd 0 bitcell
-xcell_1_2 bl2 blb2 wl vdd 0 bitcell
-xcell_2_2 bl2 blb2 wl vdd 0 bitcell
-xcell_3_2 bl2 blb2 wl vdd 0 bitcell
-xcell_4_2 bl2 blb2 wl vdd 0 bitcell
-xcell_5_2 bl2 blb2 wl vdd 0 bitcell
-xcell_6_2 bl2 blb2 wl vdd 0 bitcell
-xcell_7_2 bl2 blb2 wl vdd 0 bitcell
-xcell_8_2 bl2 blb2 wl vdd 0 bitcell
-xcell_9_2 bl2 blb2 wl vdd 0 bitcell
-xcell_10_2 bl2 blb2 wl vdd 0 bitcell
-xcell_11_2 bl2 blb2 wl vdd 0 bitcell
-xcell_12_2 bl2 blb2 wl vdd 0 bitcell
-xcell_13_2 bl2 blb2 wl vdd 0 bitcell
-xcell_14_2 bl2 blb2 wl vdd 0 bitcell
-xcell_15_2 bl2 blb2 wl vdd 0 bitcell
-xprecharge2 bl2 blb2 pre_n vdd precharge
-* column 3
-xcell_0_3 bl3 blb3 wl vdd 0 bitcell
-xcell_1_3 bl3 blb3 wl vdd 0 bitcell
-xcell_2_3 bl3 blb3 wl vdd 0 bitcell
-xcell_3_3 bl3 blb3 wl vdd 0 bitcell
-xcell_4_3 bl3 blb3 wl vdd 0 bitcell
-xcell_5_3 bl3 blb3 wl vdd 0 bitcell
-xcell_6_3 bl3 blb3 wl vdd 0 bitcell
-xcell_7_3 bl3 blb3 wl vdd 0 bitcell
-xcell_8_3 bl3 blb3 wl vdd 0 bitcell
-xcell_9_3 bl3 blb3 wl vdd 0 bitcell
-xcell_10_3 bl3 blb3 wl vdd 0 bitcell
-xcell_11_3 bl3 blb3 wl vdd 0 bitcell
-xcell_12_3 bl3 blb3 wl vdd 0 bitcell
-xcell_13_3 bl3 blb3 wl vdd 0 bitcell
-xcell_14_3 bl3 blb3 wl vdd 0 bitcell
-xcell_15_3 bl3 blb3 wl vdd 0 bitcell
-xprecharge3 bl3 blb3 pre_n vdd precharge
 
 * SEARCH
 vsearch search 0 pwl(0 1 {12.7*tclk} 1 {12.7*tclk+tedge} 0 {12.9*tclk} 0 {12.9*tclk+tedge} 1

@@ -21,15 +21,8 @@ rsae sae_source sae 300
 csae sae 0 4f
 rpre clk_source pre_n 300
 
-* COLUMN SELECT AND WRITE PATH
-* Column 0 is the one that CAL selects. The write pass gates stay off, with WD and WDB held
-* at the supply as the write driver's precharge leaves them.
-vselect select_on 0 0
-rselect0 select_on rsel_n0 500
-rselect1 vdd rsel_n1 500
-rselect2 vdd rsel_n2 500
-rselect3 vdd rsel_n3 500
-rwsel wsel 0 500
+* WRITE PATH
+* The write driver's precharge holds WD and WDB at the supply.
 rwd vdd wd 2k
 rwdb vdd wdb 2k
 rwl wl 0 200
@@ -43,33 +36,33 @@ xcalibrator clk rst_n q0 0 0 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 t
 
 * SLICE
 * The injected offset (parameter inject, in V) sits in series with the amplifier's DL input.
-xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel wsel wsel wsel pre_n
+xmux bl0 blb0 vdd vdd vdd vdd vdd vdd rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 pre_n
 + dl dlb wd wdb vdd 0 column_mux
 vinject dl_amp dl {inject}
 xamp dl_amp dlb sae cal trim0 trim1 trim2 trim3 trim4 q0 dout vdd 0 sense_amp
 
 * BITLINE LOAD
-* As in the offset bench
-xcell_0_0 bl0 blb0 wl vdd 0 bitcell
-xcell_1_0 bl0 blb0 wl vdd 0 bitcell
-xcell_2_0 bl0 blb0 wl vdd 0 bitcell
-xcell_3_0 bl0 blb0 wl vdd 0 bitcell
-xcell_4_0 bl0 blb0 wl vdd 0 bitcell
-xcell_5_0 bl0 blb0 wl vdd 0 bitcell
-xcell_6_0 bl0 blb0 wl vdd 0 bitcell
-xcell_7_0 bl0 blb0 wl vdd 0 bitcell
-xcell_8_0 bl0 blb0 wl vdd 0 bitcell
-xcell_9_0 bl0 blb0 wl vdd 0 bitcell
-xcell_10_0 bl0 blb0 wl vdd 0 bitcell
-xcell_11_0 bl0 blb0 wl vdd 0 bitcell
-xcell_12_0 bl0 blb0 wl vdd 0 bitcell
-xcell_13_0 bl0 blb0 wl vdd 0 bitcell
-xcell_14_0 bl0 blb0 wl vdd 0 bitcell
-xcell_15_0 bl0 blb0 wl vdd 0 bitcell
+* As in the offset bench: column 0's cells as their access devices with the drawn array's wiring,
+* and columns 1 to 3 tied to the supply behind their read pass gates, which stay off.
+xload_bl0 bl0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_bl1 bl0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb0 blb0 wl 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+xload_blb1 blb0 wl vdd 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p pd=8.64u as=0.544p ps=8.64u
+cwire_bl bl0 0 14.3f
+cwire_blb blb0 0 14.3f
 xprecharge0 bl0 blb0 pre_n vdd precharge
-xprecharge1 bl1 blb1 pre_n vdd precharge
-xprecharge2 bl2 blb2 pre_n vdd precharge
-xprecharge3 bl3 blb3 pre_n vdd precharge
+
+* COLUMN SELECT
+* As in the offset bench
+ra0 a0 0 500
+ra0b vdd a0b 500
+ra1 a1 0 500
+ra1b vdd a1b 500
+rwe we 0 500
+rwen wen 0 500
+xcolumn a0 a0b a1 a1b we cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 vdd 0
++ column_decoder
+cselect_others rsel_n0 0 12f
 
 * SEARCH
 * One full search of 12 decisions once calibration has ended. The search input stays low during
@@ -91,8 +84,15 @@ bdiff diff 0 v = {search_lsb}*(v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*
 + + 64*v(bit6) + 128*v(bit7) + 256*v(bit8) + 512*v(bit9) + 1024*v(bit10) + 2048*v(bit11) - 2048)
 bbl bl_source 0 v = {vdd} + v(diff)/2
 bblb blb_source 0 v = {vdd} - v(diff)/2
-rbl bl_source bl0 1k
-rblb blb_source blb0 1k
+rbl bl_source bl_drive 1.5k
+rblb blb_source blb_drive 1.5k
+
+* INPUT SWITCHES
+* As in the offset bench, off from the release of RST_N to the end of calibration
+vfloat float_source 0 pwl(0 0 {1.7*tclk} 0 {1.7*tclk+tedge} {vdd} {8.7*tclk} {vdd} {8.7*tclk+tedge} 0)
+rfloat float_source float 500
+xswitch_bl bl_drive float bl0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xswitch_blb blb_drive float blb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .save v(diff) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .tran 1n {tstop}
