@@ -600,15 +600,15 @@ C {lab_pin.sym} 680 1080 0 0 {name=l441 lab=CAL}
 C {lab_pin.sym} 720 1050 2 0 {name=l442 lab=CALB}
 C {lab_pin.sym} 720 1110 2 0 {name=l443 lab=VSS}
 C {lab_pin.sym} 720 1080 2 0 {name=l444 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=M162 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=M162 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1000 0 0 {name=l445 lab=INTB}
 C {lab_pin.sym} 1320 970 2 0 {name=l446 lab=CALB}
 C {lab_pin.sym} 1320 1030 2 0 {name=l447 lab=CALB}
 C {lab_pin.sym} 1320 1000 2 0 {name=l448 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1140 0 0 {name=M163 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1140 0 0 {name=M163 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1140 0 0 {name=l449 lab=INT}
 C {lab_pin.sym} 1320 1110 2 0 {name=l450 lab=VDD}
 C {lab_pin.sym} 1320 1170 2 0 {name=l451 lab=VDD}
 C {lab_pin.sym} 1320 1140 2 0 {name=l452 lab=VSS}
 T {held off, matches M162's off state on INT} 1410 1120 0 0 0.2 0.2 {}
-T {one unit on INTB while CAL is high, half a code step because a code step moves a unit on each side} 1410 980 0 0 0.2 0.2 {}
+T {W 0.75u: 1.25 units on INTB while CAL is high. One unit is half a code step, and one unit alone left the residual of a read up to a quarter of a step low at the hot corners} 1410 980 0 0 0.2 0.2 {}

@@ -8,7 +8,8 @@ set input {2.4 0.5}                 ;# two fingers a side
 set cross_n {2.5 0.25}              ;# two fingers a side
 set cross_p {1.0 0.25}              ;# two fingers a side
 set reset_w 0.5
-set unit {0.6 0.2}                  ;# trim unit, also the rounding load
+set unit {0.6 0.2}                  ;# trim unit
+set round {0.75 0.2}                ;# rounding load, 1.25 units
 set trim_p {0.3 0.6 1.2 2.4 2.4}    ;# bit 4 has two fingers
 set trim_n {0.15 0.3 0.6 1.2 1.2}
 set cal {0.3 0.15}                  ;# CAL inverter, P and N
@@ -71,7 +72,8 @@ for {set r 0} {$r < 8} {incr r} {
 }
 
 # ROUNDING LOAD
-# One unit on INTB switched by CALB, mirrored by one held off on INT
+# On INTB switched by CALB, mirrored by one held off on INT
+lassign $round w l
 rows::row n [list {tap VSS} [n xdra $w $l 1 TIE {VSS VSS}] [n xround0 $w $l 1 INT {VDD VDD}] \
     [n xround1 $w $l 1 INTB {CALB CALB}] [n xdrb $w $l 1 TIE {VSS VSS}] {tap VSS}]
 

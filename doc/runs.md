@@ -70,6 +70,9 @@ machine, while other runs shared it, so they vary by about 10%.
 | chain_CORNER | benches/write_timing.sp with the write margin search and the driver's ground swept, by ngspice on the kit's corner files and the cell netlist of commit ffd229c | extracted column_mux, 5 corners, nominal at 1.08 V | 16 to 18 s a corner |
 | read_a | `signoff sim signoff/secalis.toml offset --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40 -j 7`, the offset bench calibrating on floating bitlines and searching in reads through the column decoder, on the circuit of commit 3eed49f | extracted, 5 corners x 40 samples | 2888 s, 14.4 s a sample with seven runs at once |
 | read_b | the same with the column decoder that releases column 0 at SAE in calibration | extracted, 5 corners x 40 samples | 3474 s, 17.4 s a sample with seven runs at once |
+| trim_t1, trim_t2 | `signoff sim signoff/secalis.toml trim --corner typical` with the offset bench's column load, column 0 held selected (trim_t1) and through the column decoder (trim_t2), beside the bench with its 64 cells (trim_t0) | extracted, typical, nominal | 32.5, 67.0 and 108.9 s; step 3.742, 3.631 and 3.742 mV, DNL 0.019, 0.019 and 0.015 |
+| read_c | the same as read_b with the rounding load at 1.25 units and the first search stopping after bit 4 | extracted, 5 corners x 40 samples | 3297 s, 16.5 s a sample with seven runs at once |
+| trim_c | `signoff sim signoff/secalis.toml trim trim_range --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2` on the circuit of read_c | extracted, 5 corners, nominal | 420 s for the 5 trim and 10 trim_range runs |
 
 ## Whole CI
 
