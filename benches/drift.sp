@@ -2,12 +2,17 @@ Secalis sense amplifier residual offset after a supply move, one column slice
 .include ../design/calibrator.spice
 
 * The amplifier is calibrated at {vdd} and its residual offset searched at {vdd_read}. The
-* timing is that of the offset bench, with three more cycles between calibration and the second
-* search, in which the supply moves.
+* timing is that of the offset bench with a first search of nine decisions, and three more cycles
+* between calibration and the second search, in which the supply moves.
 .param tclk=7n tsae=0.6n tedge=100p
 .param search_lsb=0.15m
 .param tmove={15.2*tclk} tsettle={16.2*tclk}
 .param tstop={24.7*tclk}
+
+* A current tolerance of 0.1 pA, as in the offset bench. At 1 pA sample 1 calibrated at 1.08 V
+* stopped on a time step too small at 50.9 ns, and at 0.1 pA it gives the same code and residual
+* as at 0.01 pA.
+.option abstol=1e-13
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 2n {vdd} {tmove} {vdd} {tsettle} {vdd_read})
