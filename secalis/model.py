@@ -37,8 +37,8 @@ TRIM_DNL_BOUND = 0.25             # steps
 STEP_CHANGE_PER_VOLT = (3.65 / 2.13 - 1) / 0.24
 STEP_CHANGE_PER_KELVIN = (2.90 / 2.13 - 1) / 105
 # Moves after which the datasheet asks for a recalibration
-ALLOWED_SUPPLY_MOVE = 0.08        # V
-ALLOWED_TEMPERATURE_MOVE = 40.0   # K
+ALLOWED_SUPPLY_MOVE = 0.005       # V
+ALLOWED_TEMPERATURE_MOVE = 4.0    # K
 
 NOISE_CAVEAT = ("noise: ngspice has no periodic noise analysis, so the amplifier's noise is an estimate "
                 "from .noise at a static integration bias point, not from the clocked circuit")

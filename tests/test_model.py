@@ -252,7 +252,7 @@ def test_bad_charge_spread_inputs_raise():
 
 
 def test_allowed_step_change_from_the_recorded_steps():
-    assert model.allowed_step_change() == pytest.approx((3.65 / 2.13 - 1) / 3 + (2.90 / 2.13 - 1) * 40 / 105)
+    assert model.allowed_step_change() == pytest.approx((3.65 / 2.13 - 1) / 48 + (2.90 / 2.13 - 1) * 4 / 105)
 
 
 def test_drift_sigma_matches_drift_residual_over_codes():
