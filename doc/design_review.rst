@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and by arithmetic on kit data, and a
-second reading of the plan added S1 and S2. B1 and B2 were found later by the offset bench, and B1
-changes the plan's calibration timing. That change has not had a review of its own. Each finding
+second reading of the plan added S1 and S2. B1 to B3 were found later by the offset bench, and B1
+and B3 change the plan's calibration timing. Those changes have not had a review of their own. Each finding
 below is closed in the plan or in the circuit, or stays open on the pending list, and the last
 column names the bench or run that covers it. Rows are named as in ``signoff/secalis.toml``.
 
@@ -112,6 +112,12 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - serious
      - LAT and LATB drive two inverters, which set a NOR SR latch.
      - offset bench, before and after searches in one transient
+   * - B3
+     - Calibration kept column 0 selected through SAE, which a read releases, so reads sat 2 to 3
+       mV off centre, 6.98 mV at worst.
+     - serious
+     - CAL selects column 0 only until SAE; rounding load 1.25 units.
+     - rows ``residual_offset``, ``residual_centre``
 
 Review after the first cut
 --------------------------
@@ -328,8 +334,8 @@ own findings follow in the next section.
      - Shown harmless. ``secalis/kickback.py`` moves the selected cell of the model's transistor
        read to the 1e-6 read-stability point (each device's threshold moved along the direction in
        which the cell's margin falls fastest, 4.75 sigma in all, from the cell's own butterflies
-       at the corner) and reads it twice through the dip. The read pass gate is not cut, so G2 and
-       G3 do not arise.
+       at the corner) and reads it twice through the dip. The read pass gates turn off only after
+       SAE (B3), so the dip reaches the bitline while the wordline is open.
      - row ``kickback_flips`` at fast_hot and fs_hot (no flip; droop 81 and 58 mV)
    * - F4
      - Offset sigma before trim is 8.24 to 8.68 mV, and the main contributor is missing from the
@@ -339,8 +345,9 @@ own findings follow in the next section.
        typical and slow_cold): the NMOS cross pair 6.8 to 7.3 mV, the input pair 3.4 mV, the rest
        under 1.5 mV. The NMOS cross pair went from 2u to 5u a side (L 0.25u) in the schematic and
        the layout, which left 6.24 to 6.83 mV over the corners; 6u would leave the slowest
-       decision no margin (``doc/sense_amp.md``). The model's estimate takes in the cross pair and
-       comes within 3 to 14% of the bench.
+       decision no margin (``doc/sense_amp.md``). The model's estimate takes in the cross pair. Since
+       B3 the bench reads 5.02 to 6.37 mV, and the model runs from 4% low to 18% high against it,
+       past the 15% aimed at, at slow_cold and sf_cold.
      - row ``offset_before_sigma``
    * - F5
      - The trim step cannot meet 2.0 to 3.0 mV at every corner, because the supply range alone
@@ -390,13 +397,14 @@ own findings follow in the next section.
      - Cutting the read pass gate before SAE would make the bitline split run away and the model
        read 18 to 24% low.
      - serious if the cut is chosen
-     - The cut was not chosen (F3 is shown harmless), so nothing changes.
+     - No cut before SAE was chosen. The read pass gates turn off 0.23 to 0.51 ns after SAE, so the
+       split up to SAE is unchanged.
      - row ``model_agreement``
    * - G3
-     - With a cut in reads only, calibration would decide on another data-line load.
-     - serious if the cut is chosen
-     - The cut was not chosen.
-     - rows ``residual_offset`` and ``trim_range``
+     - With a cut in reads only, calibration decides on another data-line load.
+     - serious
+     - Reads turn the read pass gates off after SAE, and calibration does too since B3.
+     - rows ``residual_offset``, ``residual_centre`` and ``trim_range``
    * - G4
      - The reviewer held that mm_ok=0 makes the kit's agauss divide by zero.
      - not a fault

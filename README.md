@@ -44,27 +44,30 @@ The column is drawn: the bitcell and replica cell, the precharge, the array tile
 its replica column, and the column_mux, write_driver and sense_amp of each output bit
 (`layout/`). Every bench simulates their extracted netlists in place of their schematics, and the
 macro bench reads the array extracted whole. Mismatch runs use the fixed seeds 1 to 40, and their
-figure is the worst of the 40 samples, the standard deviation, or the mean minus 3 sigma for the
-SNM and the write margin, as the row asks.
+figure is the worst of the 40 samples, the mean, the standard deviation, or the mean minus 3 sigma
+for the SNM and the write margin, as the row asks. The offset bench calibrates each amplifier on
+floating bitlines through the column decoder, as the macro does, and searches its residual in
+reads.
 
 | Figure | Limit | Typical | Worst over the five corners | Netlist | Samples | Status |
 |---|---|---|---|---|---|---|
 | Bits read back correctly, checkerboard and inverse at 50 MHz | 128 | 128 | 128 | extracted column | nominal | met |
 | Calibration cycles | at most 40 | 7 | 7 | extracted column | nominal | met |
-| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.71 ns | 2.82 ns (slow_cold) | extracted column | nominal | met |
-| Average supply current, read and write pattern | at most 300 uA at typical | 87.0 uA | | extracted column | nominal | met |
+| Read access, CLK to DOUT | at most 4.0 ns at slow_cold | 1.72 ns | 2.83 ns (slow_cold) | extracted column | nominal | met |
+| Average supply current, read and write pattern | at most 300 uA at typical | 87.2 uA | | extracted column | nominal | met |
 | Energy a cycle, read and write pattern (printed) | | 2.09 pJ | 2.64 pJ (fast_hot) | extracted column | nominal | printed |
-| Data-line split at SAE, least (project row) | at least 60 mV | 137.0 mV | 129.8 mV (sf_cold) | extracted column | nominal | met |
-| Data-line split at SAE, most (project row) | at most 200 mV | 147.2 mV | 155.4 mV (slow_cold) | extracted column | nominal | met |
-| Selected bitline split at SAE, least (printed) | | 231.0 mV | 192.5 mV (sf_cold) | extracted column | nominal | printed |
-| Bitline dip after SAE, and the selected cell's high node | | 231 mV, 50 mV | 281 mV, 74 mV (fast_hot) | extracted column | nominal | printed |
+| Data-line split at SAE, least (project row) | at least 60 mV | 138.1 mV | 130.6 mV (sf_cold) | extracted column | nominal | met |
+| Data-line split at SAE, most (project row) | at most 200 mV | 148.8 mV | 156.2 mV (slow_cold) | extracted column | nominal | met |
+| Selected bitline split at SAE, least (printed) | | 232.4 mV | 193.4 mV (sf_cold) | extracted column | nominal | printed |
+| Bitline dip after SAE, and the selected cell's high node | | 230 mV, 50 mV | 280 mV, 73 mV (fast_hot) | extracted column | nominal | printed |
 | Calibration cycles without SAE (project row) | 0 | 0 | 0 | extracted column | nominal | met |
-| Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 | 14 (slow_cold, sf_cold) | extracted column | nominal | met |
-| Residual offset after calibration | at most 5 mV | 1.88 mV | 2.63 mV (fast_hot) | extracted column slice | 40 a corner | met |
-| Offset before trim, standard deviation (project row) | at most 8 mV | 6.36 mV | 6.83 mV (slow_cold) | extracted column slice | 40 a corner | met |
-| Trim range, +/-30 mV injected (project row) | at most 5 mV left | 0.91 mV | 1.66 mV (fast_hot) | extracted column slice | nominal | met |
-| Trim step (project row) | 2.0 to 3.0 mV | 3.76 mV | 2.03 mV (slow_cold), 5.50 mV (fast_hot) | extracted column slice | nominal | out of reach, printed unmet |
-| Trim DNL (project row, and at typical alone) | at most 0.25 step | 0.019 | 0.085 (sf_cold) | extracted column slice | nominal | met |
+| Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 and 16 | 15 or 16 at every corner | extracted column | nominal | met |
+| Residual offset after calibration, in a read | at most 5 mV | 3.98 mV | 4.88 mV (fast_hot) | extracted column slice | 40 a corner | met |
+| Mean residual offset in a read (project row) | -1 to 1 mV | +0.13 mV | -0.39 mV (fs_hot) | extracted column slice | 40 a corner | met |
+| Offset before trim, standard deviation (project row) | at most 8 mV | 5.21 mV | 6.37 mV (fast_hot) | extracted column slice | 40 a corner | met |
+| Trim range, +/-30 mV injected (project row) | at most 5 mV left | 3.03 mV | 3.78 mV (sf_cold) | extracted column slice | nominal | met |
+| Trim step (project row) | 2.0 to 3.0 mV | 3.75 mV | 2.03 mV (slow_cold), 5.49 mV (fast_hot) | extracted column slice | nominal | out of reach, printed unmet |
+| Trim DNL (project row, and at typical alone) | at most 0.25 step | 0.017 | 0.066 (fast_hot) | extracted column slice | nominal | met |
 | Read SNM, mean minus 3 sigma, at 1.08 V | at least 50 mV | 177.6 mV | 121.5 mV (fast_hot) | extracted bitcell | 40 a corner | met |
 | Write margin, mean minus 3 sigma, at 1.08 V (project row) | at least 100 mV | 240.1 mV | 196.2 mV (sf_cold) | extracted column slice | 40 a corner | met |
 | Write margin bench's edges against the macro's (project row) | at least 0 ps | 25.4 ps | 1.3 ps (fast_hot) | extracted column slice, schematic timing chain | nominal | met |
@@ -74,12 +77,12 @@ SNM and the write margin, as the row asks.
 | Controller outputs unknown from the first reset on | 0 | 0 | | RTL | | met; the polarity fault is caught by the logic bench |
 | Controller through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast with 5% derate | 0 violations, no negative slack | | 0; setup 3.26 and 3.59 ns, hold 0.365 and 0.126 ns (slow, fast) | routed netlist | | met |
 | Drawn cells: DRC, LVS, extraction, own rows, LU.b and wide-metal spacing | clean | | | layout | | met; the bitcell contact and trim bit 4 faults are caught by lvs |
-| sense_amp: INT and INTB wiring, height (project rows) | at most 10 fF each, at most 60 um | 35.9 and 35.7 fF, 144 um | | extracted sense_amp | | not met, pending |
-| Model against transistors, selected bitline split at SAE | at most 10% | 3.22% | 4.00% (sf_cold) | extracted column, model | nominal | met; the equalizer fault is a listed miss |
-| Model against transistors, data-line split at SAE (project row) | at most 10% | 6.32% | 7.39% (slow_cold) | extracted column, model | nominal | met |
-| Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 2.8e-17 (slow_cold) | extracted column, model | nominal, with 40 mismatch draws | met, printed |
+| sense_amp: INT and INTB wiring, height (project rows) | at most 10 fF each, at most 60 um | 35.9 and 35.7 fF, 144.2 um | | extracted sense_amp | | not met, pending |
+| Model against transistors, selected bitline split at SAE | at most 10% | 3.27% | 4.04% (sf_cold) | extracted column, model | nominal | met; the equalizer fault is a listed miss |
+| Model against transistors, data-line split at SAE (project row) | at most 10% | 6.13% | 7.20% (slow_cold) | extracted column, model | nominal | met |
+| Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 8.2e-18 (slow_cold) | extracted column, model | nominal, with 40 mismatch draws | met, printed |
 
-All rows come from the whole CI run of commit 356756c (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 0f97a03 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on every configuration in `signoff/`, the floorplan and `make rules`. It ended
 SIGNOFF OPEN for the macro and the sense amplifier, every failure standing in `signoff/pending`,
 and SIGNOFF PASS for the bitcell, precharge, array, column_mux and write_driver. "Extracted column"
@@ -89,11 +92,14 @@ RTL. "Extracted column slice" means the benches' own small columns built from th
 bitcell, precharge, column_mux, write_driver and sense_amp. The data-line split rose from 80 to
 137 mV at typical once the drawn bitlines (14.3 fF of wiring each) replaced the schematic's wire
 loads, because the replica bitline carries the same load (`doc/runs.md`). The macro keeps the
-first drawing of the sense amplifier, 144 um tall. A compact drawing (76 um) was made and
+first drawing of the sense amplifier, 144.15 um tall. A compact drawing (76 um) was made and
 withdrawn after it failed trim_dnl and model_dl_agreement in the whole CI (`doc/layout.md`). The
 trim step is out of reach with its four recorded attempts (`doc/attempts/`). The beta-ratio and
 equalizer faults are listed misses; the trim bit 3 and controller faults and both layout faults
-are caught. The datasheet (`doc/datasheet.md`) is generated from the same run.
+are caught. The column decoder releases column 0 at SAE in calibration as it does in a read, and
+the worst residual in a read, 4.88 mV at fast_hot, lies 0.13 mV inside the limit
+(`doc/sense_amp.md`). The datasheet (`doc/datasheet.md`) is generated from the
+same run.
 
 Every figure still missed is listed in `signoff/pending`, which CI prints. The design review
 (`doc/design_review.rst`) gives each finding with its fix and the run that covers it,

@@ -118,6 +118,17 @@ entry names a corner or a sample.
   conditions, and mismatch sample 2 ended with a residual of 6.1 mV. `timing_control` now releases the precharge
   in the high phase of CLK in calibration too, while the wordlines stay off, and the same sample
   ends at 1.6 mV.
+- **Calibration and reads saw different data-line loads.** While CAL was high, the column decoder
+  held RSEL_N0 low through SAE, so each amplifier regenerated with its data lines on the floating
+  bitline pair, where a read releases them at SAE. The offset bench tied RSEL_N0 low and drove
+  the bitlines in calibration and in its search alike, so it read the residual in the
+  calibration's own condition (1.88 mV at typical, 2.63 mV at worst). Calibrated on floating
+  bitlines and read through the decoder, the residual reached 6.98 mV at fast_hot, and its mean
+  sat 2.2 to 3.1 mV low at every corner (run read_a). The decoder now releases column 0 at SAE in
+  calibration too, within 35 ps of a read's release. That left the mean up to 1.01 mV low at the
+  hot corners (run read_b), so the rounding load went from one unit to 1.25 units, and run read_c
+  reads a mean of -0.39 to +0.13 mV and 4.875 mV at worst. The offset bench now calibrates and
+  reads as the macro does, and the row residual_centre holds the mean within 1 mV.
 - **The trim step spreads too far over the corners (open).** The trim bench (nominal amplifier)
   gave 2.35 mV at typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot, and the trim covered only
   about +/-21 mV at the slow corners. The step follows the input pair's overdrive, and a spread of
@@ -284,7 +295,7 @@ entry names a corner or a sample.
 - Residual offset after a supply move: calibrated at 1.08 V and read at 1.32 V, 3 of 10 samples
   kept more than 5 mV (worst 5.63 mV, run drift). The trim capacitors are MOS gates, so a code is
   worth more at a higher supply, and a trim far from mid code leaves the difference. Not mended in
-  the circuit. The datasheet asks for a RST_N pulse after a supply move of more than 80 mV.
+  the circuit. The datasheet gives the supply move after which a RST_N pulse is due.
 - The first split plot showed a 400 mV bitline split at SAE. The generator took the pair with the
   largest split as the selected one, but every pair on the open row splits, and the selected one
   splits least because the data lines load it. The selected pair is now the one that matches the

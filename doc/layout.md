@@ -14,11 +14,11 @@ abutment as the macro's floorplan and writes its GDS and LEF abstract.
 | array | 46.4 x 48.67 | 2258 | 916.7; 14.2 to 14.3 on each bitline, 11.44 on each wordline | far_split 290.3 mV (at least 150) | `signoff run signoff/array.toml`, 38.6 s |
 | column_mux | 10.4 x 22.64 | 235.5 | 39.3 | dl_equalize 21.4, 34.9, 9.2 ps | `signoff run signoff/column_mux.toml`, 15.2 s |
 | write_driver | 10.4 x 10.23 (prBoundary) | 106.4 | 12.76 | write_line_fall 122.1, 169.9, 98.7 ps (at most 400) | `signoff run signoff/write_driver.toml`, 15.9 s |
-| sense_amp | 10.4 x 144.0 | 1497.6 | 255.35; INT 35.91, INTB 35.65 | sae_to_dout 1977 ps at slow_cold (at most 2000); int_wiring, intb_wiring and height not met | `signoff run signoff/sense_amp.toml`, with the trim bit 4 fault, about 36 s |
+| sense_amp | 10.4 x 144.15 | 1499.2 | 255.46; INT 35.93, INTB 35.67 | sae_to_dout 1979 ps at slow_cold (at most 2000); int_wiring, intb_wiring and height not met | `signoff run signoff/sense_amp.toml`, with the trim bit 4 fault, about 36 s |
 
 The figures come from the extracted layouts, from `signoff run` on each configuration at commit
-cc6ab92, and for sense_amp on its first drawing, which the macro keeps (the other cells did not
-change since). The compact drawing of the amplifier was made and not kept (section Compact
+cc6ab92 (the other cells did not change since), and for sense_amp from the CI run of commit
+0f97a03, on its first drawing, which the macro keeps, with the rounding load at W 0.75u. The compact drawing of the amplifier was made and not kept (section Compact
 drawing). CPU times are user plus system seconds from `/usr/bin/time`. The rows of the sense-core
 cells run at typical, slow_cold and fast_hot, and those of the bitcell, precharge and array at
 typical alone, because the drawn cell must match its schematic, whose corners the macro
@@ -167,8 +167,9 @@ hold two more tracks each.
 
 The NMOS cross pair was then widened from 2u to 5u a side (L 0.25u), because it set most of the
 offset before trim (`doc/sense_amp.md`). Its rows keep their interdigitated order and dummies, and
-the cell is now 10.4 x 144.0 um, 1497.6 um2 (`signoff run signoff/sense_amp.toml`, DRC and LVS
-clean).
+the cell was 10.4 x 144.0 um, 1497.6 um2. The rounding load's row then grew by 0.15 um with the
+rounding device at W 0.75u, and the cell is now 10.4 x 144.15 um, 1499.2 um2 (`signoff run
+signoff/sense_amp.toml`, DRC and LVS clean).
 
 ### Extracted capacitance
 
@@ -327,7 +328,7 @@ small case and to broken copies of it.
 
 ### Area
 
-`make floorplan` at commit 356756c (drawn layouts) with the drawn array and the first drawing of the sense amplifier, which the
+`make floorplan` at commit ad6362f (drawn layouts) with the drawn array and the first drawing of the sense amplifier, which the
 macro keeps:
 
 | Block | Count | Width (um) | Height (um) | Area (um2) | Total (um2) | Source |
@@ -335,16 +336,16 @@ macro keeps:
 | array with replica column | 1 | 46.40 | 48.67 | 2258 | 2258 | drawn, extent |
 | column_mux | 4 | 10.40 | 22.64 | 235 | 942 | drawn, extent |
 | write_driver | 4 | 10.40 | 10.23 | 106 | 426 | drawn, prBoundary |
-| sense_amp | 4 | 10.40 | 144.00 | 1498 | 5990 | drawn, extent |
-| row drivers | 1 | 43.20 | 48.67 | 2102 | 2102 | estimate, 160 devices (16 row_driver) |
-| decoders | 1 | 43.20 | 34.68 | 1498 | 1498 | estimate, 114 devices (2 predecoder, 1 column_decoder) |
-| input latches | 1 | 43.20 | 60.23 | 2601 | 2601 | estimate, 198 devices (11 input_latch) |
-| timing control | 1 | 124.80 | 10.11 | 1261 | 1261 | estimate, 96 devices (1 timing_control) |
+| sense_amp | 4 | 10.40 | 144.15 | 1499 | 5997 | drawn, extent |
+| row drivers | 1 | 43.23 | 48.67 | 2104 | 2104 | estimate, 160 devices (16 row_driver) |
+| decoders | 1 | 43.23 | 35.90 | 1552 | 1552 | estimate, 118 devices (2 predecoder, 1 column_decoder) |
+| input latches | 1 | 43.23 | 60.23 | 2604 | 2604 | estimate, 198 devices (11 input_latch) |
+| timing control | 1 | 124.80 | 10.12 | 1262 | 1262 | estimate, 96 devices (1 timing_control) |
 | trim controller | 1 | 124.80 | 120.96 | 15096 | 15096 | flow die area, `flow/config.mk` |
-| macro | 1 | 220.40 | 231.54 | 51030 | 51030 | |
+| macro | 1 | 220.43 | 231.69 | 51071 | 51071 | |
 
 The array takes 4.4% of the macro, the trim controller's die 30% and the four sense amplifiers
-12%. The column stack sets the height. The density used for the estimates is 13.14 um2 a device,
+12%. The column stack sets the height. The density used for the estimates is 13.15 um2 a device,
 the drawn slices' area over their devices. With the compact amplifier (76.4 um) the same script
 gave 203.9 x 164.0 um (33,435 um2), with the array at 6.8%.
 

@@ -181,8 +181,8 @@ at slow_cold in the samples).
 
 ## Allowed drift
 
-The datasheet asks for a RST_N pulse after a supply move of more than 80 mV or a temperature
-move of more than 40 C. Up to then the code set at calibration moves the residual by (c - 15)
+The datasheet asks for a RST_N pulse after a supply move of more than 5 mV or a temperature
+move of more than 4 C. Up to then the code set at calibration moves the residual by (c - 15)
 (step' - step), as in drift_residual, and c - 15 is the amplifier's offset over the step. Over
 amplifiers the drift is therefore Gaussian with sigma
 
@@ -190,8 +190,8 @@ amplifiers the drift is therefore Gaussian with sigma
 
 The relative change of the step is bounded by the largest recorded: at ss the step is 2.13 mV at
 1.08 V and -20 C, 3.65 mV at 1.32 V and 2.90 mV at 85 C (corner crossings page, Reworked
-amplifier at every crossing, run of `make -j8 -k crossings` at commit 3baa700). Scaled to the allowed moves this is 0.238 for 80 mV and 0.138 for
-40 C, 0.376 with both at once, the value the model uses at every corner. The shift of the
+amplifier at every crossing, run of `make -j8 -k crossings` at commit 3baa700). Scaled to the allowed moves this is 0.0149 for 5 mV and 0.0138 for
+4 C, 0.0286 with both at once, the value the model uses at every corner. The shift of the
 nominal amplifier's reading at code 15, which drift_residual also carries, is left out.
 
 ## Read failure
@@ -249,9 +249,13 @@ the block runs 6 s and the DC draws 5 s (ngspice's time at typical). The table's
 predates the fitted offset terms and the NMOS cross pair at W 5u. With both,
 `signoff sim signoff/secalis.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2`
 (run att3_model, 632 CPU s for the five corners, before the step searches and draws) gives 5.97,
-5.90, 6.09, 5.91 and 5.98 mV (typical, slow_cold, fast_hot, sf_cold, fs_hot) against the offset
-bench's 6.36, 6.83, 6.30, 6.66 and 6.24 mV over 40 samples (run att3_offset of the sense amplifier
-notes), 3 to 14% low. The model's input overdrive there is 229 to 471 mV.
+5.90, 6.09, 5.91 and 5.98 mV (typical, slow_cold, fast_hot, sf_cold, fs_hot), and the model bench
+of the CI run of commit 0f97a03 gives the same. The offset bench of that run, which calibrates
+on floating bitlines and reads through the column decoder, reads 5.21, 5.08, 6.37, 5.02 and
+5.92 mV over 40 samples, so the model runs from 4% low (fast_hot) to 18% high (sf_cold). Its
+terms were fitted to group shares measured while column 0 stayed on the bitlines through the
+decision, and were not fitted again, so its offset term errs on the safe side at the cold
+corners. The model's input overdrive there is 229 to 471 mV.
 
 The read-failure probability at slow_cold went from 9.3e-217 (nominal split of 106 mV) to 1.6e-20
 with the DC draws alone (8.8 mV of sigma in all) and to 1.6e-9 with the driver draws and the charge

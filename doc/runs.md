@@ -73,8 +73,31 @@ machine, while other runs shared it, so they vary by about 10%.
 | trim_t1, trim_t2 | `signoff sim signoff/secalis.toml trim --corner typical` with the offset bench's column load, column 0 held selected (trim_t1) and through the column decoder (trim_t2), beside the bench with its 64 cells (trim_t0) | extracted, typical, nominal | 32.5, 67.0 and 108.9 s; step 3.742, 3.631 and 3.742 mV, DNL 0.019, 0.019 and 0.015 |
 | read_c | the same as read_b with the rounding load at 1.25 units and the first search stopping after bit 4 | extracted, 5 corners x 40 samples | 3297 s, 16.5 s a sample with seven runs at once |
 | trim_c | `signoff sim signoff/secalis.toml trim trim_range --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2` on the circuit of read_c | extracted, 5 corners, nominal | 420 s for the 5 trim and 10 trim_range runs |
+| deck_before, deck_read | the offset deck of typical sample 1 before and after the read condition came in, by ngspice with `rusage`, both at once on an idle machine | extracted, typical, sample 1 | 8.5 and 13.8 s; 9061 and 10474 Newton iterations, 6.5 and 12.2 s of device loading |
+| cm_low | the offset bench with the search driven 60 mV below the supply, rounding load at 1.5 units, column decoder as committed, first search of six decisions | extracted, 5 corners x 40 samples | 3075 s; mean residual -0.12 to +0.46 mV, worst 4.58 mV (fast_hot) |
+| round_09 | as read_c at typical with the rounding load at 1.5 units and the first search of six decisions | extracted, typical x 40 samples | mean residual +0.69 mV, sd 1.38 mV |
+| float_fh | as read_c at fast_hot with the input switches open from 150 ps before SAE in every search cycle and left out of the mismatch draw, so that the amplifier decides on floating bitlines in reads too | extracted, fast_hot x 40 samples | 1112 s; sd of the residual 1.90 mV against 1.96 mV, and sample 38 stopped on a time step too small at 120 ns; not kept |
+| bud_off | `signoff sim signoff/secalis.toml offset --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40 -j 6` at commit 0f97a03, beside bud_trim | extracted, 5 corners x 40 samples | 3694 s, 18.5 s a sample; every figure as in the CI run |
+| bud_trim | `signoff sim signoff/secalis.toml trim trim_range --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2` at commit 0f97a03 | extracted, 5 corners, nominal | 483 s for the 5 trim and 10 trim_range runs |
+| drift_read | `make drift DRIFT_CORES=4` at commit 4532654 | extracted, typical, seeds 1 to 10 | 2065 s; the datasheet's drift table |
 
 ## Whole CI
+
+The final run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
+in a clean clone of commit 0f97a03 beside the project, on eight cores with nothing else running:
+11,376 s of user time and 116 s of system time (11,492 CPU s, 191.5 CPU minutes), 28:32 of wall
+time, exit 0. It ended SIGNOFF PASS for array, bitcell, column_mux, precharge and write_driver,
+SIGNOFF OPEN for sense_amp (int_wiring, intb_wiring and height pending) and for the macro (spec
+30 of 31, trim_step out of reach; faults 2 of 4, the beta-ratio and equalizer faults listed
+misses), with the floorplan and its LEF check, `make rules` clean and 307 Python tests passed.
+The macro parts took 619 to 770 s each by ngspice's own count, 6,602 s for the ten, and no part
+fell back to Gear's steps. The 200 offset samples all ran through, with every figure the same as
+in run read_c. The README, the datasheet and its table come from this run.
+
+The run of commit ad6362f, the same circuits and benches with the earlier drift allowance in the
+model, ran the same way while `make drift` shared the machine for its first 20 minutes: 11,828
+CPU s (197.1 CPU minutes), 37:30 of wall time, exit 0, with the same verdicts and the same
+figures but the model's read-failure probability (2.2e-17 at slow_cold).
 
 The final run on main, in the same way, in a clean clone of commit 185385e: 11,078 s of user time
 and 116 s of system time (11,194 CPU s, 186.6 CPU minutes), 31:31 of wall time, exit 0, with
@@ -382,26 +405,29 @@ steps.
 
 The whole CI may take 200 CPU minutes (12,000 s), and no simulation more than 20. Each bench has
 a budget line below. In the last column the macro's figure (ngspice's own count) and the whole come
-from the CI run of commit 356756c, whose time was not split further by bench. The other figures
-are those of the CI run of commit 626aea8 for the benches that did not change, and the `signoff
-run` times of `doc/layout.md` for the drawn cells.
+from the CI run of commit 0f97a03, whose time was not split further by bench. The trim line is
+run bud_trim, and the other figures are those of the CI run of commit 626aea8 for the benches
+that did not change, and the `signoff run` times of `doc/layout.md` for the drawn cells. The
+offset line is the whole less the other lines, with the faults and the builds at their budgets.
+Run bud_off, the same 200 samples outside CI with six runs at once, took 3694 CPU s, so the line
+carries the spread between runs that share the machine's cores.
 
-| Bench or step | What CI runs | Budget | CI of 356756c |
+| Bench or step | What CI runs | Budget | CI of 0f97a03 |
 |---|---|---|---|
-| macro | two parts at each of five corners, the walks at typical alone | 7000 s, 800 s a part | 6936 s, 649 to 781 s a part |
-| offset | 40 samples at each of five corners | 1800 s, 9 s a sample | about 1800 s |
-| trim and trim_range | five corners, and ten runs | 950 s | about 940 s |
+| macro | two parts at each of five corners, the walks at typical alone | 6950 s, 800 s a part | 6602 s, 619 to 770 s a part |
+| offset | 40 samples at each of five corners, through the column decoder | 3000 s, 15 s a sample | about 3000 s |
+| trim and trim_range | five corners, and ten runs | 500 s | about 480 s |
 | model | five corners | 280 s | about 270 s |
 | write_margin and write_timing | 40 samples at each of five corners, and five corners | 300 s | about 290 s |
 | snm | 40 samples at each of five corners | 150 s | about 140 s |
 | standby, kickback | fast_hot; fast_hot and fs_hot | 75 s | about 65 s |
 | flow, logic, reset | once | 90 s | about 85 s |
-| faults | cell beta ratio (snm, five corners, with the layout built), equalizer (model, typical, stops at its step search), trim bit 3 (trim, typical), controller polarity | 350 s | not split |
+| faults | cell beta ratio (snm, five corners, with the layout built), equalizer (model, typical, stops at its step search), trim bit 3 (trim, typical), controller polarity | 300 s | not split |
 | column_mux, sense_amp, write_driver | DRC, LVS, extraction, their benches, the lvs fault | 80 s | about 67 s |
 | bitcell, precharge, array | DRC, LVS, extraction, their rows, the contact fault | 100 s | about 85 s |
 | builds, floorplan, rules, Python tests | once | 130 s | not split |
-| margin | | 775 s | |
-| whole CI | | 12,000 s | 11,322 s |
+| margin | | 45 s | |
+| whole CI | | 12,000 s | 11,492 s |
 
 A part that stops on trapezoidal steps costs its stopped share again (147 s in the slow_cold part
 of this run), so the macro's line keeps some room for one. The offset bench gained its 8.7 s a

@@ -17,8 +17,8 @@ and their folders are not committed either.
 | M2, M3 (input pair) | W 3u L 0.4u ng 2 | W 4.8u L 0.5u ng 2 | offset sigma, area 1.2 to 2.4 um2 |
 | M100 to M161 (trim units) | W 0.15u L 0.13u | W 0.6u L 0.13u | range of +/-31 mV at slow_cold |
 | M4, M5 (NMOS cross pair) | W 2u L 0.25u | W 5u L 0.25u | offset share of 6.8 to 7.3 mV, area 0.5 to 1.25 um2 |
-| M162 (rounding load) | | W 0.6u L 0.13u on INTB, channel on CALB | half a code step while CAL is high |
-| M163 (dummy) | | W 0.6u L 0.13u on INT, channel at VDD | matches M162 when it is off |
+| M162 (rounding load) | | W 0.75u L 0.2u on INTB, channel on CALB | 1.25 units while CAL is high, which centres the residual of a read |
+| M163 (dummy) | | W 0.75u L 0.2u on INT, channel at VDD | matches M162 when it is off |
 | M220, M221 (CAL inverter) | | as the bit 0 inverter | drives CALB |
 
 The amplifier's ports are now `sense_amp DL DLB SAE CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q DOUT VDD
@@ -28,10 +28,10 @@ follow the new port lists.
 
 A code step switches one unit on at one internal node and one off at the other, so one unit
 switched at one node alone moves the decision by half a step. M162 sits on INTB, the side that
-moves the threshold against the truncation of the search. The residual after calibration is now
-spread on both sides of zero, for example -3.23 to +2.77 mV at fast_hot (run final2), where the
-truncating search left -2.1 to -0.15 mV at typical with a 2.35 mV step (run off_base, nine samples
-of the amplifier before the rework).
+moves the threshold against the truncation of the search. One unit left the mean residual of a
+read 0.5 to 1.0 mV low at typical, fast_hot and fs_hot, and 1.25 units centre it: the mean over
+40 samples is -0.39 to +0.13 mV at the five corners, and the residual spreads from -4.72 to +4.88
+mV at fast_hot (run read_c of `doc/runs.md`).
 
 Without M163 the off state of M162 loaded INTB alone, and the trim span at slow_cold was -31.8 to
 +27.1 mV. With it the span is -32.1 to +32.1 mV.
@@ -116,30 +116,43 @@ load of the first bench change, which stopped fs_hot sample 36 (below).
 
 ## Results
 
-Run `att3_offset` is `signoff sim signoff/secalis.toml offset -j 2` and run `att3_trim` is
-`signoff sim signoff/secalis.toml trim trim_range -j 2`, both on the committed benches with the
-NMOS cross pair at W 5u (extracted amplifier and column mux). att3_trim took 802 CPU s for the
-five trim and ten trim_range runs.
+Run `read_c` is `signoff sim signoff/secalis.toml offset` and run `trim_c` is `signoff sim
+signoff/secalis.toml trim trim_range`, both at the five corners on the committed benches with the
+rounding load at 1.25 units (extracted amplifier and column mux, `doc/runs.md`). The offset bench
+calibrates the amplifier on floating bitlines through the column decoder, as the macro does, and
+searches its residual in reads at a common level at the supply. trim_range calibrates and reads
+the same way.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
 |---|---|---|---|---|---|---|---|
-| offset_before_sigma | at most 8 mV | 6.36 | 6.83 | 6.30 | 6.66 | 6.24 | att3_offset |
-| residual_offset (worst of 40) | at most 5 mV | 1.88 | 1.13 | 2.63 | 1.43 | 2.03 | att3_offset |
-| trim_step | 2.0 to 3.0 mV | 3.76 | 2.03 | 5.51 | 2.32 | 3.73 | att3_trim |
-| trim_dnl | at most 0.25 | 0.014 | 0.047 | 0.070 | 0.032 | 0.045 | att3_trim |
-| trim_range (worst of +/-30 mV) | at most 5 mV | 0.97 | 1.28 | 1.66 | 0.78 | 1.22 | att3_trim |
+| offset_before_sigma | at most 8 mV | 5.21 | 5.08 | 6.37 | 5.02 | 5.92 | read_c |
+| residual_offset (worst of 40) | at most 5 mV | 3.98 | 2.63 | 4.88 | 2.63 | 3.23 | read_c |
+| residual_centre (mean of 40) | -1 to 1 mV | +0.13 | +0.09 | +0.05 | -0.13 | -0.39 | read_c |
+| trim_step | 2.0 to 3.0 mV | 3.75 | 2.03 | 5.49 | 2.32 | 3.72 | trim_c |
+| trim_dnl | at most 0.25 | 0.017 | 0.047 | 0.066 | 0.029 | 0.026 | trim_c |
+| trim_range (worst of +/-30 mV) | at most 5 mV | 3.03 | 3.66 | 1.84 | 3.78 | 1.59 | trim_c |
 
-The trim span from code 0 to code 31 is -29.8 to +33.2 mV at slow_cold and -34.4 to +37.7 mV at
-sf_cold. With +30 mV and -30 mV injected, calibration ended on codes 29 and 0 at slow_cold and 27
-and 2 at sf_cold. At slow_cold the -30 mV case now ends on the last code with 1.16 mV left, where
-the amplifier before the resize ended on code 2 (span -32.1 to +32.1 mV, run `final`). The row is
-met, but the trim has no code to spare there, and a larger trim unit is the retune if the range
-is to get its margin back.
+The offset before trim fell from 6.08 to 6.74 mV to 5.36 to 5.77 mV on the same draw once the
+read pass gates turned off after SAE in the first search as well (runs read_a and read_b, the
+column decoder before and after its change). At fast_hot the residual spreads over a whole step of
+5.49 mV, so its worst sample comes within 0.13 mV of the limit.
+
+The search drives the bitlines around the supply, because a read whose split is as small as the
+offset leaves its high bitline at the precharge level. Driven 60 mV below the supply, about a
+nominal read's common level at SAE, the residual read 0.38 mV lower on average at typical and
+spread 10% wider, with 1.5 units of rounding load (runs cm_low and round_09).
+
+The trim span from code 0 to code 31 is -29.8 to +33.2 mV at slow_cold and -34.3 to +37.6 mV at
+sf_cold. With +30 mV and -30 mV injected, calibration ended on codes 28 and 3 at slow_cold and 27
+and 5 at sf_cold. The injected offset keeps about a tenth of itself in a read at the cold corners
+(-3.66 and +2.72 mV at slow_cold) and about a twentieth at the hot ones, always against the
+injection's sign: the trim moves a read's decision by less than a calibration's. The row is met
+with 1.2 mV to spare at sf_cold.
 
 ### Trim step attempts
 
 The step follows I/gm of the input pair, which is set by its overdrive. The row stays pending
-with 2.03 to 5.51 mV over the corners since the cross pair's resize (run att3_trim), against the
+with 2.03 to 5.49 mV over the corners (run trim_c), against the
 2.0 to 3.0 mV window.
 
 | Attempt | Change | Figure | Run |
@@ -304,7 +317,7 @@ At typical sample 1, 10.6 s of the 11.6 s of analysis went to loading the device
 `rusage`), so the run time follows the transistor count. The 16 cells of column 0 were 96 of the
 deck's 308 transistors. They now stand as four access devices, one for eight cells with a stored 0
 and one for eight with a stored 1 on each bitline, with the cells' drain junction area and
-perimeter and their 4 fF of wire a bitline. The bitlines of columns 1 to 3, behind pass gates that
+perimeter and the drawn array's 14.3 fF of wiring a bitline. The bitlines of columns 1 to 3, behind pass gates that
 stay off, are tied to VDD, and their nine precharge transistors are gone. Both sit after the
 amplifier in the deck, so the mux and the amplifier keep their mismatch draw, and only the draw of
 the column's precharge changes.
@@ -341,13 +354,20 @@ Four changes were kept, the last two made after the CI run of commit c709fa4:
   LATER_TOP of offset_search. Within its range a shorter search ends on the code of a full one.
 - the DOUT load (10 fF and a kit buffer) is gone.
 - the bench takes the controller's logic (`calibrator_logic` of `design/calibrator.spice`) with
-  kit buffers on its slice's outputs only: TRIM0 to TRIM4, CAL and CAL_DONE. The fifteen trim
-  buffers of the other slices drove nothing and took a tenth of the run time.
-- the search before calibration starts at bit 8 and stops after bit 3 (6 decisions, +/-38.4 mV,
-  FIRST_TOP and FIRST_BOTTOM), which leaves the code at the centre of a bin of 8 steps (1.2 mV).
-  The offset before trim is read only for its spread of about 8 mV, which a bin of 1.2 mV widens
-  by less than 0.1% (its rms error is 0.35 mV, added in quadrature). The deck is 18.7 cycles
-  long, in place of 21.7 with nine decisions and 25.7 before that.
+  kit buffers on its slice's outputs only: TRIM0 to TRIM4 and CAL. CAL_DONE is read before its
+  buffer. The fifteen trim buffers of the other slices drove nothing and took a tenth of the run
+  time.
+- the search before calibration starts at bit 8 and stops after bit 4 (5 decisions, +/-38.4 mV,
+  FIRST_TOP and FIRST_BOTTOM), which leaves the code at the centre of a bin of 16 steps (2.4 mV).
+  The offset before trim is read only for its spread of 5 to 7 mV, which a bin of 2.4 mV widens
+  by less than 1% (its rms error is 0.69 mV, added in quadrature). The deck is 17.7 cycles
+  long.
+
+The column decoder (86 transistors) and the two input switches came in with the read condition,
+and the column decoder releases column 0 in every cycle since its change. At typical sample 1 the
+deck then took 13.8 CPU s against 8.5 s before, with 16% more Newton iterations and 60% more
+device-load time an iteration (ngspice `rusage`, runs deck_before and deck_read of `doc/runs.md`).
+The first search's sixth decision and the CAL_DONE buffer went to win some of that back.
 
 Removing the buffers draws every sample again, because mismatch is drawn in instance order and the
 controller comes before the slice in the deck. That was why it was withdrawn once (below): the
