@@ -66,7 +66,7 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
    * - R9
      - CAL did not reach the column decoder, so the calibration column followed the address pins.
      - minor
-     - CAL forces RSEL_N0 low in ``column_decoder``.
+     - CAL forces RSEL_N0 low in ``column_decoder``, until SAE since B3.
      - macro bench, calibration with row 9, column 3 and a write requested on the pins
    * - R10
      - The search ends on one side of the offset, so the residual spreads over a whole step.
@@ -113,8 +113,8 @@ column names the bench or run that covers it. Rows are named as in ``signoff/sec
      - LAT and LATB drive two inverters, which set a NOR SR latch.
      - offset bench, before and after searches in one transient
    * - B3
-     - Calibration kept column 0 selected through SAE, which a read releases, so reads sat 2 to 3
-       mV off centre, 6.98 mV at worst.
+     - Calibration held column 0 through SAE, which a read releases; reads sat 2 to 3 mV off
+       centre, 6.98 mV worst (run read_a, extracted).
      - serious
      - CAL selects column 0 only until SAE; rounding load 1.25 units.
      - rows ``residual_offset``, ``residual_centre``
@@ -346,8 +346,8 @@ own findings follow in the next section.
        under 1.5 mV. The NMOS cross pair went from 2u to 5u a side (L 0.25u) in the schematic and
        the layout, which left 6.24 to 6.83 mV over the corners; 6u would leave the slowest
        decision no margin (``doc/sense_amp.md``). The model's estimate takes in the cross pair. Since
-       B3 the bench reads 5.02 to 6.37 mV, and the model runs from 4% low to 18% high against it,
-       past the 15% aimed at, at slow_cold and sf_cold.
+       B3 the bench reads 5.02 to 6.37 mV (CI run of commit 0f97a03, extracted), and the model runs
+       from 4% low to 18% high against it, past the 15% aimed at, at slow_cold and sf_cold.
      - row ``offset_before_sigma``
    * - F5
      - The trim step cannot meet 2.0 to 3.0 mV at every corner, because the supply range alone
@@ -397,8 +397,8 @@ own findings follow in the next section.
      - Cutting the read pass gate before SAE would make the bitline split run away and the model
        read 18 to 24% low.
      - serious if the cut is chosen
-     - No cut before SAE was chosen. The read pass gates turn off 0.23 to 0.51 ns after SAE, so the
-       split up to SAE is unchanged.
+     - No cut before SAE was chosen. The read pass gates turn off 0.23 to 0.51 ns after SAE (run
+       release, extracted), so the split up to SAE is unchanged.
      - row ``model_agreement``
    * - G3
      - With a cut in reads only, calibration decides on another data-line load.

@@ -122,13 +122,22 @@ entry names a corner or a sample.
   held RSEL_N0 low through SAE, so each amplifier regenerated with its data lines on the floating
   bitline pair, where a read releases them at SAE. The offset bench tied RSEL_N0 low and drove
   the bitlines in calibration and in its search alike, so it read the residual in the
-  calibration's own condition (1.88 mV at typical, 2.63 mV at worst). Calibrated on floating
-  bitlines and read through the decoder, the residual reached 6.98 mV at fast_hot, and its mean
+  calibration's own condition (1.88 mV at typical, 2.63 mV at worst, CI run of commit 356756c).
+  Calibrated on floating bitlines and read through the decoder, on the extracted column_mux and
+  sense_amp, 40 samples a corner, the residual reached 6.98 mV at fast_hot, and its mean
   sat 2.2 to 3.1 mV low at every corner (run read_a). The decoder now releases column 0 at SAE in
   calibration too, within 35 ps of a read's release. That left the mean up to 1.01 mV low at the
   hot corners (run read_b), so the rounding load went from one unit to 1.25 units, and run read_c
   reads a mean of -0.39 to +0.13 mV and 4.875 mV at worst. The offset bench now calibrates and
   reads as the macro does, and the row residual_centre holds the mean within 1 mV.
+- **A fast_hot offset sample stopped during calibration.** With the read condition in the offset
+  bench, fast_hot sample 29 stopped on a time step too small at 50.3 ns, 0.7 ns after the SAE of
+  the first calibration decision, as the latch resolved an input near zero (run stop_fh29,
+  extracted, with the rounding load of 1.25 units and the first search of six decisions). At a
+  current tolerance of 0.01 pA it ran through, and two other fast_hot samples read the same codes
+  and residuals at 0.1 and 0.01 pA. The committed bench, with its first search of five decisions,
+  ran all 200 samples through at 0.1 pA (run read_c and the CI run of commit 0f97a03), so its
+  tolerance was not changed.
 - **The trim step spreads too far over the corners (open).** The trim bench (nominal amplifier)
   gave 2.35 mV at typical, 1.28 mV at slow_cold and 3.44 mV at fast_hot, and the trim covered only
   about +/-21 mV at the slow corners. The step follows the input pair's overdrive, and a spread of

@@ -80,6 +80,8 @@ machine, while other runs shared it, so they vary by about 10%.
 | bud_off | `signoff sim signoff/secalis.toml offset --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 40 -j 6` at commit 0f97a03, beside bud_trim | extracted, 5 corners x 40 samples | 3694 s, 18.5 s a sample; every figure as in the CI run |
 | bud_trim | `signoff sim signoff/secalis.toml trim trim_range --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2` at commit 0f97a03 | extracted, 5 corners, nominal | 483 s for the 5 trim and 10 trim_range runs |
 | drift_read | `make drift DRIFT_CORES=4` at commit 4532654 | extracted, typical, seeds 1 to 10 | 2065 s; the datasheet's drift table |
+| release | the offset deck with RSEL_N0, SAE and the decoder's inner nodes saved, by ngspice with signoff's header and cells: typical sample 1, the other corners nominal, rounding load of one unit, column decoder as committed | extracted, 5 corners | RSEL_N0 rises after SAE by 319, 471, 252, 373 and 420 ps in calibration and by 328, 505, 234, 407 and 403 ps in a read (typical, slow_cold, fast_hot, sf_cold, fs_hot) |
+| stop_fh29 | `signoff sim signoff/secalis.toml offset --corner typical,fast_hot --samples 40 -j 3` with the rounding load at 1.25 units and the first search of six decisions, then fast_hot samples 3, 17 and 29 by ngspice at abstol 1e-13 and 1e-14 | extracted, typical and fast_hot x 40 samples | fast_hot sample 29 stopped at 50.3 ns at 1e-13 and ran through at 1e-14; samples 3 and 17 the same at both |
 
 ## Whole CI
 

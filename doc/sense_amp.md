@@ -29,9 +29,10 @@ follow the new port lists.
 A code step switches one unit on at one internal node and one off at the other, so one unit
 switched at one node alone moves the decision by half a step. M162 sits on INTB, the side that
 moves the threshold against the truncation of the search. One unit left the mean residual of a
-read 0.5 to 1.0 mV low at typical, fast_hot and fs_hot, and 1.25 units centre it: the mean over
-40 samples is -0.39 to +0.13 mV at the five corners, and the residual spreads from -4.72 to +4.88
-mV at fast_hot (run read_c of `doc/runs.md`).
+read 0.52 to 1.01 mV low at typical, fast_hot and fs_hot (run read_b of `doc/runs.md`), and 1.25
+units centre it: the mean over 40 samples is -0.39 to +0.13 mV at the five corners, and the
+residual spreads from -4.72 to +4.88 mV at fast_hot (run read_c). Both runs are of the extracted
+amplifier and column mux.
 
 Without M163 the off state of M162 loaded INTB alone, and the trim span at slow_cold was -31.8 to
 +27.1 mV. With it the span is -32.1 to +32.1 mV.
