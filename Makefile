@@ -80,7 +80,7 @@ benches/array_states.spice: scripts/gen_array.py
 
 # CONTROLLER
 rtl: build/rtl/trim_calibrator.vvp build/rtl/offset_search.so build/rtl/drift_search.so build/rtl/trim_search.so \
-     build/rtl/step_search.so
+     build/rtl/range_search.so build/rtl/step_search.so
 
 build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.sv
 	mkdir -p $(@D)
@@ -89,13 +89,15 @@ build/rtl/trim_calibrator.vvp: rtl/trim_calibrator_cosim.sv rtl/trim_calibrator.
 # BENCH STIMULUS
 # ngspice runs one Icarus simulation a process, which the controller takes, so the benches'
 # own search runs through Verilator. vlnggen names its library after a .v source.
-# The offset bench searches from bit 8 to bit 4 before calibration, which gives the offset to
-# 16 steps (2.4 mV), and from bit 6 to bit 0 after it. The drift bench, whose runs predate the
-# shorter first search, searches from bit 8 to bit 0 before calibration. The model bench measures
-# the trim step with two searches of nine decisions.
-SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=4 -GLATER_TOP=6
+# The offset bench searches from bit 8 to bit 5 before calibration, which gives the offset to
+# 32 steps (4.8 mV), and from bit 6 to bit 0 after it. The drift bench, whose
+# runs predate the shorter first search, searches from bit 8 to bit 0 before calibration. The model bench measures
+# the trim step with two searches of nine decisions, and trim_range reads its residual with one
+# search of nine decisions on the trim bench's 12-bit code.
+SEARCH_PARAMETERS_offset := -GFIRST_TOP=8 -GFIRST_BOTTOM=5 -GLATER_TOP=6
 SEARCH_PARAMETERS_drift := -GFIRST_TOP=8 -GLATER_TOP=6
 SEARCH_PARAMETERS_trim := -GBITS=12
+SEARCH_PARAMETERS_range := -GBITS=12 -GLATER_TOP=8
 SEARCH_PARAMETERS_step := -GBITS=9
 
 build/rtl/%_search.so: benches/offset_search.sv

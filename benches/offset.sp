@@ -6,7 +6,7 @@ Secalis sense amplifier offset before and after calibration, one column slice
 * took the previous decision.
 .param tclk=7n tsae=0.6n tedge=100p
 .param search_lsb=0.15m
-.param tstop={17.7*tclk}
+.param tstop={16.7*tclk}
 
 * A current tolerance of 0.1 pA in place of 1 pA: with the drawn precharge in the column, sample 30
 * at slow_cold stopped on a time step too small at 128 ns. Six other samples read the same either way.
@@ -39,7 +39,7 @@ rwl wl 0 200
 * CONTROLLER
 * RST_N is released two cycles before the first search ends, so that the two cycles of the
 * controller's reset synchroniser, in which it reads no decision, overlap that search.
-vrst rst_source 0 pwl(0 0 {3.7*tclk} 0 {3.7*tclk+tedge} {vdd})
+vrst rst_source 0 pwl(0 0 {2.7*tclk} 0 {2.7*tclk+tedge} {vdd})
 rrst rst_source rst_n 500
 * The controller's logic with the kit buffers of the slice's own outputs: its five trim bits and
 * CAL. CAL_DONE is read before its buffer. The fifteen trim outputs of the other slices drive
@@ -90,14 +90,14 @@ xcolumn a0 a0b a1 a1b we cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1
 cselect_others rsel_n0 0 12f
 
 * SEARCH
-* Five decisions before calibration and seven after. The search input drops between them, which
-* sets the code back to mid-scale while the input switches are off. The
-* searches start at bit 8 and bit 6 of the 10-bit code (offset_search's FIRST_TOP and LATER_TOP),
-* which cover 38.4 mV and 9.6 mV each side. The one after calibration ends on the code that a
-* full search gives there. The one before it stops after bit 4 (FIRST_BOTTOM), at the centre of
-* a bin of 16 steps (2.4 mV): the offset before trim is read only for its spread of 5 to 7 mV,
-* which that bin widens by less than 1%, and the four decisions saved are a fifth of the run.
-vsearch search 0 pwl(0 1 {5.7*tclk} 1 {5.7*tclk+tedge} 0 {10.7*tclk} 0 {10.7*tclk+tedge} 1)
+* Four decisions before calibration and seven after. The search input drops between them, which
+* sets the code back to mid-scale while the input switches are off. The searches start at bit 8
+* and bit 6 of the 10-bit code (offset_search's FIRST_TOP and LATER_TOP), which cover 38.4 mV and
+* 9.6 mV each side. The one after calibration ends on the code that a full search gives there.
+* The one before it stops after bit 5 (FIRST_BOTTOM), at the centre of a bin of 32 steps
+* (4.8 mV): the offset before trim is read only for its spread of 5 to 7 mV, which that bin
+* widens by about 4%, so the row reads high.
+vsearch search 0 pwl(0 1 {4.7*tclk} 1 {4.7*tclk+tedge} 0 {9.7*tclk} 0 {9.7*tclk+tedge} 1)
 .model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
@@ -125,7 +125,7 @@ rblb blb_source blb_drive 1.5k
 * A kit PMOS on each side is off from the end of the first search to the end of calibration, so
 * that the controller calibrates the amplifier on floating bitlines after the precharge, as in
 * the macro. The search after calibration is a run of reads.
-vfloat float_source 0 pwl(0 0 {5.7*tclk} 0 {5.7*tclk+tedge} {vdd} {10.7*tclk} {vdd} {10.7*tclk+tedge} 0)
+vfloat float_source 0 pwl(0 0 {4.7*tclk} 0 {4.7*tclk+tedge} {vdd} {9.7*tclk} {vdd} {9.7*tclk+tedge} 0)
 rfloat float_source float 500
 xswitch_bl bl_drive float bl0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xswitch_blb blb_drive float blb0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -140,8 +140,8 @@ set xtrtol=7
 run
 
 * READINGS
-let t_before = 5.65*tclk
-let t_after = 17.65*tclk
+let t_before = 4.65*tclk
+let t_after = 16.65*tclk
 meas tran before find v(diff) at=$&t_before
 meas tran after find v(diff) at=$&t_after
 meas tran done find v(cal_done_a) at=$&t_after
@@ -154,8 +154,9 @@ let half = vdd/2
 let trim_code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
 
 * A search pinned at either end of its range has no reading, so no figure is printed then. The
-* first search's codes lie 8, 24, ... 248 steps from mid-scale, the pinned ones at 248.
-let limit = 247*lsb
+* first search's codes lie 16, 48, ... 240 steps from mid-scale, the pinned ones at 240, and the
+* second one's pinned codes 64 steps below and 63 above.
+let limit = 239*lsb
 let limit_after = 63*lsb
 if abs(before) lt limit and abs(after + lsb/2) lt limit_after and done gt half
   let offset_before_mv = 1000*before

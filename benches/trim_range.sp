@@ -6,7 +6,7 @@ Secalis sense amplifier calibration with an offset injected at DL, nominal slice
 * took the previous decision.
 .param tclk=7n tsae=0.6n tedge=100p
 .param search_lsb=0.0625m
-.param tstop={20.7*tclk}
+.param tstop={17.7*tclk}
 
 * SUPPLY
 * Ramped before the first clock, as in the offset bench
@@ -65,15 +65,16 @@ xcolumn a0 a0b a1 a1b we cal wen sae rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1
 cselect_others rsel_n0 0 12f
 
 * SEARCH
-* One full search of 12 decisions once calibration has ended. The search input stays low during
-* calibration, which holds the code at mid-scale.
+* One search of nine decisions once calibration has ended, from bit 8 of the 12-bit code
+* (offset_search's LATER_TOP), which covers 16 mV each side, more than a residual that meets its
+* row can be. The search input stays low during calibration, which holds the code at mid-scale.
 vsearch search 0 pwl(0 0 {8.7*tclk} 0 {8.7*tclk+tedge} 1)
 .model search_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 .model decision_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=40p fall_delay=40p)
 asearch_in [search] [search_d] search_in
 adecision_in [clk q0] [clk_d decision_d] decision_in
 * Place 2 in the call order, as in the offset bench
-.model search_rtl d_cosim simulation="$ROOT/build/rtl/trim_search.so" delay=100p irreversible=2
+.model search_rtl d_cosim simulation="$ROOT/build/rtl/range_search.so" delay=100p irreversible=2
 asearch [decision_d search_d clk_d] [code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] search_rtl
 .model code_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={tedge} t_fall={tedge} input_load=1f)
 acode [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11]
@@ -103,7 +104,7 @@ set xtrtol=7
 run
 
 * READINGS
-let t_read = 20.65*tclk
+let t_read = 17.65*tclk
 meas tran after find v(diff) at=$&t_read
 meas tran done find v(cal_done) at=$&t_read
 meas tran level0 find v(trim0) at=$&t_read
@@ -114,8 +115,9 @@ meas tran level4 find v(trim4) at=$&t_read
 let half = vdd/2
 let trim_code = (level0 gt half) + 2*(level1 gt half) + 4*(level2 gt half) + 8*(level3 gt half) + 16*(level4 gt half)
 
-* A search pinned at either end of its range has no reading.
-let limit = 2047*lsb
+* A search pinned at either end of its range has no reading. Its pinned codes lie 256 steps below
+* mid-scale and 255 above.
+let limit = 255*lsb
 if abs(after + lsb/2) lt limit and done gt half
   let residual_mv = 1000*(after + lsb/2)
   let residual_abs_mv = abs(residual_mv)
