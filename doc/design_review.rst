@@ -346,8 +346,8 @@ own findings follow in the next section.
        under 1.5 mV. The NMOS cross pair went from 2u to 5u a side (L 0.25u) in the schematic and
        the layout, which left 6.24 to 6.83 mV over the corners; 6u would leave the slowest
        decision no margin (``doc/sense_amp.md``). The model's estimate takes in the cross pair. Since
-       B3 the bench reads 5.02 to 6.37 mV (CI run of commit 0f97a03, extracted), and the model runs
-       from 4% low to 18% high against it, past the 15% aimed at, at slow_cold and sf_cold.
+       B3 the bench reads 5.35 to 6.26 mV (run read_e, extracted), and the model runs from 3% low
+       to 10% high against it.
      - row ``offset_before_sigma``
    * - F5
      - The trim step cannot meet 2.0 to 3.0 mV at every corner, because the supply range alone

@@ -64,7 +64,7 @@ reads.
 | Final trim codes of the nominal amplifiers (project row) | within 3 codes of mid code | 15 and 16 | 15 or 16 at every corner | extracted column | nominal | met |
 | Residual offset after calibration, in a read | at most 5 mV | 3.98 mV | 4.88 mV (fast_hot) | extracted column slice | 40 a corner | met |
 | Mean residual offset in a read (project row) | -1 to 1 mV | +0.13 mV | -0.39 mV (fs_hot) | extracted column slice | 40 a corner | met |
-| Offset before trim, standard deviation (project row) | at most 8 mV | 5.21 mV | 6.37 mV (fast_hot) | extracted column slice | 40 a corner | met |
+| Offset before trim, standard deviation (project row) | at most 8 mV | 5.53 mV | 6.26 mV (fast_hot) | extracted column slice | 40 a corner | met |
 | Trim range, +/-30 mV injected (project row) | at most 5 mV left | 3.03 mV | 3.78 mV (sf_cold) | extracted column slice | nominal | met |
 | Trim step (project row) | 2.0 to 3.0 mV | 3.75 mV | 2.03 mV (slow_cold), 5.49 mV (fast_hot) | extracted column slice | nominal | out of reach, printed unmet |
 | Trim DNL (project row, and at typical alone) | at most 0.25 step | 0.017 | 0.066 (fast_hot) | extracted column slice | nominal | met |

@@ -130,7 +130,7 @@ by `scripts/datasheet.py` (`make datasheet`). The main figures from it:
 | Array standby current | at most 0.5 uA at fast_hot | | 0.394 uA (fast_hot) | extracted |
 | Residual offset after calibration in a read, worst of 40 samples | at most 5 mV | 3.98 mV | 4.88 mV (fast_hot) | extracted |
 | Mean residual offset in a read, 40 samples | -1 to 1 mV | +0.13 mV | -0.39 mV (fs_hot) | extracted |
-| Offset before trim, sigma of 40 samples | at most 8 mV | 5.21 mV | 6.37 mV (fast_hot) | extracted |
+| Offset before trim, sigma of 40 samples | at most 8 mV | 5.53 mV | 6.26 mV (fast_hot) | extracted |
 | Read SNM at 1.08 V, mean minus 3 sigma of 40 samples | at least 50 mV | 177.6 mV | 121.5 mV (fast_hot) | extracted |
 | Write margin at 1.08 V, mean minus 3 sigma of 40 samples | at least 100 mV | 240.1 mV | 196.2 mV (sf_cold) | extracted |
 | Data-line split at SAE, least | at least 60 mV | 138.1 mV | 130.6 mV (sf_cold) | extracted |
@@ -177,7 +177,7 @@ computes its split for its own one-column read (`doc/model.md`), not for this re
 Sense amplifier offset before and after calibration, 40 mismatch samples (seeds 1 to 40) at each
 of the five corners. Offset bench, extracted sense core. The amplifier is calibrated on floating
 bitlines through the column decoder, and its residual is searched in reads. Before calibration
-the search reads the offset to the centre of a bin of 2.4 mV, after it to 0.15 mV. The red lines
+the search reads the offset to the centre of a bin of 4.8 mV, after it to 0.15 mV. The red lines
 are the 5 mV limit on the residual.
 
 ![Read butterfly](datasheet_snm.png)

@@ -250,13 +250,13 @@ predates the fitted offset terms and the NMOS cross pair at W 5u. With both,
 `signoff sim signoff/secalis.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2`
 (run att3_model, 632 CPU s for the five corners, before the step searches and draws) gives 5.97,
 5.90, 6.09, 5.91 and 5.98 mV (typical, slow_cold, fast_hot, sf_cold, fs_hot), and the model bench
-of the CI run of commit 0f97a03 gives the same. The offset bench of that run, on the extracted
-amplifier and column mux, which calibrates on floating bitlines and reads through the column
-decoder, reads 5.21, 5.08, 6.37, 5.02 and
-5.92 mV over 40 samples, so the model runs from 4% low (fast_hot) to 18% high (sf_cold). Its
-terms were fitted to group shares measured while column 0 stayed on the bitlines through the
-decision, and were not fitted again, so its offset term errs on the safe side at the cold
-corners. The model's input overdrive there is 229 to 471 mV.
+of the CI run of commit 0f97a03 gives the same. The offset bench (run read_e of the run notes),
+on the extracted amplifier and column mux, which calibrates on floating bitlines and reads
+through the column decoder, reads 5.53, 5.54, 6.26, 5.35 and 5.85 mV over 40 samples, so the
+model runs from 3% low (fast_hot) to 10% high (sf_cold). The bench reads its offset before trim
+to bins of 4.8 mV, which put its sigma about 4% high. The model's terms were fitted to group
+shares measured while column 0 stayed on the bitlines through the decision, and were not fitted
+again. The model's input overdrive there is 229 to 471 mV.
 
 The read-failure probability at slow_cold went from 9.3e-217 (nominal split of 106 mV) to 1.6e-20
 with the DC draws alone (8.8 mV of sigma in all) and to 1.6e-9 with the driver draws and the charge

@@ -82,6 +82,10 @@ machine, while other runs shared it, so they vary by about 10%.
 | drift_read | `make drift DRIFT_CORES=4` at commit 4532654 | extracted, typical, seeds 1 to 10 | 2065 s; the datasheet's drift table |
 | release | the offset deck with RSEL_N0, SAE and the decoder's inner nodes saved, by ngspice with signoff's header and cells: typical sample 1, the other corners nominal, rounding load of one unit, column decoder as committed | extracted, 5 corners | RSEL_N0 rises after SAE by 319, 471, 252, 373 and 420 ps in calibration and by 328, 505, 234, 407 and 403 ps in a read (typical, slow_cold, fast_hot, sf_cold, fs_hot) |
 | stop_fh29 | `signoff sim signoff/secalis.toml offset --corner typical,fast_hot --samples 40 -j 3` with the rounding load at 1.25 units and the first search of six decisions, then fast_hot samples 3, 17 and 29 by ngspice at abstol 1e-13 and 1e-14 | extracted, typical and fast_hot x 40 samples | fast_hot sample 29 stopped at 50.3 ns at 1e-13 and ran through at 1e-14; samples 3 and 17 the same at both |
+| solver_ref | the offset decks of typical, slow_cold and fast_hot samples 1 to 6 of the CI run of commit 8572c33, by ngspice, each at the bench's Gear 1e-4, at Gear 1e-5 and with trapezoidal steps at 1e-4 | extracted, 3 corners x 6 samples | Gear 1e-4 against 1e-5: the same codes and offsets before trim, residuals the same or 0.15 mV apart, 13 to 17 s a sample against 25 to 33 s; trapezoidal: fast_hot sample 5 ended on code 17 in place of 16 and sample 6 on another offset bin, so not taken |
+| read_d | as read_c with both searches in steps of 0.3 mV, four decisions before calibration and six after | extracted, 5 corners x 40 samples | 2903 s with eight runs at once; fast_hot sample 2 read 4.95 mV against 4.875 mV in 0.15 mV steps; not kept |
+| read_e | as read_c with four decisions before calibration (bins of 4.8 mV) | extracted, 5 corners x 40 samples | 3154 s with eight runs at once; the figures of the amplifier notes |
+| range_e | `signoff sim signoff/secalis.toml trim_range --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2` with its search of nine decisions, beside read_e | extracted, 5 corners, nominal | 218 s for the ten runs; the same residuals as trim_c but one, 0.0625 mV apart |
 
 ## Whole CI
 

@@ -117,21 +117,22 @@ load of the first bench change, which stopped fs_hot sample 36 (below).
 
 ## Results
 
-Run `read_c` is `signoff sim signoff/secalis.toml offset` and run `trim_c` is `signoff sim
-signoff/secalis.toml trim trim_range`, both at the five corners on the committed benches with the
-rounding load at 1.25 units (extracted amplifier and column mux, `doc/runs.md`). The offset bench
+Run `read_e` is `signoff sim signoff/secalis.toml offset`, run `trim_c` is `signoff sim
+signoff/secalis.toml trim trim_range` and run `range_e` is the same for trim_range alone with its
+search of nine decisions, all at the five corners with the rounding load at 1.25 units
+(extracted amplifier and column mux, `doc/runs.md`). The offset bench
 calibrates the amplifier on floating bitlines through the column decoder, as the macro does, and
 searches its residual in reads at a common level at the supply. trim_range calibrates and reads
 the same way.
 
 | Row | Limit | typical | slow_cold | fast_hot | sf_cold | fs_hot | Run |
 |---|---|---|---|---|---|---|---|
-| offset_before_sigma | at most 8 mV | 5.21 | 5.08 | 6.37 | 5.02 | 5.92 | read_c |
-| residual_offset (worst of 40) | at most 5 mV | 3.98 | 2.63 | 4.88 | 2.63 | 3.23 | read_c |
-| residual_centre (mean of 40) | -1 to 1 mV | +0.13 | +0.09 | +0.05 | -0.13 | -0.39 | read_c |
+| offset_before_sigma | at most 8 mV | 5.53 | 5.54 | 6.26 | 5.35 | 5.85 | read_e |
+| residual_offset (worst of 40) | at most 5 mV | 3.98 | 2.63 | 4.88 | 2.63 | 3.23 | read_e |
+| residual_centre (mean of 40) | -1 to 1 mV | +0.13 | +0.14 | +0.05 | -0.12 | -0.39 | read_e |
 | trim_step | 2.0 to 3.0 mV | 3.75 | 2.03 | 5.49 | 2.32 | 3.72 | trim_c |
 | trim_dnl | at most 0.25 | 0.017 | 0.047 | 0.066 | 0.029 | 0.026 | trim_c |
-| trim_range (worst of +/-30 mV) | at most 5 mV | 3.03 | 3.66 | 1.84 | 3.78 | 1.59 | trim_c |
+| trim_range (worst of +/-30 mV) | at most 5 mV | 3.03 | 3.66 | 1.84 | 3.78 | 1.59 | range_e |
 
 The offset before trim fell from 6.08 to 6.74 mV to 5.36 to 5.77 mV on the same draw once the
 read pass gates turned off after SAE in the first search as well (runs read_a and read_b, the
@@ -353,22 +354,28 @@ Four changes were kept, the last two made after the CI run of commit c709fa4:
 
 - the search after calibration starts at bit 6 (7 decisions, +/-9.6 mV), through the parameter
   LATER_TOP of offset_search. Within its range a shorter search ends on the code of a full one.
+  Against a run at reltol 1e-5 its residual reads the same or one step (0.15 mV) off, with the
+  same codes and offsets before trim (run solver_ref of `doc/runs.md`).
 - the DOUT load (10 fF and a kit buffer) is gone.
 - the bench takes the controller's logic (`calibrator_logic` of `design/calibrator.spice`) with
   kit buffers on its slice's outputs only: TRIM0 to TRIM4 and CAL. CAL_DONE is read before its
   buffer. The fifteen trim buffers of the other slices drove nothing and took a tenth of the run
   time.
-- the search before calibration starts at bit 8 and stops after bit 4 (5 decisions, +/-38.4 mV,
-  FIRST_TOP and FIRST_BOTTOM), which leaves the code at the centre of a bin of 16 steps (2.4 mV).
-  The offset before trim is read only for its spread of 5 to 7 mV, which a bin of 2.4 mV widens
-  by less than 1% (its rms error is 0.69 mV, added in quadrature). The deck is 17.7 cycles
-  long.
+- the search before calibration starts at bit 8 and stops after bit 5 (4 decisions, +/-38.4 mV,
+  FIRST_TOP and FIRST_BOTTOM), which leaves the code at the centre of a bin of 32 steps (4.8 mV).
+  The offset before trim is read only for its spread of 5 to 7 mV, which a bin of 4.8 mV widens
+  by about 4% (its rms error is 1.39 mV, added in quadrature), so the row reads high. The deck
+  is 16.7 cycles long.
 
 The column decoder (86 transistors) and the two input switches came in with the read condition,
 and the column decoder releases column 0 in every cycle since its change. At typical sample 1 the
 deck then took 13.8 CPU s against 8.5 s before, with 16% more Newton iterations and 60% more
 device-load time an iteration (ngspice `rusage`, runs deck_before and deck_read of `doc/runs.md`).
-The first search's sixth decision and the CAL_DONE buffer went to win some of that back.
+The CAL_DONE buffer and two decisions of the first search went to win some of that back, the
+second after the whole CI of the read-condition bench took 191.5 and 206.4 CPU minutes in two
+runs of the same commit. A step of 0.3 mV in the search after calibration would have saved a
+cycle more, but it read fast_hot sample 2 at 4.95 mV where 0.15 mV steps read 4.875 mV, too coarse
+for a row that close to its limit (run read_d), so the step stays at 0.15 mV.
 
 Removing the buffers draws every sample again, because mismatch is drawn in instance order and the
 controller comes before the slice in the deck. That was why it was withdrawn once (below): the
