@@ -82,7 +82,7 @@ reads.
 | Model against transistors, data-line split at SAE (project row) | at most 10% | 6.13% | 7.20% (slow_cold) | extracted column, model | nominal | met |
 | Read-failure probability, model (stretch) | below 1e-6 at slow_cold | | 8.2e-18 (slow_cold) | extracted column, model | nominal, with 40 mismatch draws | met, printed |
 
-All rows come from the whole CI run of commit 0f97a03 (`.ci/run` in a clean clone with an empty
+All rows come from the whole CI run of commit 37cbbd5 (`.ci/run` in a clean clone with an empty
 HOME): `signoff run` on every configuration in `signoff/`, the floorplan and `make rules`. It ended
 SIGNOFF OPEN for the macro and the sense amplifier, every failure standing in `signoff/pending`,
 and SIGNOFF PASS for the bitcell, precharge, array, column_mux and write_driver. "Extracted column"

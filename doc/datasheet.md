@@ -7,7 +7,7 @@ amplifier trims its own offset with a 5-bit capacitive trim, which a small contr
 power-up by a successive-approximation search. The macro ships no Liberty view, and its figures
 come from transistor-level benches.
 
-Unless a caption says otherwise, figures come from the whole CI run of commit 0f97a03 (`signoff
+Unless a caption says otherwise, figures come from the whole CI run of commit 37cbbd5 (`signoff
 run signoff/secalis.toml` in a clean clone, see the run table in the run notes). "Extracted" means
 that the drawn array, bitcell, precharge, column_mux, write_driver and sense_amp are simulated from
 their Magic extraction and every other block from its schematic.
@@ -269,4 +269,4 @@ is optimistic. With the samples' own mean and sigma at slow_cold the same formul
 `make datasheet RUN=<run folder> DRIFT=<drift run folder>` rewrites the four plots and
 datasheet_table.md from a finished `signoff run signoff/secalis.toml` and a finished `make drift`.
 It fails when an input is missing. The table and plots in this folder come from the CI run of
-commit 0f97a03 and the drift run of commit 4532654.
+commit 37cbbd5 and the drift run of commit 4532654.

@@ -90,15 +90,25 @@ machine, while other runs shared it, so they vary by about 10%.
 ## Whole CI
 
 The final run: `CI=true bash .ci/run`, under `/usr/bin/time -v`, with HOME set to an empty folder,
-in a clean clone of commit 0f97a03 beside the project, on eight cores with nothing else running:
-11,376 s of user time and 116 s of system time (11,492 CPU s, 191.5 CPU minutes), 28:32 of wall
-time, exit 0. It ended SIGNOFF PASS for array, bitcell, column_mux, precharge and write_driver,
+in a clean clone of commit 37cbbd5 beside the project, on eight cores with nothing else running:
+11,053 s of user time and 114 s of system time (11,167 CPU s, 186.1 CPU minutes), 28:12 of wall
+time, exit 0. The verdicts, the macro's figures and the residuals are those of the run of commit
+0f97a03 below, and offset_before_sigma reads 5.35 to 6.26 mV with the first search's bins of
+4.8 mV (run read_e gave the same). The macro parts took 614 to 763 s each by ngspice's own
+count, 6,613 s for the ten, with no part falling back to Gear's steps, and all 200 offset samples
+ran through. The README, the datasheet and its table come from this run.
+
+The run of commit 0f97a03, the same way: 11,376 s of user time and 116 s of system time (11,492
+CPU s, 191.5 CPU minutes), 28:32 of wall time, exit 0. It ended SIGNOFF PASS for array, bitcell, column_mux, precharge and write_driver,
 SIGNOFF OPEN for sense_amp (int_wiring, intb_wiring and height pending) and for the macro (spec
 30 of 31, trim_step out of reach; faults 2 of 4, the beta-ratio and equalizer faults listed
 misses), with the floorplan and its LEF check, `make rules` clean and 307 Python tests passed.
 The macro parts took 619 to 770 s each by ngspice's own count, 6,602 s for the ten, and no part
 fell back to Gear's steps. The 200 offset samples all ran through, with every figure the same as
-in run read_c. The README, the datasheet and its table come from this run.
+in run read_c. A run of commit 8572c33, documents only after 0f97a03, took 12,382 CPU s (206.4
+CPU minutes) on the same machine alone, with its macro parts at 624 to 881 s, so the whole CI
+varies by about 8% between runs of the same code. The offset and trim_range benches then lost a
+search decision or three (commit f82ac8e).
 
 The run of commit ad6362f, the same circuits and benches with the earlier drift allowance in the
 model, ran the same way while `make drift` shared the machine for its first 20 minutes: 11,828
@@ -411,18 +421,18 @@ steps.
 
 The whole CI may take 200 CPU minutes (12,000 s), and no simulation more than 20. Each bench has
 a budget line below. In the last column the macro's figure (ngspice's own count) and the whole come
-from the CI run of commit 0f97a03, whose time was not split further by bench. The trim line is
-run bud_trim, and the other figures are those of the CI run of commit 626aea8 for the benches
+from the CI run of commit 37cbbd5, whose time was not split further by bench. The trim line is
+run bud_trim with trim_range taken from range_e, and the other figures are those of the CI run of commit 626aea8 for the benches
 that did not change, and the `signoff run` times of `doc/layout.md` for the drawn cells. The
 offset line is the whole less the other lines, with the faults and the builds at their budgets.
 Run bud_off, the same 200 samples outside CI with six runs at once, took 3694 CPU s, so the line
 carries the spread between runs that share the machine's cores.
 
-| Bench or step | What CI runs | Budget | CI of 0f97a03 |
+| Bench or step | What CI runs | Budget | CI of 37cbbd5 |
 |---|---|---|---|
-| macro | two parts at each of five corners, the walks at typical alone | 6950 s, 800 s a part | 6602 s, 619 to 770 s a part |
-| offset | 40 samples at each of five corners, through the column decoder | 3000 s, 15 s a sample | about 3000 s |
-| trim and trim_range | five corners, and ten runs | 500 s | about 480 s |
+| macro | two parts at each of five corners, the walks at typical alone | 6950 s, 800 s a part | 6613 s, 614 to 763 s a part |
+| offset | 40 samples at each of five corners, through the column decoder | 3000 s, 15 s a sample | about 2750 s |
+| trim and trim_range | five corners, and ten runs | 400 s | about 385 s |
 | model | five corners | 280 s | about 270 s |
 | write_margin and write_timing | 40 samples at each of five corners, and five corners | 300 s | about 290 s |
 | snm | 40 samples at each of five corners | 150 s | about 140 s |
@@ -432,8 +442,8 @@ carries the spread between runs that share the machine's cores.
 | column_mux, sense_amp, write_driver | DRC, LVS, extraction, their benches, the lvs fault | 80 s | about 67 s |
 | bitcell, precharge, array | DRC, LVS, extraction, their rows, the contact fault | 100 s | about 85 s |
 | builds, floorplan, rules, Python tests | once | 130 s | not split |
-| margin | | 45 s | |
-| whole CI | | 12,000 s | 11,492 s |
+| margin | | 145 s | |
+| whole CI | | 12,000 s | 11,167 s |
 
 A part that stops on trapezoidal steps costs its stopped share again (147 s in the slow_cold part
 of this run), so the macro's line keeps some room for one. The offset bench gained its 8.7 s a
