@@ -301,6 +301,11 @@ entry names a corner or a sample.
 
 ## Datasheet and drift
 
+- **A supply drift sample stopped once the bench read through the column decoder.** In the drift
+  run of the read-condition benches, sample 1 calibrated at 1.08 V stopped on a time step too small
+  at 50.9 ns, in the first search (extracted, typical). At a current tolerance of 0.1 pA, as the
+  offset bench has, it ran through with the same code and residual as at 0.01 pA, so
+  benches/drift.sp now sets abstol=1e-13, and run drift_read ran all 40 supply runs through.
 - Residual offset after a supply move: calibrated at 1.08 V and read at 1.32 V, 3 of 10 samples
   kept more than 5 mV (worst 5.63 mV, run drift). The trim capacitors are MOS gates, so a code is
   worth more at a higher supply, and a trim far from mid code leaves the difference. Not mended in
